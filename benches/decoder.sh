@@ -1,0 +1,128 @@
+#!/usr/bin/env bash
+# Decoder bench: okaphase_ctrl against the configuration rule, all 32 words.
+#
+# Run from the project root: bash benches/decoder.sh
+#
+# Views, each simulated with Icarus Verilog on benches/decoder_tb.sv:
+#   rtl     rtl/okaphase_ctrl.sv, J = 3 (the product)
+#   mapped  rtl/gen/okaphase_ctrl_mapped.v (J = 3) with the kit's Verilog cell
+#           models (sky130_fd_sc_hd, -DFUNCTIONAL -DUNIT_DELAY=#1)
+#   rtl_j2, rtl_j4   the RTL with J = 2 and J = 4, against the rule for that J
+# Checks per word (see decoder_tb.sv): word (the 32 outputs after a
+# transparent load), hold (WORD inverted while STROBE is low: nothing moves),
+# reset (RST_N pulse with STROBE low and WORD = 31: state 0, stays; RST_N low
+# overrides STROBE high).
+#
+# Prints every failing output (check, view, word, output, expected, got),
+# then exactly three figures, each the number of words (of 32) that fail that
+# check in any view (a word failing in several views counts once):
+#   word_failures = N
+#   hold_failures = N
+#   reset_failures = N
+# Exits non-zero and prints no figure if a tool or file is missing, a compile
+# or a simulation fails, or a run does not reach the testbench's end.
+#
+# Scratch folder: $SIGNOFF_DIR if set, else a mktemp folder (removed after a
+# clean run, kept and named after a failed one). Nothing is written in the tree.
+# DECODER_RTL and DECODER_MAPPED override the two sources (the planted-fault
+# test uses DECODER_RTL).
+set -euo pipefail
+
+die() {
+    echo "decoder: ERROR: $*" >&2
+    echo "decoder: no figures (the bench did not complete)" >&2
+    exit 1
+}
+
+root=$(pwd)
+tb="$root/benches/decoder_tb.sv"
+rtl="${DECODER_RTL:-$root/rtl/okaphase_ctrl.sv}"
+mapped="${DECODER_MAPPED:-$root/rtl/gen/okaphase_ctrl_mapped.v}"
+timeout_s=300
+
+for tool in iverilog vvp timeout awk; do
+    command -v "$tool" >/dev/null 2>&1 || die "tool '$tool' not found on PATH"
+done
+[ -n "${PDK_ROOT:-}" ] || die "PDK_ROOT is not set"
+cells="$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog"
+for f in "$tb" "$rtl" "$mapped" "$cells/primitives.v" "$cells/sky130_fd_sc_hd.v"; do
+    [ -f "$f" ] || die "missing file $f"
+done
+
+echo "decoder: $(iverilog -V 2>&1 | head -n 1)"
+
+made_scratch=0
+if [ -n "${SIGNOFF_DIR:-}" ]; then
+    scratch="$SIGNOFF_DIR/decoder"
+    mkdir -p "$scratch"
+else
+    scratch=$(TMPDIR=/tmp mktemp -d /tmp/decoder.XXXXXX)
+    made_scratch=1
+fi
+finish() {
+    rc=$?
+    if [ "$made_scratch" = 1 ]; then
+        if [ "$rc" = 0 ]; then rm -rf "$scratch"; else echo "decoder: logs kept in $scratch" >&2; fi
+    fi
+}
+trap finish EXIT
+
+# run_view NAME J GATE(0|1) SOURCES...
+run_view() {
+    local name=$1 j=$2 gate=$3
+    shift 3
+    local defs=(-DCTRL_J="$j" -DVIEW="\"$name\"")
+    if [ "$gate" = 1 ]; then
+        defs+=(-DGATE -DFUNCTIONAL -DUNIT_DELAY=#1)
+    fi
+    if ! iverilog -g2012 -o "$scratch/$name.vvp" "${defs[@]}" "$@" "$tb" \
+            >"$scratch/$name.compile.log" 2>&1; then
+        cat "$scratch/$name.compile.log" >&2
+        die "compile of view $name failed"
+    fi
+    local rc=0
+    timeout "$timeout_s" vvp -n "$scratch/$name.vvp" >"$scratch/$name.sim.log" 2>&1 || rc=$?
+    if [ "$rc" != 0 ]; then
+        tail -20 "$scratch/$name.sim.log" >&2
+        die "simulation of view $name failed (exit $rc; 124 is the ${timeout_s} s time-out)"
+    fi
+    if grep -q -E '^(ERROR|FATAL)' "$scratch/$name.sim.log"; then
+        grep -E '^(ERROR|FATAL)' "$scratch/$name.sim.log" >&2
+        die "simulation of view $name reported an error"
+    fi
+    if ! grep -q -E "^TB_END view=$name J=$j words=32 " "$scratch/$name.sim.log"; then
+        tail -20 "$scratch/$name.sim.log" >&2
+        die "view $name did not reach the testbench's end with 32 words"
+    fi
+    grep -E '^FAIL ' "$scratch/$name.sim.log" >>"$scratch/fails.txt" || true
+    local n
+    n=$(grep -c -E '^FAIL ' "$scratch/$name.sim.log" || true)
+    echo "decoder: view $name (J $j): reached the end, $n failing output lines"
+}
+
+: >"$scratch/fails.txt"
+run_view rtl 3 0 "$rtl"
+run_view mapped 3 1 "$cells/primitives.v" "$cells/sky130_fd_sc_hd.v" "$mapped"
+run_view rtl_j2 2 0 "$rtl"
+run_view rtl_j4 4 0 "$rtl"
+
+# Every failing output, then the three figures: distinct words per check.
+cat "$scratch/fails.txt"
+awk '
+    $1 == "FAIL" {
+        check = $2
+        if (check != "word" && check != "hold" && check != "reset") { bad = 1; next }
+        w = ""
+        for (i = 3; i <= NF; i++) if ($i ~ /^word=/) { w = substr($i, 6) }
+        if (w !~ /^[0-9]+$/) { bad = 1; next }
+        seen[check "," w] = 1
+    }
+    END {
+        if (bad) { print "decoder: ERROR: unparsed FAIL line" > "/dev/stderr"; exit 2 }
+        for (key in seen) { split(key, p, ","); n[p[1]]++ }
+        printf "word_failures = %d\n", n["word"] + 0
+        printf "hold_failures = %d\n", n["hold"] + 0
+        printf "reset_failures = %d\n", n["reset"] + 0
+    }
+' "$scratch/fails.txt" >"$scratch/figures.txt" || die "could not count the failures"
+cat "$scratch/figures.txt"

@@ -1,0 +1,101 @@
+#!/usr/bin/env python3
+"""Post script of the settle bench: phase error 5 ns after the strobe (stretch row).
+
+Reads $SIGNOFF_DIR/settle.raw (or, without SIGNOFF_DIR, the file named as the first
+argument): one transient plot with vectors time, vs (source), vout (port 2 output),
+strobe (the STROBE pin) and the constant vdd. The deck strobes WORD from 0 to 31,
+then back from 31 to 0, with a small 2.45 GHz carrier at port 1. For each STROBE
+rising edge the phase arg(Vout/Vs) from two carrier cycles centred 5 ns after it is
+compared with the final phase (the last two cycles before the next edge, or the
+end of the run). On any fault it prints a message to stderr, no figure, and exits
+non-zero.
+"""
+
+from __future__ import annotations
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from okameas.p1db import MeasurementError  # noqa: E402
+from okameas.settle import SETTLE_DELAY_S, WINDOW_CYCLES, settle_errors  # noqa: E402
+
+F0 = 2.45e9  # carrier, Hz
+TRANSITIONS = ("0_to_31", "31_to_0")  # the deck's order of strobes
+
+
+class PostError(Exception):
+    """The raw file does not hold what the bench needs."""
+
+
+def vector(plot, name: str) -> np.ndarray:
+    """A vector of the plot by name; ngspice writes voltage vectors made by let as v(name)."""
+    for key in (name, f"v({name})"):
+        if key in plot.vectors:
+            return np.asarray(plot.vectors[key], dtype=float)
+    raise PostError(f"plot '{plot.name}' has no vector '{name}' (has: {', '.join(sorted(plot.vectors))})")
+
+
+def constant(plot, name: str) -> float:
+    """A constant vector's value: its first point (ngspice pads a length-1 vector with zeros)."""
+    v = vector(plot, name)
+    if v.size < 1 or not math.isfinite(v[0]):
+        raise PostError(f"plot '{plot.name}': constant '{name}' is empty or not finite")
+    return float(v[0])
+
+
+def analyse(plots) -> list[str]:
+    """Output lines (figures, then notes); raises PostError or MeasurementError."""
+    if len(plots) != 1:
+        raise PostError(f"expected one transient plot, found {len(plots)} plots")
+    plot = plots[0]
+    if not str(plot.name).lower().startswith("transient"):
+        raise PostError(f"the plot is '{plot.name}', not a transient analysis")
+    t = vector(plot, "time")
+    trs = settle_errors(t, vector(plot, "vs"), vector(plot, "vout"), vector(plot, "strobe"),
+                        constant(plot, "vdd"), F0, SETTLE_DELAY_S, WINDOW_CYCLES, n_edges=2)
+    worst = max(abs(tr.err_deg) for tr in trs)
+    lines = [f"phase_err_5ns_deg = {worst:.3f}"]
+    lines += [f"settle_err_{name}_deg = {tr.err_deg:.3f}" for name, tr in zip(TRANSITIONS, trs)]
+    for name, tr in zip(TRANSITIONS, trs):
+        lines.append(f"note: {name.replace('_', ' ')}: STROBE rises at {tr.edge_s * 1e9:.3f} ns; "
+                     f"phase {tr.phase_delayed_deg:+.3f} deg at {SETTLE_DELAY_S * 1e9:g} ns after it, "
+                     f"final {tr.phase_final_deg:+.3f} deg")
+    return lines
+
+
+def raw_path(argv: list[str]) -> Path:
+    d = os.environ.get("SIGNOFF_DIR")
+    if d:
+        return Path(d) / "settle.raw"
+    if len(argv) > 1:
+        return Path(argv[1])
+    raise PostError("no raw file: set SIGNOFF_DIR or give the raw file as the first argument")
+
+
+def main(argv: list[str]) -> int:
+    try:
+        path = raw_path(argv)
+        try:
+            from okameas.rawfile import RawFileError, read_raw
+        except ImportError as e:
+            raise PostError(f"cannot import okameas.rawfile: {e}") from e
+        try:
+            plots = read_raw(str(path))
+        except (RawFileError, OSError) as e:
+            raise PostError(str(e) if str(path) in str(e) else f"{path}: {e}") from e
+        lines = analyse(plots)
+    except (PostError, MeasurementError) as e:
+        print(f"settle_post: {e}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,114 @@
+"""Phase settling after a strobe: arrays in, numbers out.
+
+The stretch row asks for the phase settled within 2 degrees 5 ns after the strobe.
+For each STROBE rising edge, the output phase relative to the source,
+arg(Vout_f0 / Vs_f0), is read from a window of two carrier cycles centred 5 ns after
+the edge, and compared with the final phase, read from the last two cycles before
+the next rising edge (or the end of the run). The new state reaches the switches
+from the rising edge (STROBE is a latch enable; design-review finding DR3).
+"""
+
+from __future__ import annotations
+
+import cmath
+import math
+from typing import NamedTuple
+
+import numpy as np
+
+from okameas.p1db import MeasurementError, _positive, _waveform, fundamental
+
+SETTLE_DELAY_S = 5e-9  # the stretch row: phase read 5 ns after the strobe
+WINDOW_CYCLES = 2  # carrier cycles in each phase window
+EDGE_HYSTERESIS = 0.1  # of vdd: an edge counts only after STROBE was below vdd/2 - 0.1 vdd
+
+
+class SettleError(MeasurementError):
+    """The settle measurement cannot be made from this run."""
+
+
+def wrap_deg(d):
+    """Wrap degrees into (-180, 180]."""
+    return 180.0 - np.mod(180.0 - np.asarray(d, dtype=float), 360.0)
+
+
+def rising_edges(t, v, threshold: float, hysteresis: float = 0.0) -> np.ndarray:
+    """Times where v crosses threshold upwards, interpolated linearly.
+
+    A crossing counts only when v has been below threshold - hysteresis since the
+    last counted one (or since the start), so ringing near the threshold makes one
+    edge. A signal that starts above the threshold has no edge there.
+    """
+    t, v = _waveform(t, v)
+    th = float(threshold)
+    low = th - abs(float(hysteresis))
+    ups = np.nonzero((v[:-1] < th) & (v[1:] >= th))[0]
+    idx = np.arange(v.size)
+    last_low = np.maximum.accumulate(np.where(v < low, idx, -1))
+    edges = []
+    last = -1
+    for k in ups:
+        if last_low[k] > last:
+            frac = (th - v[k]) / (v[k + 1] - v[k])
+            edges.append(t[k] + frac * (t[k + 1] - t[k]))
+            last = k
+    return np.asarray(edges, dtype=float)
+
+
+def phase_deg(t, vs, vout, f0, t_center, n_cycles=WINDOW_CYCLES) -> float:
+    """arg(Vout_f0 / Vs_f0) in degrees over n_cycles centred at t_center."""
+    f0 = _positive("f0", f0)
+    t0 = float(t_center) - 0.5 * n_cycles / f0
+    a_s = fundamental(t, vs, f0, t0, n_cycles)
+    a_o = fundamental(t, vout, f0, t0, n_cycles)
+    if a_s == 0 or a_o == 0:
+        raise SettleError(f"no carrier in the source or the output in the window at {t_center:.6g} s")
+    return math.degrees(cmath.phase(a_o / a_s))
+
+
+class Transition(NamedTuple):
+    edge_s: float  # STROBE rising edge (crossing vdd/2)
+    phase_delayed_deg: float  # arg(Vout/Vs) in the window centred `delay` after the edge
+    phase_final_deg: float  # arg(Vout/Vs) in the last window before the next edge or the end
+    err_deg: float  # phase_delayed - phase_final, wrapped into (-180, 180]
+
+
+def settle_errors(t, vs, vout, strobe, vdd, f0, delay=SETTLE_DELAY_S,
+                  n_cycles=WINDOW_CYCLES, n_edges=2) -> list[Transition]:
+    """Phase error `delay` after each STROBE rising edge, in time order.
+
+    Raises SettleError when the run has other than n_edges rising edges, or when a
+    window does not fit: the delayed window must lie inside the run and end before
+    the final window starts, and the final window must start after the edge.
+    """
+    t, vs = _waveform(t, vs)
+    _, vout = _waveform(t, vout)
+    _, strobe = _waveform(t, strobe)
+    vdd = _positive("vdd", vdd)
+    f0 = _positive("f0", f0)
+    delay = float(delay)
+    edges = rising_edges(t, strobe, 0.5 * vdd, EDGE_HYSTERESIS * vdd)
+    if edges.size != n_edges:
+        where = ", ".join(f"{e * 1e9:.3f} ns" for e in edges) or "none"
+        raise SettleError(f"found {edges.size} STROBE rising edges (expected {n_edges}): {where}")
+    span = n_cycles / f0
+    out = []
+    for k, edge in enumerate(edges):
+        t_next = edges[k + 1] if k + 1 < edges.size else t[-1]
+        c_delayed = edge + delay
+        delayed_lo, delayed_hi = c_delayed - 0.5 * span, c_delayed + 0.5 * span
+        final_lo = t_next - span
+        if delayed_hi > t[-1]:
+            raise SettleError(
+                f"run too short: the window {delay * 1e9:g} ns after the edge at {edge * 1e9:.3f} ns "
+                f"ends at {delayed_hi * 1e9:.3f} ns, past the end of the run ({t[-1] * 1e9:.3f} ns)")
+        if delayed_hi > final_lo or final_lo < edge:
+            raise SettleError(
+                f"run too short after the edge at {edge * 1e9:.3f} ns: the window {delay * 1e9:g} ns "
+                f"after it ({delayed_lo * 1e9:.3f} to {delayed_hi * 1e9:.3f} ns) overlaps the final "
+                f"window ({final_lo * 1e9:.3f} to {t_next * 1e9:.3f} ns)")
+        p_delayed = phase_deg(t, vs, vout, f0, c_delayed, n_cycles)
+        p_final = phase_deg(t, vs, vout, f0, t_next - 0.5 * span, n_cycles)
+        out.append(Transition(float(edge), p_delayed, p_final,
+                              float(wrap_deg(p_delayed - p_final))))
+    return out

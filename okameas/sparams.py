@@ -1,0 +1,389 @@
+"""S-parameters from .ac port data, and the phase-shifter figures.
+
+Definitions (the specification's binding rows and the locked limits; the ramp
+and residual from the design review, finding DR7):
+
+* Band 2.40 to 2.50 GHz, 50-ohm ports. Insertion phase phi = -arg S21.
+* Phase error of state w at f: e_w(f) = wrap(phi_w - phi_0 - w * 11.25 deg * f / 2.45 GHz),
+  wrapped into (-180, 180].
+* rms phase error at f: the rms of e_w about their mean over the states. So that it
+  does not depend on where the +-180 deg cut falls, each error is first unwrapped
+  about the circular mean m of the errors, u_w = m + wrap(e_w - m); the figure is
+  the population standard deviation of u_w, that is the rms about their
+  (arithmetic) mean. It equals the plain standard deviation of e_w whenever the
+  errors lie within +-180 deg of m. (If the errors are spread so evenly that their
+  unit vectors cancel, m is undefined; 0 is used, and the figure is then large
+  whatever the centre.) Worst (largest) over the band.
+* State-0-referred rms, for information: sqrt(mean(e_w^2)), worst over the band.
+* Ramp and residual: u_w fitted with a + b w by least squares;
+  ramp = 100 b / (11.25 f / 2.45 GHz) in % of delay; residual rms = rms of u_w - (a + b w).
+* rms gain error at f: population standard deviation of 20 log10|S21| over the
+  states. Average insertion loss at f: -mean of 20 log10|S21|. Worst over the band.
+* S11, S22: the largest 20 log10|Sii| over all states and frequencies.
+
+Worst-case picks do not depend on the order in which states or frequencies are
+given: frequencies are sorted, every sum over states is exactly rounded
+(math.fsum), and a tie (equal values) goes to the lowest state index, then to the
+lowest frequency.
+"""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass
+from typing import Mapping
+
+import numpy as np
+import skrf
+
+__all__ = [
+    "F0", "STEP_DEG", "BAND", "Z0", "N_STATES", "Worst",
+    "wrap_deg", "rms_about_mean", "two_port", "stack_networks", "band_select", "phase_errors",
+    "phase_stats", "phase_rms", "phase_rms_ref0", "gain_rms", "il_avg",
+    "worst_reflection", "figures",
+]
+
+F0 = 2.45e9             # Hz, centre of the band; the step is defined here
+STEP_DEG = 11.25        # deg per state at F0
+BAND = (2.40e9, 2.50e9)  # Hz
+Z0 = 50.0               # ohm, reference impedance of the waves and of the Networks
+N_STATES = 32
+BAND_TOL = 1e-6         # relative: a grid point within this of a band edge counts as on it
+
+
+@dataclass(frozen=True)
+class Worst:
+    """A worst-case figure and where it occurs (state is None for per-band figures)."""
+    value: float
+    freq_hz: float
+    state: int | None = None
+
+
+def wrap_deg(x):
+    """Wrap angles in degrees into (-180, 180]."""
+    x = np.asarray(x, dtype=float)
+    y = 180.0 - np.mod(180.0 - x, 360.0)
+    # np.mod can round up to exactly 360 for a tiny negative argument.
+    return np.where(y <= -180.0, y + 360.0, y)
+
+
+# --------------------------------------------------------------------------
+# two-port from the two .ac runs
+# --------------------------------------------------------------------------
+def two_port(freq_hz, drive1: Mapping, drive2: Mapping, r_port: float = 50.0) -> skrf.Network:
+    """S-parameters (z0 = 50 ohm) from the node voltages of two .ac runs.
+
+    drive1 and drive2 hold complex arrays under 's1', 'p1', 's2', 'p2': the voltage
+    at each port's source node (behind its series resistor r_port) and at the DUT
+    terminal, for the run with port 1 driven and the run with port 2 driven.
+    Port current into the DUT I_k = (s_k - p_k) / r_port; waves
+    a = (V + Z0 I) / (2 sqrt Z0), b = (V - Z0 I) / (2 sqrt Z0), V = p_k;
+    S = B A^-1 with the two runs as the columns of A and B.
+    """
+    f = np.asarray(freq_hz)
+    if np.iscomplexobj(f):
+        if np.any(f.imag != 0):
+            raise ValueError("two_port: frequency has an imaginary part")
+        f = f.real
+    f = f.astype(float)
+    if f.ndim != 1 or f.size == 0:
+        raise ValueError("two_port: freq_hz must be a non-empty 1-D array")
+    if not np.all(np.isfinite(f)) or np.any(f <= 0):
+        raise ValueError("two_port: frequencies must be finite and positive")
+    if not (np.isfinite(r_port) and r_port > 0):
+        raise ValueError(f"two_port: r_port must be positive, got {r_port}")
+    a = np.empty((f.size, 2, 2), complex)
+    b = np.empty((f.size, 2, 2), complex)
+    for col, (label, run) in enumerate((("drive1", drive1), ("drive2", drive2))):
+        for port in (1, 2):
+            s = _node(run, f"s{port}", label, f.size)
+            p = _node(run, f"p{port}", label, f.size)
+            i = (s - p) / r_port
+            a[:, port - 1, col] = (p + Z0 * i) / (2 * math.sqrt(Z0))
+            b[:, port - 1, col] = (p - Z0 * i) / (2 * math.sqrt(Z0))
+    cond = np.linalg.cond(a)
+    bad = ~np.isfinite(cond) | (cond > 1e12)
+    if np.any(bad):
+        k = int(np.argmax(bad))
+        raise ValueError(f"two_port: the two runs do not give independent incident waves at "
+                         f"{f[k] / 1e9:.4f} GHz (condition {cond[k]:.3g}); is each run driving "
+                         f"its own port?")
+    # S A = B  ->  A^T S^T = B^T
+    s_mat = np.swapaxes(np.linalg.solve(np.swapaxes(a, 1, 2), np.swapaxes(b, 1, 2)), 1, 2)
+    return skrf.Network(frequency=skrf.Frequency.from_f(f, unit="Hz"), s=s_mat, z0=Z0)
+
+
+def _node(run: Mapping, key: str, label: str, n: int) -> np.ndarray:
+    if key not in run:
+        raise ValueError(f"two_port: {label} has no node voltage {key!r}")
+    v = np.asarray(run[key], dtype=complex)
+    if v.shape != (n,):
+        raise ValueError(f"two_port: {label}[{key!r}] has shape {v.shape}, expected ({n},)")
+    if not np.all(np.isfinite(v)):
+        raise ValueError(f"two_port: {label}[{key!r}] is not finite (NaN or inf)")
+    return v
+
+
+# --------------------------------------------------------------------------
+# inputs
+# --------------------------------------------------------------------------
+def stack_networks(networks) -> tuple[np.ndarray, np.ndarray]:
+    """(freq [f], S [state, f, 2, 2]) from a list (index = state) or a dict {state: Network}.
+
+    Every state must share one frequency grid. The states must be 0..n-1."""
+    if isinstance(networks, Mapping):
+        states = sorted(networks)
+        if states != list(range(len(states))):
+            raise ValueError(f"states must be 0..{len(states) - 1}, got {states}")
+        nets = [networks[w] for w in states]
+    else:
+        nets = list(networks)
+    if not nets:
+        raise ValueError("no network given")
+    freq = np.asarray(nets[0].f, dtype=float)
+    s = []
+    for w, n in enumerate(nets):
+        if n.nports != 2:
+            raise ValueError(f"state {w}: {n.nports}-port network, a 2-port is needed")
+        if n.f.shape != freq.shape or np.any(n.f != freq):
+            raise ValueError(f"state {w}: frequency grid differs from state 0's")
+        s.append(np.asarray(n.s))
+    return freq, np.stack(s)
+
+
+def band_select(freq, band=BAND) -> np.ndarray:
+    """Indices of the grid inside the band, in ascending frequency.
+
+    Raises ValueError if the grid does not cover the band."""
+    f = np.asarray(freq, dtype=float)
+    lo, hi = band
+    tol = BAND_TOL * hi
+    if f.size == 0 or not np.all(np.isfinite(f)):
+        raise ValueError("frequency grid is empty or not finite")
+    if f.min() > lo + tol or f.max() < hi - tol:
+        raise ValueError(f"frequency grid {f.min() / 1e9:.4f} to {f.max() / 1e9:.4f} GHz does not "
+                         f"cover the band {lo / 1e9:.2f} to {hi / 1e9:.2f} GHz")
+    idx = np.flatnonzero((f >= lo - tol) & (f <= hi + tol))
+    idx = idx[np.argsort(f[idx], kind="stable")]
+    if idx.size < 2:
+        raise ValueError("fewer than two grid points inside the band")
+    if np.any(np.diff(f[idx]) == 0):
+        raise ValueError("frequency grid repeats a point")
+    return idx
+
+
+def _prepare(s21, freq):
+    """Validate and sort by frequency: (s21 [state, f] complex, freq [f] float)."""
+    s21 = np.asarray(s21, dtype=complex)
+    f = np.asarray(freq, dtype=float)
+    if s21.ndim != 2 or f.ndim != 1 or s21.shape[1] != f.size:
+        raise ValueError(f"S21 must be [state, f] with {f.size} frequencies, got {s21.shape}")
+    if s21.shape[0] < 2:
+        raise ValueError("at least two states are needed")
+    if not np.all(np.isfinite(s21)):
+        w, k = np.argwhere(~np.isfinite(s21))[0]
+        raise ValueError(f"S21 of state {w} at {f[k] / 1e9:.4f} GHz is not finite")
+    if np.any(s21 == 0):
+        w, k = np.argwhere(s21 == 0)[0]
+        raise ValueError(f"S21 of state {w} at {f[k] / 1e9:.4f} GHz is zero")
+    if not np.all(np.isfinite(f)):
+        raise ValueError("frequency grid is not finite")
+    order = np.argsort(f, kind="stable")
+    if np.any(np.diff(f[order]) == 0):
+        raise ValueError("frequency grid repeats a point")
+    return s21[:, order], f[order]
+
+
+# --------------------------------------------------------------------------
+# phase
+# --------------------------------------------------------------------------
+def phase_errors(s21, freq) -> np.ndarray:
+    """e[w, f] = wrap(phi_w - phi_0 - w 11.25 deg f / 2.45 GHz) in deg, phi = -arg S21.
+
+    Columns in ascending frequency."""
+    s21, f = _prepare(s21, freq)
+    rel = -np.angle(s21 / s21[0], deg=True)           # phi_w - phi_0, mod 360
+    w = np.arange(s21.shape[0])[:, None]
+    return wrap_deg(rel - w * STEP_DEG * f[None, :] / F0)
+
+
+def _mean(values) -> float:
+    return math.fsum(values) / len(values)
+
+
+def _column_stats(e: np.ndarray, f_hz: float) -> dict:
+    """Statistics of one frequency's errors e[w] (deg)."""
+    n = e.size
+    rad = np.deg2rad(e)
+    c, s = math.fsum(np.cos(rad)), math.fsum(np.sin(rad))
+    m = math.degrees(math.atan2(s, c)) if (c, s) != (0.0, 0.0) else 0.0
+    d = wrap_deg(e - m)                               # deviations, unwrapped about m
+    u = m + d
+    ubar = _mean(u)
+    rms = math.sqrt(math.fsum((u - ubar) ** 2) / n)
+    ref0 = math.sqrt(math.fsum(e ** 2) / n)
+    x = np.arange(n, dtype=float)
+    xbar = _mean(x)
+    sxx = math.fsum((x - xbar) ** 2)
+    slope = math.fsum((x - xbar) * (u - ubar)) / sxx
+    icpt = ubar - slope * xbar
+    resid = u - (icpt + slope * x)
+    return {
+        "circ_mean": m,
+        "resultant": math.hypot(c, s) / n,
+        "mean": ubar,
+        "dev": u - ubar,
+        "rms": rms,
+        "ref0": ref0,
+        "slope": slope,
+        "ramp_pct": 100.0 * slope / (STEP_DEG * f_hz / F0),
+        "residual_rms": math.sqrt(math.fsum(resid ** 2) / n),
+    }
+
+
+def rms_about_mean(errors_deg) -> float:
+    """rms of one frequency's phase errors about their mean (deg), independent of the
+    +-180 deg cut: unwrapped about the circular mean, then the population standard
+    deviation. wrap(errors + c) gives the same figure for every c."""
+    e = wrap_deg(np.asarray(errors_deg, dtype=float))
+    if e.ndim != 1 or e.size < 2 or not np.all(np.isfinite(e)):
+        raise ValueError("rms_about_mean: need a 1-D finite array of at least two errors")
+    return _column_stats(e, F0)["rms"]
+
+
+def phase_stats(s21, freq) -> dict:
+    """Per-frequency phase statistics, ascending frequency.
+
+    Keys: freq_hz, e (= phase_errors), dev (u_w minus its mean, [w, f]), circ_mean,
+    resultant (length of the mean unit vector, 1 = all equal), mean, rms, ref0,
+    ramp_pct, residual_rms (arrays over f)."""
+    s21, f = _prepare(s21, freq)
+    e = phase_errors(s21, f)
+    cols = [_column_stats(e[:, k], f[k]) for k in range(f.size)]
+    out = {"freq_hz": f, "e": e, "dev": np.stack([c["dev"] for c in cols], axis=1)}
+    for key in ("circ_mean", "resultant", "mean", "rms", "ref0", "slope", "ramp_pct",
+                "residual_rms"):
+        out[key] = np.array([c[key] for c in cols])
+    return out
+
+
+def _worst_over_band(values, f) -> Worst:
+    """Largest value; a tie goes to the lowest frequency (f ascending)."""
+    values = np.asarray(values, dtype=float)
+    k = int(np.flatnonzero(values == values.max())[0])
+    return Worst(float(values[k]), float(f[k]))
+
+
+def phase_rms(s21, freq) -> Worst:
+    """Worst rms phase error (deg) over the frequencies given; tie: lowest frequency."""
+    st = phase_stats(s21, freq)
+    return _worst_over_band(st["rms"], st["freq_hz"])
+
+
+def phase_rms_ref0(s21, freq) -> Worst:
+    """Worst state-0-referred rms phase error sqrt(mean(e_w^2)) (deg); tie: lowest frequency."""
+    st = phase_stats(s21, freq)
+    return _worst_over_band(st["ref0"], st["freq_hz"])
+
+
+# --------------------------------------------------------------------------
+# gain, loss, reflection
+# --------------------------------------------------------------------------
+def _db(x) -> np.ndarray:
+    return 20.0 * np.log10(np.abs(x))
+
+
+def gain_rms(s21, freq) -> Worst:
+    """Worst population standard deviation of 20log10|S21| over the states (dB);
+    tie: lowest frequency."""
+    s21, f = _prepare(s21, freq)
+    g = _db(s21)
+    vals = []
+    for k in range(f.size):
+        mu = _mean(g[:, k])
+        vals.append(math.sqrt(math.fsum((g[:, k] - mu) ** 2) / g.shape[0]))
+    return _worst_over_band(vals, f)
+
+
+def il_avg(s21, freq) -> Worst:
+    """Worst (largest) -mean over states of 20log10|S21| (dB); tie: lowest frequency."""
+    s21, f = _prepare(s21, freq)
+    g = _db(s21)
+    return _worst_over_band([-_mean(g[:, k]) for k in range(f.size)], f)
+
+
+def worst_reflection(sii, freq) -> Worst:
+    """Largest 20log10|Sii| over states and frequencies, sii[state, f].
+
+    A tie goes to the lowest state index, then to the lowest frequency."""
+    sii = np.asarray(sii, dtype=complex)
+    f = np.asarray(freq, dtype=float)
+    if sii.ndim != 2 or sii.shape[1] != f.size:
+        raise ValueError(f"Sii must be [state, f] with {f.size} frequencies, got {sii.shape}")
+    if not np.all(np.isfinite(sii)):
+        w, k = np.argwhere(~np.isfinite(sii))[0]
+        raise ValueError(f"Sii of state {w} at {f[k] / 1e9:.4f} GHz is not finite")
+    with np.errstate(divide="ignore"):
+        db = _db(sii)
+    top = db.max()
+    hits = np.argwhere(db == top)                       # all ties, as (state, f index)
+    w = int(hits[:, 0].min())
+    k = int(min(hits[hits[:, 0] == w, 1], key=lambda j: f[j]))
+    return Worst(float(top), float(f[k]), w)
+
+
+# --------------------------------------------------------------------------
+# all figures
+# --------------------------------------------------------------------------
+def figures(networks, band=BAND, n_states: int | None = N_STATES) -> dict:
+    """Every figure of the sparams bench, worst over the band, with its picks.
+
+    networks: a list of 2-port Networks (index = state) or a dict {state: Network},
+    one frequency grid. Only grid points inside `band` count. Ties: lowest state,
+    then lowest frequency.
+
+    Keys (deg, dB, Hz, %): phase_rms_deg, phase_rms_freq_hz, phase_worst_state
+    (largest |deviation| at that frequency), phase_rms_ref0_deg, phase_rms_ref0_freq_hz,
+    phase_ramp_pct and phase_residual_rms_deg (at phase_rms_freq_hz),
+    phase_residual_worst_deg, phase_residual_worst_freq_hz, gain_rms_db,
+    gain_rms_freq_hz, il_avg_db, il_avg_freq_hz, s11_db, s11_state, s11_freq_hz,
+    s22_db, s22_state, s22_freq_hz.
+    """
+    freq, s = stack_networks(networks)
+    if n_states is not None and s.shape[0] != n_states:
+        raise ValueError(f"{s.shape[0]} states given, {n_states} needed")
+    idx = band_select(freq, band)
+    f = freq[idx]
+    s = s[:, idx]
+    s21, s11, s22 = s[:, :, 1, 0], s[:, :, 0, 0], s[:, :, 1, 1]
+
+    st = phase_stats(s21, f)
+    ph = _worst_over_band(st["rms"], f)
+    k = int(np.flatnonzero(f == ph.freq_hz)[0])
+    dev = np.abs(st["dev"][:, k])
+    r0 = _worst_over_band(st["ref0"], f)
+    res = _worst_over_band(st["residual_rms"], f)
+    g = gain_rms(s21, f)
+    il = il_avg(s21, f)
+    r11 = worst_reflection(s11, f)
+    r22 = worst_reflection(s22, f)
+    return {
+        "phase_rms_deg": ph.value,
+        "phase_rms_freq_hz": ph.freq_hz,
+        "phase_worst_state": int(np.flatnonzero(dev == dev.max())[0]),
+        "phase_rms_ref0_deg": r0.value,
+        "phase_rms_ref0_freq_hz": r0.freq_hz,
+        "phase_ramp_pct": float(st["ramp_pct"][k]),
+        "phase_residual_rms_deg": float(st["residual_rms"][k]),
+        "phase_residual_worst_deg": res.value,
+        "phase_residual_worst_freq_hz": res.freq_hz,
+        "gain_rms_db": g.value,
+        "gain_rms_freq_hz": g.freq_hz,
+        "il_avg_db": il.value,
+        "il_avg_freq_hz": il.freq_hz,
+        "s11_db": r11.value,
+        "s11_state": r11.state,
+        "s11_freq_hz": r11.freq_hz,
+        "s22_db": r22.value,
+        "s22_state": r22.state,
+        "s22_freq_hz": r22.freq_hz,
+    }

@@ -1,0 +1,151 @@
+"""Synthetic sparams.raw files, in the ASCII layout ngspice writes, for tests and dry runs.
+
+The node voltages are those of the sparams bench: each port driven by a 1 V ac
+source behind 50 ohm, the other port's source at 0. For a two-port S (z0 = 50)
+the incident waves of the run with port k driven are a_k = 1 / (2 sqrt 50),
+a_other = 0; b = S a; the DUT terminal voltages p = sqrt(50) (a + b), and the
+source nodes s_k = 1, s_other = 0.
+
+    python3 -m okameas.synth RUN_DIR     # writes RUN_DIR/sparams.raw of a made-up shifter
+
+No simulator is involved: the layout (header lines, "%.15e" values, "re,im"
+complex values, the operating-point plot's leading copy of its first vector,
+v(name) for voltages) follows files written by ngspice-45.
+"""
+from __future__ import annotations
+
+import argparse
+import math
+from pathlib import Path
+
+import numpy as np
+
+from .gates import GATE_NAMES, J_DEFAULT, gate_rule
+from .sparams import F0, STEP_DEG, Z0
+
+__all__ = ["node_voltages", "plot_text", "sparams_raw_text", "write_sparams_raw", "shifter_s"]
+
+TITLE = "* okaphase sparams bench (synthetic)"
+
+
+def node_voltages(s: np.ndarray, drive: int) -> dict[str, np.ndarray]:
+    """{'s1','p1','s2','p2'} for S [f, 2, 2] with port `drive` (1 or 2) driven."""
+    s = np.asarray(s, dtype=complex)
+    a = np.zeros((s.shape[0], 2), complex)
+    a[:, drive - 1] = 1.0 / (2.0 * math.sqrt(Z0))
+    b = np.einsum("fij,fj->fi", s, a)
+    p = math.sqrt(Z0) * (a + b)
+    src = np.zeros((s.shape[0], 2), complex)
+    src[:, drive - 1] = 1.0
+    return {"s1": src[:, 0], "p1": p[:, 0], "s2": src[:, 1], "p2": p[:, 1]}
+
+
+def _fmt_real(x: float) -> str:
+    return f"{x:.15e}"
+
+
+def plot_text(plotname: str, variables: list[tuple[str, str]], columns: list[np.ndarray],
+              complex_plot: bool, title: str = TITLE) -> str:
+    """One plot in ngspice's ASCII raw layout."""
+    n = len(columns[0])
+    lines = [f"Title: {title}", "Date: Thu Jan  1 00:00:00  1970",
+             "Command: okameas.synth", f"Plotname: {plotname}",
+             f"Flags: {'complex' if complex_plot else 'real'}",
+             f"No. Variables: {len(variables)}", f"No. Points: {n}", "Variables:"]
+    for i, (name, vtype) in enumerate(variables):
+        lines.append(f"\t{i}\t{name}\t{vtype}")
+    lines.append("Values:")
+    for p in range(n):
+        for i, col in enumerate(columns):
+            x = col[p]
+            if complex_plot:
+                x = complex(x)
+                im = "0.0" if variables[i][1] == "notype" else _fmt_real(x.imag)
+                val = f"{_fmt_real(x.real)},{im}"
+            else:
+                val = _fmt_real(float(np.real(x)))
+            lines.append(f" {p}\t{val}" if i == 0 else f"\t{val}")
+        lines.append("")
+    return "\n".join(lines) + "\n"
+
+
+def state_plots(word: int, freq: np.ndarray, s: np.ndarray, vdd: float = 1.8,
+                gates: dict[str, float] | None = None, j: int = J_DEFAULT) -> list[str]:
+    """The three plots of one state: operating point, AC drive 1, AC drive 2.
+
+    gates overrides gate voltages (a name mapped to None leaves it out);
+    by default every gate sits at the rail the rule gives."""
+    volts = {g: (vdd if on else 0.0) for g, on in gate_rule(word, j).items()}
+    for g, v in (gates or {}).items():
+        if v is None:
+            volts.pop(g, None)
+        else:
+            volts[g] = v
+    names = [g for g in GATE_NAMES if g in volts]
+    # ngspice puts the operating point's first vector ahead of those written.
+    variables = [("v(vdd)", "voltage"), ("word", "notype"), ("v(vdd)", "voltage")]
+    variables += [(f"v({g})", "voltage") for g in names]
+    cols = [np.array([vdd]), np.array([float(word)]), np.array([vdd])]
+    cols += [np.array([volts[g]]) for g in names]
+    out = [plot_text("Operating Point", variables, cols, False)]
+    n = len(freq)
+    for drive in (1, 2):
+        nv = node_voltages(s, drive)
+        variables = [("frequency", "frequency"), ("word", "notype"), ("drive", "notype")]
+        variables += [(f"v({k})", "voltage") for k in ("s1", "p1", "s2", "p2")]
+        cols = [np.asarray(freq, float), np.full(n, float(word)), np.full(n, float(drive))]
+        cols += [nv[k] for k in ("s1", "p1", "s2", "p2")]
+        out.append(plot_text("AC Analysis", variables, cols, True))
+    return out
+
+
+def sparams_raw_text(freq, s_states, vdd: float = 1.8, gates: dict | None = None,
+                     order=None, j: int = J_DEFAULT) -> str:
+    """A whole sparams.raw: s_states [32, f, 2, 2]; gates {word: {gate: volts or None}};
+    order: the sequence of states written (default 0..31)."""
+    s_states = np.asarray(s_states, dtype=complex)
+    order = range(s_states.shape[0]) if order is None else order
+    parts = []
+    for w in order:
+        parts += state_plots(w, np.asarray(freq, float), s_states[w], vdd,
+                             (gates or {}).get(w), j)
+    return "".join(parts)
+
+
+def write_sparams_raw(path, freq, s_states, **kw) -> Path:
+    path = Path(path)
+    path.write_text(sparams_raw_text(freq, s_states, **kw))
+    return path
+
+
+def shifter_s(freq, phase_err_deg=None, gain_db=None, s11=0.05, base_deg=120.0) -> np.ndarray:
+    """S [32, f, 2, 2] of a made-up reciprocal shifter: S21_w = g_w exp(-j phi_w) with
+    phi_w = base (f / F0) + w 11.25 deg f / F0 + phase_err_deg[w]; S11 = S22 = s11."""
+    f = np.asarray(freq, float)
+    w = np.arange(32)[:, None]
+    err = np.zeros(32) if phase_err_deg is None else np.asarray(phase_err_deg, float)
+    gdb = np.full(32, -5.0) if gain_db is None else np.asarray(gain_db, float)
+    phi = np.deg2rad(base_deg * f / F0 + w * STEP_DEG * f / F0 + err[:, None])
+    s21 = 10 ** (gdb[:, None] / 20) * np.exp(-1j * phi)
+    s = np.zeros((32, f.size, 2, 2), complex)
+    s[:, :, 0, 1] = s[:, :, 1, 0] = s21
+    s[:, :, 0, 0] = s[:, :, 1, 1] = s11
+    return s
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("run_dir", help="folder to write sparams.raw into")
+    args = ap.parse_args(argv)
+    freq = np.linspace(2.40e9, 2.50e9, 11)
+    w = np.arange(32)
+    err = 2.0 * np.sin(2 * np.pi * w / 7.0) + 0.03 * w      # about 1.4 deg rms plus a ramp
+    gain = -5.0 - 0.02 * w + 0.2 * np.cos(2 * np.pi * w / 5.0)
+    s = shifter_s(freq, err, gain, s11=0.08)
+    Path(args.run_dir).mkdir(parents=True, exist_ok=True)
+    print(write_sparams_raw(Path(args.run_dir) / "sparams.raw", freq, s))
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -1,0 +1,87 @@
+* switch_array: the 14 unit-cell switches of the coarse trombone (okaphase), the drawn core.
+*
+* Cell i (0..13, cell 0 next to the ports) joins line node A_i to B_i through SW1a (A_i-M_i) and SW1b
+* (M_i-B_i), and grounds its midpoint M_i through SW2. Modes (the decoder's rule, J = 3):
+*   connection  (i = k):            SW1 on,  SW2 off: A_k joined to B_k through 2 Ron
+*   propagation (i < k, k < i <= k+J): SW1 off, SW2 on:  A_i, B_i loaded by SW1 off, M_i grounded
+*   short       (i > k+J):          SW1 on,  SW2 on:  A_i and B_i grounded (ends the stub)
+*
+* Bulk switches as silicon has them (design review DR2, architecture risk R4): every switch sits in
+* its own p-well island inside one deep n-well; the island is its body, tied to VSS only through a
+* res_high_po, so the body floats at RF and the off switch's drain junction is seen in series with its
+* source junction. Each island's p-well to deep n-well junction and the deep n-well to substrate
+* junction are kit parasitic diodes here, with areas and perimeters from the planned geometry.
+* ad/as/pd/ps are given on every device (the kit's default is zero junction area).
+*
+* Sizes (first cut, schematic; areas are planned geometry until the core is drawn):
+*   fingers of wf = 6 um: the 5 to 7 um bin of nfet_01v8 holds every finger.
+*   SW1 (a and b): 32 fingers, W = 192 um, L = 0.15 um. Ron = 4.0 ohm at tt (764 ohm um, measured at
+*     Vgs = 1.8 V): the connection's 2 Ron = 8 ohm in a 70-ohm line costs 0.5 dB. Off, with gate and body
+*     floating, it loads A_i with 75 fF (section bench): a fifth of the 362 fF node. It was 40 fingers
+*     first; the off switch's loss (Q about 10 through its gate and body resistors) then gave 0.06 dB a
+*     node, a state-dependent loss that set the rms gain error (docs/design-notes.md).
+*   SW2: 48 fingers, W = 288 um. In a short it carries the current of both lines, so it is wider
+*     than SW1; off (only in the connection cell) it loads M_k, a fixed discontinuity in every state.
+*   Drain (fewer strips, nf/2 of them) on the line side A_i / B_i; the source side (nf/2 + 1 strips) at M_i.
+*   Gate resistor Rg: res_high_po w = 0.35, l = 105 / nf um (4.3 kohm for SW1, 3.1 kohm for SW2).
+*     The on gate holds about 1.75 fF per um of W (Cox W L + 2 overlaps): 0.34 pF for SW1, so with the
+*     driver's 0.4 kohm tau_g = 1.6 ns, under the 2 ns of DR9; SW2 1.8 ns. Off, the gate holds only
+*     its overlaps, so omega Rg Cg is about 9 there: the gate floats, if not far.
+*   Body resistor Rb: res_high_po w = 0.35, l = 192 / nf um (6.9 kohm for SW1, 4.9 kohm for SW2). The
+*     body holds the drain and source junctions and the island diode, about 1.15 fF per um of W:
+*     tau_b = 1.5 ns (SW1), 1.6 ns (SW2); omega Rb Cb = 23.
+*   Island (planned): x = nf * 0.44 + 1.5 um, y = wf + 1.5 um (fingers at 0.44 um pitch, a body tap along
+*     one side); its diode to the deep n-well has that area and perimeter.
+*   Deep n-well (planned): the 42 islands at twice their own area (n-well rings between them), 1900 um
+*     perimeter.
+*
+* Ports: A0..A13 B0..B13 G1_0..G1_13 G2_0..G2_13 VDD VSS. G1_i and G2_i are the driver outputs: each
+* gate resistor sits inside this block, at the gate. The deep n-well ties to VDD.
+.subckt switch_array A0 A1 A2 A3 A4 A5 A6 A7 A8 A9 A10 A11 A12 A13
++ B0 B1 B2 B3 B4 B5 B6 B7 B8 B9 B10 B11 B12 B13
++ G1_0 G1_1 G1_2 G1_3 G1_4 G1_5 G1_6 G1_7 G1_8 G1_9 G1_10 G1_11 G1_12 G1_13
++ G2_0 G2_1 G2_2 G2_3 G2_4 G2_5 G2_6 G2_7 G2_8 G2_9 G2_10 G2_11 G2_12 G2_13
++ VDD VSS
+Xc0 A0 B0 G1_0 G2_0 VDD VSS switch_cell
+Xc1 A1 B1 G1_1 G2_1 VDD VSS switch_cell
+Xc2 A2 B2 G1_2 G2_2 VDD VSS switch_cell
+Xc3 A3 B3 G1_3 G2_3 VDD VSS switch_cell
+Xc4 A4 B4 G1_4 G2_4 VDD VSS switch_cell
+Xc5 A5 B5 G1_5 G2_5 VDD VSS switch_cell
+Xc6 A6 B6 G1_6 G2_6 VDD VSS switch_cell
+Xc7 A7 B7 G1_7 G2_7 VDD VSS switch_cell
+Xc8 A8 B8 G1_8 G2_8 VDD VSS switch_cell
+Xc9 A9 B9 G1_9 G2_9 VDD VSS switch_cell
+Xc10 A10 B10 G1_10 G2_10 VDD VSS switch_cell
+Xc11 A11 B11 G1_11 G2_11 VDD VSS switch_cell
+Xc12 A12 B12 G1_12 G2_12 VDD VSS switch_cell
+Xc13 A13 B13 G1_13 G2_13 VDD VSS switch_cell
+* deep n-well (at VDD) to p-substrate (VSS): one diode for the whole well
+* area: twice the 42 islands' 5647 um2 (2 x 116.9 + 169.7 um2 a cell, x 14)
+Xdnw VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=11294 perim=1900
+.ends switch_array
+
+* One unit cell: SW1a (A-M), SW1b (M-B), SW2 (M-VSS), each a bulk switch in its own island.
+.subckt switch_cell A B G1 G2 DNW VSS
+Xsw1a A M G1 DNW VSS bulk_switch nf=32
+Xsw1b B M G1 DNW VSS bulk_switch nf=32
+Xsw2 VSS M G2 DNW VSS bulk_switch nf=48
+.ends switch_cell
+
+* A bulk switch: nfet_01v8 in its own p-well island, gate and body through res_high_po.
+* D is the line side (nf/2 drain strips), S the midpoint side (nf/2 + 1 strips).
+.subckt bulk_switch D S G DNW VSS nf=32
+.param wf = 6
+.param ix = {nf * 0.44 + 1.5}
+.param iy = {wf + 1.5}
+* the switch: fingers of 6 um, L = 0.15 um; strips 0.29 um wide between gates
+XM D gi S pw sky130_fd_pr__nfet_01v8 L=0.15 W={nf * wf} nf={nf}
++ ad={floor((nf + 1) / 2) * wf * 0.29} as={floor((nf + 2) / 2) * wf * 0.29}
++ pd={2 * floor((nf + 1) / 2) * (wf + 0.29)} ps={2 * floor((nf + 2) / 2) * (wf + 0.29)}
+* gate resistor: l = 105 / nf um, tau_g 1.6 to 1.8 ns (see the block's header)
+XRg G gi VSS sky130_fd_pr__res_high_po w=0.35 l={105 / nf}
+* body resistor to VSS: l = 192 / nf um, tau_b about 1.5 ns
+XRb pw VSS VSS sky130_fd_pr__res_high_po w=0.35 l={192 / nf}
+* island p-well to deep n-well junction, planned island area and perimeter
+XDpw pw DNW sky130_fd_pr__model__parasitic__diode_pw2dn area={ix * iy} perim={2 * (ix + iy)}
+.ends bulk_switch

@@ -1,0 +1,7 @@
+"""Puts the project root on sys.path so that the tests import okameas from the work tree."""
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))

@@ -1,0 +1,499 @@
+"""Tests of the transient measurement code (okameas.p1db, okameas.settle) and of the
+p1db and settle posts, on synthetic waveforms made here."""
+
+from __future__ import annotations
+
+import importlib.util
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from okameas.p1db import (  # noqa: E402
+    P1dBError, UnsettledLevelError, WindowError, fundamental, p1db,
+    read_level, source_peak_v, source_power_dbm)
+from okameas.settle import SettleError, rising_edges, settle_errors, wrap_deg  # noqa: E402
+
+F0 = 2.45e9
+W = 2 * math.pi * F0
+G = 0.5  # voltage gain of the synthetic amplifier from its input port (-6 dB power gain)
+VSAT = 0.45  # its tanh output limit, V
+
+
+def load_post(name):
+    spec = importlib.util.spec_from_file_location(name, ROOT / "benches" / f"{name}.py")
+    mod = importlib.util.module_from_spec(spec)
+    sys.modules[name] = mod  # dataclasses look their module up here
+    spec.loader.exec_module(mod)
+    return mod
+
+
+def nonuniform_time(t_end, h_min, h_max, seed):
+    """Random steps between h_min and h_max, ending exactly at t_end."""
+    rng = np.random.default_rng(seed)
+    h = rng.uniform(h_min, h_max, size=int(t_end / h_min) + 2)
+    t = np.concatenate(([0.0], np.cumsum(h)))
+    return np.append(t[t < t_end], t_end)
+
+
+def amp_out(vs, vsat=VSAT):
+    """Matched 50-ohm source into the amplifier: input vs/2, output vsat tanh(G vin / vsat)."""
+    return vsat * np.tanh(G * (vs / 2) / vsat)
+
+
+# --- fundamental --------------------------------------------------------------------------
+
+def test_fundamental_nonuniform_sine_amplitude_and_phase():
+    t = nonuniform_time(12 / F0, 0.2e-12, 1.5e-12, seed=1)
+    amp, ph = 0.7, math.radians(37.0)
+    v = 0.1 + amp * np.cos(W * t + ph) + 0.05 * np.cos(3 * W * t + 1.0)  # DC and 3rd rejected
+    a = fundamental(t, v, F0, 1.234e-9, 8)  # window starts between samples
+    assert abs(abs(a) / amp - 1) < 1e-4
+    assert abs(np.angle(a) - ph) < 1e-4
+
+
+def test_fundamental_window_past_data_raises():
+    t = nonuniform_time(5 / F0, 0.5e-12, 1.5e-12, seed=2)
+    v = np.cos(W * t)
+    with pytest.raises(WindowError):
+        fundamental(t, v, F0, 2 / F0, 4)  # ends at 6 cycles, data end at 5
+    with pytest.raises(WindowError):
+        fundamental(t, v, F0, -1e-12, 2)  # starts before the data
+
+
+def test_fundamental_coarse_data_raises():
+    t = np.linspace(0, 4 / F0, 4 * 16 + 1)  # 16 points a cycle: does not resolve the carrier
+    with pytest.raises(WindowError):
+        fundamental(t, np.cos(W * t), F0, 0.0, 2)
+
+
+# --- P1dB ---------------------------------------------------------------------------------
+
+LEVELS = [-20.0, -17.0, -14.0, -11.0, -8.0, -5.0, -2.0] + [3.0 + 0.5 * k for k in range(15)]
+N_CYC = 4
+
+
+def hand_p1db(levels, vsat=VSAT):
+    """The P1dB of the tanh amplifier from its describing function, by bisection.
+
+    Small-signal gain is the gain at the lowest level, as p1db() defines it.
+    """
+    th = np.linspace(0, 2 * np.pi, 4096, endpoint=False)
+
+    def gain_db(u):  # fundamental of tanh(u cos) over u, in dB (G factored out)
+        return 20 * math.log10(2 * np.mean(np.tanh(u * np.cos(th)) * np.cos(th)) / u)
+
+    def u_of(level):
+        return G * source_peak_v(level) / 2 / vsat
+
+    target = gain_db(u_of(min(levels))) - 1.0
+    lo, hi = u_of(min(levels)), 5.0
+    for _ in range(80):
+        mid = 0.5 * (lo + hi)
+        lo, hi = (mid, hi) if gain_db(mid) > target else (lo, mid)
+    return source_power_dbm(2 * vsat * lo / G)
+
+
+def level_run(level, drift_db=0.0, seed=0, vsat=VSAT):
+    """One level: time, source, output, t_end. drift_db: the output grows by this much from
+    the earlier window to the later one (an exponential envelope, so exactly this much)."""
+    t_end = 10 / F0
+    t = nonuniform_time(t_end, 0.3e-12, 1.5e-12, seed)
+    vs = source_peak_v(level) * np.cos(W * t)
+    vout = amp_out(vs, vsat)
+    if drift_db:
+        vout = vout * 10 ** (drift_db / (N_CYC / F0) * (t - t_end) / 20)
+    return t, vs, vout, t_end
+
+
+def sweep(levels, drift=None, vsat=VSAT):
+    """Gain and window change of each level, measured as the post does."""
+    drift = drift or {}
+    gains, changes = [], []
+    for k, lv in enumerate(levels):
+        t, vs, vout, t_end = level_run(lv, drift.get(lv, 0.0), seed=k, vsat=vsat)
+        r = read_level(t, vout, F0, t_end, N_CYC)
+        a_s = abs(fundamental(t, vs, F0, t_end - N_CYC / F0, N_CYC))
+        gains.append(20 * math.log10(r.late / a_s) + 10 * math.log10(4))
+        changes.append(r.change_db)
+    return gains, changes
+
+
+@pytest.fixture(scope="module")
+def settled_sweep():
+    return sweep(LEVELS)
+
+
+def test_read_level_steady_and_drifting():
+    t, vs, vout, t_end = level_run(0.0)
+    r = read_level(t, vout, F0, t_end, N_CYC)
+    assert abs(r.change_db) < 1e-3
+    assert r.early == pytest.approx(r.late, rel=1e-4)
+    t, vs, vout, t_end = level_run(0.0, drift_db=0.1)
+    assert read_level(t, vout, F0, t_end, N_CYC).change_db == pytest.approx(0.1, abs=1e-3)
+    with pytest.raises(WindowError):
+        read_level(t, vout, F0, t_end, 6)  # two windows of 6 cycles need 12, the run has 10
+
+
+def test_p1db_tanh_matches_hand_value(settled_sweep):
+    gains, changes = settled_sweep
+    r = p1db(LEVELS, gains, changes)
+    assert not r.lower_bound
+    assert abs(r.p1db_dbm - hand_p1db(LEVELS)) < 0.05
+    assert r.small_signal_gain_db == pytest.approx(20 * math.log10(G), abs=0.02)
+    assert r.compression_level_dbm > r.p1db_dbm
+    assert abs(r.compression_change_db) < 1e-3
+    assert not r.expanded
+
+
+def test_p1db_levels_in_any_order(settled_sweep):
+    gains, changes = settled_sweep
+    ref = p1db(LEVELS, gains, changes).p1db_dbm
+    order = np.random.default_rng(5).permutation(len(LEVELS))
+    shuffled = p1db(np.array(LEVELS)[order], np.array(gains)[order], np.array(changes)[order])
+    assert shuffled.p1db_dbm == pytest.approx(ref, abs=1e-12)
+
+
+def bracket(settled_sweep):
+    gains, changes = settled_sweep
+    upper = p1db(LEVELS, gains, changes).compression_level_dbm
+    return LEVELS[LEVELS.index(upper) - 1], upper
+
+
+@pytest.mark.parametrize("which", ["upper", "lower"])
+def test_unsettled_level_at_bracket_raises(settled_sweep, which):
+    lower, upper = bracket(settled_sweep)
+    bad = upper if which == "upper" else lower
+    gains, changes = sweep(LEVELS, drift={bad: 0.1})
+    with pytest.raises(UnsettledLevelError) as e:
+        p1db(LEVELS, gains, changes)
+    assert e.value.level_dbm == bad
+    assert e.value.change_db == pytest.approx(0.1, abs=2e-3)
+    assert f"{bad:+.2f} dBm" in str(e.value) and "+0.1" in str(e.value)
+
+
+def test_unsettled_level_below_bracket_raises(settled_sweep):
+    gains, changes = settled_sweep
+    changes = list(changes)
+    changes[LEVELS.index(-8.0)] = -0.1
+    with pytest.raises(UnsettledLevelError) as e:
+        p1db(LEVELS, gains, changes)
+    assert e.value.level_dbm == -8.0
+
+
+def test_unsettled_level_above_bracket_does_not_matter(settled_sweep):
+    lower, upper = bracket(settled_sweep)
+    above = LEVELS[LEVELS.index(upper) + 2]
+    gains, changes = sweep(LEVELS, drift={above: 0.1})
+    assert abs(changes[LEVELS.index(above)]) > 0.05
+    ref = p1db(LEVELS, *settled_sweep)
+    got = p1db(LEVELS, gains, changes)
+    assert got.p1db_dbm == pytest.approx(ref.p1db_dbm, abs=1e-6)
+    assert not got.lower_bound
+
+
+def test_no_compression_gives_highest_level_as_lower_bound():
+    levels = [-20.0, -15.0, -10.0, -5.0, -2.0]
+    gains, changes = sweep(levels)
+    r = p1db(levels, gains, changes)
+    assert r.lower_bound
+    assert r.p1db_dbm == -2.0
+    assert r.compression_level_dbm == -2.0
+
+
+def test_no_compression_with_an_unsettled_level_raises():
+    levels = [-20.0, -15.0, -10.0, -5.0, -2.0]
+    gains, changes = sweep(levels, drift={-2.0: 0.1})
+    with pytest.raises(UnsettledLevelError):
+        p1db(levels, gains, changes)
+
+
+def test_expansion_is_reported_not_refused():
+    levels = [-10.0, -5.0, 0.0, 3.0, 6.0]
+    gains = [-6.0, -5.75, -5.7, -6.4, -7.3]  # +0.3 dB, then 1 dB down between 3 and 6 dBm
+    r = p1db(levels, gains, [0.0] * 5)
+    assert r.expanded and r.expansion_db == pytest.approx(0.3)
+    assert r.expansion_level_dbm == 0.0
+    assert r.p1db_dbm == pytest.approx(3.0 + 3.0 * (-7.0 + 6.4) / (-7.3 + 6.4))
+
+
+def test_p1db_refuses_booleans_and_bad_input():
+    with pytest.raises(TypeError):
+        p1db([0.0, 1.0], [-6.0, -7.5], [True, True])
+    with pytest.raises(P1dBError):
+        p1db([0.0], [-6.0], [0.0])
+    with pytest.raises(P1dBError):
+        p1db([0.0, 0.0], [-6.0, -7.5], [0.0, 0.0])
+    with pytest.raises(P1dBError):
+        p1db([0.0, 1.0], [-6.0, float("nan")], [0.0, 0.0])
+
+
+# --- settle -------------------------------------------------------------------------------
+
+VDD = 1.8
+LOGIC_DELAY = 0.3e-9  # from the STROBE edge to the switches: the phase moves only after it
+
+
+def strobe_wave(t, rises, width=10e-9, edge=0.2e-9):
+    s = np.zeros_like(t)
+    for r in rises:
+        up = np.clip((t - (r - edge / 2)) / edge, 0, 1)
+        down = np.clip((t - (r + width - edge / 2)) / edge, 0, 1)
+        s += VDD * (up - down)
+    return s
+
+
+def settle_run(rises, t_end, phases_deg, steps, seed=3, width=10e-9, h=(0.5e-12, 3e-12)):
+    """A carrier whose phase, LOGIC_DELAY after each strobe rising edge k, jumps to
+    phases_deg[k+1] + delta_k and then settles exponentially: delta_k exp(-(t - t_k)/tau_k).
+    steps: [(delta_deg, tau)]."""
+    t = nonuniform_time(t_end, h[0], h[1], seed)
+    phi = np.full_like(t, math.radians(phases_deg[0]))
+    for k, (edge, (delta, tau)) in enumerate(zip(rises, steps)):
+        t_k = edge + LOGIC_DELAY
+        after = t >= t_k
+        phi[after] = math.radians(phases_deg[k + 1]) + math.radians(delta) * np.exp(-(t[after] - t_k) / tau)
+    vs = 0.02 * np.cos(W * t)
+    vout = 0.006 * np.cos(W * t + phi)
+    return t, vs, vout, strobe_wave(t, rises, width=width)
+
+
+# The phase moves by about a third of its residual across the 2-cycle window, so the image
+# term (at 2 f0) no longer integrates to zero: it shifts the reading by up to 0.02 deg,
+# depending on the carrier's phase in the window.
+ERR_TOL_DEG = 0.03
+
+
+def expected_err(delta, tau):
+    """delta exp(-(5 ns - LOGIC_DELAY) / tau), averaged over the 2-cycle window centred there:
+    the mean of an exponential over +-1/f0 is its centre value times sinh(x)/x, x = (1/f0)/tau."""
+    x = (1 / F0) / tau
+    return delta * math.exp(-(5e-9 - LOGIC_DELAY) / tau) * math.sinh(x) / x
+
+
+def test_wrap_deg():
+    assert wrap_deg(180.0) == 180.0
+    assert wrap_deg(-180.0) == 180.0
+    assert wrap_deg(190.0) == pytest.approx(-170.0)
+    assert wrap_deg(-190.0) == pytest.approx(170.0)
+    assert wrap_deg(540.0) == 180.0
+
+
+@pytest.mark.parametrize("steps", [
+    [(-40.0, 1.5e-9), (25.0, 2.5e-9)],  # the larger error on the second transition
+    [(25.0, 2.5e-9), (-40.0, 1.5e-9)],  # and on the first
+])
+def test_settle_known_error_at_5ns_both_orders(steps):
+    rises = [10e-9, 50e-9]
+    # phases near +-180 deg: the difference must be wrapped
+    t, vs, vout, st = settle_run(rises, 90e-9, [175.0, -173.75, 175.0], steps)
+    trs = settle_errors(t, vs, vout, st, VDD, F0)
+    assert len(trs) == 2
+    for tr, edge in zip(trs, rises):
+        assert tr.edge_s == pytest.approx(edge, abs=1e-12)
+    assert trs[0].phase_final_deg == pytest.approx(-173.75, abs=1e-3)
+    assert trs[1].phase_final_deg == pytest.approx(175.0, abs=1e-3)
+    for tr, (delta, tau) in zip(trs, steps):
+        assert tr.err_deg == pytest.approx(expected_err(delta, tau), abs=ERR_TOL_DEG)
+    post = load_post("settle_post")
+    plot = SimpleNamespace(name="Transient Analysis", vectors={
+        "time": t, "v(vs)": vs, "v(vout)": vout, "v(strobe)": st, "vdd": np.r_[VDD, np.zeros(t.size - 1)]})
+    lines = dict(line.split(" = ") for line in post.analyse([plot]) if " = " in line)
+    worst = max(abs(expected_err(*s)) for s in steps)
+    assert float(lines["phase_err_5ns_deg"]) == pytest.approx(worst, abs=ERR_TOL_DEG)
+    assert float(lines["settle_err_0_to_31_deg"]) == pytest.approx(expected_err(*steps[0]), abs=ERR_TOL_DEG)
+    assert float(lines["settle_err_31_to_0_deg"]) == pytest.approx(expected_err(*steps[1]), abs=ERR_TOL_DEG)
+
+
+@pytest.mark.parametrize("rises", [[10e-9], [10e-9, 40e-9, 70e-9], []])
+def test_settle_other_than_two_edges_raises(rises):
+    t, vs, vout, st = settle_run(rises, 90e-9, [0.0] * (len(rises) + 1), [(5.0, 1e-9)] * len(rises))
+    with pytest.raises(SettleError, match=f"found {len(rises)} STROBE rising edges"):
+        settle_errors(t, vs, vout, st, VDD, F0)
+
+
+def test_rising_edges_ignores_ringing_at_threshold():
+    t = np.linspace(0, 10e-9, 10001)
+    s = strobe_wave(t, [2e-9], width=5e-9)
+    ring = (t > 2.1e-9) & (t < 2.5e-9)
+    s[ring] = 0.5 * VDD + 0.05 * VDD * np.sin(2 * np.pi * 20e9 * t[ring])  # dithers about vdd/2
+    assert rising_edges(t, s, 0.5 * VDD, 0.1 * VDD) == pytest.approx([2e-9], abs=1e-12)
+
+
+def test_settle_run_too_short_raises():
+    steps = [(20.0, 1e-9), (-20.0, 1e-9)]
+    # the run ends 4 ns after the second edge: no room for the window at 5 ns
+    t, vs, vout, st = settle_run([10e-9, 40e-9], 44e-9, [0.0, 10.0, 0.0], steps)
+    with pytest.raises(SettleError, match="too short"):
+        settle_errors(t, vs, vout, st, VDD, F0)
+    # the second edge 5.5 ns after the first: its final window overlaps the 5 ns one
+    t, vs, vout, st = settle_run([10e-9, 15.5e-9], 40e-9, [0.0, 10.0, 0.0], steps, width=3e-9)
+    with pytest.raises(SettleError, match="too short"):
+        settle_errors(t, vs, vout, st, VDD, F0)
+
+
+def test_settle_post_wants_one_plot():
+    post = load_post("settle_post")
+    t, vs, vout, st = settle_run([10e-9, 50e-9], 90e-9, [0.0, 10.0, 0.0], [(5.0, 1e-9)] * 2)
+    plot = SimpleNamespace(name="Transient Analysis", vectors={
+        "time": t, "vs": vs, "vout": vout, "strobe": st, "vdd": np.array([VDD])})
+    with pytest.raises(post.PostError, match="one transient plot"):
+        post.analyse([plot, plot])
+
+
+# --- the p1db post on synthetic plots -------------------------------------------------------
+
+POST_LEVELS = [-20.0, -10.0, -4.0] + [0.5 * k for k in range(19)]  # 0 to 9 dBm
+POST_VSAT = {0: VSAT, 31: 0.38}
+POST_N = 5  # 2.04 ns windows: at least one 2 ns time constant
+
+
+def post_time(t_end, n):
+    """Coarse steps up to the windows, then 48 points a cycle through both windows."""
+    first = t_end - 2 * n / F0
+    coarse = np.arange(0.0, first - 0.5e-9, 1e-9)
+    fine = np.linspace(first - 0.2e-9, t_end, int((t_end - first + 0.2e-9) * F0 * 48) + 1)
+    return np.concatenate((coarse, fine))
+
+
+def post_plot(state, level, t_end=25e-9, n=POST_N, drift_db=0.0, vs_scale=1.0):
+    t = post_time(t_end, n)
+    vs = source_peak_v(level) * vs_scale * np.cos(W * t)
+    vout = amp_out(vs / vs_scale, POST_VSAT[state])
+    if drift_db:
+        vout = vout * 10 ** (drift_db / (n / F0) * (t - t_end) / 20)
+
+    def const(x):
+        return np.r_[x, np.zeros(t.size - 1)]  # as ngspice writes a length-1 vector
+    return SimpleNamespace(name="Transient Analysis", vectors={
+        "time": t, "v(vs)": vs, "v(vout)": vout, "state": const(state), "level_dbm": const(level),
+        "t_end": const(t_end), "n_cycles": const(n)})
+
+
+def post_plots(levels=POST_LEVELS, **kw):
+    return [post_plot(s, lv, **kw) for s in (0, 31) for lv in levels]
+
+
+def figures(lines):
+    return {k: float(v) for k, v in (ln.split(" = ") for ln in lines if not ln.startswith("note:"))}
+
+
+def test_p1db_post_prints_both_states_and_the_lower():
+    post = load_post("p1db_post")
+    lines = post.analyse(post_plots())
+    fig = figures(lines)
+    assert set(fig) == {"p1db_in_dbm", "p1db_state0_dbm", "p1db_state31_dbm",
+                        "p1db_window_change_state0_db", "p1db_window_change_state31_db"}
+    assert fig["p1db_state0_dbm"] == pytest.approx(hand_p1db(POST_LEVELS, POST_VSAT[0]), abs=0.05)
+    assert fig["p1db_state31_dbm"] == pytest.approx(hand_p1db(POST_LEVELS, POST_VSAT[31]), abs=0.05)
+    assert fig["p1db_in_dbm"] == min(fig["p1db_state0_dbm"], fig["p1db_state31_dbm"])
+    assert 0 <= fig["p1db_window_change_state0_db"] < 1e-3
+    notes = [ln for ln in lines if ln.startswith("note:")]
+    assert sum(n.startswith(("note: state 0 level", "note: state 31 level")) for n in notes) \
+        == 2 * len(POST_LEVELS)
+    assert not any(" = " in n for n in notes)  # a note is never read as a figure
+
+
+def test_p1db_post_lower_bound_note():
+    post = load_post("p1db_post")
+    plots = [p for p in post_plots() if p.vectors["level_dbm"][0] <= 2.0]
+    lines = post.analyse(plots)
+    assert figures(lines)["p1db_in_dbm"] == 2.0
+    assert any("lower bound" in ln for ln in lines)
+
+
+def test_p1db_post_missing_state_or_plot_fails():
+    post = load_post("p1db_post")
+    plots = post_plots()
+    with pytest.raises(post.PostError, match="state 31"):
+        post.analyse([p for p in plots if p.vectors["state"][0] == 0])
+    with pytest.raises(post.PostError, match="no plot for level"):
+        post.analyse(plots[:-1])
+
+
+def test_p1db_post_unsettled_bracket_fails():
+    post = load_post("p1db_post")
+    plots = post_plots()
+    plots[POST_LEVELS.index(6.5)] = post_plot(0, 6.5, drift_db=0.1)  # state 0's bracket
+    with pytest.raises(post.PostError, match=r"state 0: level \+6.50 dBm is not settled"):
+        post.analyse(plots)
+
+
+def test_p1db_post_short_run_or_wrong_source_fails():
+    post = load_post("p1db_post")
+    with pytest.raises(post.PostError, match="ten time constants"):
+        post.analyse([post_plot(0, 0.0, t_end=15e-9)])
+    with pytest.raises(post.PostError, match="shorter than a time constant"):
+        post.analyse([post_plot(0, 0.0, n=4)])
+    with pytest.raises(post.PostError, match="source vs"):
+        post.analyse([post_plot(0, 0.0, vs_scale=2.0)])
+
+
+# --- the posts end to end, through okameas.rawfile --------------------------------------------
+
+def write_ascii_raw(path, plots):
+    """An ngspice ASCII raw file (as `set filetype=ascii`, `set appendwrite` write it)."""
+    with open(path, "w") as f:
+        for p in plots:
+            names = list(p.vectors)
+            n = p.vectors["time"].size
+            f.write("Title: synthetic\nDate: none\nPlotname: Transient Analysis\nFlags: real\n")
+            f.write(f"No. Variables: {len(names)}\nNo. Points: {n}\nVariables:\n")
+            for i, nm in enumerate(names):
+                kind = "time" if nm == "time" else ("voltage" if nm.startswith("v(") else "notype dims=1")
+                f.write(f"\t{i}\t{nm}\t{kind}\n")
+            f.write("Values:\n")
+            cols = [p.vectors[nm] for nm in names]
+            for k in range(n):
+                f.write(f" {k}\t{cols[0][k]:.15e}\n")
+                for c in cols[1:]:
+                    f.write(f"\t{c[k]:.15e}\n")
+                f.write("\n")
+
+
+def run_post(name, raw):
+    env = {k: v for k, v in os.environ.items() if k != "SIGNOFF_DIR"}
+    return subprocess.run([sys.executable, str(ROOT / "benches" / f"{name}.py"), str(raw)],
+                          capture_output=True, text=True, env=env, timeout=120)
+
+
+def test_p1db_post_end_to_end_and_truncated(tmp_path):
+    raw = tmp_path / "p1db.raw"
+    write_ascii_raw(raw, post_plots(levels=[-20.0, 0.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0, 8.0]))
+    ok = run_post("p1db_post", raw)
+    assert ok.returncode == 0, ok.stderr
+    assert "p1db_in_dbm = " in ok.stdout
+    text = raw.read_text()
+    cut = tmp_path / "cut.raw"
+    cut.write_text(text[: len(text) - 2000])
+    bad = run_post("p1db_post", cut)
+    assert bad.returncode != 0
+    assert " = " not in bad.stdout
+    assert bad.stderr.strip()
+
+
+def test_settle_post_end_to_end_and_truncated(tmp_path):
+    t, vs, vout, st = settle_run([10e-9, 30e-9], 50e-9, [0.0, 10.0, 0.0], [(5.0, 1e-9)] * 2,
+                                 h=(3e-12, 8e-12))
+    vd = np.r_[VDD, np.zeros(t.size - 1)]
+    plot = SimpleNamespace(name="Transient Analysis", vectors={
+        "time": t, "v(vs)": vs, "v(vout)": vout, "v(strobe)": st, "vdd": vd})
+    raw = tmp_path / "settle.raw"
+    write_ascii_raw(raw, [plot])
+    ok = run_post("settle_post", raw)
+    assert ok.returncode == 0, ok.stderr
+    assert "phase_err_5ns_deg = " in ok.stdout
+    text = raw.read_text()
+    cut = tmp_path / "cut.raw"
+    cut.write_text(text[: len(text) // 2])
+    bad = run_post("settle_post", cut)
+    assert bad.returncode != 0
+    assert " = " not in bad.stdout

@@ -17,14 +17,13 @@ constant long, so that the agreement bounds the drift per time constant.
 from __future__ import annotations
 
 import math
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from okameas.transient_post import PostError, constant, run, vector  # noqa: E402
 
 from okameas.p1db import (  # noqa: E402
     SETTLE_TOL_DB, MeasurementError, P1dBResult, fundamental, p1db, read_level, source_power_dbm)
@@ -37,26 +36,6 @@ N_TAU = 10  # DR9: read a level only after ten time constants
 # agreeing within 0.05 dB bound the drift per time constant, not per fraction of one.
 MIN_WINDOW_S = TAU_MAX_S
 SOURCE_TOL_DB = 0.1  # the measured source must match level_dbm (catches a wrong amplitude)
-
-
-class PostError(Exception):
-    """The raw file does not hold what the bench needs."""
-
-
-def vector(plot, name: str) -> np.ndarray:
-    """A vector of the plot by name; ngspice writes voltage vectors made by let as v(name)."""
-    for key in (name, f"v({name})"):
-        if key in plot.vectors:
-            return np.asarray(plot.vectors[key], dtype=float)
-    raise PostError(f"plot '{plot.name}' has no vector '{name}' (has: {', '.join(sorted(plot.vectors))})")
-
-
-def constant(plot, name: str) -> float:
-    """A constant vector's value: its first point (ngspice pads a length-1 vector with zeros)."""
-    v = vector(plot, name)
-    if v.size < 1 or not math.isfinite(v[0]):
-        raise PostError(f"plot '{plot.name}': constant '{name}' is empty or not finite")
-    return float(v[0])
 
 
 @dataclass(frozen=True)
@@ -176,32 +155,8 @@ def analyse(plots) -> list[str]:
     return lines
 
 
-def raw_path(argv: list[str]) -> Path:
-    d = os.environ.get("SIGNOFF_DIR")
-    if d:
-        return Path(d) / "p1db.raw"
-    if len(argv) > 1:
-        return Path(argv[1])
-    raise PostError("no raw file: set SIGNOFF_DIR or give the raw file as the first argument")
-
-
 def main(argv: list[str]) -> int:
-    try:
-        path = raw_path(argv)
-        try:
-            from okameas.rawfile import RawFileError, read_raw
-        except ImportError as e:
-            raise PostError(f"cannot import okameas.rawfile: {e}") from e
-        try:
-            plots = read_raw(str(path))
-        except (RawFileError, OSError) as e:
-            raise PostError(str(e) if str(path) in str(e) else f"{path}: {e}") from e
-        lines = analyse(plots)
-    except (PostError, MeasurementError) as e:
-        print(f"p1db_post: {e}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
+    return run("p1db_post", "p1db.raw", analyse, argv)
 
 
 if __name__ == "__main__":

@@ -13,40 +13,16 @@ non-zero.
 
 from __future__ import annotations
 
-import math
-import os
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from okameas.p1db import MeasurementError  # noqa: E402
+from okameas.transient_post import PostError, constant, run, vector  # noqa: E402
 from okameas.settle import SETTLE_DELAY_S, WINDOW_CYCLES, settle_errors  # noqa: E402
 
 F0 = 2.45e9  # carrier, Hz
 TRANSITIONS = ("0_to_31", "31_to_0")  # the deck's order of strobes
-
-
-class PostError(Exception):
-    """The raw file does not hold what the bench needs."""
-
-
-def vector(plot, name: str) -> np.ndarray:
-    """A vector of the plot by name; ngspice writes voltage vectors made by let as v(name)."""
-    for key in (name, f"v({name})"):
-        if key in plot.vectors:
-            return np.asarray(plot.vectors[key], dtype=float)
-    raise PostError(f"plot '{plot.name}' has no vector '{name}' (has: {', '.join(sorted(plot.vectors))})")
-
-
-def constant(plot, name: str) -> float:
-    """A constant vector's value: its first point (ngspice pads a length-1 vector with zeros)."""
-    v = vector(plot, name)
-    if v.size < 1 or not math.isfinite(v[0]):
-        raise PostError(f"plot '{plot.name}': constant '{name}' is empty or not finite")
-    return float(v[0])
 
 
 def analyse(plots) -> list[str]:
@@ -69,32 +45,8 @@ def analyse(plots) -> list[str]:
     return lines
 
 
-def raw_path(argv: list[str]) -> Path:
-    d = os.environ.get("SIGNOFF_DIR")
-    if d:
-        return Path(d) / "settle.raw"
-    if len(argv) > 1:
-        return Path(argv[1])
-    raise PostError("no raw file: set SIGNOFF_DIR or give the raw file as the first argument")
-
-
 def main(argv: list[str]) -> int:
-    try:
-        path = raw_path(argv)
-        try:
-            from okameas.rawfile import RawFileError, read_raw
-        except ImportError as e:
-            raise PostError(f"cannot import okameas.rawfile: {e}") from e
-        try:
-            plots = read_raw(str(path))
-        except (RawFileError, OSError) as e:
-            raise PostError(str(e) if str(path) in str(e) else f"{path}: {e}") from e
-        lines = analyse(plots)
-    except (PostError, MeasurementError) as e:
-        print(f"settle_post: {e}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
+    return run("settle_post", "settle.raw", analyse, argv)
 
 
 if __name__ == "__main__":

@@ -54,34 +54,10 @@ foreach wd 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 2
   op
   let word = $wd
   let vdd = v(vdd)
-  let sw1_0 = v(xdut.g1_0)
-  let sw1_1 = v(xdut.g1_1)
-  let sw1_2 = v(xdut.g1_2)
-  let sw1_3 = v(xdut.g1_3)
-  let sw1_4 = v(xdut.g1_4)
-  let sw1_5 = v(xdut.g1_5)
-  let sw1_6 = v(xdut.g1_6)
-  let sw1_7 = v(xdut.g1_7)
-  let sw1_8 = v(xdut.g1_8)
-  let sw1_9 = v(xdut.g1_9)
-  let sw1_10 = v(xdut.g1_10)
-  let sw1_11 = v(xdut.g1_11)
-  let sw1_12 = v(xdut.g1_12)
-  let sw1_13 = v(xdut.g1_13)
-  let sw2_0 = v(xdut.g2_0)
-  let sw2_1 = v(xdut.g2_1)
-  let sw2_2 = v(xdut.g2_2)
-  let sw2_3 = v(xdut.g2_3)
-  let sw2_4 = v(xdut.g2_4)
-  let sw2_5 = v(xdut.g2_5)
-  let sw2_6 = v(xdut.g2_6)
-  let sw2_7 = v(xdut.g2_7)
-  let sw2_8 = v(xdut.g2_8)
-  let sw2_9 = v(xdut.g2_9)
-  let sw2_10 = v(xdut.g2_10)
-  let sw2_11 = v(xdut.g2_11)
-  let sw2_12 = v(xdut.g2_12)
-  let sw2_13 = v(xdut.g2_13)
+  foreach i 0 1 2 3 4 5 6 7 8 9 10 11 12 13
+    let sw1_$i = v(xdut.g1_$i)
+    let sw2_$i = v(xdut.g2_$i)
+  end
   let f11_byp = v(xdut.f11_byp)
   let f11_cap = v(xdut.f11_cap)
   let f22_byp = v(xdut.f22_byp)

@@ -8,9 +8,11 @@ checks the run and every gate against the configuration rule, and prints the
 figures as `name = number`, then notes naming the picks. Writes state_WW.s2p per
 state and phase_error.csv (e_w in deg, per frequency) into RUN_DIR.
 
-Exit status: 0 with figures; 1 when a gate differs from the rule (every
-differing gate printed, no figure); 2 on any other error (message on stderr, no
-figure). The work is in okameas.
+Prints gate_failures = N first, the figure of the row sparams_gates. When a gate
+differs from the rule it prints every differing gate and that count, and no RF
+figure (so every RF row of the run goes unmeasured and the gate row fails), with
+exit status 0. Exit status 2 on any other error (message on stderr, no figure).
+The work is in okameas.
 """
 import os
 import sys

@@ -63,10 +63,13 @@ def main(run_dir) -> int:
         _err(str(exc))
         return 2
     if run.gate_failures:
+        # The count is the figure of its own row (sparams_gates); no RF figure is printed, so every
+        # RF row of this run is unmeasured, and the gate row fails.
         for line in run.gate_failures:
             print(f"gate check: {line}")
-        _err(f"{len(run.gate_failures)} gate(s) differ from the configuration rule; no figure printed")
-        return 1
+        print(format_figure("gate_failures", len(run.gate_failures)))
+        _err(f"{len(run.gate_failures)} gate(s) differ from the configuration rule; no RF figure printed")
+        return 0
     try:
         figs = figures(run.networks)
     except ValueError as exc:
@@ -82,6 +85,7 @@ def main(run_dir) -> int:
         _err(f"writing results into {run_dir}: {exc}")
         return 2
 
+    print(format_figure("gate_failures", 0))
     for name in JUDGED + INFO:
         print(format_figure(name, figs[name]))
     print(f"note: worst rms phase error at {_ghz(figs['phase_rms_freq_hz'])}; largest deviation "

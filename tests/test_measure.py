@@ -378,9 +378,11 @@ def test_post_prints_figures(tmp_path, good_text):
     assert res.returncode == 0, res.stderr
     lines = figure_lines(res.stdout)
     names = [ln.split("=")[0].strip() for ln in lines]
-    assert names == ["phase_rms_deg", "gain_rms_db", "il_avg_db", "s11_db", "s22_db",
+    assert names == ["gate_failures", "phase_rms_deg", "gain_rms_db", "il_avg_db", "s11_db", "s22_db",
                      "phase_rms_ref0_deg", "phase_ramp_pct", "phase_residual_rms_deg"]
     got = {n: float(ln.split("=")[1]) for n, ln in zip(names, lines)}
+    assert got.pop("gate_failures") == 0
+    names = names[1:]
     s = shifter()
     ref = figures([skrf.Network(frequency=skrf.Frequency.from_f(FREQ, unit="Hz"), s=s[w], z0=50)
                    for w in range(32)])
@@ -444,9 +446,10 @@ def test_post_gate_swap_prints_no_figure(tmp_path, capsys):
     gates = {5: {"f11_byp": 1.8, "f11_cap": 0.0}, 22: {"sw1_6": 1.8}}
     (tmp_path / "sparams.raw").write_text(synth.sparams_raw_text(FREQ, shifter(), gates=gates))
     res = post_inproc(tmp_path, capsys)
-    assert res.returncode == 1
-    assert figure_lines(res.stdout) == []
-    out = res.stdout.splitlines()
+    # The gate count is the figure of its own row; no RF figure is printed.
+    assert res.returncode == 0
+    assert figure_lines(res.stdout) == ["gate_failures = 3.000000"]
+    out = [ln for ln in res.stdout.splitlines() if ln.startswith("gate check:")]
     assert len(out) == 3
     assert any("word  5" in ln and "f11_byp" in ln for ln in out)
     assert any("word  5" in ln and "f11_cap" in ln for ln in out)
@@ -558,6 +561,7 @@ def test_post_on_ngspice_run(ngspice_run):
     res = run_post(ngspice_run)
     assert res.returncode == 0, res.stderr
     got = {ln.split("=")[0].strip(): float(ln.split("=")[1]) for ln in figure_lines(res.stdout)}
+    assert got.pop("gate_failures") == 0
     tau0 = STEP_DEG / 360.0 / F0
     ref = figures([skrf.Network(frequency=skrf.Frequency.from_f(FREQ, unit="Hz"),
                                 s=line_s(FREQ, TD0 + w * tau0), z0=50) for w in range(32)])

@@ -1,0 +1,53 @@
+# okaphase: the project's make targets. Run from the project's root.
+#
+#   make sparams    the main job: the 32-state S-parameter bench at typical (schematic), then its
+#                   phase and insertion-loss plots in docs/img/
+#   make test       the measurement code's tests (pytest), the generated ctrl netlists against a fresh
+#                   run of their generator, and the decoder bench
+#   make signoff    the whole sign-off (signoff run), then the pending list
+#   make section    the section bench at tt, slow and fast (the node's capacitance split, R1)
+#   make ctrl, ctrl-check, decoder, decoder-fault: see mk/ctrl.mk
+#
+# Python packages (pinned in requirements.txt) go into build/venv, made on first use; signoff's post
+# scripts run "python3", so every target here puts build/venv/bin first on PATH.
+
+SHELL := /bin/bash
+VENV := build/venv
+STAMP := $(VENV)/.installed
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export TMPDIR := /tmp
+SIGNOFF ?= signoff
+CONFIG := signoff/okaphase.toml
+SPARAMS_RUN := build/signoff/okaphase.sim.sparams/spec/sparams/tt
+
+.PHONY: all sparams test signoff section venv
+
+all: test
+
+$(STAMP): requirements.txt
+	@command -v python3 >/dev/null || { echo "make: python3 is not installed" >&2; exit 1; }
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt
+	touch $@
+
+venv: $(STAMP)
+
+sparams: $(STAMP)
+	$(SIGNOFF) sim $(CONFIG) sparams --corner tt --samples 0
+	mkdir -p docs/img
+	python3 -m okameas.plots $(SPARAMS_RUN) docs/img --label "sparams bench, tt, schematic"
+
+test: $(STAMP)
+	python3 -m pytest -q tests
+	$(MAKE) --no-print-directory ctrl-check
+	$(MAKE) --no-print-directory decoder
+
+signoff: $(STAMP)
+	$(SIGNOFF) run $(CONFIG)
+	@echo "---- signoff/pending ----"
+	@cat signoff/pending
+
+section:
+	for c in tt slow fast; do $(SIGNOFF) sim $(CONFIG) section --corner $$c || exit 1; done
+
+include mk/ctrl.mk

@@ -1,0 +1,45 @@
+* settle: okaphase phase settling after the strobe (stretch row: within 2 deg 5 ns after STROBE rises)
+*
+* A small 2.45 GHz carrier (-20 dBm available) at port 1, port 2 into 50 ohm. The host's sequence:
+*   RST_N low 0 to 5 ns (state 0); WORD = 31 from 10 ns; STROBE high 20 to 30 ns (0 to 31);
+*   WORD = 0 from 40 ns, while STROBE is low (the latches must hold 31); STROBE high 60 to 70 ns (31 to 0);
+*   end at 100 ns.
+* The post (benches/settle_post.py) takes the output phase against the source from two carrier cycles
+* centred 5 ns after each rising edge, and the final phase from the last two cycles before the next
+* edge (or the end), and prints the larger error. The 35 ns after each edge are more than ten of the
+* switches' 2 ns time constants (DR9), so the final phase is settled.
+* Gear integration: with the default trapezoidal rule the slow corner's run stopped at 40 ns, where
+* WORD changes, with "timestep too small" (docs/design-notes.md, note 4).
+* Step at most 10 ps. Every PWL source runs past the end (200 ns): a source whose last point falls
+* inside the run left ngspice a timestep too small at the last step. Output: settle.raw (time, vs, vout, strobe, vdd).
+.include spice/trombone.spice
+.include spice/okaphase.spice
+
+Vdd vdd 0 dc {vdd}
+Vrst rst 0 pwl(0 0 5n 0 5.1n {vdd} 200n {vdd})
+Vstb stb 0 pwl(0 0 20n 0 20.1n {vdd} 30n {vdd} 30.1n 0 60n 0 60.1n {vdd} 70n {vdd} 70.1n 0 200n 0)
+Vw0 w0 0 pwl(0 0 10n 0 10.1n {vdd} 40n {vdd} 40.1n 0 200n 0)
+Vw1 w1 0 pwl(0 0 10n 0 10.1n {vdd} 40n {vdd} 40.1n 0 200n 0)
+Vw2 w2 0 pwl(0 0 10n 0 10.1n {vdd} 40n {vdd} 40.1n 0 200n 0)
+Vw3 w3 0 pwl(0 0 10n 0 10.1n {vdd} 40n {vdd} 40.1n 0 200n 0)
+Vw4 w4 0 pwl(0 0 10n 0 10.1n {vdd} 40n {vdd} 40.1n 0 200n 0)
+* -20 dBm available: Vs = sqrt(8 x 50 x 10 uW) = 63.2 mV
+Vs1 src1 0 dc 0 sin(0 0.0632 2.45e9)
+R1 src1 prt1 50
+R2 prt2 0 50
+Xdut prt1 prt2 w0 w1 w2 w3 w4 stb rst vdd 0 okaphase
+
+.option method=gear
+
+.control
+set filetype=ascii
+shell rm -f settle.raw
+tran 5p 100n 0 10p
+let vs = v(src1)
+let vout = v(prt2)
+let strobe = v(stb)
+let vdd = v(vdd)
+write settle.raw time vs vout strobe vdd
+echo "settle: written to settle.raw"
+.endc
+.end

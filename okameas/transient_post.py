@@ -1,0 +1,61 @@
+"""What the transient benches' post scripts share: reading the run's raw file, its vectors, and the
+exit rules (figures on stdout and status 0; otherwise a message on stderr, no figure, status 1)."""
+
+from __future__ import annotations
+
+import math
+import os
+import sys
+from pathlib import Path
+from typing import Callable
+
+import numpy as np
+
+from okameas.p1db import MeasurementError
+from okameas.rawfile import RawFileError, read_raw
+
+
+class PostError(Exception):
+    """The raw file does not hold what the bench needs."""
+
+
+def vector(plot, name: str) -> np.ndarray:
+    """A vector of the plot by name; ngspice writes voltage vectors made by let as v(name)."""
+    for key in (name, f"v({name})"):
+        if key in plot.vectors:
+            return np.asarray(plot.vectors[key], dtype=float)
+    raise PostError(f"plot '{plot.name}' has no vector '{name}' (has: {', '.join(sorted(plot.vectors))})")
+
+
+def constant(plot, name: str) -> float:
+    """A constant vector's value: its first point (ngspice pads a length-1 vector with zeros)."""
+    v = vector(plot, name)
+    if v.size < 1 or not math.isfinite(v[0]):
+        raise PostError(f"plot '{plot.name}': constant '{name}' is empty or not finite")
+    return float(v[0])
+
+
+def raw_path(argv: list[str], raw_name: str) -> Path:
+    """$SIGNOFF_DIR/raw_name, or the raw file named as the first argument."""
+    d = os.environ.get("SIGNOFF_DIR")
+    if d:
+        return Path(d) / raw_name
+    if len(argv) > 1:
+        return Path(argv[1])
+    raise PostError("no raw file: set SIGNOFF_DIR or give the raw file as the first argument")
+
+
+def run(tool: str, raw_name: str, analyse: Callable[[list], list[str]], argv: list[str]) -> int:
+    """Read the raw file, analyse its plots, print the lines; any fault: stderr, no figure, status 1."""
+    try:
+        path = raw_path(argv, raw_name)
+        try:
+            plots = read_raw(str(path))
+        except (RawFileError, OSError) as e:
+            raise PostError(str(e) if str(path) in str(e) else f"{path}: {e}") from e
+        lines = analyse(plots)
+    except (PostError, MeasurementError) as e:
+        print(f"{tool}: {e}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0

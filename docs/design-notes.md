@@ -1,0 +1,114 @@
+# okaphase: design notes
+
+Each design failure met while building okaphase, with its cause and its fix (or why it stays open).
+Figures name the bench and corner that made them; "schematic" means the hand-written netlists with
+estimated wiring (no core drawn yet).
+
+## 1. The corner moves every part of a line node alike (risk R1): phase_rms misses at slow and fast
+
+- Seen: section bench (`make section`), node of cell 5 in propagation mode, schematic:
+
+  | part of the node | tt (fF) | slow | fast |
+  |---|---|---|---|
+  | MIM (cap_mim_m3_1, 11.5 um square) | 271.4 | +13.3 % | -12.4 % |
+  | off SW1, whole (gate and body floating), measured | 75.9 | +11.9 % | -12.8 % |
+  | of which overlap, node-effective estimate | 26.2 | +22 % | +2 % |
+  | of which junction, node-effective estimate | 48.2 | +28 % | -18 % |
+  | island diode (an element on the body node, not at the line) | 40.0 | +26 % | -26 % |
+  | wiring estimate (no corner in the model) | 15.0 | 0 | 0 |
+  | node total | 362.3 | +12.5 % | -12.0 % |
+  | phase per section (22.5 deg target) | 22.51 deg | 23.89 deg, +6.2 % | 21.10 deg, -6.2 % |
+
+  The two node-effective estimates (element value times the fraction of the line's swing across it)
+  add up to the measured switch load within 2 % at tt, but overshoot it by 10 % at slow: they show
+  the trend, not an exact split. Run: `signoff sim signoff/okaphase.toml section --corner C`.
+  sparams bench, slow: phase_rms_deg = 6.83 with a ramp of +6.4 % of delay and 0.61 deg rms left
+  after it: the ramp alone is over the 6 deg limit.
+- Cause: the architecture (R1, DR1) expected the switch's share of the node to move little, since its
+  overlap (cgdo) moves only -3.5 % / +3.7 %. In the kit's models the off switch, with its gate and body
+  floating, loads the line mostly through its drain junction, in series with the floating body: the
+  n+ junctions move +15.6 % / -16.3 % and more with temperature (+4.6 % at 85 C), and even the
+  node-effective overlap moves with the corner, because the floating gate's divider (cgd against
+  cgs and cgb) shifts. So the node moves about as the MIM does, whatever the share: a quarter of
+  overlap in the node does not exist in this kit at L = 0.15 um (the junction per um of width is
+  larger than the overlap per um, for the smallest drain the rules allow).
+- The switch's share does not change it. The section bench, run on copies of switch_array with SW1 at
+  16, 32 and 64 fingers (MIM unchanged), moved the node total at slow / fast by +12.5 % / -11.9 %,
+  +12.5 % / -12.0 % and +12.4 % / -12.1 %: at one sixth or at one third of the node, the off switch
+  moves as the MIM does.
+- Checked and rejected (hand analysis, section bench numbers):
+  - a resistor-dependent part of the node (the gate or body resistor near omega R C = 1, where its
+    res_high_po corner, +13.6 % at slow, would pull the capacitance the other way): about 1 % of the
+    node for a loss of 0.1 dB a node, which would wreck the gain row;
+  - the line's DC level (a reverse bias on the junctions): at slow the supply is 1.62 V, so every
+    supply-referred bias moves the capacitance the wrong way;
+  - another section topology: for a network of L and C alone the phase lag grows with every C, so no
+    reactive arrangement cancels a common C corner; only the inductors (no corner) stand still.
+- Status: open. phase_rms at slow and fast stays on signoff/pending with its figure (slow 6.83 deg,
+  fast 6.88 deg, sparams bench, schematic). Attempt 1 is this first cut, centred at tt (phase per
+  section 22.51 deg); the share analysis above is not an attempt at the row. Further attempts are to
+  be recorded here, numbered, until three show the row out of reach; the remaining levers are outside
+  this first cut's constraints (a capacitor other than cap_mim_m3_1 in the line, a trim), and are for
+  the specification's owner to weigh.
+
+## 2. The off switch's loss set the rms gain error
+
+- Seen: sparams bench, tt, schematic, first cut (SW1 40 fingers, gate 2.95 kohm, body 3.95 kohm):
+  gain_rms_db = 0.953 (limit 1.0), the loss growing 0.41 dB per 45 deg coarse step, of which the
+  inductors' Q of 12 explain 0.28 dB.
+- Cause: in propagation mode each line node carries an off SW1 whose floating gate and body leak to
+  AC ground through their resistors: Q of about 10 (0.15 mS at 2.45 GHz), 0.06 dB a node, and state k
+  passes 2k nodes. The off gate holds only its overlaps, so omega Rg Cg is about 6 there even though the
+  on gate's time constant is 1.2 ns.
+- Fix: SW1 down to 32 fingers (its off load 94 to 76 fF), gate and body resistors sized against each
+  switch's own capacitance to time constants of 1.5 to 1.8 ns (still under DR9's 2 ns): the off
+  switch's conductance fell to 0.094 mS. gain_rms_db = 0.862 at tt, il_avg_db = 4.58 (was 4.66).
+  The rest is the inductors' Q, 0.64 dB rms alone.
+
+## 3. The fast corner's operating point stalled
+
+- Seen: sparams bench, fast (ff, 1.98 V, -40 C): the 21st state's operating point ran for minutes in
+  gmin stepping and did not finish; state 21 alone converged.
+- Cause: in each fine bit the node between the shunt MIM and its switch M2 has no DC path while M2
+  is off: its level is set by leakage alone, which at -40 C is tiny, so the Newton iterations have no
+  hold on it.
+- Fix: a 41 kohm res_high_po from that node to VSS (fine_bit, XRbl). It defines the node at 0 V and is
+  forty times M2's off reactance, so the band sees nothing of it. The 32 states at fast then ran to
+  the end (about 8 minutes; every operating point at -40 C still starts with gmin stepping, and
+  converges).
+
+## 4. The settle transient stopped with "timestep too small"
+
+- Seen: settle bench, tt, first version: "Timestep too small; time = 1e-07 ... trouble with node
+  vw4#branch" at the run's last step; then, with that mended, at slow (ss, 1.62 V, 85 C) at 40 ns,
+  where WORD changes while STROBE is low.
+- Cause: the first, the WORD, STROBE and RST_N sources' PWL lists ended inside the run and their last
+  corner met the run's end. The second is the trapezoidal rule on this stiff circuit (floating gates
+  and bodies behind kilo-ohm resistors, the kit cells' fast edges): on scratch copies of the slow run,
+  tighter tolerances (reltol = 1e-4) or Gear integration both ran to the end; trtol = 1 did not.
+- Fix: every PWL source runs past the end of the run (200 ns), and the deck integrates with
+  method = gear.
+
+## 5. The P1dB deck's state selection wrote a file instead of comparing
+
+- Seen: p1db bench: a file named `0)*vddv` in the run folder; state 31 would have run as state 0.
+- Cause: in ngspice's control language `>` on a `let` line is an output redirection.
+- Fix: the WORD level is computed as vdd x state / 31 (states 0 and 31 only).
+
+## 6. P1dB levels above +2 dBm do not simulate: the kit's island diode card
+
+- Seen: p1db bench, tt: every level from +5 dBm up, in both states, stopped with "timestep too
+  small" within the first few nanoseconds; every level up to +2 dBm ran.
+- Narrowed down on scratch copies of the RF path alone (the ctrl cells out, gates from sources),
+  at +8 dBm: the integration options (method = gear, maxord, xmu, trtol, reltol, abstol, chgtol,
+  gmin, itl4 up to 500, KLU, rshunt, cshunt) and smaller steps all still stopped. Taking the island
+  diodes out, or tying the bodies or the gates to their rails, let it run; so did a scratch copy of the
+  kit's p-well to deep n-well diode card (sky130_fd_pr__model__parasitic__diode_pw2dn) without its
+  series resistance, and without only that. The card's rs = 9e-10 ohm is not divided by an area that
+  ngspice scales: forward-biased at 1.5 V, one island's diode (116 um2) draws 3e7 A. A junction with
+  no series resistance is an ideal exponential, and the Newton steps of a large swing across the
+  floating bodies do not converge.
+- Fix: none in the design. The specification asks for the kit's diode models, so the benches keep the
+  card as the kit gives it (the scratch copy was only a diagnosis, and is not in the project). The
+  p1db bench runs levels up to +2 dBm; where the gain has not dropped by 1 dB there, it prints +2 dBm
+  as a lower bound and says so. The range above +2 dBm stays open on signoff/pending (p1db-range).

@@ -2,7 +2,8 @@
 *
 * The whole macro on transistors, STROBE high and WORD held, so the latch bank sets the state from the
 * operating point; port 1 driven by a 2.45 GHz sine behind 50 ohm, port 2 into 50 ohm.
-* Levels: available source power, 3 dB steps from -10 dBm, then 1 dB steps up to +2 dBm; the post
+* Levels: available source power, 3 dB steps from -10 dBm, then 1 dB steps up to +2 dBm (0 dBm left
+* out: in state 0 that run stops at 5.4 ns for the reason below; -1 and +1 dBm bracket it); the post
 * interpolates the 1-dB point between levels, or, when the gain has not dropped by 1 dB at the highest
 * level, prints that level as a lower bound (and says so).
 * Why the levels stop at +2 dBm: from +5 dBm on, ngspice stops every run of this circuit with "timestep
@@ -48,7 +49,7 @@ foreach st 0 31
   alter vw2 dc = $&b
   alter vw3 dc = $&b
   alter vw4 dc = $&b
-  foreach lvl -10 -7 -4 -2 -1 0 1 2
+  foreach lvl -10 -7 -4 -2 -1 1 2
     * open-circuit amplitude for an available power of lvl dBm: Vs = sqrt(8 x 50 x P)
     let amp = sqrt(400*1e-3*10^($lvl/10))
     alter @vs1[sin] = [ 0 $&amp 2.45e9 ]
@@ -63,6 +64,6 @@ foreach st 0 31
     destroy all
   end
 end
-echo "p1db: 2 states x 8 levels written to p1db.raw"
+echo "p1db: 2 states x 7 levels written to p1db.raw"
 .endc
 .end

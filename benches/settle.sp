@@ -8,8 +8,9 @@
 * centred 5 ns after each rising edge, and the final phase from the last two cycles before the next
 * edge (or the end), and prints the larger error. The 35 ns after each edge are more than ten of the
 * switches' 2 ns time constants (DR9), so the final phase is settled.
-* Gear integration: with the default trapezoidal rule the slow corner's run stopped at 40 ns, where
-* WORD changes, with "timestep too small" (docs/design-notes.md, note 4).
+* reltol = 1e-4 (the default is 1e-3): with the default the slow corner's run stopped at 40 ns, where
+* WORD changes, with "timestep too small"; Gear integration stopped at 60 ns (docs/design-notes.md,
+* note 4).
 * Step at most 10 ps. Every PWL source runs past the end (200 ns): a source whose last point falls
 * inside the run left ngspice a timestep too small at the last step. Output: settle.raw (time, vs, vout, strobe, vdd).
 .include spice/trombone.spice
@@ -29,7 +30,7 @@ R1 src1 prt1 50
 R2 prt2 0 50
 Xdut prt1 prt2 w0 w1 w2 w3 w4 stb rst vdd 0 okaphase
 
-.option method=gear
+.option reltol=1e-4
 
 .control
 set filetype=ascii

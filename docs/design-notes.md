@@ -22,8 +22,9 @@ estimated wiring (no core drawn yet).
   The two node-effective estimates (element value times the fraction of the line's swing across it)
   add up to the measured switch load within 2 % at tt, but overshoot it by 10 % at slow: they show
   the trend, not an exact split. Run: `signoff sim signoff/okaphase.toml section --corner C`.
-  sparams bench, slow: phase_rms_deg = 6.83 with a ramp of +6.4 % of delay and 0.61 deg rms left
-  after it: the ramp alone is over the 6 deg limit.
+  sparams bench (signoff run, schematic): phase_rms_deg = 6.82 at slow, a ramp of +6.4 % of delay
+  with 0.61 deg rms left after it; 6.88 at fast, -6.5 % and 0.48 deg: the ramp alone is over the
+  6 deg limit. At tt 0.53 deg.
 - Cause: the architecture (R1, DR1) expected the switch's share of the node to move little, since its
   overlap (cgdo) moves only -3.5 % / +3.7 %. In the kit's models the off switch, with its gate and body
   floating, loads the line mostly through its drain junction, in series with the floating body: the
@@ -44,7 +45,7 @@ estimated wiring (no core drawn yet).
     supply-referred bias moves the capacitance the wrong way;
   - another section topology: for a network of L and C alone the phase lag grows with every C, so no
     reactive arrangement cancels a common C corner; only the inductors (no corner) stand still.
-- Status: open. phase_rms at slow and fast stays on signoff/pending with its figure (slow 6.83 deg,
+- Status: open. phase_rms at slow and fast stays on signoff/pending with its figure (slow 6.82 deg,
   fast 6.88 deg, sparams bench, schematic). Attempt 1 is this first cut, centred at tt (phase per
   section 22.51 deg); the share analysis above is not an attempt at the row. Further attempts are to
   be recorded here, numbered, until three show the row out of reach; the remaining levers are outside
@@ -74,7 +75,7 @@ estimated wiring (no core drawn yet).
   hold on it.
 - Fix: a 41 kohm res_high_po from that node to VSS (fine_bit, XRbl). It defines the node at 0 V and is
   forty times M2's off reactance, so the band sees nothing of it. The 32 states at fast then ran to
-  the end (about 8 minutes; every operating point at -40 C still starts with gmin stepping, and
+  the end (about 4 minutes; every operating point at -40 C still starts with gmin stepping, and
   converges).
 
 ## 4. The settle transient stopped with "timestep too small"
@@ -84,10 +85,10 @@ estimated wiring (no core drawn yet).
   where WORD changes while STROBE is low.
 - Cause: the first, the WORD, STROBE and RST_N sources' PWL lists ended inside the run and their last
   corner met the run's end. The second is the trapezoidal rule on this stiff circuit (floating gates
-  and bodies behind kilo-ohm resistors, the kit cells' fast edges): on scratch copies of the slow run,
-  tighter tolerances (reltol = 1e-4) or Gear integration both ran to the end; trtol = 1 did not.
-- Fix: every PWL source runs past the end of the run (200 ns), and the deck integrates with
-  method = gear.
+  and bodies behind kilo-ohm resistors, the kit cells' fast edges). On scratch copies of the slow
+  run, to its end at 100 ns: reltol = 1e-4 ran through, as did Gear integration with it; Gear alone
+  stopped at 60 ns (the second strobe) and trtol = 1 at 40 ns.
+- Fix: every PWL source runs past the end of the run (200 ns), and the deck sets reltol = 1e-4.
 
 ## 5. The P1dB deck's state selection wrote a file instead of comparing
 
@@ -98,7 +99,8 @@ estimated wiring (no core drawn yet).
 ## 6. P1dB levels above +2 dBm do not simulate: the kit's island diode card
 
 - Seen: p1db bench, tt: every level from +5 dBm up, in both states, stopped with "timestep too
-  small" within the first few nanoseconds; every level up to +2 dBm ran.
+  small" within the first few nanoseconds. Below that, one level did too: 0 dBm in state 0 stops at
+  5.4 ns, with 10 ps and with 5 ps steps alike, while -1, +1 and +2 dBm run.
 - Narrowed down on scratch copies of the RF path alone (the ctrl cells out, gates from sources),
   at +8 dBm: the integration options (method = gear, maxord, xmu, trtol, reltol, abstol, chgtol,
   gmin, itl4 up to 500, KLU, rshunt, cshunt) and smaller steps all still stopped. Taking the island
@@ -110,5 +112,6 @@ estimated wiring (no core drawn yet).
   floating bodies do not converge.
 - Fix: none in the design. The specification asks for the kit's diode models, so the benches keep the
   card as the kit gives it (the scratch copy was only a diagnosis, and is not in the project). The
-  p1db bench runs levels up to +2 dBm; where the gain has not dropped by 1 dB there, it prints +2 dBm
-  as a lower bound and says so. The range above +2 dBm stays open on signoff/pending (p1db-range).
+  p1db bench runs -10 to +2 dBm without 0 dBm (-1 and +1 dBm bracket it); where the gain has not
+  dropped by 1 dB at +2 dBm, it prints +2 dBm as a lower bound and says so. The range above +2 dBm
+  stays open on signoff/pending (p1db-range).

@@ -13,14 +13,14 @@ figure is on the schematic (no core drawn yet).
 |---|---|---|---|
 | D1 | a four-cell stub is 112.5 deg, worst S11 -8.3 dB | J = 3, a parameter of the decoder (rtl/okaphase_ctrl.sv); rows s11 and s22 at every corner (sparams bench); the datasheet's S11 for J = 2, 3, 4 | s11, s22: built and passing at tt, slow, fast. Decoder bench runs J = 2, 3, 4 against the rule: passing. Datasheet with S11 for J = 2, 3, 4: not built yet |
 | DR1 | the cap-corner remedy moved the wrong way | section bench: each node's capacitance split and delay per section at all three corners; rows phase_rms at slow and fast | section bench: built, run at tt, slow, fast (docs/design-notes.md, note 1: the whole node moves +12.5 % / -12.0 %). section_delay_stretch: built and failing at slow and fast. phase_rms: built and failing at slow and fast (pending) |
-| DR2 | one p-well means one body; the schematic lacked the island junctions | the schematic carries an island per switch with its diode to the deep n-well and the well's diode to the substrate (spice/switch_array.spice, spice/fine_bit.spice); LVS of the drawn core; the extracted-against-schematic phase shift in the sparams bench; p1db | schematic: built. LVS, extraction and the extracted shift: not built yet (no core drawn). p1db: built, passing at tt |
+| DR2 | one p-well means one body; the schematic lacked the island junctions | the schematic carries an island per switch with its diode to the deep n-well and the well's diode to the substrate (spice/switch_array.spice, spice/fine_bit.spice); LVS of the drawn core; the extracted-against-schematic phase shift in the sparams bench; p1db | schematic: built. LVS, extraction and the extracted shift: not built yet (no core drawn). p1db: built and passing at tt as a lower bound (no 1-dB compression up to +2 dBm); levels above +2 dBm do not simulate with the kit's island diode card (docs/design-notes.md note 6; pending p1db-range) |
 | DR3 | a latch register does not change on a rising edge | STROBE is a latch enable (rtl/okaphase_ctrl.sv); the decoder bench changes WORD while STROBE is low and checks that nothing moves (row decoder_hold_word); the flow's constraints time WORD to STROBE's falling edge (decoder_setup, decoder_hold) | latch and hold check: built and passing (RTL and mapped netlist). Flow: not built yet |
 | DR4 | the gate check accepted any rail | every RF bench (sparams, and idle's end state) compares each driver output with the rail the configuration rule gives and prints no figure when one differs (okameas/gates.py); planted fault: F11 and F11_N swapped (tests/faults/swap_f11.patch) must fail a sparams row | built and passing: the fault is caught (signoff's faults check) |
 | DR5 | two signs for the phase error | phi = -arg S21 in okameas/sparams.py; test: an ideal delay line scores 0 deg and its advancing mirror fails (tests/test_measure.py) | built and passing |
 | DR6 | sections sized by the short-line formula | omega sqrt(LC) = 2 sin(theta/2) (spice/trombone.spice); the section bench prints the phase per section at tt | built and passing: 22.51 deg at tt |
 | DR7 | correlated phase terms added in RSS | the sparams post prints the ramp (slope of e_w over w, % of delay) beside the residual rms | built: tt ramp under 0.1 %; slow +6.4 %, fast -6.5 %, residual about 0.5 to 0.6 deg |
 | DR8 | stub loss under-booked | row il_avg | built and passing at tt, slow, fast |
-| DR9 | transient lengths undefined | gate and body time constants sized (1.5 to 1.8 ns, written beside the resistors); p1db reads a level only after 20 ns and when two windows agree within 0.05 dB, and prints the change; idle averages from 20 ns after the strobe and prints where | built and passing at tt |
+| DR9 | transient lengths undefined | gate and body time constants sized (1.5 to 1.8 ns, written beside the resistors); p1db reads a level only after 20 ns and when two windows agree within 0.05 dB, and prints the change; idle averages from 20 ns after the strobe and prints where | built and passing at tt: window changes at the highest level 0.0001 dB (state 0) and 0.002 dB (state 31); idle window from 42 ns |
 
 ## Cases from the second review of the plan
 

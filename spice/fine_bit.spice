@@ -30,7 +30,8 @@ XCs X Y sky130_fd_pr__cap_mim_m3_1 W={s} L={s} MF=1
 XM1 P g1 N b1 sky130_fd_pr__nfet_01v8 L=0.15 W={nf1 * 6} nf={nf1}
 + ad={floor((nf1 + 1) / 2) * 6 * 0.29} as={floor((nf1 + 2) / 2) * 6 * 0.29}
 + pd={2 * floor((nf1 + 1) / 2) * 6.29} ps={2 * floor((nf1 + 2) / 2) * 6.29}
-* gate 2.16 kohm (tau_g about 1.4 ns with the 0.63 pF gate), body 3.95 kohm (tau_b about 1.5 ns)
+* gate 2.16 kohm (tau_g about 1.6 ns: the 0.63 pF gate through it and the driver's 0.4 kohm), body
+* 3.95 kohm (tau_b about 1.5 ns)
 XRg1 ENB g1 VSS sky130_fd_pr__res_high_po w=0.35 l=1.2
 XRb1 b1 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=3
 XD1 b1 VDD sky130_fd_pr__model__parasitic__diode_pw2dn area={(nf1 * 0.44 + 1.5) * 7.5} perim={2 * (nf1 * 0.44 + 9)}
@@ -39,8 +40,8 @@ XD1 b1 VDD sky130_fd_pr__model__parasitic__diode_pw2dn area={(nf1 * 0.44 + 1.5) 
 XM2 Y g2 VSS b2 sky130_fd_pr__nfet_01v8 L=0.15 W={nf2 * 6} nf={nf2}
 + ad={floor((nf2 + 1) / 2) * 6 * 0.29} as={floor((nf2 + 2) / 2) * 6 * 0.29}
 + pd={2 * floor((nf2 + 1) / 2) * 6.29} ps={2 * floor((nf2 + 2) / 2) * 6.29}
-* gate: l = 96 / nf2 um keeps tau_g about 1.2 to 1.3 ns (0.25 pF through 4.9 kohm for 24 fingers,
-* 0.34 pF through 3.95 kohm for 32); body 3.95 kohm, tau_b under 1 ns
+* gate: l = 96 / nf2 um keeps tau_g at 1.3 to 1.5 ns with the driver (0.25 pF through 4.9 kohm for 24
+* fingers, 0.34 pF through 3.95 kohm for 32); body 3.95 kohm, tau_b under 1 ns
 XRg2 EN g2 VSS sky130_fd_pr__res_high_po w=0.35 l={96 / nf2}
 XRb2 b2 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=3
 XD2 b2 VDD sky130_fd_pr__model__parasitic__diode_pw2dn area={(nf2 * 0.44 + 1.5) * 7.5} perim={2 * (nf2 * 0.44 + 9)}

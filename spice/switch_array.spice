@@ -28,8 +28,8 @@
 *     driver's 0.4 kohm tau_g = 1.6 ns, under the 2 ns of DR9; SW2 1.8 ns. Off, the gate holds only
 *     its overlaps, so omega Rg Cg is about 9 there: the gate floats, if not far.
 *   Body resistor Rb: res_high_po w = 0.35, l = 192 / nf um (6.9 kohm for SW1, 4.9 kohm for SW2). The
-*     body holds the drain and source junctions and the island diode, about 1.15 fF per um of W:
-*     tau_b = 1.5 ns (SW1), 1.6 ns (SW2); omega Rb Cb = 23.
+*     body holds the drain and source junctions and the island diode, about 1.1 fF per um of W:
+*     tau_b = 1.4 ns (SW1), 1.5 ns (SW2); omega Rb Cb about 22.
 *   Island (planned): x = nf * 0.44 + 1.5 um, y = wf + 1.5 um (fingers at 0.44 um pitch, a body tap along
 *     one side); its diode to the deep n-well has that area and perimeter.
 *   Deep n-well (planned): the 42 islands at twice their own area (n-well rings between them), 1900 um

@@ -12,7 +12,8 @@
 * theta = 22.5 deg at f0 = 2.45 GHz, Z_L = sqrt(L / C) = 70 ohm: L = 1.774 nH, node total C = 0.362 pF.
 * The node total is MIM + the off switch SW1 (gate and body floating) + wiring. The MIM side is set so
 * that the node's total, measured by the section bench at tt, is 0.362 pF.
-* Node 0 (at the port) is a half node, 0.181 pF, so the line starts with a half section.
+* Node 0 (at the port) is a half node, about 0.181 pF (a 6.7 um MIM, not measured on its own), so the
+* line starts with a half section.
 *
 * Z_L = 70 ohm is above 50 ohm so that each port's L-match has a series capacitor, which is the DC block;
 * every line node sits at 0 V DC through the L-match's shunt inductor and the termination.

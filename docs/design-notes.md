@@ -62,7 +62,7 @@ estimated wiring (no core drawn yet).
   passes 2k nodes. The off gate holds only its overlaps, so omega Rg Cg is about 6 there even though the
   on gate's time constant is 1.2 ns.
 - Fix: SW1 down to 32 fingers (its off load 94 to 76 fF), gate and body resistors sized against each
-  switch's own capacitance to time constants of 1.5 to 1.8 ns (still under DR9's 2 ns): the off
+  switch's own capacitance to time constants of 1.4 to 1.8 ns (still under DR9's 2 ns): the off
   switch's conductance fell to 0.094 mS. gain_rms_db = 0.862 at tt, il_avg_db = 4.58 (was 4.66).
   The rest is the inductors' Q, 0.64 dB rms alone.
 

@@ -20,7 +20,7 @@ figure is on the schematic (no core drawn yet).
 | DR6 | sections sized by the short-line formula | omega sqrt(LC) = 2 sin(theta/2) (spice/trombone.spice); the section bench prints the phase per section at tt | built and passing: 22.51 deg at tt |
 | DR7 | correlated phase terms added in RSS | the sparams post prints the ramp (slope of e_w over w, % of delay) beside the residual rms | built: tt ramp under 0.1 %; slow +6.4 %, fast -6.5 %, residual about 0.5 to 0.6 deg |
 | DR8 | stub loss under-booked | row il_avg | built and passing at tt, slow, fast |
-| DR9 | transient lengths undefined | gate and body time constants sized (1.5 to 1.8 ns, written beside the resistors); p1db reads a level only after 20 ns and when two windows agree within 0.05 dB, and prints the change; idle averages from 20 ns after the strobe and prints where | built and passing at tt: window changes at the highest level 0.0001 dB (state 0) and 0.002 dB (state 31); idle window from 42 ns |
+| DR9 | transient lengths undefined | gate and body time constants sized (1.4 to 1.8 ns in the array, 0.6 to 1.6 ns in the fine bits, written beside the resistors); p1db reads a level only after 20 ns and when two windows agree within 0.05 dB, and prints the change; idle averages from 20 ns after the strobe and prints where | built and passing at tt: window changes at the highest level 0.0001 dB (state 0) and 0.002 dB (state 31); idle window from 42 ns |
 
 ## Cases from the second review of the plan
 

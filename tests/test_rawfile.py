@@ -1,6 +1,8 @@
-"""Tests of okameas.rawfile against files written by ngspice-45 (tests/data, and a rerun)."""
+"""Tests of okameas.rawfile against files that ngspice writes from tests/data/rc.cir at test time."""
+import atexit
 import shutil
 import subprocess
+import tempfile
 from pathlib import Path
 
 import numpy as np
@@ -9,8 +11,26 @@ import pytest
 from okameas.rawfile import RawFileError, parse_raw, read_raw
 
 DATA = Path(__file__).parent / "data"
-ASCII = DATA / "rc_ascii.raw"
-BINARY = DATA / "rc_binary.raw"
+
+
+def _write_raw_files() -> Path:
+    """Run tests/data/rc.cir with the ngspice on PATH in a scratch folder; a missing ngspice or a
+    failed run stops the module (no raw file is stored in the project)."""
+    exe = shutil.which("ngspice")
+    if not exe:
+        raise RuntimeError("ngspice is not on PATH: the reader's tests read the files it writes")
+    out = Path(tempfile.mkdtemp(prefix="okameas_rc_"))
+    atexit.register(shutil.rmtree, out, True)
+    shutil.copy(DATA / "rc.cir", out)
+    res = subprocess.run([exe, "-b", "rc.cir"], cwd=out, capture_output=True, text=True, timeout=60)
+    if res.returncode != 0:
+        raise RuntimeError(f"ngspice failed on rc.cir:\n{res.stdout}{res.stderr}")
+    return out
+
+
+RUN = _write_raw_files()
+ASCII = RUN / "rc_ascii.raw"
+BINARY = RUN / "rc_binary.raw"
 R, C = 1e3, 1e-12
 
 
@@ -47,23 +67,6 @@ def test_binary_matches_ascii():
             key = name if name in pa.vectors else same[name]
             assert pb.vectors[name].dtype == pa.vectors[key].dtype
             np.testing.assert_allclose(pb.vectors[name], pa.vectors[key], rtol=1e-14, atol=0)
-
-
-def test_ngspice_still_writes_this_layout(tmp_path):
-    """Reruns the deck of tests/data with the ngspice on PATH; a missing ngspice fails."""
-    exe = shutil.which("ngspice")
-    assert exe, "ngspice is not on PATH"
-    shutil.copy(DATA / "rc.cir", tmp_path)
-    res = subprocess.run([exe, "-b", "rc.cir"], cwd=tmp_path, capture_output=True, text=True,
-                         timeout=60)
-    assert res.returncode == 0, res.stdout + res.stderr
-    for name in ("rc_ascii.raw", "rc_binary.raw"):
-        new, old = read_raw(tmp_path / name), read_raw(DATA / name)
-        assert [(p.name, p.variables, p.npoints) for p in new] == \
-            [(p.name, p.variables, p.npoints) for p in old]
-        for pn, po in zip(new, old):
-            for k in po.vectors:
-                np.testing.assert_allclose(pn.vectors[k], po.vectors[k], rtol=1e-12, atol=1e-300)
 
 
 def test_duplicate_name_with_other_data_fails():

@@ -5,7 +5,8 @@
 * 11.25 deg bit) and a STROBE pulse from 12 to 22 ns. The new state reaches the switches from the
 * rising edge; the longest time constant in the macro is a switch gate or body at 2 ns or less (DR9), so
 * the supply current is averaged from ten of them after the strobe's falling edge, 42 ns, to 100 ns.
-* Ports: RF1 and RF2 into 50 ohm, no signal.
+* Ports: RF1 and RF2 into 50 ohm, no signal. Every PWL source runs past the end of the run (as in the
+* settle bench, docs/design-notes.md note 4).
 * Figures: idd_ua (mean current from VDD, uA), idle_window_start_ns (where the average starts).
 * The post (benches/idle_post.py) checks, at the end of the run, every gate-driver output against the
 * rail the configuration rule gives for word 21, prints each one that differs, and then fails the run:
@@ -14,14 +15,14 @@
 .include spice/okaphase.spice
 
 Vdd vdd 0 dc {vdd}
-Vrst rst 0 pwl(0 0 5n 0 5.1n {vdd})
-Vstb stb 0 pwl(0 0 12n 0 12.1n {vdd} 22n {vdd} 22.1n 0)
+Vrst rst 0 pwl(0 0 5n 0 5.1n {vdd} 200n {vdd})
+Vstb stb 0 pwl(0 0 12n 0 12.1n {vdd} 22n {vdd} 22.1n 0 200n 0)
 * WORD = 21 from 10 ns: bits 0, 2 and 4 high
-Vw0 w0 0 pwl(0 0 10n 0 10.1n {vdd})
+Vw0 w0 0 pwl(0 0 10n 0 10.1n {vdd} 200n {vdd})
 Vw1 w1 0 dc 0
-Vw2 w2 0 pwl(0 0 10n 0 10.1n {vdd})
+Vw2 w2 0 pwl(0 0 10n 0 10.1n {vdd} 200n {vdd})
 Vw3 w3 0 dc 0
-Vw4 w4 0 pwl(0 0 10n 0 10.1n {vdd})
+Vw4 w4 0 pwl(0 0 10n 0 10.1n {vdd} 200n {vdd})
 R1 prt1 0 50
 R2 prt2 0 50
 Xdut prt1 prt2 w0 w1 w2 w3 w4 stb rst vdd 0 okaphase

@@ -80,7 +80,8 @@ Each installs the pinned Python packages (requirements.txt) into build/venv on f
 `make signoff` runs the whole sign-off and prints the pending list; CI runs `bash .ci/run`, which does
 `make test`, `signoff run` on every configuration, and prints signoff/pending.
 
-Tools the project needs (all on the machine that CI runs on; none is installed by the project):
+Tools the project needs (the EDA tools and the kit come with the machine; the Python packages are
+installed by make from requirements.txt):
 - **signoff**, the project's sign-off command. Its last line is the verdict: only **SIGNOFF PASS** is
   signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, which CI prints.
 - **ngspice** (45) with the SKY130 kit under $PDK_ROOT (sky130A: sky130_fd_pr models, sky130_fd_sc_hd cells).

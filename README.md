@@ -67,6 +67,11 @@ From `signoff run signoff/okaphase.toml` (netlists: configured, schematic), figu
 
 <!-- end of results -->
 
+The main curves at typical, from `make sparams` (the sparams bench at tt on the schematic):
+
+![insertion phase and phase error of the 32 states](docs/img/sparams_phase.png)
+![insertion loss of the 32 states, worst S11 and S22](docs/img/sparams_il.png)
+
 ## Set-up and the two commands
 
 On a machine with the tools below, from a clone of this repository:

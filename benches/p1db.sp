@@ -18,7 +18,9 @@
 * windows agree within 0.05 dB, and prints that change.
 * Step: at most 10 ps, 1/41 of a cycle (the post needs 1/32 or finer).
 * Output: p1db.raw, one transient plot a (state, level), with the vectors the post reads:
-* time, state, level_dbm, vs (the open-circuit source), vout (port 2), t_end, n_cycles.
+* time, state, level_dbm, vs (the open-circuit source), vout (port 2), t_end, n_cycles, and vdd with
+* the 32 gate-driver outputs, which the post checks at each run's end against the rule for its state
+* (risk R2): a level taken in the wrong state is no figure.
 .include spice/trombone.spice
 .include spice/okaphase.spice
 
@@ -60,7 +62,16 @@ foreach st 0 31
     let vout = v(prt2)
     let t_end = 25e-9 + 0*time
     let n_cycles = 6 + 0*time
-    write p1db.raw time state level_dbm vs vout t_end n_cycles
+    let vdd = v(vdd)
+    foreach i 0 1 2 3 4 5 6 7 8 9 10 11 12 13
+      let sw1_$i = v(xdut.g1_$i)
+      let sw2_$i = v(xdut.g2_$i)
+    end
+    let f11_byp = v(xdut.f11_byp)
+    let f11_cap = v(xdut.f11_cap)
+    let f22_byp = v(xdut.f22_byp)
+    let f22_cap = v(xdut.f22_cap)
+    write p1db.raw time state level_dbm vs vout t_end n_cycles vdd sw1_0 sw1_1 sw1_2 sw1_3 sw1_4 sw1_5 sw1_6 sw1_7 sw1_8 sw1_9 sw1_10 sw1_11 sw1_12 sw1_13 sw2_0 sw2_1 sw2_2 sw2_3 sw2_4 sw2_5 sw2_6 sw2_7 sw2_8 sw2_9 sw2_10 sw2_11 sw2_12 sw2_13 f11_byp f11_cap f22_byp f22_cap
     destroy all
   end
 end

@@ -23,7 +23,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from okameas.transient_post import PostError, constant, run, vector  # noqa: E402
+from okameas.transient_post import PostError, constant, gates_at, run, vector  # noqa: E402
 
 from okameas.p1db import (  # noqa: E402
     SETTLE_TOL_DB, MeasurementError, P1dBResult, fundamental, p1db, read_level, source_power_dbm)
@@ -67,6 +67,10 @@ def measure_plot(plot, index: int) -> LevelRun:
     if abs(n_f - n) > 1e-6 or n < 1:
         raise PostError(f"plot {index}: n_cycles {n_f:g} is not a whole number >= 1")
     where = f"plot {index} (state {state}, level {level:+.2f} dBm)"
+    try:
+        gates_at(plot, state)  # risk R2: the state that the level was taken in
+    except PostError as e:
+        raise PostError(f"{where}: {e}") from e
     if n / F0 < MIN_WINDOW_S * (1 - 1e-9):
         raise PostError(
             f"{where}: windows of {n} cycles ({n / F0 * 1e9:.3f} ns) are shorter than a time "
@@ -152,6 +156,7 @@ def analyse(plots) -> list[str]:
             tag = "" if abs(run.change_db) <= SETTLE_TOL_DB else "  NOT SETTLED (above the bracket, not used)"
             lines.append(f"note: state {s} level {run.level_dbm:+.2f} dBm: gain {run.gain_db:+.3f} dB, "
                          f"window change {run.change_db:+.4f} dB{tag}")
+    lines.append("note: every run's 32 gates sat, at its last point, at the rails the rule gives for its state")
     return lines
 
 

@@ -11,6 +11,9 @@
 * reltol = 1e-4 (the default is 1e-3): with the default the slow corner's run stopped at 40 ns, where
 * WORD changes, with "timestep too small"; Gear integration stopped at 60 ns (docs/design-notes.md,
 * note 4).
+* The 32 gate-driver outputs go into the raw file too: the post checks them against the rule for
+* state 31 just before the second strobe and for state 0 at the end (risk R2), and prints no figure
+* when one differs.
 * Step at most 10 ps. Every PWL source runs past the end (200 ns): a source whose last point falls
 * inside the run left ngspice a timestep too small at the last step. Output: settle.raw (time, vs, vout, strobe, vdd).
 .include spice/trombone.spice
@@ -40,7 +43,15 @@ let vs = v(src1)
 let vout = v(prt2)
 let strobe = v(stb)
 let vdd = v(vdd)
-write settle.raw time vs vout strobe vdd
+foreach i 0 1 2 3 4 5 6 7 8 9 10 11 12 13
+  let sw1_$i = v(xdut.g1_$i)
+  let sw2_$i = v(xdut.g2_$i)
+end
+let f11_byp = v(xdut.f11_byp)
+let f11_cap = v(xdut.f11_cap)
+let f22_byp = v(xdut.f22_byp)
+let f22_cap = v(xdut.f22_cap)
+write settle.raw time vs vout strobe vdd sw1_0 sw1_1 sw1_2 sw1_3 sw1_4 sw1_5 sw1_6 sw1_7 sw1_8 sw1_9 sw1_10 sw1_11 sw1_12 sw1_13 sw2_0 sw2_1 sw2_2 sw2_3 sw2_4 sw2_5 sw2_6 sw2_7 sw2_8 sw2_9 sw2_10 sw2_11 sw2_12 sw2_13 f11_byp f11_cap f22_byp f22_cap
 echo "settle: written to settle.raw"
 .endc
 .end

@@ -18,7 +18,9 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from okameas.transient_post import PostError, constant, run, vector  # noqa: E402
+import numpy as np  # noqa: E402
+
+from okameas.transient_post import PostError, constant, gates_at, run, vector  # noqa: E402
 from okameas.settle import SETTLE_DELAY_S, WINDOW_CYCLES, settle_errors  # noqa: E402
 
 F0 = 2.45e9  # carrier, Hz
@@ -36,13 +38,17 @@ def analyse(plots) -> list[str]:
     trs = settle_errors(t, vector(plot, "vs"), vector(plot, "vout"), vector(plot, "strobe"),
                         constant(plot, "vdd"), F0, SETTLE_DELAY_S, WINDOW_CYCLES, n_edges=2)
     worst = max(abs(tr.err_deg) for tr in trs)
+    # Risk R2: the gates in state 31 just before the second strobe (WORD went to 0 at 40 ns while
+    # STROBE was low, so the latches must still hold 31), and in state 0 at the end.
+    held = gates_at(plot, 31, int(np.searchsorted(t, trs[1].edge_s - 1e-9)) - 1)
+    final = gates_at(plot, 0)
     lines = [f"phase_err_5ns_deg = {worst:.3f}"]
     lines += [f"settle_err_{name}_deg = {tr.err_deg:.3f}" for name, tr in zip(TRANSITIONS, trs)]
     for name, tr in zip(TRANSITIONS, trs):
         lines.append(f"note: {name.replace('_', ' ')}: STROBE rises at {tr.edge_s * 1e9:.3f} ns; "
                      f"phase {tr.phase_delayed_deg:+.3f} deg at {SETTLE_DELAY_S * 1e9:g} ns after it, "
                      f"final {tr.phase_final_deg:+.3f} deg")
-    return lines
+    return lines + [held, final]
 
 
 def main(argv: list[str]) -> int:

@@ -11,6 +11,7 @@ from typing import Callable
 
 import numpy as np
 
+from okameas.gates import GATE_NAMES, GateError, check_gates
 from okameas.p1db import MeasurementError
 from okameas.rawfile import RawFileError, read_raw
 
@@ -33,6 +34,23 @@ def constant(plot, name: str) -> float:
     if v.size < 1 or not math.isfinite(v[0]):
         raise PostError(f"plot '{plot.name}': constant '{name}' is empty or not finite")
     return float(v[0])
+
+
+def gates_at(plot, word: int, index: int = -1) -> str:
+    """Risk R2 and design review DR4: every gate-driver output at one time point of the run (the last
+    by default) against the rail the configuration rule gives for `word`. Returns a note when all
+    agree; raises PostError, listing every gate that differs, when one does (a figure taken in the
+    wrong state is no figure)."""
+    try:
+        values = {name: vector(plot, name)[index] for name in GATE_NAMES}
+        bad = check_gates(word, values, float(vector(plot, "vdd")[index]))
+    except GateError as e:
+        raise PostError(str(e)) from e
+    if bad:
+        raise PostError(f"{len(bad)} gate(s) differ from the configuration rule for word {word}, so no "
+                        "figure:\n" + "\n".join(f"gate differs: {line}" for line in bad))
+    at = float(vector(plot, "time")[index]) * 1e9
+    return f"note: at {at:.2f} ns all 32 gates sit at the rails the rule gives for word {word}"
 
 
 def raw_path(argv: list[str], raw_name: str) -> Path:

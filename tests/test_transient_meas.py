@@ -21,6 +21,7 @@ from okameas.p1db import (  # noqa: E402
     P1dBError, UnsettledLevelError, WindowError, fundamental, p1db,
     read_level, source_peak_v, source_power_dbm)
 from okameas.settle import SettleError, rising_edges, settle_errors, wrap_deg  # noqa: E402
+from okameas.gates import GATE_NAMES, gate_rule  # noqa: E402
 
 F0 = 2.45e9
 W = 2 * math.pi * F0
@@ -34,6 +35,20 @@ def load_post(name):
     sys.modules[name] = mod  # dataclasses look their module up here
     spec.loader.exec_module(mod)
     return mod
+
+
+def gate_vectors(t, words_at, vdd=None):
+    """The 32 gate-driver outputs and vdd as a deck writes them: each gate at the rail the rule gives
+    for the word in force (words_at: (from time, word) pairs in time order)."""
+    vdd = VDD if vdd is None else vdd
+    out = {}
+    for g in GATE_NAMES:
+        v = np.zeros(t.size)
+        for t0, w in words_at:
+            v[t >= t0] = vdd if gate_rule(w)[g] else 0.0
+        out[g] = v
+    out["vdd"] = np.full(t.size, vdd)
+    return out
 
 
 def nonuniform_time(t_end, h_min, h_max, seed):
@@ -305,7 +320,8 @@ def test_settle_known_error_at_5ns_both_orders(steps):
         assert tr.err_deg == pytest.approx(expected_err(delta, tau), abs=ERR_TOL_DEG)
     post = load_post("settle_post")
     plot = SimpleNamespace(name="Transient Analysis", vectors={
-        "time": t, "v(vs)": vs, "v(vout)": vout, "v(strobe)": st, "vdd": np.r_[VDD, np.zeros(t.size - 1)]})
+        "time": t, "v(vs)": vs, "v(vout)": vout, "v(strobe)": st,
+        **gate_vectors(t, [(0.0, 0), (rises[0], 31), (rises[1], 0)])})
     lines = dict(line.split(" = ") for line in post.analyse([plot]) if " = " in line)
     worst = max(abs(expected_err(*s)) for s in steps)
     assert float(lines["phase_err_5ns_deg"]) == pytest.approx(worst, abs=ERR_TOL_DEG)
@@ -375,7 +391,7 @@ def post_plot(state, level, t_end=25e-9, n=POST_N, drift_db=0.0, vs_scale=1.0):
         return np.r_[x, np.zeros(t.size - 1)]  # as ngspice writes a length-1 vector
     return SimpleNamespace(name="Transient Analysis", vectors={
         "time": t, "v(vs)": vs, "v(vout)": vout, "state": const(state), "level_dbm": const(level),
-        "t_end": const(t_end), "n_cycles": const(n)})
+        "t_end": const(t_end), "n_cycles": const(n), **gate_vectors(t, [(0.0, state)])})
 
 
 def post_plots(levels=POST_LEVELS, **kw):
@@ -483,9 +499,9 @@ def test_p1db_post_end_to_end_and_truncated(tmp_path):
 def test_settle_post_end_to_end_and_truncated(tmp_path):
     t, vs, vout, st = settle_run([10e-9, 30e-9], 50e-9, [0.0, 10.0, 0.0], [(5.0, 1e-9)] * 2,
                                  h=(3e-12, 8e-12))
-    vd = np.r_[VDD, np.zeros(t.size - 1)]
     plot = SimpleNamespace(name="Transient Analysis", vectors={
-        "time": t, "v(vs)": vs, "v(vout)": vout, "v(strobe)": st, "vdd": vd})
+        "time": t, "v(vs)": vs, "v(vout)": vout, "v(strobe)": st,
+        **gate_vectors(t, [(0.0, 0), (10e-9, 31), (30e-9, 0)])})
     raw = tmp_path / "settle.raw"
     write_ascii_raw(raw, [plot])
     ok = run_post("settle_post", raw)
@@ -497,3 +513,29 @@ def test_settle_post_end_to_end_and_truncated(tmp_path):
     bad = run_post("settle_post", cut)
     assert bad.returncode != 0
     assert " = " not in bad.stdout
+
+
+# --- risk R2: a level or a phase taken in the wrong state is no figure ------------------------
+
+def test_p1db_post_swapped_gate_prints_no_figure(tmp_path):
+    plots = post_plots(levels=[-20.0, 0.0, 2.0])
+    plots[4].vectors["f11_byp"], plots[4].vectors["f11_cap"] = (plots[4].vectors["f11_cap"],
+                                                                plots[4].vectors["f11_byp"])
+    raw = tmp_path / "p1db.raw"
+    write_ascii_raw(raw, plots)
+    res = run_post("p1db_post", raw)
+    assert res.returncode != 0
+    assert " = " not in res.stdout
+    assert "state 31" in res.stderr and "f11_byp" in res.stderr and "f11_cap" in res.stderr
+
+
+def test_settle_post_lost_hold_prints_no_figure():
+    """The latches let WORD's change at 40 ns through: state 0 before the second strobe."""
+    post = load_post("settle_post")
+    rises = [10e-9, 50e-9]
+    t, vs, vout, st = settle_run(rises, 90e-9, [0.0, 10.0, 0.0], [(5.0, 1e-9)] * 2)
+    plot = SimpleNamespace(name="Transient Analysis", vectors={
+        "time": t, "v(vs)": vs, "v(vout)": vout, "v(strobe)": st,
+        **gate_vectors(t, [(0.0, 0), (rises[0], 31), (40e-9, 0)])})
+    with pytest.raises(post.PostError, match="word 31"):
+        post.analyse([plot])

@@ -44,26 +44,26 @@ From `signoff run signoff/okaphase.toml` (netlists: configured, schematic), figu
 
 | row | limit | unit | tt | slow | fast | mismatch (slow, worst sample) | kind | note |
 |---|---|---|---|---|---|---|---|---|
-| phase_rms | <= 6 | deg | 0.5302 met | 6.824 MISSED | 6.876 MISSED | - | binding | pending: the cap corner (risk R1), a delay ramp of about +-6 % |
+| phase_rms | <= 6 | deg | 0.5302 met | 6.824 MISSED | 6.876 MISSED | - | binding | open on signoff/pending |
 | gain_rms | <= 1 | dB | 0.8621 met | 0.9002 met | 0.8329 met | - | binding |  |
 | il_avg | <= 8 | dB | 4.584 met | 5.367 met | 4.059 met | - | binding |  |
 | s11 | <= -10 | dB | -13.32 met | -12.16 met | -14.14 met | - | binding |  |
 | s22 | <= -10 | dB | -13.26 met | -12.08 met | -14.11 met | - | binding |  |
-| p1db_in | >= 0 | dBm | 2 met | - | - | - | binding | a lower bound: no 1-dB compression up to +2 dBm, the highest level simulated (pending: p1db-range) |
-| phase_rms_mismatch | <= 6 | deg | - | - | - | 6.836 MISSED | binding | 50 samples; pending: the slow corner's ramp (R1) |
+| p1db_in | >= 0 | dBm | 2 met | - | - | - | binding | a lower bound: no 1-dB compression up to +2 dBm, the highest level simulated (p1db-range on signoff/pending) |
+| phase_rms_mismatch | <= 6 | deg | - | - | - | 6.836 MISSED | binding | 50 samples; open on signoff/pending |
 | idd_quiescent | <= 1 | uA | 0.007098 met | - | - | - | binding |  |
-| model_phase_rms | <= 1 | deg | no figure | no figure | no figure | - | binding | not built yet (pending) |
+| model_phase_rms | <= 1 | deg | no figure | no figure | no figure | - | binding | not built yet (signoff/pending) |
 | decoder_words | <= 0 |  | 0 met | - | - | - | binding | RTL and mapped netlist, J = 2, 3, 4 |
-| decoder_setup | >= 0 | ns | no figure | - | - | - | binding | not built yet: the flow (pending) |
-| decoder_hold | >= 0 | ns | no figure | - | - | - | binding | not built yet: the flow (pending) |
-| decoder_electrical | <= 0 |  | no figure | - | - | - | binding | not built yet: the flow (pending) |
+| decoder_setup | >= 0 | ns | no figure | - | - | - | binding | not built yet (signoff/pending) |
+| decoder_hold | >= 0 | ns | no figure | - | - | - | binding | not built yet (signoff/pending) |
+| decoder_electrical | <= 0 |  | no figure | - | - | - | binding | not built yet (signoff/pending) |
 | phase_rms_typ_stretch | <= 2.5 | deg | 0.5302 met | - | - | - | stretch |  |
 | settle_stretch | <= 2 | deg | 0.583 met | 0.454 met | 0.382 met | - | stretch |  |
-| decoder_area | none | um2 | no figure | - | - | - | stretch | not built yet: the flow (pending) |
+| decoder_area | none | um2 | no figure | - | - | - | stretch | a stretch row of the flow, not built yet (flow on signoff/pending) |
 | sparams_gates | <= 0 |  | 0 met | 0 met | 0 met | - | binding | the project's own row: gates against the configuration rule |
 | decoder_hold_word | <= 0 |  | 0 met | - | - | - | binding | the project's own row |
 | decoder_reset | <= 0 |  | 0 met | - | - | - | binding | the project's own row |
-| section_delay_stretch | <= 4.8 | % | 0.02375 met | 6.166 MISSED | 6.243 MISSED | - | stretch | the project's own row: one section's delay (R1) |
+| section_delay_stretch | <= 4.8 | % | 0.02375 met | 6.166 MISSED | 6.243 MISSED | - | stretch | the project's own row: one section's delay (R1; section-delay-stretch on signoff/pending) |
 
 <!-- end of results -->
 

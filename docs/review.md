@@ -15,7 +15,7 @@ figure is on the schematic (no core drawn yet).
 | DR1 | the cap-corner remedy moved the wrong way | section bench: each node's capacitance split and delay per section at all three corners; rows phase_rms at slow and fast | section bench: built, run at tt, slow, fast (docs/design-notes.md, note 1: the whole node moves +12.5 % / -12.0 %). section_delay_stretch: built and failing at slow and fast. phase_rms: built and failing at slow and fast (pending) |
 | DR2 | one p-well means one body; the schematic lacked the island junctions | the schematic carries an island per switch with its diode to the deep n-well and the well's diode to the substrate (spice/switch_array.spice, spice/fine_bit.spice); LVS of the drawn core; the extracted-against-schematic phase shift in the sparams bench; p1db | schematic: built. LVS, extraction and the extracted shift: not built yet (no core drawn). p1db: built and passing at tt as a lower bound (no 1-dB compression up to +2 dBm); levels above +2 dBm do not simulate with the kit's island diode card (docs/design-notes.md note 6; pending p1db-range) |
 | DR3 | a latch register does not change on a rising edge | STROBE is a latch enable (rtl/okaphase_ctrl.sv); the decoder bench changes WORD while STROBE is low and checks that nothing moves (row decoder_hold_word); the flow's constraints time WORD to STROBE's falling edge (decoder_setup, decoder_hold) | latch and hold check: built and passing (RTL and mapped netlist). Flow: not built yet |
-| DR4 | the gate check accepted any rail | every RF bench (sparams, and idle's end state) compares each driver output with the rail the configuration rule gives and prints no figure when one differs (okameas/gates.py); planted fault: F11 and F11_N swapped (tests/faults/swap_f11.patch) must fail a sparams row | built and passing: the fault is caught (signoff's faults check) |
+| DR4 | the gate check accepted any rail | every bench compares each driver output with the rail the configuration rule gives and prints no RF figure when one differs (okameas/gates.py): sparams in every state (row sparams_gates counts them), p1db at the end of every level's run, settle just before its second strobe (state 31, the latches holding) and at the end, idle at the end; planted fault: F11 and F11_N swapped (tests/faults/swap_f11.patch) must fail a sparams row | built and passing: the fault is caught (signoff's faults check) |
 | DR5 | two signs for the phase error | phi = -arg S21 in okameas/sparams.py; test: an ideal delay line scores 0 deg and its advancing mirror fails (tests/test_measure.py) | built and passing |
 | DR6 | sections sized by the short-line formula | omega sqrt(LC) = 2 sin(theta/2) (spice/trombone.spice); the section bench prints the phase per section at tt | built and passing: 22.51 deg at tt |
 | DR7 | correlated phase terms added in RSS | the sparams post prints the ramp (slope of e_w over w, % of delay) beside the residual rms | built: tt ramp under 0.1 %; slow +6.4 %, fast -6.5 %, residual about 0.5 to 0.6 deg |

@@ -14,7 +14,11 @@
 .include spice/trombone.spice
 .include spice/okaphase.spice
 
-Vdd vdd 0 dc {vdd}
+* supply through a stated impedance (1 nH, 0.5 ohm): the macro's own decoupling must close the RF
+* return and the strobe's gate charge (risk R7)
+Vdd vsup 0 dc {vdd}
+Lsup vsup vsupl 1n
+Rsup vsupl vdd 0.5
 Vrst rst 0 pwl(0 0 5n 0 5.1n {vdd} 200n {vdd})
 Vstb stb 0 pwl(0 0 12n 0 12.1n {vdd} 22n {vdd} 22.1n 0 200n 0)
 * WORD = 21 from 10 ns: bits 0, 2 and 4 high
@@ -26,6 +30,10 @@ Vw4 w4 0 pwl(0 0 10n 0 10.1n {vdd} 200n {vdd})
 R1 prt1 0 50
 R2 prt2 0 50
 Xdut prt1 prt2 w0 w1 w2 w3 w4 stb rst vdd 0 okaphase
+
+* the varactors' charge expression overflows cosh during the operating point's first iterations
+* (an ngspice error voids the run); without them gmin stepping converges to the same point
+.option noopiter
 
 .control
 tran 20p 100n 0 100p

@@ -1,56 +1,152 @@
-* section: one trombone line node with its switch, capacitance split and delay per section (DR1, DR6)
+* section: one trombone line node with its switch, capacitance split and delay per section (DR1, DR6, V2, V3)
 *
-* Cell 5 of a switch_array in propagation mode (SW1 off, SW2 on: M_5 grounded), every other line node
-* held at AC ground, so the admittance at A_5 is that of one off SW1 with its floating gate and body.
-* Beside it, one full trombone_node (MIM + estimated wiring) and one with the MIM alone.
-* The node-effective split of the switch's load at 2.45 GHz:
-*   overlap:  (cgdo + intrinsic cgd) x (1 - v(gate) / v(A)), the gate floating behind its resistor
-*   junction: capbd x (1 - v(body) / v(A)), the body floating behind its resistor; the island diode
-*             sits on the body node and shows here through v(body). Its own value is printed too.
+* Cell 5 of a switch_array in propagation mode (SW1 off, SW2 on: M_5 grounded), its island bodies on
+* array_wells as in the trombone, every other line node held at AC ground: the admittance at A_5 is
+* that of one off SW1 with its floating gate and body. Beside it, one full trombone_node (MIM,
+* varactor branch, estimated wiring), the same node without the wiring, and its MIM alone. The
+* varactor branch (varactor, well decoupling, well resistor) is the node less its MIM; its Q is that
+* branch's susceptance over its conductance. The wells sit at 0.65 vdd, as the macro's divider sets.
 * The delay per section follows from the node total C and the section's L (periodic structure):
 *   theta = 2 asin(omega sqrt(L C) / 2); target 22.5 deg at 2.45 GHz.
-* Figures: section_node_c_ff (total), section_mim_c_ff, section_wire_c_ff (estimate),
-* section_switch_c_ff (measured), section_overlap_c_ff, section_junction_c_ff (node-effective),
-* section_island_diode_c_ff (element), section_phase_deg, section_delay_ps,
-* section_delay_dev_pct = |theta / 22.5 deg - 1| x 100 (the project's own stretch row).
+* Figures: section_node_c_ff (total), section_mim_c_ff, section_varactor_c_ff (the branch),
+* section_varactor_q, section_varactor_share_pct, section_wire_c_ff (estimate), section_switch_c_ff
+* (measured, with its island junction), section_phase_deg, section_delay_ps,
+* section_delay_dev_pct = |theta / 22.5 deg - 1| x 100 (the project's own stretch row), and
+* section_island_junctions, the count of island junctions that array_wells holds: the deck reads each
+* of the 42 by name, so a missing one is an ngspice error and voids the run.
 .include spice/trombone.spice
 
 Vdd vdd 0 dc {vdd}
+Vvb vb 0 dc {0.65*vdd}
 Vg1 g1 0 dc 0
 Vg2 g2 0 dc {vdd}
 Va a 0 dc 0 ac 1
 Xsa 0 0 0 0 0 a 0 0 0 0 0 0 0 0  0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + g1 g1 g1 g1 g1 g1 g1 g1 g1 g1 g1 g1 g1 g1
-+ g2 g2 g2 g2 g2 g2 g2 g2 g2 g2 g2 g2 g2 g2 vdd 0 switch_array
++ g2 g2 g2 g2 g2 g2 g2 g2 g2 g2 g2 g2 g2 g2
++ pa0 pa1 pa2 pa3 pa4 pa5 pa6 pa7 pa8 pa9 pa10 pa11 pa12 pa13
++ pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 pb8 pb9 pb10 pb11 pb12 pb13
++ pm0 pm1 pm2 pm3 pm4 pm5 pm6 pm7 pm8 pm9 pm10 pm11 pm12 pm13
++ vdd 0 switch_array
+Xw pa0 pa1 pa2 pa3 pa4 pa5 pa6 pa7 pa8 pa9 pa10 pa11 pa12 pa13
++ pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 pb8 pb9 pb10 pb11 pb12 pb13
++ pm0 pm1 pm2 pm3 pm4 pm5 pm6 pm7 pm8 pm9 pm10 pm11 pm12 pm13
++ vdd 0 array_wells
 Vn n 0 dc 0 ac 1
-Xn n 0 trombone_node half=0 wire=1
+Xn n vb 0 trombone_node half=0 wire=1
+Vb b 0 dc 0 ac 1
+Xb b vb 0 trombone_node half=0 wire=0
 Vm m 0 dc 0 ac 1
-Xm m 0 trombone_node half=0 wire=0
+XCm m 0 sky130_fd_pr__cap_mim_m3_1 W={trombone_s} L={trombone_s} MF=1
 
-* the section inductance, from trombone.spice, as a vector for the control block
 .csparam lsec = {trombone_l}
+.option noopiter
 
 .control
 op
-let cgdo = @m.xsa.xc5.xsw1a.xm.msky130_fd_pr__nfet_01v8[cgdo]
-let cgdi = -@m.xsa.xc5.xsw1a.xm.msky130_fd_pr__nfet_01v8[cgd]
-let cbd = @m.xsa.xc5.xsw1a.xm.msky130_fd_pr__nfet_01v8[capbd]
-let cisl = @d.xsa.xc5.xsw1a.xdpw.dsky130_fd_pr__model__parasitic__diode_pw2dn[cd]
+let njunc = 0
+* one read a junction: a foreach over @ names does not expand
+let cj = @d.xw.xpa0.disl[cd]
+let njunc = njunc + 1
+let cj = @d.xw.xpb0.disl[cd]
+let njunc = njunc + 1
+let cj = @d.xw.xpm0.disl[cd]
+let njunc = njunc + 1
+let cj = @d.xw.xpa1.disl[cd]
+let njunc = njunc + 1
+let cj = @d.xw.xpb1.disl[cd]
+let njunc = njunc + 1
+let cj = @d.xw.xpm1.disl[cd]
+let njunc = njunc + 1
+let cj = @d.xw.xpa2.disl[cd]
+let njunc = njunc + 1
+let cj = @d.xw.xpb2.disl[cd]
+let njunc = njunc + 1
+let cj = @d.xw.xpm2.disl[cd]
+let njunc = njunc + 1
+let cj = @d.xw.xpa3.disl[cd]
+let njunc = njunc + 1
+let cj = @d.xw.xpb3.disl[cd]
+let njunc = njunc + 1
+let cj = @d.xw.xpm3.disl[cd]
+let njunc = njunc + 1
+let cj = @d.xw.xpa4.disl[cd]
+let njunc = njunc + 1
+let cj = @d.xw.xpb4.disl[cd]
+let njunc = njunc + 1
+let cj = @d.xw.xpm4.disl[cd]
+let njunc = njunc + 1
+let cj = @d.xw.xpa5.disl[cd]
+let njunc = njunc + 1
+let cj = @d.xw.xpb5.disl[cd]
+let njunc = njunc + 1
+let cj = @d.xw.xpm5.disl[cd]
+let njunc = njunc + 1
+let cj = @d.xw.xpa6.disl[cd]
+let njunc = njunc + 1
+let cj = @d.xw.xpb6.disl[cd]
+let njunc = njunc + 1
+let cj = @d.xw.xpm6.disl[cd]
+let njunc = njunc + 1
+let cj = @d.xw.xpa7.disl[cd]
+let njunc = njunc + 1
+let cj = @d.xw.xpb7.disl[cd]
+let njunc = njunc + 1
+let cj = @d.xw.xpm7.disl[cd]
+let njunc = njunc + 1
+let cj = @d.xw.xpa8.disl[cd]
+let njunc = njunc + 1
+let cj = @d.xw.xpb8.disl[cd]
+let njunc = njunc + 1
+let cj = @d.xw.xpm8.disl[cd]
+let njunc = njunc + 1
+let cj = @d.xw.xpa9.disl[cd]
+let njunc = njunc + 1
+let cj = @d.xw.xpb9.disl[cd]
+let njunc = njunc + 1
+let cj = @d.xw.xpm9.disl[cd]
+let njunc = njunc + 1
+let cj = @d.xw.xpa10.disl[cd]
+let njunc = njunc + 1
+let cj = @d.xw.xpb10.disl[cd]
+let njunc = njunc + 1
+let cj = @d.xw.xpm10.disl[cd]
+let njunc = njunc + 1
+let cj = @d.xw.xpa11.disl[cd]
+let njunc = njunc + 1
+let cj = @d.xw.xpb11.disl[cd]
+let njunc = njunc + 1
+let cj = @d.xw.xpm11.disl[cd]
+let njunc = njunc + 1
+let cj = @d.xw.xpa12.disl[cd]
+let njunc = njunc + 1
+let cj = @d.xw.xpb12.disl[cd]
+let njunc = njunc + 1
+let cj = @d.xw.xpm12.disl[cd]
+let njunc = njunc + 1
+let cj = @d.xw.xpa13.disl[cd]
+let njunc = njunc + 1
+let cj = @d.xw.xpb13.disl[cd]
+let njunc = njunc + 1
+let cj = @d.xw.xpm13.disl[cd]
+let njunc = njunc + 1
 ac lin 1 2.45e9 2.45e9
 let w0 = 2*pi*2.45e9
+let section_island_junctions = op1.njunc
 let section_switch_c_ff = 1e15*imag(-i(va))/w0
 let section_mim_c_ff = 1e15*imag(-i(vm))/w0
-let section_wire_c_ff = 1e15*imag(-i(vn))/w0 - section_mim_c_ff
-let section_node_c_ff = section_switch_c_ff + section_mim_c_ff + section_wire_c_ff
-let section_overlap_c_ff = 1e15*(op1.cgdo + op1.cgdi)*real(1 - v(xsa.xc5.xsw1a.gi)/v(a))
-let section_junction_c_ff = 1e15*op1.cbd*real(1 - v(xsa.xc5.xsw1a.pw)/v(a))
-let section_island_diode_c_ff = 1e15*op1.cisl
+let yvar = -i(vb) + i(vm)
+let section_varactor_c_ff = 1e15*imag(yvar)/w0
+let section_varactor_q = imag(yvar)/real(yvar)
+let section_wire_c_ff = 1e15*imag(-i(vn) + i(vb))/w0
+let section_node_c_ff = section_switch_c_ff + section_mim_c_ff + section_varactor_c_ff + section_wire_c_ff
+let section_varactor_share_pct = 100*section_varactor_c_ff/section_node_c_ff
 let x = w0*sqrt(lsec*section_node_c_ff*1e-15)/2
 let section_phase_deg = 2*atan(x/sqrt(1 - x*x))*180/pi
 let section_delay_ps = 1e12*section_phase_deg/360/2.45e9
 let section_delay_dev_pct = 100*abs(section_phase_deg/22.5 - 1)
-print section_node_c_ff section_mim_c_ff section_wire_c_ff section_switch_c_ff
-print section_overlap_c_ff section_junction_c_ff section_island_diode_c_ff
+print section_node_c_ff section_mim_c_ff section_varactor_c_ff section_varactor_q section_varactor_share_pct
+print section_wire_c_ff section_switch_c_ff section_island_junctions
 print section_phase_deg section_delay_ps section_delay_dev_pct
 .endc
 .end

@@ -13,7 +13,11 @@
 .include spice/trombone.spice
 .include spice/okaphase.spice
 
-Vdd vdd 0 dc {vdd}
+* supply through a stated impedance (1 nH, 0.5 ohm): the macro's own decoupling must close the RF
+* return and the strobe's gate charge (risk R7)
+Vdd vsup 0 dc {vdd}
+Lsup vsup vsupl 1n
+Rsup vsupl vdd 0.5
 Vstb stb 0 dc {vdd}
 Vrst rst 0 dc {vdd}
 Vw0 w0 0 dc 0
@@ -30,6 +34,10 @@ Xdut prt1 prt2 w0 w1 w2 w3 w4 stb rst vdd 0 okaphase
 
 * the supply as a vector for the control block
 .csparam vddv = {vdd}
+
+* the varactors' charge expression overflows cosh during the operating point's first iterations
+* (an ngspice error voids the run); without them gmin stepping converges to the same point
+.option noopiter
 
 .control
 set filetype=ascii

@@ -34,7 +34,7 @@ XM1 P g1 N b1 sky130_fd_pr__nfet_01v8 L=0.15 W={nf1 * 6} nf={nf1}
 * 3.95 kohm (tau_b about 1.5 ns)
 XRg1 ENB g1 VSS sky130_fd_pr__res_high_po w=0.35 l=1.2
 XRb1 b1 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=3
-XD1 b1 VDD sky130_fd_pr__model__parasitic__diode_pw2dn area={(nf1 * 0.44 + 1.5) * 7.5} perim={2 * (nf1 * 0.44 + 9)}
+XD1 b1 VDD island_pw2dn area={(nf1 * 0.44 + 1.5) * 7.5} perim={2 * (nf1 * 0.44 + 9)}
 * M2 grounds Cs: its Ron sits in series with Cs (X_C = 360 ohm for the 11.25 bit), so it can be
 * narrower than M1: 24 fingers (W = 144 um, Ron = 5.3 ohm) for 11.25 deg, 32 for 22.5 deg
 XM2 Y g2 VSS b2 sky130_fd_pr__nfet_01v8 L=0.15 W={nf2 * 6} nf={nf2}
@@ -44,7 +44,7 @@ XM2 Y g2 VSS b2 sky130_fd_pr__nfet_01v8 L=0.15 W={nf2 * 6} nf={nf2}
 * fingers, 0.34 pF through 3.95 kohm for 32); body 3.95 kohm, tau_b under 1 ns
 XRg2 EN g2 VSS sky130_fd_pr__res_high_po w=0.35 l={96 / nf2}
 XRb2 b2 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=3
-XD2 b2 VDD sky130_fd_pr__model__parasitic__diode_pw2dn area={(nf2 * 0.44 + 1.5) * 7.5} perim={2 * (nf2 * 0.44 + 9)}
+XD2 b2 VDD island_pw2dn area={(nf2 * 0.44 + 1.5) * 7.5} perim={2 * (nf2 * 0.44 + 9)}
 * Rbl: bleeds Y to VSS, so that Y has a DC level (0 V) while M2 is off; without it Y sits on
 * leakage alone, and at -40 C the operating point needs gmin stepping and can stall. 41 kohm
 * against M2's off reactance of about 1 kohm at 2.45 GHz: it adds nothing that the band sees.

@@ -17,10 +17,19 @@ Xf11 l1 a0 f11_cap f11_byp VDD VSS fine_bit l=0.505n s=9.84 nf1=60 nf2=24
 Xtr a0 b0
 + g1_0 g1_1 g1_2 g1_3 g1_4 g1_5 g1_6 g1_7 g1_8 g1_9 g1_10 g1_11 g1_12 g1_13
 + g2_0 g2_1 g2_2 g2_3 g2_4 g2_5 g2_6 g2_7 g2_8 g2_9 g2_10 g2_11 g2_12 g2_13
-+ VDD VSS trombone
++ vb VDD VSS trombone
 * 22.5 deg bit at port 2
 Xf22 l2 b0 f22_cap f22_byp VDD VSS fine_bit l=0.962n s=13.57 nf1=60 nf2=32
 Xm2 RF2 l2 VSS lmatch
+* varactor well bias, vb = 0.65 VDD (design review V1): 6 Mohm of res_high_po draws 0.3 uA at 1.8 V.
+* Both legs track in corner and temperature, so the ratio holds.
+XRb1 VDD vb VSS sky130_fd_pr__res_high_po w=0.35 l=2260
+XRb2 vb VSS VSS sky130_fd_pr__res_high_po w=0.35 l=4200
+* 10 pF on vb holds it against supply noise above 25 kHz (the divider's 1.4 Mohm)
+XCb vb VSS sky130_fd_pr__cap_mim_m3_1 W=70 L=70 MF=1
+* supply decoupling, 40 pF: a strobe from 31 to 0 takes about 8.6 pC within the gate time constants, and
+* the deep n-wells return the islands' RF current to VDD; both close here rather than through the supply
+Xdec VDD VSS sky130_fd_pr__cap_mim_m3_1 W=35 L=35 MF=1 m=16
 * control: latch register and decoder, kit cells (generated netlist)
 Xctrl WORD0 WORD1 WORD2 WORD3 WORD4 STROBE RST_N
 + sw1n_0 sw1n_1 sw1n_2 sw1n_3 sw1n_4 sw1n_5 sw1n_6 sw1n_7 sw1n_8 sw1n_9 sw1n_10 sw1n_11 sw1n_12 sw1n_13

@@ -6,6 +6,8 @@
 #                   run of their generator, and the decoder bench
 #   make signoff    the whole sign-off (signoff run), then the pending list
 #   make section    the section bench at tt, slow and fast (the node's capacitance split, R1)
+#   make crossings  each block's shortest bench at the crossed corners of studies/crossings.toml,
+#                   outside CI; the first line of each run goes to build/crossings/summary.txt
 #   make ctrl, ctrl-check, decoder, decoder-fault: see mk/ctrl.mk
 #
 # Python packages (pinned in requirements.txt) go into build/venv, made on first use; signoff's post
@@ -20,7 +22,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/okaphase.toml
 SPARAMS_RUN := build/signoff/okaphase.sim.sparams/spec/sparams/tt
 
-.PHONY: all sparams test signoff section venv
+.PHONY: all sparams test signoff section crossings venv
 
 all: test
 
@@ -50,4 +52,17 @@ signoff: $(STAMP)
 section:
 	for c in tt slow fast; do $(SIGNOFF) sim $(CONFIG) section --corner $$c || exit 1; done
 
+CROSS_CORNERS := slow_cold fast_hot_low ss_cap_low ff_cap_high
+CROSS_BENCHES := section idle sparams
+
+crossings: $(STAMP)
+	mkdir -p build/crossings
+	rm -f build/crossings/summary.txt
+	for b in $(CROSS_BENCHES); do for c in $(CROSS_CORNERS); do \
+	  $(SIGNOFF) sim studies/crossings.toml $$b --corner $$c --samples 0 --out build/crossings/$$b.$$c \
+	    > build/crossings/$$b.$$c.log 2>&1 || exit 1; \
+	  head -n 1 build/crossings/$$b.$$c.log | tee -a build/crossings/summary.txt; \
+	done; done
+
 include mk/ctrl.mk
+include mk/layout.mk

@@ -34,6 +34,7 @@ Xdut prt1 prt2 w0 w1 w2 w3 w4 stb rst vdd 0 okaphase
 * the varactors' charge expression overflows cosh during the operating point's first iterations
 * (an ngspice error voids the run); without them gmin stepping converges to the same point
 .option noopiter
+.include benches/well_nodeset.spice
 
 .control
 tran 20p 100n 0 100p

@@ -45,12 +45,45 @@ estimated wiring (no core drawn yet).
     supply-referred bias moves the capacitance the wrong way;
   - another section topology: for a network of L and C alone the phase lag grows with every C, so no
     reactive arrangement cancels a common C corner; only the inductors (no corner) stand still.
-- Status: open. phase_rms at slow and fast stays on signoff/pending with its figure (slow 6.82 deg,
-  fast 6.88 deg, sparams bench, schematic). Attempt 1 is this first cut, centred at tt (phase per
-  section 22.51 deg); the share analysis above is not an attempt at the row. Further attempts are to
-  be recorded here, numbered, until three show the row out of reach; the remaining levers are outside
-  this first cut's constraints (a capacitor other than cap_mim_m3_1 in the line, a trim), and are for
-  the specification's owner to weigh.
+- Attempt 1 was the first cut, centred at tt: 6.82 deg at slow and 6.88 deg at fast (sparams bench,
+  signoff run, schematic). The 15 fF wiring estimate had no corner there (review finding C1); scaled
+  with the MIM's area coefficient, as every later figure is, the same all-MIM line gives 7.26 deg at
+  slow and 7.09 deg at fast (0.65 deg at tt), on a scratch copy of the product with the varactor
+  branch taken out and the MIM back at 11.5 um: `signoff sim signoff/okaphase.toml sparams --corner C`.
+- Attempt 2, the floor of cap_mim_m3_1 alone. Section bench on scratch copies, MIM re-centred each
+  time so that the node is 362 fF at tt:
+
+  | node | delay at slow | delay at fast |
+  |---|---|---|
+  | all-MIM, as the first cut (wiring scaled) | +6.39 % | -6.49 % |
+  | all-MIM, off gates held at AC ground (gate resistor replaced by 1 ohm) | +5.56 % | -5.73 % |
+
+  Holding the off gate at AC ground was the one lever not tried in the first cut: the overlap is then
+  counted whole and moves -3.5 % / +3.7 %, but the junction and the island still move with the MIM,
+  and the delay still moves by more than 5.5 %, which is 5.8 deg by the ramp rule before any
+  residual. It would also tie the off gate to the driver, where its swing sets the P1dB. An
+  infinitely large plate, with no edge term and no switch, still gives 5.9 deg (architecture, R1).
+  With cap_mim_m3_1 alone the row is out of reach.
+- Attempt 3, decision D2: a kit varactor (sky130_fd_pr__cap_var_lvt, w = 1 um, l = 0.18 um, 126
+  fingers) beside each line MIM, in depletion, gate on the line and n-well at 0.65 VDD through
+  100 kohm, decoupled by a 1.37 pF MIM (10.9 times the varactor, design review V3). Its capacitance
+  follows the MOS corner and moves against the MIM. The share is 35 % of the node: at 25 % a trial
+  gave 4.3 deg at slow, and the gain error barely changes with the share. Section bench (tt / slow /
+  fast): node 362 / 383 / 340 fF, varactor branch 126 / 117 / 134 fF with Q 157 / 107 / 281, delay
+  per section 22.46 deg, +2.9 %, -3.1 %. sparams bench (`signoff sim ... sparams --corner C`,
+  schematic):
+
+  | figure | tt | slow | fast | all-MIM slow | all-MIM fast |
+  |---|---|---|---|---|---|
+  | phase_rms (deg) | 0.67 | 3.84 | 3.21 | 7.26 | 7.09 |
+  | ramp (% of delay) | +0.15 | +3.53 | -2.97 | +6.81 | -6.67 |
+  | residual after the ramp (deg) | 0.65 | 0.87 | 0.61 | 0.78 | 0.61 |
+  | gain_rms (dB) | 0.90 | 0.94 | 0.87 | 0.92 | 0.85 |
+  | S11 (dB) | -12.6 | -12.4 | -12.6 | -11.4 | -13.7 |
+
+  The varactor costs about 0.02 dB of gain error. The ramp left at slow (3.5 %) is larger than the
+  section's 2.9 % because the fine bits keep their MIMs (V4) and move with the cap corner.
+- Status: D2 adopted. The figures of record are those of the sign-off run in the README.
 
 ## 2. The off switch's loss set the rms gain error
 
@@ -115,3 +148,18 @@ estimated wiring (no core drawn yet).
   p1db bench runs -10 to +2 dBm without 0 dBm (-1 and +1 dBm bracket it); where the gain has not
   dropped by 1 dB at +2 dBm, it prints +2 dBm as a lower bound and says so. The range above +2 dBm
   stays open on signoff/pending (p1db-range).
+
+## 7. The varactor's charge expression overflowed in the operating point
+
+- Seen: sparams bench at tt with the varactors in (D2): "Error: -739.57 out of range for cosh" in
+  every state, which voids the run. With `.option noopiter` in the decks (the tool notes' remedy) tt,
+  slow and fast ran; then 2 of 50 mismatch samples at slow (samples 1 and 6) stopped the same way in
+  gmin stepping, in a varactor of line B (`signoff sim signoff/okaphase.toml sparams --corner slow
+  --samples 50`).
+- Cause: the kit's card for sky130_fd_pr__cap_var_lvt takes log(cosh(V / 0.22 V)) of its gate-to-well
+  voltage, which overflows above about 150 V. Plain Newton iterations, and gmin stepping from an
+  arbitrary start, swing the isolated wells (100 kohm to the bias) through hundreds of volts.
+- Fix: every bench that holds the whole macro sets the wells and their bias to 0.65 vdd as starting
+  values (benches/well_nodeset.spice) and keeps `noopiter`. Samples 1 and 6 then ran without an
+  error; sample 1 gave 3.68 deg (run deck copied to a scratch folder, nodesets added, ngspice run
+  on it).

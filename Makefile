@@ -7,7 +7,8 @@
 #   make signoff    the whole sign-off (signoff run), then the pending list
 #   make section    the section bench at tt, slow and fast (the node's capacitance split, R1)
 #   make crossings  each block's shortest bench at the crossed corners of studies/crossings.toml,
-#                   outside CI; the first line of each run goes to build/crossings/summary.txt
+#                   outside CI; each run's exit status, first line and missed rows go to
+#                   build/crossings/summary.txt (a missed row is recorded, and the sweep goes on)
 #   make ctrl, ctrl-check, decoder, decoder-fault: see mk/ctrl.mk
 #
 # Python packages (pinned in requirements.txt) go into build/venv, made on first use; signoff's post
@@ -60,8 +61,9 @@ crossings: $(STAMP)
 	rm -f build/crossings/summary.txt
 	for b in $(CROSS_BENCHES); do for c in $(CROSS_CORNERS); do \
 	  $(SIGNOFF) sim studies/crossings.toml $$b --corner $$c --samples 0 --out build/crossings/$$b.$$c \
-	    > build/crossings/$$b.$$c.log 2>&1 || exit 1; \
-	  head -n 1 build/crossings/$$b.$$c.log | tee -a build/crossings/summary.txt; \
+	    > build/crossings/$$b.$$c.log 2>&1; \
+	  echo "exit $$?: $$(head -n 1 build/crossings/$$b.$$c.log)" | tee -a build/crossings/summary.txt; \
+	  grep '^row .*missed' build/crossings/$$b.$$c.log | tee -a build/crossings/summary.txt; \
 	done; done
 
 include mk/ctrl.mk

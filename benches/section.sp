@@ -2,15 +2,15 @@
 *
 * Cell 5 of a switch_array in propagation mode (SW1 off, SW2 on: M_5 grounded), its island bodies on
 * array_wells as in the trombone, every other line node held at AC ground: the admittance at A_5 is
-* that of one off SW1 with its floating gate and body. Beside it, one full trombone_node (MIM,
-* varactor branch, estimated wiring), the same node without the wiring, and its MIM alone. The
+* that of one off SW1 with its floating gate and body and, on the extracted core, the array's wiring
+* at that node. Beside it, one full trombone_node (MIM and varactor branch) and its MIM alone. The
 * varactor branch (varactor, well decoupling, well resistor) is the node less its MIM; its Q is that
 * branch's susceptance over its conductance. The wells sit at 0.65 vdd, as the macro's divider sets.
 * The delay per section follows from the node total C and the section's L (periodic structure):
 *   theta = 2 asin(omega sqrt(L C) / 2); target 22.5 deg at 2.45 GHz.
 * Figures: section_node_c_ff (total), section_mim_c_ff, section_varactor_c_ff (the branch),
-* section_varactor_q, section_varactor_share_pct, section_wire_c_ff (estimate), section_switch_c_ff
-* (measured, with its island junction), section_phase_deg, section_delay_ps,
+* section_varactor_q, section_varactor_share_pct, section_switch_c_ff (measured, with its island
+* junction and wiring), section_phase_deg, section_delay_ps,
 * section_delay_dev_pct = |theta / 22.5 deg - 1| x 100 (the project's own stretch row), and
 * section_island_junctions, the count of island junctions that array_wells holds: the deck reads each
 * of the 42 by name, so a missing one is an ngspice error and voids the run.
@@ -33,9 +33,7 @@ Xw pa0 pa1 pa2 pa3 pa4 pa5 pa6 pa7 pa8 pa9 pa10 pa11 pa12 pa13
 + pm0 pm1 pm2 pm3 pm4 pm5 pm6 pm7 pm8 pm9 pm10 pm11 pm12 pm13
 + vdd 0 array_wells
 Vn n 0 dc 0 ac 1
-Xn n vb 0 trombone_node half=0 wire=1
-Vb b 0 dc 0 ac 1
-Xb b vb 0 trombone_node half=0 wire=0
+Xn n vb 0 trombone_node half=0
 Vm m 0 dc 0 ac 1
 XCm m 0 sky130_fd_pr__cap_mim_m3_1 W={trombone_s} L={trombone_s} MF=1
 
@@ -135,18 +133,17 @@ let w0 = 2*pi*2.45e9
 let section_island_junctions = op1.njunc
 let section_switch_c_ff = 1e15*imag(-i(va))/w0
 let section_mim_c_ff = 1e15*imag(-i(vm))/w0
-let yvar = -i(vb) + i(vm)
+let yvar = -i(vn) + i(vm)
 let section_varactor_c_ff = 1e15*imag(yvar)/w0
 let section_varactor_q = imag(yvar)/real(yvar)
-let section_wire_c_ff = 1e15*imag(-i(vn) + i(vb))/w0
-let section_node_c_ff = section_switch_c_ff + section_mim_c_ff + section_varactor_c_ff + section_wire_c_ff
+let section_node_c_ff = section_switch_c_ff + section_mim_c_ff + section_varactor_c_ff
 let section_varactor_share_pct = 100*section_varactor_c_ff/section_node_c_ff
 let x = w0*sqrt(lsec*section_node_c_ff*1e-15)/2
 let section_phase_deg = 2*atan(x/sqrt(1 - x*x))*180/pi
 let section_delay_ps = 1e12*section_phase_deg/360/2.45e9
 let section_delay_dev_pct = 100*abs(section_phase_deg/22.5 - 1)
 print section_node_c_ff section_mim_c_ff section_varactor_c_ff section_varactor_q section_varactor_share_pct
-print section_wire_c_ff section_switch_c_ff section_island_junctions
+print section_switch_c_ff section_island_junctions
 print section_phase_deg section_delay_ps section_delay_dev_pct
 .endc
 .end

@@ -15,7 +15,7 @@
 * extracted core both get them.
 * ad/as/pd/ps are given on every device (the kit's default is zero junction area).
 *
-* Sizes (first cut, schematic; areas are planned geometry until the core is drawn):
+* Sizes (first cut; the resistor lengths and ad/as/pd/ps are those drawn in layout/switch_array.tcl):
 *   fingers of wf = 6 um: the 5 to 7 um bin of nfet_01v8 holds every finger.
 *   SW1 (a and b): 32 fingers, W = 192 um, L = 0.15 um. Ron = 4.0 ohm at tt (764 ohm um, measured at
 *     Vgs = 1.8 V): the connection's 2 Ron = 8 ohm in a 70-ohm line costs 0.5 dB. Off, with gate and body
@@ -26,7 +26,8 @@
 *     than SW1; off (only in the connection cell) it loads M_k, a fixed discontinuity in every state.
 *   Drain (fewer strips, nf/2 of them) on the swinging side: A_i / B_i for SW1, M_i for SW2; the source
 *     (nf/2 + 1 strips) at M_i for SW1 and at VSS for SW2.
-*   Gate resistor Rg: res_high_po w = 0.35, l = 105 / nf um (4.3 kohm for SW1, 3.1 kohm for SW2).
+*   Gate resistor Rg: res_high_po w = 0.35, l = 105 / nf um on the 5 nm grid (3.28 um for SW1, 2.19 um
+*     for SW2, as drawn; 4.3 kohm and 3.1 kohm).
 *     The on gate holds about 1.75 fF per um of W (Cox W L + 2 overlaps): 0.34 pF for SW1, so with the
 *     driver's 0.4 kohm tau_g = 1.6 ns, under the 2 ns of DR9; SW2 1.8 ns. Off, the gate holds only
 *     its overlaps, so omega Rg Cg is about 9 there: the gate floats, if not far.
@@ -73,12 +74,13 @@ Xsw2 M VSS G2 PM VSS bulk_switch nf=48
 * D is the swinging side (nf/2 drain strips), S the other (nf/2 + 1 strips).
 .subckt bulk_switch D S G PW VSS nf=32
 .param wf = 6
-* the switch: fingers of 6 um, L = 0.15 um; strips 0.29 um wide between gates
+* the switch: fingers of 6 um, L = 0.15 um; as drawn (the generator's finger pitch is 0.48 um at
+* L = 0.15), strips 0.33 um wide between gates and 0.31 um at the two ends, which are source strips
 XM D gi S PW sky130_fd_pr__nfet_01v8 L=0.15 W={nf * wf} nf={nf}
-+ ad={floor((nf + 1) / 2) * wf * 0.29} as={floor((nf + 2) / 2) * wf * 0.29}
-+ pd={2 * floor((nf + 1) / 2) * (wf + 0.29)} ps={2 * floor((nf + 2) / 2) * (wf + 0.29)}
-* gate resistor: l = 105 / nf um, tau_g 1.6 to 1.8 ns (see the block's header)
-XRg G gi VSS sky130_fd_pr__res_high_po w=0.35 l={105 / nf}
-* body resistor to VSS: l = 192 / nf um, tau_b about 1.5 ns
-XRb PW VSS VSS sky130_fd_pr__res_high_po w=0.35 l={192 / nf}
++ ad={floor((nf + 1) / 2) * wf * 0.33} as={(floor((nf + 2) / 2) - 2) * wf * 0.33 + 2 * wf * 0.31}
++ pd={2 * floor((nf + 1) / 2) * (wf + 0.33)} ps={2 * (floor((nf + 2) / 2) - 2) * (wf + 0.33) + 4 * (wf + 0.31)}
+* gate resistor: l = 105 / nf um on the 5 nm grid (3.28, 2.19 um), tau_g 1.6 to 1.8 ns (see the block's header)
+XRg G gi VSS sky130_fd_pr__res_high_po w=0.35 l={floor(105 / nf / 0.005 + 0.5) * 0.005}
+* body resistor to VSS: l = 192 / nf um on the 5 nm grid (6, 4 um), tau_b about 1.5 ns
+XRb PW VSS VSS sky130_fd_pr__res_high_po w=0.35 l={floor(192 / nf / 0.005 + 0.5) * 0.005}
 .ends bulk_switch

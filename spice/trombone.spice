@@ -98,11 +98,12 @@ Xw pa0 pa1 pa2 pa3 pa4 pa5 pa6 pa7 pa8 pa9 pa10 pa11 pa12 pa13
 * Section values, one place for the trombone and the section bench:
 *   trombone_l: the section inductance, 1.774 nH (periodic sizing at 70 ohm, 22.5 deg)
 *   trombone_s: MIM side (um) of a full node; cap_mim_m3_1 is about 2.04 fF/um2 at tt. The full node is
-*     0.362 pF at tt: MIM + varactor + the off switch SW1 + wiring, set with the section bench.
+*     0.362 pF at tt: MIM + varactor + the off switch SW1 with the extracted wiring, set with the
+*     section bench on the extracted core.
 *   trombone_nv: varactor fingers (w 1 um, l 0.18 um) of a full node, about 1.1 fF each in depletion
 *   trombone_sd: side (um) of the MIM that decouples a node's varactor well
 .param trombone_l = 1.774n
-.param trombone_s = 8.40
+.param trombone_s = 7.42
 .param trombone_nv = 126
 .param trombone_sd = 26
 
@@ -111,7 +112,7 @@ Xw pa0 pa1 pa2 pa3 pa4 pa5 pa6 pa7 pa8 pa9 pa10 pa11 pa12 pa13
 * +10 % fast), so at about 30 % of the node it takes out most of the delay ramp (decision D2).
 * Its gate sits on the line (0 V DC), its n-well on the bias VB (0.65 VDD) through Rw, so it stays
 * in depletion on the flat floor of its curve for any input up to the rated power.
-.subckt trombone_node N VB VSS half=0 wire=1
+.subckt trombone_node N VB VSS half=0
 .param share = {half ? 0.5 : 1}
 * half node: half the plate area
 XC N VSS sky130_fd_pr__cap_mim_m3_1 W={trombone_s * sqrt(share)} L={trombone_s * sqrt(share)} MF=1
@@ -122,66 +123,4 @@ XV N W VSS sky130_fd_pr__cap_var_lvt w=1 l=0.18 vm={trombone_nv * share}
 XCd W VSS sky130_fd_pr__cap_mim_m3_1 W={trombone_sd * sqrt(share)} L={trombone_sd * sqrt(share)} MF=1
 * 100 kohm from the shared bias: isolates the nodes' wells from one another at RF
 XRw W VB VSS sky130_fd_pr__res_high_po w=0.35 l=107
-* ESTIMATED WIRING LOAD, 15 fF at tt (about 60 um of 2 um metal over the substrate), scaled with the
-* MIM's area coefficient so that it moves as the plate does: goes with extraction
-Cwire N VSS {wire * share * 15f * sw_cap_mim_ca / 2e-15}
 .ends trombone_node
-
-* The junctions of the switch_array's islands, which its C-only extraction drops: each island's
-* p-well to the deep n-well (VDD), and the deep n-well to the substrate (VSS). Areas and perimeters
-* are those of the drawn islands.
-.param island_sw1_area = 116.85
-.param island_sw1_perim = 46.16
-.param island_sw2_area = 169.65
-.param island_sw2_perim = 60.24
-.param array_dnw_area = 11294
-.param array_dnw_perim = 1900
-.subckt array_wells
-+ PA0 PA1 PA2 PA3 PA4 PA5 PA6 PA7 PA8 PA9 PA10 PA11 PA12 PA13
-+ PB0 PB1 PB2 PB3 PB4 PB5 PB6 PB7 PB8 PB9 PB10 PB11 PB12 PB13
-+ PM0 PM1 PM2 PM3 PM4 PM5 PM6 PM7 PM8 PM9 PM10 PM11 PM12 PM13
-+ VDD VSS
-Xpa0 PA0 VDD island_pw2dn area={island_sw1_area} perim={island_sw1_perim}
-Xpb0 PB0 VDD island_pw2dn area={island_sw1_area} perim={island_sw1_perim}
-Xpm0 PM0 VDD island_pw2dn area={island_sw2_area} perim={island_sw2_perim}
-Xpa1 PA1 VDD island_pw2dn area={island_sw1_area} perim={island_sw1_perim}
-Xpb1 PB1 VDD island_pw2dn area={island_sw1_area} perim={island_sw1_perim}
-Xpm1 PM1 VDD island_pw2dn area={island_sw2_area} perim={island_sw2_perim}
-Xpa2 PA2 VDD island_pw2dn area={island_sw1_area} perim={island_sw1_perim}
-Xpb2 PB2 VDD island_pw2dn area={island_sw1_area} perim={island_sw1_perim}
-Xpm2 PM2 VDD island_pw2dn area={island_sw2_area} perim={island_sw2_perim}
-Xpa3 PA3 VDD island_pw2dn area={island_sw1_area} perim={island_sw1_perim}
-Xpb3 PB3 VDD island_pw2dn area={island_sw1_area} perim={island_sw1_perim}
-Xpm3 PM3 VDD island_pw2dn area={island_sw2_area} perim={island_sw2_perim}
-Xpa4 PA4 VDD island_pw2dn area={island_sw1_area} perim={island_sw1_perim}
-Xpb4 PB4 VDD island_pw2dn area={island_sw1_area} perim={island_sw1_perim}
-Xpm4 PM4 VDD island_pw2dn area={island_sw2_area} perim={island_sw2_perim}
-Xpa5 PA5 VDD island_pw2dn area={island_sw1_area} perim={island_sw1_perim}
-Xpb5 PB5 VDD island_pw2dn area={island_sw1_area} perim={island_sw1_perim}
-Xpm5 PM5 VDD island_pw2dn area={island_sw2_area} perim={island_sw2_perim}
-Xpa6 PA6 VDD island_pw2dn area={island_sw1_area} perim={island_sw1_perim}
-Xpb6 PB6 VDD island_pw2dn area={island_sw1_area} perim={island_sw1_perim}
-Xpm6 PM6 VDD island_pw2dn area={island_sw2_area} perim={island_sw2_perim}
-Xpa7 PA7 VDD island_pw2dn area={island_sw1_area} perim={island_sw1_perim}
-Xpb7 PB7 VDD island_pw2dn area={island_sw1_area} perim={island_sw1_perim}
-Xpm7 PM7 VDD island_pw2dn area={island_sw2_area} perim={island_sw2_perim}
-Xpa8 PA8 VDD island_pw2dn area={island_sw1_area} perim={island_sw1_perim}
-Xpb8 PB8 VDD island_pw2dn area={island_sw1_area} perim={island_sw1_perim}
-Xpm8 PM8 VDD island_pw2dn area={island_sw2_area} perim={island_sw2_perim}
-Xpa9 PA9 VDD island_pw2dn area={island_sw1_area} perim={island_sw1_perim}
-Xpb9 PB9 VDD island_pw2dn area={island_sw1_area} perim={island_sw1_perim}
-Xpm9 PM9 VDD island_pw2dn area={island_sw2_area} perim={island_sw2_perim}
-Xpa10 PA10 VDD island_pw2dn area={island_sw1_area} perim={island_sw1_perim}
-Xpb10 PB10 VDD island_pw2dn area={island_sw1_area} perim={island_sw1_perim}
-Xpm10 PM10 VDD island_pw2dn area={island_sw2_area} perim={island_sw2_perim}
-Xpa11 PA11 VDD island_pw2dn area={island_sw1_area} perim={island_sw1_perim}
-Xpb11 PB11 VDD island_pw2dn area={island_sw1_area} perim={island_sw1_perim}
-Xpm11 PM11 VDD island_pw2dn area={island_sw2_area} perim={island_sw2_perim}
-Xpa12 PA12 VDD island_pw2dn area={island_sw1_area} perim={island_sw1_perim}
-Xpb12 PB12 VDD island_pw2dn area={island_sw1_area} perim={island_sw1_perim}
-Xpm12 PM12 VDD island_pw2dn area={island_sw2_area} perim={island_sw2_perim}
-Xpa13 PA13 VDD island_pw2dn area={island_sw1_area} perim={island_sw1_perim}
-Xpb13 PB13 VDD island_pw2dn area={island_sw1_area} perim={island_sw1_perim}
-Xpm13 PM13 VDD island_pw2dn area={island_sw2_area} perim={island_sw2_perim}
-Xdnw VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area={array_dnw_area} perim={array_dnw_perim}
-.ends array_wells

@@ -1,0 +1,52 @@
+# layout: the drawn core switch_array (layout/switch_array.tcl: Magic in batch, the kit's device
+# generators). Included by the top Makefile; run from the project root. Everything it writes is under
+# build/ (never committed) but the picture.
+#
+#   make layout       build/layout/switch_array.gds, the sign-off's layout (signoff/switch_array.toml),
+#                     with Magic's cells in build/layout/mag/ and its log in build/layout/magic.log
+#   make layout-png   docs/img/switch_array_layout.png from that GDS (scripts/layout_png.py, KLayout's
+#                     Python module in $PYTHON_EXE)
+
+LAYOUT_PDK_ROOT ?= $(PDK_ROOT)
+LAYOUT_MAGICRC  ?= $(LAYOUT_PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_MAGIC    ?= magic
+LAYOUT_DIR      := build/layout
+LAYOUT_GDS      := $(LAYOUT_DIR)/switch_array.gds
+LAYOUT_PNG      := docs/img/switch_array_layout.png
+LAYOUT_PYTHON   ?= $(PYTHON_EXE)
+
+.PHONY: layout layout-png
+
+# Magic reads the script from an empty folder (it saves every cell there); stdin is /dev/null so
+# that a Tcl error ends Magic instead of leaving it at its prompt. The script's last line says
+# "switch_array: wrote": without it the build fails, and no old GDS is left behind.
+layout:
+	@test -n "$(LAYOUT_PDK_ROOT)" || { echo "layout: PDK_ROOT is not set" >&2; exit 1; }
+	@test -f "$(LAYOUT_MAGICRC)" || { echo "layout: no $(LAYOUT_MAGICRC)" >&2; exit 1; }
+	rm -rf $(LAYOUT_DIR)/mag $(LAYOUT_GDS)
+	mkdir -p $(LAYOUT_DIR)/mag
+	cd $(LAYOUT_DIR)/mag && SA_GDS=../switch_array.gds $(LAYOUT_MAGIC) -dnull -noconsole \
+	  -rcfile $(LAYOUT_MAGICRC) ../../../layout/switch_array.tcl < /dev/null > ../magic.log 2>&1; \
+	  rc=$$?; grep -q "^switch_array: wrote" ../magic.log && test -s ../switch_array.gds && test $$rc -eq 0 \
+	  || { echo "layout: Magic failed (exit $$rc), log follows" >&2; grep -v "^Diagnostic" ../magic.log | tail -30 >&2; \
+	       rm -f ../switch_array.gds; exit 1; }
+	@echo "layout: wrote $(LAYOUT_GDS)"
+
+layout-png: $(LAYOUT_GDS)
+	@test -n "$(LAYOUT_PYTHON)" || { echo "layout-png: set PYTHON_EXE to a Python with the klayout module" >&2; exit 1; }
+	mkdir -p $(dir $(LAYOUT_PNG))
+	$(LAYOUT_PYTHON) scripts/layout_png.py $(LAYOUT_GDS) $(LAYOUT_PNG)
+
+$(LAYOUT_GDS):
+	$(MAKE) --no-print-directory layout
+
+# The extraction that every bench simulates: Magic's (signoff extract, which also runs the match),
+# with its 1568 gate fingers merged into the 42 switches (scripts/merge_fingers.py). Magic's own
+# netlist simulates the same but takes minutes longer to set up in every run.
+LAYOUT_EXTRACTED := build/extracted/switch_array_merged.spice
+
+.PHONY: extracted
+extracted: $(LAYOUT_GDS)
+	signoff extract signoff/switch_array.toml switch_array
+	python3 scripts/merge_fingers.py build/extracted/switch_array.spice $(LAYOUT_EXTRACTED)
+	@echo "extracted: wrote $(LAYOUT_EXTRACTED)"

@@ -1,0 +1,67 @@
+"""scripts/merge_fingers.py: Magic's fingers into one device a switch."""
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+spec = importlib.util.spec_from_file_location("merge_fingers", ROOT / "scripts" / "merge_fingers.py")
+merge_fingers = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(merge_fingers)
+
+NET = """* switch_array, extracted by Magic
+.subckt sw A M G P VSS
+Cw0 A M 3.4e-14
+X0 A gi M P sky130_fd_pr__nfet_01v8 ad=0.99 pd=6.33 as=0.99 ps=6.33 w=6 l=0.15
+X1 M gi A P sky130_fd_pr__nfet_01v8 ad=0.99 pd=6.33 as=0.99 ps=6.33 w=6 l=0.15
+X2 M gi A P sky130_fd_pr__nfet_01v8 ad=1.86 pd=12.62 as=0.99 ps=6.33 w=6 l=0.15
+X3 G gi VSS sky130_fd_pr__res_high_po_0p35 l=3.28
+.ends sw
+"""
+
+
+def devices(text):
+    return [line.split() for line in text.splitlines() if line.startswith("Xm")]
+
+
+def params(tokens):
+    return dict(t.split("=", 1) for t in tokens[6:])
+
+
+def test_three_fingers_become_one_device_times_three():
+    out = merge_fingers.merge(NET)
+    (dev,) = devices(out)
+    p = params(dev)
+    assert p["m"] == "3" and p["mult"] == "3" and p["w"] == "6"
+    # A has 0.99 + 0.99 + 0.99 um2, M has 0.99 + 0.99 + 1.86: A, with less, is the drain
+    assert dev[1:5] == ["A", "gi", "M", "P"]
+    assert float(p["ad"]) == pytest.approx(0.99)
+    assert float(p["as"]) == pytest.approx((0.99 + 0.99 + 1.86) / 3)
+    assert float(p["ps"]) == pytest.approx((6.33 + 6.33 + 12.62) / 3)
+
+
+def test_wiring_and_resistors_are_kept():
+    out = merge_fingers.merge(NET)
+    assert "Cw0 A M 3.4e-14" in out
+    assert "X3 G gi VSS sky130_fd_pr__res_high_po_0p35 l=3.28" in out
+    assert out.rstrip().endswith(".ends sw")
+
+
+def test_fingers_on_other_gates_stay_apart():
+    out = merge_fingers.merge(NET.replace("X2 M gi A", "X2 M gj A"))
+    assert sorted(params(d)["m"] for d in devices(out)) == ["1", "2"]
+
+
+def test_truncated_netlist_fails():
+    with pytest.raises(merge_fingers.MergeError, match="truncated"):
+        merge_fingers.merge(NET.replace(".ends sw\n", ""))
+
+
+def test_garbled_parameter_fails():
+    with pytest.raises(merge_fingers.MergeError, match="not a number"):
+        merge_fingers.merge(NET.replace("ad=0.99 pd=6.33 as=0.99 ps=6.33 w=6", "ad=0.99 pd=6.33 as=x ps=6.33 w=6", 1))
+
+
+def test_missing_area_fails():
+    with pytest.raises(merge_fingers.MergeError, match="has no ad"):
+        merge_fingers.merge(NET.replace("X0 A gi M P sky130_fd_pr__nfet_01v8 ad=0.99 ", "X0 A gi M P sky130_fd_pr__nfet_01v8 "))

@@ -35,9 +35,10 @@ Xdut prt1 prt2 w0 w1 w2 w3 w4 stb rst vdd 0 okaphase
 * the supply as a vector for the control block
 .csparam vddv = {vdd}
 
-* the varactors' charge expression overflows cosh during the operating point's first iterations
-* (an ngspice error voids the run); without them gmin stepping converges to the same point
-.option noopiter
+* The varactors' charge expression overflows cosh in the operating point's plain Newton iterations
+* and, now and then, in gmin stepping (an ngspice error voids the run): source stepping from the
+* nodesets finds the same point without it (docs/design-notes.md, note 7).
+.option noopiter gminsteps=0
 .include benches/well_nodeset.spice
 
 .control

@@ -129,25 +129,48 @@ estimated wiring (no core drawn yet).
 - Cause: in ngspice's control language `>` on a `let` line is an output redirection.
 - Fix: the WORD level is computed as vdd x state / 31 (states 0 and 31 only).
 
-## 6. P1dB levels above +2 dBm do not simulate: the kit's island diode card
+## 6. Large-signal transients stalled on the island junction card
 
-- Seen: p1db bench, tt: every level from +5 dBm up, in both states, stopped with "timestep too
-  small" within the first few nanoseconds. Below that, one level did too: 0 dBm in state 0 stops at
-  5.4 ns, with 10 ps and with 5 ps steps alike, while -1, +1 and +2 dBm run.
-- Narrowed down on scratch copies of the RF path alone (the ctrl cells out, gates from sources),
-  at +8 dBm: the integration options (method = gear, maxord, xmu, trtol, reltol, abstol, chgtol,
-  gmin, itl4 up to 500, KLU, rshunt, cshunt) and smaller steps all still stopped. Taking the island
-  diodes out, or tying the bodies or the gates to their rails, let it run; so did a scratch copy of the
-  kit's p-well to deep n-well diode card (sky130_fd_pr__model__parasitic__diode_pw2dn) without its
-  series resistance, and without only that. The card's rs = 9e-10 ohm is not divided by an area that
-  ngspice scales: forward-biased at 1.5 V, one island's diode (116 um2) draws 3e7 A. A junction with
-  no series resistance is an ideal exponential, and the Newton steps of a large swing across the
-  floating bodies do not converge.
-- Fix: none in the design. The specification asks for the kit's diode models, so the benches keep the
-  card as the kit gives it (the scratch copy was only a diagnosis, and is not in the project). The
-  p1db bench runs -10 to +2 dBm without 0 dBm (-1 and +1 dBm bracket it); where the gain has not
-  dropped by 1 dB at +2 dBm, it prints +2 dBm as a lower bound and says so. The range above +2 dBm
-  stays open on signoff/pending (p1db-range).
+- Seen: p1db bench, tt, first cut: every level from +5 dBm up, in both states, stopped with "timestep
+  too small" within the first few nanoseconds, and 0 dBm in state 0 stopped at 5.4 ns. The bench was
+  held to +2 dBm and printed a lower bound.
+- Cause: the kit's combined library gives the p-well to deep n-well card
+  (sky130_fd_pr__model__parasitic__diode_pw2dn) rs = 900e-12, and ngspice divides rs by the instance
+  area in um2. An island of 117 um2 then has about 8e-12 ohm in series, a conductance near 1e11 S
+  between the junction's pin and its internal node. One rounding step of a node near 1.8 V (about
+  4e-16 V) is tens of microamps through it, while a reverse-biased junction carries picoamps, so the
+  Newton iterations cannot settle the junction's current and the step shrinks until ngspice gives up.
+  A DC sweep of one island's card alone shows the rounding: its reverse current reads exactly 0 A at
+  every bias from 0.1 to 1.7 V, where the card with 900 ohm um2 gives the 1.8 pA of gmin. Every
+  junction stays reverse-biased by more than 1.3 V up to the stop. The earlier version of this note
+  blamed forward-biased junctions acting as an ideal exponential, which was wrong.
+- Evidence: scratch copies of the p1db deck under /tmp, one level each, state 0, tt. The reverse bias
+  is VDD less the most positive island body over the whole run (in the four first-cut runs, the
+  11.25 deg bit's bypass switch). The present circuit has the varactors, the 1 nH supply and the
+  40 pF decoupling.
+
+  | circuit | island card | level | result | time points | Newton iterations | CPU | least reverse bias |
+  |---|---|---|---|---|---|---|---|
+  | first cut (7525da2) | combined | +5 dBm | stopped at 2.56 ns | 362 | 9172 | 12 s | 1.31 V |
+  | first cut | 900 ohm um2 | +5 dBm | ran to 25 ns | 2517 | 7581 | 27 s | 1.31 V |
+  | first cut | combined | 0 dBm | stopped at 18.0 ns | 2185 | 35306 | 49 s | 1.52 V |
+  | first cut | 900 ohm um2 | 0 dBm | ran to 25 ns | 2520 | 7422 | 18 s | 1.52 V |
+  | present | combined | 0 dBm | ran to 25 ns | 2722 | | 91 s | |
+  | present | combined | +5 dBm | ran to 25 ns | 3150 | | 192 s | |
+  | present | combined | +8 dBm | not finished after 23 min, stopped by hand | | | | |
+  | present | island_pw2dn | +5 dBm | ran to 25 ns | 2515 | | 48 s | |
+
+  Both stops gave "doAnalyses: TRAN: Timestep too small; time = 2.56153e-09, timestep = 1.25e-23:
+  trouble with node "vw4#branch"" (at 1.8025e-08 for 0 dBm), naming a node far from the junctions.
+  At the +5 dBm stop the island bodies sat between -0.002 and +0.387 V with VDD at 1.8 V, so every
+  junction was reverse-biased by 1.41 to 1.80 V. The 0 dBm run stopped at 18.0 ns in this copy,
+  which runs one level alone, and at 5.4 ns in the first cut's bench, which ran the levels in
+  sequence. In the present circuit the combined card does not stop at 0 or +5 dBm but takes two to
+  four times as long, and at +8 dBm it did not finish. With island_pw2dn every level up to +17 dBm
+  runs in under a minute. The gain at +5 dBm differs by 0.007 dB between the two cards.
+- Fix: the island junctions use spice/island_pw2dn.spice, the kit's card with the ngspice library's
+  rs = 900 ohm um2 (7.7 ohm for a 117 um2 island), as risk R8 sets. The p1db bench now sweeps both
+  states past their 1 dB point (tt, schematic: +11.6 dBm in state 31, +15.1 dBm in state 0).
 
 ## 7. The varactor's charge expression overflowed in the operating point
 
@@ -159,7 +182,14 @@ estimated wiring (no core drawn yet).
 - Cause: the kit's card for sky130_fd_pr__cap_var_lvt takes log(cosh(V / 0.22 V)) of its gate-to-well
   voltage, which overflows above about 150 V. Plain Newton iterations, and gmin stepping from an
   arbitrary start, swing the isolated wells (100 kohm to the bias) through hundreds of volts.
-- Fix: every bench that holds the whole macro sets the wells and their bias to 0.65 vdd as starting
-  values (benches/well_nodeset.spice) and keeps `noopiter`. Samples 1 and 6 then ran without an
-  error; sample 1 gave 3.68 deg (run deck copied to a scratch folder, nodesets added, ngspice run
-  on it).
+- First fix: every bench that holds the whole macro set the wells and their bias to 0.65 vdd as
+  starting values (benches/well_nodeset.spice) and kept `noopiter`. Samples 1 and 6 then ran without
+  an error (sample 1: 3.68 deg, its run deck copied to a scratch folder and run there).
+- Seen again with the extracted core at slow: the same error in line B's varactors (nodes 5, 6, 8)
+  in gmin stepping, wells set or not. On copies of that run's deck: starting values on the
+  varactors' internal nodes too still left 3 errors; dropping `noopiter` gave 45; `gminsteps=0`
+  (source stepping straight after the starting values) and `rshunt = 1e12` each gave none. Source
+  stepping gave the same figures as the runs with errors (gain_rms 0.903 dB, il_avg 5.173 dB at slow);
+  the shunt resistors moved them (0.941 dB, 5.254 dB), so they were not taken.
+- Fix: starting values on the wells, the varactors' internal nodes and the bias, and
+  `.option noopiter gminsteps=0` in every deck that holds the whole macro.

@@ -3,12 +3,14 @@
 
 Reads $SIGNOFF_DIR/settle.raw (or, without SIGNOFF_DIR, the file named as the first
 argument): one transient plot with vectors time, vs (source), vout (port 2 output),
-strobe (the STROBE pin) and the constant vdd. The deck strobes WORD from 0 to 31,
-then back from 31 to 0, with a small 2.45 GHz carrier at port 1. For each STROBE
-rising edge the phase arg(Vout/Vs) from two carrier cycles centred 5 ns after it is
-compared with the final phase (the last two cycles before the next edge, or the
-end of the run). On any fault it prints a message to stderr, no figure, and exits
-non-zero.
+strobe (the STROBE pin), vdd (the macro's VDD pin) and the 32 gates. The deck strobes
+WORD from 0 to 31, then back from 31 to 0, with a small 2.45 GHz carrier at port 1.
+For each STROBE rising edge the phase arg(Vout/Vs) from two carrier cycles starting
+5 ns after it is compared with the final phase (the last two cycles before the next
+edge, or the end of the run), which must start ten of the macro's longest time
+constants after the edge. The VDD pin's droop after each edge is printed for
+information (design review V5). On any fault it prints a message to stderr, no
+figure, and exits non-zero.
 """
 
 from __future__ import annotations
@@ -21,10 +23,16 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import numpy as np  # noqa: E402
 
 from okameas.transient_post import PostError, constant, gates_at, run, vector  # noqa: E402
-from okameas.settle import SETTLE_DELAY_S, WINDOW_CYCLES, settle_errors  # noqa: E402
+from okameas.settle import SETTLE_DELAY_S, WINDOW_CYCLES, droop, settle_errors  # noqa: E402
 
 F0 = 2.45e9  # carrier, Hz
 TRANSITIONS = ("0_to_31", "31_to_0")  # the deck's order of strobes
+# The slowest node is the fine bits' bleed node (fine_bit XRbl, 10 kohm, with Cs and M2's drain):
+# about 5.4 ns at tt and 7 ns at slow (scaled from the 22 ns read at tt with 41 kohm), against 2 ns
+# for the gates and bodies. The varactor wells (140 ns) see no DC step on a strobe, so they do not
+# count.
+TAU_MAX_S = 7e-9
+N_TAU = 10
 
 
 def analyse(plots) -> list[str]:
@@ -35,19 +43,26 @@ def analyse(plots) -> list[str]:
     if not str(plot.name).lower().startswith("transient"):
         raise PostError(f"the plot is '{plot.name}', not a transient analysis")
     t = vector(plot, "time")
+    vdd = vector(plot, "vdd")
     trs = settle_errors(t, vector(plot, "vs"), vector(plot, "vout"), vector(plot, "strobe"),
-                        constant(plot, "vdd"), F0, SETTLE_DELAY_S, WINDOW_CYCLES, n_edges=2)
+                        constant(plot, "vdd"), F0, SETTLE_DELAY_S, WINDOW_CYCLES, n_edges=2,
+                        final_after=N_TAU * TAU_MAX_S)
+    droops = [droop(t, vdd, tr.edge_s, tr.next_s) for tr in trs]
     worst = max(abs(tr.err_deg) for tr in trs)
-    # Risk R2: the gates in state 31 just before the second strobe (WORD went to 0 at 40 ns while
-    # STROBE was low, so the latches must still hold 31), and in state 0 at the end.
+    # Risk R2: the gates in state 31 just before the second strobe (WORD went to 0 while STROBE was
+    # low, so the latches must still hold 31), and in state 0 at the end.
     held = gates_at(plot, 31, int(np.searchsorted(t, trs[1].edge_s - 1e-9)) - 1)
     final = gates_at(plot, 0)
     lines = [f"phase_err_5ns_deg = {worst:.3f}"]
     lines += [f"settle_err_{name}_deg = {tr.err_deg:.3f}" for name, tr in zip(TRANSITIONS, trs)]
-    for name, tr in zip(TRANSITIONS, trs):
+    lines += [f"settle_vdd_droop_{name}_v = {d:.4f}" for name, (d, _) in zip(TRANSITIONS, droops)]
+    for name, tr, (d, at) in zip(TRANSITIONS, trs, droops):
+        final_from = tr.next_s - WINDOW_CYCLES / F0 - tr.edge_s
         lines.append(f"note: {name.replace('_', ' ')}: STROBE rises at {tr.edge_s * 1e9:.3f} ns; "
-                     f"phase {tr.phase_delayed_deg:+.3f} deg at {SETTLE_DELAY_S * 1e9:g} ns after it, "
-                     f"final {tr.phase_final_deg:+.3f} deg")
+                     f"phase {tr.phase_delayed_deg:+.3f} deg from {SETTLE_DELAY_S * 1e9:g} ns after it, "
+                     f"final {tr.phase_final_deg:+.3f} deg from {final_from * 1e9:.1f} ns after it; "
+                     f"VDD pin lowest {d * 1e3:.1f} mV below its level at the edge, "
+                     f"{(at - tr.edge_s) * 1e9:.2f} ns after it")
     return lines + [held, final]
 
 

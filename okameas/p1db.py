@@ -125,6 +125,37 @@ def fundamental(t, v, f0, t_start, n_cycles) -> complex:
     return complex(2.0 * integral / span)
 
 
+def _span(t, v, t_start, t_stop) -> tuple[np.ndarray, np.ndarray]:
+    """The samples of v inside [t_start, t_stop], with both ends interpolated."""
+    t, v = _waveform(t, v)
+    a, b = float(t_start), float(t_stop)
+    if not (math.isfinite(a) and math.isfinite(b)) or b <= a:
+        raise MeasurementError(f"window {t_start} s to {t_stop} s is empty or not finite")
+    tol = 1e-6 * (b - a)
+    if a < t[0] - tol or b > t[-1] + tol:
+        raise WindowError(f"window {a:.6g} s to {b:.6g} s runs past the data ({t[0]:.6g} s to {t[-1]:.6g} s)")
+    a, b = max(a, t[0]), min(b, t[-1])
+    inside = (t > a) & (t < b)
+    tw = np.concatenate(([a], t[inside], [b]))
+    vw = np.concatenate(([np.interp(a, t, v)], v[inside], [np.interp(b, t, v)]))
+    return tw, vw
+
+
+def window_mean(t, v, t_start, t_stop) -> float:
+    """Time average of v over [t_start, t_stop], the straight segments integrated exactly."""
+    tw, vw = _span(t, v, t_start, t_stop)
+    return float(np.sum(0.5 * (vw[1:] + vw[:-1]) * np.diff(tw)) / (tw[-1] - tw[0]))
+
+
+def peak_deviation(t, v, ref, t_start, t_stop) -> float:
+    """Largest |v - ref| over [t_start, t_stop]; ref is a number or a waveform on the same times."""
+    t, v = _waveform(t, v)
+    r = np.asarray(ref, dtype=float)
+    _, r = _waveform(t, np.full(t.size, float(r)) if r.ndim == 0 else r)
+    _, dev = _span(t, v - r, t_start, t_stop)
+    return float(np.max(np.abs(dev)))
+
+
 class LevelReading(NamedTuple):
     """Output amplitude (peak, V) in the earlier and the later window, and late/early in dB."""
     early: float

@@ -2,10 +2,12 @@
 
 The stretch row asks for the phase settled within 2 degrees 5 ns after the strobe.
 For each STROBE rising edge, the output phase relative to the source,
-arg(Vout_f0 / Vs_f0), is read from a window of two carrier cycles centred 5 ns after
-the edge, and compared with the final phase, read from the last two cycles before
-the next rising edge (or the end of the run). The new state reaches the switches
-from the rising edge (STROBE is a latch enable; design-review finding DR3).
+arg(Vout_f0 / Vs_f0), is read from a window of two carrier cycles that starts 5 ns
+after the edge, and compared with the final phase, read from the last two cycles
+before the next rising edge (or the end of the run). The final window must start
+late enough that every time constant of the macro has run out; the caller gives
+that time. The new state reaches the switches from the rising edge (STROBE is a
+latch enable; design-review finding DR3).
 """
 
 from __future__ import annotations
@@ -16,7 +18,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from okameas.p1db import MeasurementError, _positive, _waveform, fundamental
+from okameas.p1db import MeasurementError, _positive, _span, _waveform, fundamental
 
 SETTLE_DELAY_S = 5e-9  # the stretch row: phase read 5 ns after the strobe
 WINDOW_CYCLES = 2  # carrier cycles in each phase window
@@ -55,31 +57,39 @@ def rising_edges(t, v, threshold: float, hysteresis: float = 0.0) -> np.ndarray:
     return np.asarray(edges, dtype=float)
 
 
-def phase_deg(t, vs, vout, f0, t_center, n_cycles=WINDOW_CYCLES) -> float:
-    """arg(Vout_f0 / Vs_f0) in degrees over n_cycles centred at t_center."""
+def phase_deg(t, vs, vout, f0, t_start, n_cycles=WINDOW_CYCLES) -> float:
+    """arg(Vout_f0 / Vs_f0) in degrees over n_cycles from t_start."""
     f0 = _positive("f0", f0)
-    t0 = float(t_center) - 0.5 * n_cycles / f0
-    a_s = fundamental(t, vs, f0, t0, n_cycles)
-    a_o = fundamental(t, vout, f0, t0, n_cycles)
+    a_s = fundamental(t, vs, f0, t_start, n_cycles)
+    a_o = fundamental(t, vout, f0, t_start, n_cycles)
     if a_s == 0 or a_o == 0:
-        raise SettleError(f"no carrier in the source or the output in the window at {t_center:.6g} s")
+        raise SettleError(f"no carrier in the source or the output in the window from {t_start:.6g} s")
     return math.degrees(cmath.phase(a_o / a_s))
+
+
+def droop(t, v, t_start, t_stop) -> tuple[float, float]:
+    """How far v falls below its value at t_start within [t_start, t_stop], and when it is lowest."""
+    tw, vw = _span(t, v, t_start, t_stop)
+    k = int(np.argmin(vw))
+    return float(vw[0] - vw[k]), float(tw[k])
 
 
 class Transition(NamedTuple):
     edge_s: float  # STROBE rising edge (crossing vdd/2)
-    phase_delayed_deg: float  # arg(Vout/Vs) in the window centred `delay` after the edge
+    phase_delayed_deg: float  # arg(Vout/Vs) in the window that starts `delay` after the edge
     phase_final_deg: float  # arg(Vout/Vs) in the last window before the next edge or the end
     err_deg: float  # phase_delayed - phase_final, wrapped into (-180, 180]
+    next_s: float  # the next rising edge, or the end of the run
 
 
 def settle_errors(t, vs, vout, strobe, vdd, f0, delay=SETTLE_DELAY_S,
-                  n_cycles=WINDOW_CYCLES, n_edges=2) -> list[Transition]:
+                  n_cycles=WINDOW_CYCLES, n_edges=2, final_after=0.0) -> list[Transition]:
     """Phase error `delay` after each STROBE rising edge, in time order.
 
     Raises SettleError when the run has other than n_edges rising edges, or when a
     window does not fit: the delayed window must lie inside the run and end before
-    the final window starts, and the final window must start after the edge.
+    the final window starts, and the final window must start at least final_after
+    after the edge.
     """
     t, vs = _waveform(t, vs)
     _, vout = _waveform(t, vout)
@@ -87,6 +97,7 @@ def settle_errors(t, vs, vout, strobe, vdd, f0, delay=SETTLE_DELAY_S,
     vdd = _positive("vdd", vdd)
     f0 = _positive("f0", f0)
     delay = float(delay)
+    final_after = float(final_after)
     edges = rising_edges(t, strobe, 0.5 * vdd, EDGE_HYSTERESIS * vdd)
     if edges.size != n_edges:
         where = ", ".join(f"{e * 1e9:.3f} ns" for e in edges) or "none"
@@ -95,20 +106,21 @@ def settle_errors(t, vs, vout, strobe, vdd, f0, delay=SETTLE_DELAY_S,
     out = []
     for k, edge in enumerate(edges):
         t_next = edges[k + 1] if k + 1 < edges.size else t[-1]
-        c_delayed = edge + delay
-        delayed_lo, delayed_hi = c_delayed - 0.5 * span, c_delayed + 0.5 * span
+        delayed_lo = edge + delay
+        delayed_hi = delayed_lo + span
         final_lo = t_next - span
         if delayed_hi > t[-1]:
             raise SettleError(
                 f"run too short: the window {delay * 1e9:g} ns after the edge at {edge * 1e9:.3f} ns "
                 f"ends at {delayed_hi * 1e9:.3f} ns, past the end of the run ({t[-1] * 1e9:.3f} ns)")
-        if delayed_hi > final_lo or final_lo < edge:
+        if delayed_hi > final_lo or final_lo < edge + max(final_after, 0.0):
             raise SettleError(
-                f"run too short after the edge at {edge * 1e9:.3f} ns: the window {delay * 1e9:g} ns "
-                f"after it ({delayed_lo * 1e9:.3f} to {delayed_hi * 1e9:.3f} ns) overlaps the final "
-                f"window ({final_lo * 1e9:.3f} to {t_next * 1e9:.3f} ns)")
-        p_delayed = phase_deg(t, vs, vout, f0, c_delayed, n_cycles)
-        p_final = phase_deg(t, vs, vout, f0, t_next - 0.5 * span, n_cycles)
+                f"run too short after the edge at {edge * 1e9:.3f} ns: the final window "
+                f"({final_lo * 1e9:.3f} to {t_next * 1e9:.3f} ns) must start after the window "
+                f"{delay * 1e9:g} ns after it ({delayed_lo * 1e9:.3f} to {delayed_hi * 1e9:.3f} ns) "
+                f"and at least {final_after * 1e9:g} ns after the edge")
+        p_delayed = phase_deg(t, vs, vout, f0, delayed_lo, n_cycles)
+        p_final = phase_deg(t, vs, vout, f0, final_lo, n_cycles)
         out.append(Transition(float(edge), p_delayed, p_final,
-                              float(wrap_deg(p_delayed - p_final))))
+                              float(wrap_deg(p_delayed - p_final)), float(t_next)))
     return out

@@ -11,8 +11,8 @@ from typing import Callable
 
 import numpy as np
 
-from okameas.gates import GATE_NAMES, GateError, check_gates
-from okameas.p1db import MeasurementError
+from okameas.gates import GATE_NAMES, GateError, check_gates, gate_rule
+from okameas.p1db import MeasurementError, peak_deviation, window_mean
 from okameas.rawfile import RawFileError, read_raw
 
 
@@ -51,6 +51,32 @@ def gates_at(plot, word: int, index: int = -1) -> str:
                         "figure:\n" + "\n".join(f"gate differs: {line}" for line in bad))
     at = float(vector(plot, "time")[index]) * 1e9
     return f"note: at {at:.2f} ns all 32 gates sit at the rails the rule gives for word {word}"
+
+
+def gates_mean(plot, word: int, t_start: float, t_stop: float) -> tuple[float, str]:
+    """Risk R2 and design review DR4 under a large carrier: each gate's mean over [t_start, t_stop]
+    against the rail the configuration rule gives for `word` (vdd is averaged alike). The carrier
+    rides on the gates, so one sample is not the gate's level. Raises PostError, listing every gate
+    that differs, when one does. Returns the largest excursion of a gate from its rail over the
+    window (instantaneous vdd for an on gate, 0 V for an off one) and that gate's name."""
+    t = vector(plot, "time")
+    try:
+        vdd = vector(plot, "vdd")
+        waves = {name: vector(plot, name) for name in GATE_NAMES}
+        means = {name: window_mean(t, v, t_start, t_stop) for name, v in waves.items()}
+        bad = check_gates(word, means, window_mean(t, vdd, t_start, t_stop))
+        rule = gate_rule(word)
+        excursion = {name: peak_deviation(t, v, vdd if rule[name] else 0.0, t_start, t_stop)
+                     for name, v in waves.items()}
+    except GateError as e:
+        raise PostError(str(e)) from e
+    if bad:
+        raise PostError(
+            f"{len(bad)} gate(s) differ, in their means from {t_start * 1e9:.3f} to {t_stop * 1e9:.3f} ns, "
+            f"from the configuration rule for word {word}, so no figure:\n"
+            + "\n".join(f"gate differs: {line}" for line in bad))
+    worst = max(excursion, key=excursion.get)
+    return excursion[worst], worst
 
 
 def raw_path(argv: list[str], raw_name: str) -> Path:

@@ -46,9 +46,11 @@ XRg2 EN g2 VSS sky130_fd_pr__res_high_po w=0.35 l={96 / nf2}
 XRb2 b2 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=3
 XD2 b2 VDD island_pw2dn area={(nf2 * 0.44 + 1.5) * 7.5} perim={2 * (nf2 * 0.44 + 9)}
 * Rbl: bleeds Y to VSS, so that Y has a DC level (0 V) while M2 is off; without it Y sits on
-* leakage alone, and at -40 C the operating point needs gmin stepping and can stall. 41 kohm
-* against M2's off reactance of about 1 kohm at 2.45 GHz: it adds nothing that the band sees.
-XRbl Y VSS VSS sky130_fd_pr__res_high_po w=0.35 l=40
+* leakage alone, and at -40 C the operating point needs gmin stepping and can stall. 10 kohm: with Cs
+* and M2's drain a time constant of about 5 ns (41 kohm gave 22 ns, the slowest node in the macro
+* and the settle bench's length); against M2's off reactance of about 1 kohm it costs about 0.01 dB in
+* the bit's 0 state
+XRbl Y VSS VSS sky130_fd_pr__res_high_po w=0.35 l=10
 * the bit's deep n-well to substrate: twice the two islands' area, planned
 XDnw VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area={2 * 7.5 * ((nf1 + nf2) * 0.44 + 3)} perim={2 * ((nf1 + nf2) * 0.44 + 30)}
 .ends fine_bit

@@ -18,10 +18,11 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from okameas.p1db import (  # noqa: E402
-    P1dBError, UnsettledLevelError, WindowError, fundamental, p1db,
-    read_level, source_peak_v, source_power_dbm)
-from okameas.settle import SettleError, rising_edges, settle_errors, wrap_deg  # noqa: E402
+    MeasurementError, P1dBError, UnsettledLevelError, WindowError, fundamental, p1db,
+    peak_deviation, read_level, source_peak_v, source_power_dbm, window_mean)
+from okameas.settle import SettleError, droop, rising_edges, settle_errors, wrap_deg  # noqa: E402
 from okameas.gates import GATE_NAMES, gate_rule  # noqa: E402
+from okameas.transient_post import PostError, gates_mean  # noqa: E402
 
 F0 = 2.45e9
 W = 2 * math.pi * F0
@@ -88,6 +89,43 @@ def test_fundamental_coarse_data_raises():
     t = np.linspace(0, 4 / F0, 4 * 16 + 1)  # 16 points a cycle: does not resolve the carrier
     with pytest.raises(WindowError):
         fundamental(t, np.cos(W * t), F0, 0.0, 2)
+
+
+# --- window mean and peak ---------------------------------------------------------------------
+
+def test_window_mean_of_carrier_on_dc_and_of_a_ramp():
+    t = nonuniform_time(12 / F0, 0.2e-12, 1.5e-12, seed=4)
+    v = 1.75 + 0.3 * np.cos(W * t + 0.4)
+    assert window_mean(t, v, 2.1 / F0, 8.1 / F0) == pytest.approx(1.75, abs=2e-4)
+    # a ramp's mean is its value at the middle, also with both ends between samples
+    assert window_mean(t, 2e9 * t, 1.234e-9, 3.456e-9) == pytest.approx(2e9 * (1.234e-9 + 3.456e-9) / 2, rel=1e-9)
+
+
+def test_peak_deviation_from_a_number_and_from_a_waveform():
+    t = nonuniform_time(6 / F0, 0.2e-12, 1.0e-12, seed=6)
+    rail = 1.8 + 0.05 * np.cos(W * t)
+    v = rail - 0.2 * np.sin(W * t) ** 2  # dips only, by 0.2 V at most below the moving rail
+    assert peak_deviation(t, v, rail, 1 / F0, 5 / F0) == pytest.approx(0.2, abs=1e-4)
+    # against the fixed 1.8 V: 0.05 c - 0.2 (1 - c^2) is lowest at c = -1/8, -0.203125 V
+    assert peak_deviation(t, v, 1.8, 1 / F0, 5 / F0) == pytest.approx(0.203125, abs=1e-4)
+    assert peak_deviation(t, -v, 0.0, 1 / F0, 5 / F0) == pytest.approx(1.85, abs=1e-3)
+
+
+def test_window_mean_and_peak_refuse_bad_input():
+    t = nonuniform_time(4 / F0, 0.5e-12, 1.5e-12, seed=7)
+    v = np.cos(W * t)
+    with pytest.raises(WindowError):
+        window_mean(t, v, 1 / F0, 5 / F0)
+    with pytest.raises(MeasurementError):
+        window_mean(t, v, 2 / F0, 1 / F0)
+    with pytest.raises(MeasurementError):
+        window_mean(t, v[:-1], 0.0, 1 / F0)
+    bad = v.copy()
+    bad[10] = np.nan
+    with pytest.raises(MeasurementError):
+        window_mean(t, bad, 0.0, 1 / F0)
+    with pytest.raises(MeasurementError):
+        peak_deviation(t, v, np.zeros(t.size - 1), 0.0, 1 / F0)
 
 
 # --- P1dB ---------------------------------------------------------------------------------
@@ -255,6 +293,7 @@ def test_p1db_refuses_booleans_and_bad_input():
 
 VDD = 1.8
 LOGIC_DELAY = 0.3e-9  # from the STROBE edge to the switches: the phase moves only after it
+FINAL_AFTER = 70e-9  # the settle post's ten time constants of the bleed node (7 ns at slow)
 
 
 def strobe_wave(t, rises, width=10e-9, edge=0.2e-9):
@@ -266,19 +305,38 @@ def strobe_wave(t, rises, width=10e-9, edge=0.2e-9):
     return s
 
 
-def settle_run(rises, t_end, phases_deg, steps, seed=3, width=10e-9, h=(0.5e-12, 3e-12)):
+def settle_time(rises, t_end, h, seed):
+    """Random steps between h[0] and h[1] where something is read (each edge and the 10 ns after
+    it, each final window), 0.25 ns elsewhere, ending exactly at t_end."""
+    rng = np.random.default_rng(seed)
+    nexts = list(rises[1:]) + [t_end]
+    regions = [(r - 1e-9, r + 10e-9) for r in rises] + [(n - 2 / F0 - 0.2e-9, n) for n in nexts]
+    parts = [np.arange(0.0, t_end, 0.25e-9)]
+    for lo, hi in regions:
+        steps = rng.uniform(h[0], h[1], size=int((hi - lo) / h[0]) + 2)
+        parts.append(max(lo, 0.0) + np.concatenate(([0.0], np.cumsum(steps))))
+    t = np.unique(np.concatenate(parts))
+    return np.append(t[t < t_end], t_end)
+
+
+def settle_run(rises, t_end, phases_deg, steps, seed=3, width=10e-9, h=(0.5e-12, 3e-12), dips=()):
     """A carrier whose phase, LOGIC_DELAY after each strobe rising edge k, jumps to
     phases_deg[k+1] + delta_k and then settles exponentially: delta_k exp(-(t - t_k)/tau_k).
-    steps: [(delta_deg, tau)]."""
-    t = nonuniform_time(t_end, h[0], h[1], seed)
+    steps: [(delta_deg, tau)]. dips: [(depth, tau)] a droop of vdd after each edge, lowest
+    (by depth) tau after it. Returns time, source, output, strobe and vdd."""
+    t = settle_time(rises, t_end, h, seed)
     phi = np.full_like(t, math.radians(phases_deg[0]))
+    vdd = np.full_like(t, VDD)
     for k, (edge, (delta, tau)) in enumerate(zip(rises, steps)):
         t_k = edge + LOGIC_DELAY
         after = t >= t_k
         phi[after] = math.radians(phases_deg[k + 1]) + math.radians(delta) * np.exp(-(t[after] - t_k) / tau)
+    for edge, (depth, tau) in zip(rises, dips):
+        x = np.clip((t - edge) / tau, 0, None)
+        vdd -= depth * x * np.exp(1 - x)
     vs = 0.02 * np.cos(W * t)
     vout = 0.006 * np.cos(W * t + phi)
-    return t, vs, vout, strobe_wave(t, rises, width=width)
+    return t, vs, vout, strobe_wave(t, rises, width=width), vdd
 
 
 # The phase moves by about a third of its residual across the 2-cycle window, so the image
@@ -288,10 +346,15 @@ ERR_TOL_DEG = 0.03
 
 
 def expected_err(delta, tau):
-    """delta exp(-(5 ns - LOGIC_DELAY) / tau), averaged over the 2-cycle window centred there:
-    the mean of an exponential over +-1/f0 is its centre value times sinh(x)/x, x = (1/f0)/tau."""
-    x = (1 / F0) / tau
-    return delta * math.exp(-(5e-9 - LOGIC_DELAY) / tau) * math.sinh(x) / x
+    """delta exp(-(t - LOGIC_DELAY) / tau) averaged over the 2-cycle window from t = 5 ns."""
+    span = 2 / F0
+    return delta * math.exp(-(5e-9 - LOGIC_DELAY) / tau) * tau / span * (1 - math.exp(-span / tau))
+
+
+def settle_plot(t, vs, vout, st, vdd, words_at):
+    return SimpleNamespace(name="Transient Analysis", vectors={
+        "time": t, "v(vs)": vs, "v(vout)": vout, "v(strobe)": st,
+        **gate_vectors(t, words_at), "vdd": vdd})
 
 
 def test_wrap_deg():
@@ -302,15 +365,21 @@ def test_wrap_deg():
     assert wrap_deg(540.0) == 180.0
 
 
+def test_expected_err_is_the_window_from_5ns_not_about_it():
+    # a window centred on 5 ns would read exp(+span / 2 tau) more: 1.31 times for tau = 1.5 ns
+    centred = 40.0 * math.exp(-(5e-9 - LOGIC_DELAY) / 1.5e-9) * math.sinh(1 / F0 / 1.5e-9) / (1 / F0 / 1.5e-9)
+    assert expected_err(40.0, 1.5e-9) < centred / 1.25
+
+
 @pytest.mark.parametrize("steps", [
     [(-40.0, 1.5e-9), (25.0, 2.5e-9)],  # the larger error on the second transition
     [(25.0, 2.5e-9), (-40.0, 1.5e-9)],  # and on the first
 ])
 def test_settle_known_error_at_5ns_both_orders(steps):
-    rises = [10e-9, 50e-9]
+    rises = [10e-9, 300e-9]
     # phases near +-180 deg: the difference must be wrapped
-    t, vs, vout, st = settle_run(rises, 90e-9, [175.0, -173.75, 175.0], steps)
-    trs = settle_errors(t, vs, vout, st, VDD, F0)
+    t, vs, vout, st, vdd = settle_run(rises, 590e-9, [175.0, -173.75, 175.0], steps)
+    trs = settle_errors(t, vs, vout, st, VDD, F0, final_after=FINAL_AFTER)
     assert len(trs) == 2
     for tr, edge in zip(trs, rises):
         assert tr.edge_s == pytest.approx(edge, abs=1e-12)
@@ -319,9 +388,7 @@ def test_settle_known_error_at_5ns_both_orders(steps):
     for tr, (delta, tau) in zip(trs, steps):
         assert tr.err_deg == pytest.approx(expected_err(delta, tau), abs=ERR_TOL_DEG)
     post = load_post("settle_post")
-    plot = SimpleNamespace(name="Transient Analysis", vectors={
-        "time": t, "v(vs)": vs, "v(vout)": vout, "v(strobe)": st,
-        **gate_vectors(t, [(0.0, 0), (rises[0], 31), (rises[1], 0)])})
+    plot = settle_plot(t, vs, vout, st, vdd, [(0.0, 0), (rises[0], 31), (rises[1], 0)])
     lines = dict(line.split(" = ") for line in post.analyse([plot]) if " = " in line)
     worst = max(abs(expected_err(*s)) for s in steps)
     assert float(lines["phase_err_5ns_deg"]) == pytest.approx(worst, abs=ERR_TOL_DEG)
@@ -329,9 +396,36 @@ def test_settle_known_error_at_5ns_both_orders(steps):
     assert float(lines["settle_err_31_to_0_deg"]) == pytest.approx(expected_err(*steps[1]), abs=ERR_TOL_DEG)
 
 
+@pytest.mark.parametrize("dips", [[(0.15, 2e-9), (0.06, 3e-9)], [(0.06, 3e-9), (0.15, 2e-9)]])
+def test_settle_post_vdd_droop_after_each_edge_both_orders(dips):
+    rises = [10e-9, 300e-9]
+    t, vs, vout, st, vdd = settle_run(rises, 590e-9, [0.0, 10.0, 0.0], [(5.0, 1e-9)] * 2, dips=dips)
+    for edge, (depth, tau) in zip(rises, dips):
+        d, at = droop(t, vdd, edge, edge + 100e-9)
+        assert d == pytest.approx(depth, rel=1e-3)
+        assert at - edge == pytest.approx(tau, abs=0.05e-9)
+    post = load_post("settle_post")
+    plot = settle_plot(t, vs, vout, st, vdd, [(0.0, 0), (rises[0], 31), (rises[1], 0)])
+    fig = figures(post.analyse([plot]))
+    assert fig["settle_vdd_droop_0_to_31_v"] == pytest.approx(dips[0][0], rel=1e-3)
+    assert fig["settle_vdd_droop_31_to_0_v"] == pytest.approx(dips[1][0], rel=1e-3)
+
+
+def test_droop_is_below_the_level_at_the_edge_and_refuses_bad_input():
+    t = np.linspace(0, 20e-9, 2001)
+    v = 1.7 + 0.02 * (t > 5e-9)  # a rise is no droop
+    assert droop(t, v, 4e-9, 20e-9)[0] == pytest.approx(0.0, abs=1e-12)
+    v = 1.8 - 0.1 * (t > 5e-9)
+    assert droop(t, v, 4e-9, 20e-9)[0] == pytest.approx(0.1, abs=1e-12)
+    with pytest.raises(MeasurementError):
+        droop(t, v, 4e-9, 30e-9)
+    with pytest.raises(MeasurementError):
+        droop(t, v[:-1], 4e-9, 10e-9)
+
+
 @pytest.mark.parametrize("rises", [[10e-9], [10e-9, 40e-9, 70e-9], []])
 def test_settle_other_than_two_edges_raises(rises):
-    t, vs, vout, st = settle_run(rises, 90e-9, [0.0] * (len(rises) + 1), [(5.0, 1e-9)] * len(rises))
+    t, vs, vout, st, _ = settle_run(rises, 90e-9, [0.0] * (len(rises) + 1), [(5.0, 1e-9)] * len(rises))
     with pytest.raises(SettleError, match=f"found {len(rises)} STROBE rising edges"):
         settle_errors(t, vs, vout, st, VDD, F0)
 
@@ -347,22 +441,33 @@ def test_rising_edges_ignores_ringing_at_threshold():
 def test_settle_run_too_short_raises():
     steps = [(20.0, 1e-9), (-20.0, 1e-9)]
     # the run ends 4 ns after the second edge: no room for the window at 5 ns
-    t, vs, vout, st = settle_run([10e-9, 40e-9], 44e-9, [0.0, 10.0, 0.0], steps)
+    t, vs, vout, st, _ = settle_run([10e-9, 40e-9], 44e-9, [0.0, 10.0, 0.0], steps)
     with pytest.raises(SettleError, match="too short"):
         settle_errors(t, vs, vout, st, VDD, F0)
     # the second edge 5.5 ns after the first: its final window overlaps the 5 ns one
-    t, vs, vout, st = settle_run([10e-9, 15.5e-9], 40e-9, [0.0, 10.0, 0.0], steps, width=3e-9)
+    t, vs, vout, st, _ = settle_run([10e-9, 15.5e-9], 40e-9, [0.0, 10.0, 0.0], steps, width=3e-9)
     with pytest.raises(SettleError, match="too short"):
         settle_errors(t, vs, vout, st, VDD, F0)
-
-
-def test_settle_post_wants_one_plot():
+    # the final windows 40 ns after each edge: settled by the function's default, not by the post's
+    t, vs, vout, st, vdd = settle_run([10e-9, 50e-9], 90e-9, [0.0, 10.0, 0.0], steps)
+    assert len(settle_errors(t, vs, vout, st, VDD, F0)) == 2
+    with pytest.raises(SettleError, match="at least 70 ns after the edge"):
+        settle_errors(t, vs, vout, st, VDD, F0, final_after=FINAL_AFTER)
     post = load_post("settle_post")
-    t, vs, vout, st = settle_run([10e-9, 50e-9], 90e-9, [0.0, 10.0, 0.0], [(5.0, 1e-9)] * 2)
-    plot = SimpleNamespace(name="Transient Analysis", vectors={
-        "time": t, "vs": vs, "vout": vout, "strobe": st, "vdd": np.array([VDD])})
+    plot = settle_plot(t, vs, vout, st, vdd, [(0.0, 0), (10e-9, 31), (50e-9, 0)])
+    with pytest.raises(SettleError, match="at least 70 ns after the edge"):
+        post.analyse([plot])
+
+
+def test_settle_post_wants_one_plot_and_vdd():
+    post = load_post("settle_post")
+    t, vs, vout, st, vdd = settle_run([10e-9, 300e-9], 590e-9, [0.0, 10.0, 0.0], [(5.0, 1e-9)] * 2)
+    plot = settle_plot(t, vs, vout, st, vdd, [(0.0, 0), (10e-9, 31), (300e-9, 0)])
     with pytest.raises(post.PostError, match="one transient plot"):
         post.analyse([plot, plot])
+    del plot.vectors["vdd"]
+    with pytest.raises(post.PostError, match="vdd"):
+        post.analyse([plot])
 
 
 # --- the p1db post on synthetic plots -------------------------------------------------------
@@ -380,7 +485,13 @@ def post_time(t_end, n):
     return np.concatenate((coarse, fine))
 
 
-def post_plot(state, level, t_end=25e-9, n=POST_N, drift_db=0.0, vs_scale=1.0):
+def vgw_of(level):
+    """The synthetic varactor reading: the well 1.17 V above a line that swings 0.9 Vs_peak."""
+    return -1.17 - 0.9 * source_peak_v(level)
+
+
+def post_plot(state, level, t_end=25e-9, n=POST_N, drift_db=0.0, vs_scale=1.0, n_levels=None,
+              vgw_node=5):
     t = post_time(t_end, n)
     vs = source_peak_v(level) * vs_scale * np.cos(W * t)
     vout = amp_out(vs / vs_scale, POST_VSAT[state])
@@ -391,39 +502,102 @@ def post_plot(state, level, t_end=25e-9, n=POST_N, drift_db=0.0, vs_scale=1.0):
         return np.r_[x, np.zeros(t.size - 1)]  # as ngspice writes a length-1 vector
     return SimpleNamespace(name="Transient Analysis", vectors={
         "time": t, "v(vs)": vs, "v(vout)": vout, "state": const(state), "level_dbm": const(level),
-        "t_end": const(t_end), "n_cycles": const(n), **gate_vectors(t, [(0.0, state)])})
+        "n_levels": const(len(POST_LEVELS) if n_levels is None else n_levels),
+        "t_end": const(t_end), "n_cycles": const(n), "vgw_min": const(vgw_of(level)),
+        "vgw_node": const(vgw_node), **gate_vectors(t, [(0.0, state)])})
 
 
 def post_plots(levels=POST_LEVELS, **kw):
-    return [post_plot(s, lv, **kw) for s in (0, 31) for lv in levels]
+    return [post_plot(s, lv, n_levels=len(levels), **kw) for s in (0, 31) for lv in levels]
 
 
 def figures(lines):
     return {k: float(v) for k, v in (ln.split(" = ") for ln in lines if not ln.startswith("note:"))}
 
 
-def test_p1db_post_prints_both_states_and_the_lower():
+def compression_level(vsat):
+    """The first level of POST_LEVELS at or past the hand P1dB: where the post reads vgw."""
+    return min(lv for lv in POST_LEVELS if lv >= hand_p1db(POST_LEVELS, vsat))
+
+
+@pytest.mark.parametrize("vsat", [{0: VSAT, 31: 0.38}, {0: 0.38, 31: VSAT}])
+def test_p1db_post_prints_both_states_and_the_lower(vsat, monkeypatch):
+    monkeypatch.setattr(sys.modules[__name__], "POST_VSAT", vsat)
     post = load_post("p1db_post")
     lines = post.analyse(post_plots())
     fig = figures(lines)
     assert set(fig) == {"p1db_in_dbm", "p1db_state0_dbm", "p1db_state31_dbm",
-                        "p1db_window_change_state0_db", "p1db_window_change_state31_db"}
-    assert fig["p1db_state0_dbm"] == pytest.approx(hand_p1db(POST_LEVELS, POST_VSAT[0]), abs=0.05)
-    assert fig["p1db_state31_dbm"] == pytest.approx(hand_p1db(POST_LEVELS, POST_VSAT[31]), abs=0.05)
+                        "p1db_window_change_state0_db", "p1db_window_change_state31_db",
+                        "p1db_vgw_min_state0_v", "p1db_vgw_min_state31_v", "p1db_gate_excursion_v"}
+    for s in (0, 31):
+        assert fig[f"p1db_state{s}_dbm"] == pytest.approx(hand_p1db(POST_LEVELS, vsat[s]), abs=0.05)
+        assert fig[f"p1db_vgw_min_state{s}_v"] == pytest.approx(vgw_of(compression_level(vsat[s])), abs=1e-3)
+    assert fig["p1db_vgw_min_state0_v"] != fig["p1db_vgw_min_state31_v"]
     assert fig["p1db_in_dbm"] == min(fig["p1db_state0_dbm"], fig["p1db_state31_dbm"])
     assert 0 <= fig["p1db_window_change_state0_db"] < 1e-3
+    assert fig["p1db_gate_excursion_v"] == pytest.approx(0.0, abs=1e-9)
     notes = [ln for ln in lines if ln.startswith("note:")]
     assert sum(n.startswith(("note: state 0 level", "note: state 31 level")) for n in notes) \
         == 2 * len(POST_LEVELS)
     assert not any(" = " in n for n in notes)  # a note is never read as a figure
 
 
-def test_p1db_post_lower_bound_note():
+def test_p1db_post_vgw_bound_notes():
     post = load_post("p1db_post")
-    plots = [p for p in post_plots() if p.vectors["level_dbm"][0] <= 2.0]
+    plots = post_plots()
+    plots.reverse()  # levels in any order
     lines = post.analyse(plots)
-    assert figures(lines)["p1db_in_dbm"] == 2.0
-    assert any("lower bound" in ln for ln in lines)
+    for bound, name in post.VGW_BOUNDS:
+        first = min(lv for lv in POST_LEVELS if vgw_of(lv) < bound)
+        for s in (0, 31):
+            assert any(ln.startswith(f"note: state {s}: vgw first below {name} ({bound:.3f} V) at "
+                                     f"{first:+.2f} dBm") and "node a5" in ln for ln in lines)
+    # from +1.5 dBm straight to +20 dBm: compressed, and the first level past every bound
+    levels = [lv for lv in POST_LEVELS if lv <= 1.5] + [20.0]
+    lines = post.analyse(post_plots(levels=levels))
+    assert any("state 0: vgw first below the long-term bound (-2.071 V) at +20.00 dBm" in ln for ln in lines)
+
+
+def test_p1db_post_vgw_node_names_and_bad_readings():
+    post = load_post("p1db_post")
+    assert [post.node_name(i) for i in (0, 13, 14, 27)] == ["a0", "a13", "b0", "b13"]
+    for bad in (28, -1, 3.5):
+        with pytest.raises(post.PostError, match="vgw_node"):
+            post.node_name(bad)
+    plots = post_plots()
+    plots[3] = post_plot(0, POST_LEVELS[3], vgw_node=28)
+    with pytest.raises(post.PostError, match="vgw_node"):
+        post.analyse(plots)
+    plots = post_plots()
+    del plots[5].vectors["vgw_min"]
+    with pytest.raises(post.PostError, match="vgw_min"):
+        post.analyse(plots)
+    plots = post_plots()
+    plots[5].vectors["vgw_min"][0] = float("nan")
+    with pytest.raises(post.PostError, match="vgw_min"):
+        post.analyse(plots)
+
+
+@pytest.mark.parametrize("ripples, worst", [
+    (((0, 3.0, 0.3), (31, 5.0, 0.2)), (0, "+3.00 dBm")),
+    (((0, 3.0, 0.2), (31, 5.0, 0.3)), (31, "+5.00 dBm")),
+])
+def test_p1db_post_gate_excursion_is_the_largest_run(ripples, worst):
+    post = load_post("p1db_post")
+    plots = post_plots()
+    for state, level, amp in ripples:
+        p = plots[(0 if state == 0 else len(POST_LEVELS)) + POST_LEVELS.index(level)]
+        p.vectors["f22_byp"] = p.vectors["f22_byp"] + amp * np.cos(W * p.vectors["time"])
+    lines = post.analyse(plots)
+    assert figures(lines)["p1db_gate_excursion_v"] == pytest.approx(0.3, abs=2e-3)
+    assert any(f"(state {worst[0]}, {worst[1]}, f22_byp)" in ln for ln in lines)
+
+
+def test_p1db_post_without_compression_fails():
+    post = load_post("p1db_post")
+    low = [lv for lv in POST_LEVELS if lv <= 2.0]
+    with pytest.raises(post.PostError, match="never dropped by 1 dB"):
+        post.analyse(post_plots(levels=low))
 
 
 def test_p1db_post_missing_state_or_plot_fails():
@@ -431,8 +605,13 @@ def test_p1db_post_missing_state_or_plot_fails():
     plots = post_plots()
     with pytest.raises(post.PostError, match="state 31"):
         post.analyse([p for p in plots if p.vectors["state"][0] == 0])
-    with pytest.raises(post.PostError, match="no plot for level"):
+    with pytest.raises(post.PostError, match="state 31: .* n_levels"):
         post.analyse(plots[:-1])
+    with pytest.raises(post.PostError, match="state 0: .* n_levels"):
+        post.analyse(plots[1:])
+    del plots[2].vectors["n_levels"]
+    with pytest.raises(post.PostError, match="n_levels"):
+        post.analyse(plots)
 
 
 def test_p1db_post_unsettled_bracket_fails():
@@ -451,6 +630,44 @@ def test_p1db_post_short_run_or_wrong_source_fails():
         post.analyse([post_plot(0, 0.0, n=4)])
     with pytest.raises(post.PostError, match="source vs"):
         post.analyse([post_plot(0, 0.0, vs_scale=2.0)])
+
+
+# --- the gate check under a large carrier (risk R2) ------------------------------------------
+
+def rippled_gates(word, ripple, offset=None):
+    """A plot whose gates sit at their rails with a carrier of ripple[gate] V peak on each."""
+    t = nonuniform_time(12 / F0, 0.5e-12, 2e-12, seed=8)
+    vectors = {"time": t, **gate_vectors(t, [(0.0, word)])}
+    for g, amp in ripple.items():
+        vectors[g] = vectors[g] + amp * np.cos(W * t + 0.3)
+    for g, dc in (offset or {}).items():
+        vectors[g] = vectors[g] + dc
+    return SimpleNamespace(name="Transient Analysis", vectors=vectors)
+
+
+@pytest.mark.parametrize("ripple, worst", [
+    ({"f11_byp": 0.25, "sw2_4": 0.1}, "f11_byp"),
+    ({"f11_byp": 0.1, "sw2_4": 0.25}, "sw2_4"),
+])
+def test_gates_mean_passes_a_rippled_rail_and_names_the_largest_excursion(ripple, worst):
+    # 0.25 V peak is beyond the 10 % rail band, so a single sample at a crest would fail
+    plot = rippled_gates(0, ripple)
+    excursion, gate = gates_mean(plot, 0, 2 / F0, 8 / F0)
+    assert gate == worst
+    assert excursion == pytest.approx(0.25, abs=2e-3)
+
+
+def test_gates_mean_fails_on_a_mean_off_its_rail_or_a_missing_gate():
+    plot = rippled_gates(31, {"f11_byp": 0.1}, offset={"sw1_3": -0.3})
+    with pytest.raises(PostError, match="sw1_3"):
+        gates_mean(plot, 31, 2 / F0, 8 / F0)
+    plot = rippled_gates(31, {})
+    del plot.vectors["f22_cap"]
+    with pytest.raises(PostError, match="f22_cap"):
+        gates_mean(plot, 31, 2 / F0, 8 / F0)
+    plot = rippled_gates(31, {})
+    with pytest.raises(MeasurementError):
+        gates_mean(plot, 31, 8 / F0, 14 / F0)  # past the data
 
 
 # --- the posts end to end, through okameas.rawfile --------------------------------------------
@@ -497,11 +714,10 @@ def test_p1db_post_end_to_end_and_truncated(tmp_path):
 
 
 def test_settle_post_end_to_end_and_truncated(tmp_path):
-    t, vs, vout, st = settle_run([10e-9, 30e-9], 50e-9, [0.0, 10.0, 0.0], [(5.0, 1e-9)] * 2,
-                                 h=(3e-12, 8e-12))
-    plot = SimpleNamespace(name="Transient Analysis", vectors={
-        "time": t, "v(vs)": vs, "v(vout)": vout, "v(strobe)": st,
-        **gate_vectors(t, [(0.0, 0), (10e-9, 31), (30e-9, 0)])})
+    rises = [10e-9, 300e-9]
+    t, vs, vout, st, vdd = settle_run(rises, 590e-9, [0.0, 10.0, 0.0], [(5.0, 1e-9)] * 2,
+                                      h=(3e-12, 8e-12))
+    plot = settle_plot(t, vs, vout, st, vdd, [(0.0, 0), (rises[0], 31), (rises[1], 0)])
     raw = tmp_path / "settle.raw"
     write_ascii_raw(raw, [plot])
     ok = run_post("settle_post", raw)
@@ -532,10 +748,8 @@ def test_p1db_post_swapped_gate_prints_no_figure(tmp_path):
 def test_settle_post_lost_hold_prints_no_figure():
     """The latches let WORD's change at 40 ns through: state 0 before the second strobe."""
     post = load_post("settle_post")
-    rises = [10e-9, 50e-9]
-    t, vs, vout, st = settle_run(rises, 90e-9, [0.0, 10.0, 0.0], [(5.0, 1e-9)] * 2)
-    plot = SimpleNamespace(name="Transient Analysis", vectors={
-        "time": t, "v(vs)": vs, "v(vout)": vout, "v(strobe)": st,
-        **gate_vectors(t, [(0.0, 0), (rises[0], 31), (40e-9, 0)])})
+    rises = [10e-9, 300e-9]
+    t, vs, vout, st, vdd = settle_run(rises, 590e-9, [0.0, 10.0, 0.0], [(5.0, 1e-9)] * 2)
+    plot = settle_plot(t, vs, vout, st, vdd, [(0.0, 0), (rises[0], 31), (40e-9, 0)])
     with pytest.raises(post.PostError, match="word 31"):
         post.analyse([plot])

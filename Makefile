@@ -1,14 +1,15 @@
 # okaphase: the project's make targets. Run from the project's root.
 #
-#   make sparams    the main job: the 32-state S-parameter bench at typical (schematic), then its
-#                   phase and insertion-loss plots in docs/img/
+#   make sparams    the main job: the 32-state S-parameter bench at typical (the switch array's
+#                   extraction, built first), then its phase and insertion-loss plots in docs/img/
 #   make test       the measurement code's tests (pytest), the generated ctrl netlists against a fresh
 #                   run of their generator, and the decoder bench
 #   make signoff    the whole sign-off (signoff run), then the pending list
 #   make section    the section bench at tt, slow and fast (the node's capacitance split, R1)
 #   make crossings  each block's shortest bench at the crossed corners of studies/crossings.toml,
-#                   outside CI; each run's exit status, first line and missed rows go to
-#                   build/crossings/summary.txt (a missed row is recorded, and the sweep goes on)
+#                   and p1db at tt with the highest supply, outside CI; each run's exit status,
+#                   first line and missed rows go to build/crossings/summary.txt (a missed row is
+#                   recorded, and the sweep goes on)
 #   make ctrl, ctrl-check, decoder, decoder-fault: see mk/ctrl.mk
 #
 # Python packages (pinned in requirements.txt) go into build/venv, made on first use; signoff's post
@@ -35,28 +36,29 @@ $(STAMP): requirements.txt
 
 venv: $(STAMP)
 
-sparams: $(STAMP)
+sparams: $(STAMP) extracted
 	$(SIGNOFF) sim $(CONFIG) sparams --corner tt --samples 0
 	mkdir -p docs/img
-	python3 -m okameas.plots $(SPARAMS_RUN) docs/img --label "sparams bench, tt, schematic"
+	python3 -m okameas.plots $(SPARAMS_RUN) docs/img --label "sparams bench, tt, extracted switch array"
 
 test: $(STAMP)
 	python3 -m pytest -q tests
 	$(MAKE) --no-print-directory ctrl-check
 	$(MAKE) --no-print-directory decoder
 
-signoff: $(STAMP)
+signoff: $(STAMP) extracted
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run signoff/switch_array.toml
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 
-section:
+section: extracted
 	for c in tt slow fast; do $(SIGNOFF) sim $(CONFIG) section --corner $$c || exit 1; done
 
 CROSS_CORNERS := slow_cold fast_hot_low ss_cap_low ff_cap_high
 CROSS_BENCHES := section idle sparams
 
-crossings: $(STAMP)
+crossings: $(STAMP) extracted
 	mkdir -p build/crossings
 	rm -f build/crossings/summary.txt
 	for b in $(CROSS_BENCHES); do for c in $(CROSS_CORNERS); do \
@@ -65,6 +67,9 @@ crossings: $(STAMP)
 	  echo "exit $$?: $$(head -n 1 build/crossings/$$b.$$c.log)" | tee -a build/crossings/summary.txt; \
 	  grep '^row .*missed' build/crossings/$$b.$$c.log | tee -a build/crossings/summary.txt; \
 	done; done
+	$(SIGNOFF) sim studies/crossings.toml p1db --corner tt_high_supply --out build/crossings/p1db.tt_high_supply \
+	  > build/crossings/p1db.tt_high_supply.log 2>&1; \
+	echo "exit $$?: $$(head -n 1 build/crossings/p1db.tt_high_supply.log)" | tee -a build/crossings/summary.txt
 
 include mk/ctrl.mk
 include mk/layout.mk

@@ -31,10 +31,10 @@ R1 prt1 0 50
 R2 prt2 0 50
 Xdut prt1 prt2 w0 w1 w2 w3 w4 stb rst vdd 0 okaphase
 
-* The varactors' charge expression overflows cosh in the operating point's plain Newton iterations
-* and, now and then, in gmin stepping (an ngspice error voids the run): source stepping from the
-* nodesets finds the same point without it (docs/design-notes.md, note 7).
-.option noopiter gminsteps=0
+* The varactors' charge expression overflows cosh when an operating-point iterate swings a node by
+* hundreds of volts (an ngspice error voids the run): gmin stepping in steps of 2 from the nodesets
+* keeps the iterates in range (docs/design-notes.md, note 7)
+.option noopiter gminfactor=2
 .include benches/well_nodeset.spice
 
 .control

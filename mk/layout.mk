@@ -37,7 +37,7 @@ layout-png: $(LAYOUT_GDS)
 	mkdir -p $(dir $(LAYOUT_PNG))
 	$(LAYOUT_PYTHON) scripts/layout_png.py $(LAYOUT_GDS) $(LAYOUT_PNG)
 
-$(LAYOUT_GDS):
+$(LAYOUT_GDS): layout/switch_array.tcl
 	$(MAKE) --no-print-directory layout
 
 # The extraction that every bench simulates: Magic's (signoff extract, which also runs the match),
@@ -46,7 +46,9 @@ $(LAYOUT_GDS):
 LAYOUT_EXTRACTED := build/extracted/switch_array_merged.spice
 
 .PHONY: extracted
-extracted: $(LAYOUT_GDS)
+extracted: $(LAYOUT_EXTRACTED)
+
+$(LAYOUT_EXTRACTED): $(LAYOUT_GDS) scripts/merge_fingers.py
 	signoff extract signoff/switch_array.toml switch_array
 	python3 scripts/merge_fingers.py build/extracted/switch_array.spice $(LAYOUT_EXTRACTED)
 	@echo "extracted: wrote $(LAYOUT_EXTRACTED)"

@@ -157,7 +157,7 @@ estimated wiring (no core drawn yet).
   | first cut | 900 ohm um2 | 0 dBm | ran to 25 ns | 2520 | 7422 | 18 s | 1.52 V |
   | present | combined | 0 dBm | ran to 25 ns | 2722 | | 91 s | |
   | present | combined | +5 dBm | ran to 25 ns | 3150 | | 192 s | |
-  | present | combined | +8 dBm | not finished after 23 min, stopped by hand | | | | |
+  | present | combined | +8 dBm | not finished after 23 min, then stopped | | | | |
   | present | island_pw2dn | +5 dBm | ran to 25 ns | 2515 | | 48 s | |
 
   Both stops gave "doAnalyses: TRAN: Timestep too small; time = 2.56153e-09, timestep = 1.25e-23:
@@ -170,7 +170,8 @@ estimated wiring (no core drawn yet).
   runs in under a minute. The gain at +5 dBm differs by 0.007 dB between the two cards.
 - Fix: the island junctions use spice/island_pw2dn.spice, the kit's card with the ngspice library's
   rs = 900 ohm um2 (7.7 ohm for a 117 um2 island), as risk R8 sets. The p1db bench now sweeps both
-  states past their 1 dB point (tt, schematic: +11.6 dBm in state 31, +15.1 dBm in state 0).
+  states past their 1 dB point (tt, extracted core: +11.4 dBm in state 31, +14.9 dBm in state 0;
+  +11.6 and +15.1 dBm on the schematic).
 
 ## 7. The varactor's charge expression overflowed in the operating point
 
@@ -191,5 +192,18 @@ estimated wiring (no core drawn yet).
   (source stepping straight after the starting values) and `rshunt = 1e12` each gave none. Source
   stepping gave the same figures as the runs with errors (gain_rms 0.903 dB, il_avg 5.173 dB at slow);
   the shunt resistors moved them (0.941 dB, 5.254 dB), so they were not taken.
-- Fix: starting values on the wells, the varactors' internal nodes and the bias, and
-  `.option noopiter gminsteps=0` in every deck that holds the whole macro.
+- Source stepping did not hold either: with it, 20 of 50 mismatch samples at slow (extracted) failed
+  ("source stepping failed", then "3.8e+307 out of range" in a line-A or line-B varactor), and the
+  transient operating point (`optran 0 0 0 1u 1m 0`) on sample 6 gave 1053 such errors and took five
+  times as long. Starting values on every line and M node helped one case and broke another.
+- KLU (`.option noopiter klu`) cleared the three deck copies above, but the 50 samples at slow then
+  still had 4 of 51 runs with the error (nominal, samples 32, 33, 37), in states 9, 28 and 29: the
+  outcome of a failed gmin step moved with details as small as the order of the deck's lines.
+- Cause, as far as it was followed: each error is printed in a gmin step that does not converge and
+  is then retried with a smaller step; dynamic gmin stepping divides gmin by 10 a step, so a step
+  that fails lands far from the last solution.
+- Fix: starting values on the wells, the varactors' internal nodes and the bias, and gmin stepping
+  in steps of 2 (`.option noopiter gminfactor=2`, Sparse 1.3) in every deck that holds the whole
+  macro. The four runs that had failed ran without an error with it, with the same figures (slow
+  nominal: 3.337 deg, 0.903 dB, 5.173 dB); so did they with KLU. The 50 samples at slow are in the
+  README's table.

@@ -32,9 +32,9 @@ R2 prt2 0 50
 Xdut prt1 prt2 w0 w1 w2 w3 w4 stb rst vdd 0 okaphase
 
 * The varactors' charge expression overflows cosh when an operating-point iterate swings a node by
-* hundreds of volts (an ngspice error voids the run): gmin stepping in steps of 2 from the nodesets
+* hundreds of volts (an ngspice error voids the run): gmin stepping in steps of 1.5 from the nodesets
 * keeps the iterates in range (docs/design-notes.md, note 7)
-.option noopiter gminfactor=2
+.option noopiter gminfactor=1.5
 .include benches/well_nodeset.spice
 
 .control

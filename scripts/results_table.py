@@ -24,13 +24,13 @@ CORNERS = ("tt", "slow", "fast")
 # What a figure alone does not say. Whether a row is open is read from signoff/pending, not written here.
 NOTES = {
     "phase_rms_mismatch": "50 samples",
-    "p1db_in": "a lower bound: no 1-dB compression up to +2 dBm, the highest level simulated (p1db-range on signoff/pending)",
+    "p1db_in": "states 0 and 31; the varactors' input-power rating lies below it (see below)",
     "decoder_words": "RTL and mapped netlist, J = 2, 3, 4",
     "decoder_area": "a stretch row of the flow, not built yet (flow on signoff/pending)",
     "sparams_gates": "the project's own row: gates against the configuration rule",
     "decoder_hold_word": "the project's own row",
     "decoder_reset": "the project's own row",
-    "section_delay_stretch": "the project's own row: one section's delay (R1; section-delay-stretch on signoff/pending)",
+    "section_delay_stretch": "the project's own row: one section's delay (R1)",
 }
 
 

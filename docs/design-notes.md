@@ -200,10 +200,14 @@ estimated wiring (no core drawn yet).
   still had 4 of 51 runs with the error (nominal, samples 32, 33, 37), in states 9, 28 and 29: the
   outcome of a failed gmin step moved with details as small as the order of the deck's lines.
 - Cause, as far as it was followed: each error is printed in a gmin step that does not converge and
-  is then retried with a smaller step; dynamic gmin stepping divides gmin by 10 a step, so a step
-  that fails lands far from the last solution.
+  is then retried with a smaller step (the log shows the stepping completing after each error).
+  Dynamic gmin stepping divides gmin by 10 a step, so a failed step lands far from the last solution.
+  How the iterate reaches a varactor was not traced (a guess: the switches' linearised currents
+  through the inductors' series resistance move the line nodes). Smaller steps fail less: with steps of 2 the 50 samples at slow ran clean, but the crossing
+  corner slow_cold (ss, 1.62 V, -40 C, `make crossings`) still gave 12 errors in states 12 to 15.
+  On a copy of that run's deck, steps of 1.5 gave none; steps of 2 with starting values on every line
+  and midpoint node gave 3, and steps of 2 with gmin = 1e-10 gave 12.
 - Fix: starting values on the wells, the varactors' internal nodes and the bias, and gmin stepping
-  in steps of 2 (`.option noopiter gminfactor=2`, Sparse 1.3) in every deck that holds the whole
-  macro. The four runs that had failed ran without an error with it, with the same figures (slow
-  nominal: 3.337 deg, 0.903 dB, 5.173 dB); so did they with KLU. The 50 samples at slow are in the
-  README's table.
+  in steps of 1.5 (`.option noopiter gminfactor=1.5`, Sparse 1.3) in every deck that holds the whole
+  macro. The figures are those of the runs with errors or with other methods where those ran (slow
+  nominal: 3.337 deg, 0.903 dB, 5.173 dB). The 50 samples at slow are in the README's table.

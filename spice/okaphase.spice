@@ -25,7 +25,7 @@ Xm2 RF2 l2 VSS lmatch
 * Both legs track in corner and temperature, so the ratio holds.
 XRb1 VDD vb VSS sky130_fd_pr__res_high_po w=0.35 l=2260
 XRb2 vb VSS VSS sky130_fd_pr__res_high_po w=0.35 l=4200
-* 10 pF on vb holds it against supply noise above 25 kHz (the divider's 1.4 Mohm)
+* 10 pF on vb holds it against supply noise above about 12 kHz (with the divider's 1.4 Mohm)
 XCb vb VSS sky130_fd_pr__cap_mim_m3_1 W=70 L=70 MF=1
 * supply decoupling, 40 pF: a strobe from 31 to 0 takes about 8.6 pC within the gate time constants, and
 * the deep n-wells return the islands' RF current to VDD; both close here rather than through the supply

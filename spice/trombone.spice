@@ -100,7 +100,7 @@ Xw pa0 pa1 pa2 pa3 pa4 pa5 pa6 pa7 pa8 pa9 pa10 pa11 pa12 pa13
 *   trombone_s: MIM side (um) of a full node; cap_mim_m3_1 is about 2.04 fF/um2 at tt. The full node is
 *     0.362 pF at tt: MIM + varactor + the off switch SW1 with the extracted wiring, set with the
 *     section bench on the extracted core.
-*   trombone_nv: varactor fingers (w 1 um, l 0.18 um) of a full node, about 1.1 fF each in depletion
+*   trombone_nv: varactor fingers (w 1 um, l 0.18 um) of a full node, about 1.0 fF each in depletion
 *   trombone_sd: side (um) of the MIM that decouples a node's varactor well
 .param trombone_l = 1.774n
 .param trombone_s = 7.42
@@ -109,7 +109,7 @@ Xw pa0 pa1 pa2 pa3 pa4 pa5 pa6 pa7 pa8 pa9 pa10 pa11 pa12 pa13
 
 * One line node. The MIM moves with the cap corner (+13 % slow, -12 % fast), and so does every other
 * part of the node. The varactor's depletion capacitance follows the MOS corner instead (-9 % slow,
-* +10 % fast), so at about 30 % of the node it takes out most of the delay ramp (decision D2).
+* +10 % fast), so at 35 % of the node it takes out most of the delay ramp (decision D2).
 * Its gate sits on the line (0 V DC), its n-well on the bias VB (0.65 VDD) through Rw, so it stays
 * in depletion on the flat floor of its curve for any input up to the rated power.
 .subckt trombone_node N VB VSS half=0

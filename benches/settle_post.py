@@ -28,8 +28,9 @@ from okameas.settle import SETTLE_DELAY_S, WINDOW_CYCLES, droop, settle_errors  
 F0 = 2.45e9  # carrier, Hz
 TRANSITIONS = ("0_to_31", "31_to_0")  # the deck's order of strobes
 # The slowest node is the fine bits' bleed node (fine_bit XRbl, 10 kohm, with Cs and M2's drain):
-# about 5.4 ns at tt and 7 ns at slow (scaled from the 22 ns read at tt with 41 kohm), against 2 ns
-# for the gates and bodies. The varactor wells (140 ns) see no DC step on a strobe, so they do not
+# about 5.4 ns at tt and 7 ns at slow, scaled from the 22 ns read at tt with 41 kohm. The clean-clone
+# CI run bears it out: after the 31 to 0 strobe the phase is 0.012 deg (tt) and 0.024 deg (slow) off
+# its final value 10 ns on, and under 0.002 deg from 20 ns on. The gates and bodies take 2 ns. The varactor wells (140 ns) see no DC step on a strobe, so they do not
 # count.
 TAU_MAX_S = 7e-9
 N_TAU = 10

@@ -49,6 +49,6 @@ LAYOUT_EXTRACTED := build/extracted/switch_array_merged.spice
 extracted: $(LAYOUT_EXTRACTED)
 
 $(LAYOUT_EXTRACTED): $(LAYOUT_GDS) scripts/merge_fingers.py
-	signoff extract signoff/switch_array.toml switch_array
+	$(SIGNOFF) extract signoff/switch_array.toml switch_array
 	python3 scripts/merge_fingers.py build/extracted/switch_array.spice $(LAYOUT_EXTRACTED)
 	@echo "extracted: wrote $(LAYOUT_EXTRACTED)"

@@ -43,7 +43,7 @@ named in docs/design-notes.md.
 | C2 | the p1db stall is numerical: the combined library's pw2dn card has rs = 900e-12, divided by the area | spice/island_pw2dn.spice: the kit's card with the ngspice library's rs = 900 ohm um2, every other parameter the kit's; used by every island (array_wells in trombone.spice, fine_bit); note 6 rewritten | p1db sweeps to compression at tt in states 0 and 31 | built and passing: p1db runs 0 dBm again and compresses at +11.4 dBm (state 31) and +14.9 dBm (state 0) at tt, extracted core; p1db-range closed |
 | C3 | the p1db gate check read one instantaneous sample, which carries the carrier's ripple | each gate is judged by its mean over the two read windows, whole carrier cycles; the largest excursion from the rail is printed (0.61 V on f11_byp in state 0 at +16 dBm) | p1db's gate check at every level | built and passing at tt at every level up to +16 dBm |
 | C4 | the settle window was centred on 5 ns, and the final phase still drifted with the fine bits' bleed node | the 5 ns window starts at 5 ns after STROBE rises; the final phase is read ten bleed time constants after the edge. The bleed resistor (fine_bit XRbl) went from 41 to 10 kohm, which brings that time constant from 22 ns to about 5 ns and the run from 600 to 180 ns | settle_stretch at every corner | built; settle_stretch at every corner in the README's table |
-| C5 | every bench held VDD with an ideal source, hiding the RF return of the deep n-wells and the strobe's gate charge | 40 pF of MIM from VDD to VSS in the macro (spice/okaphase.spice); every RF bench feeds VDD through 1 nH and 0.5 ohm | every RF row runs with the supply impedance; settle prints the VDD pin's droop after each strobe | built: the 31 to 0 strobe pulls the VDD pin down by 16 mV at tt and 9 mV at slow (settle bench, extracted core, with the 41 kohm bleed resistor); every RF row in the README's table runs with the supply impedance |
+| C5 | every bench held VDD with an ideal source, hiding the RF return of the deep n-wells and the strobe's gate charge | 40 pF of MIM from VDD to VSS in the macro (spice/okaphase.spice); every RF bench feeds VDD through 1 nH and 0.5 ohm | every RF row runs with the supply impedance; settle prints the VDD pin's droop after each strobe | built: the 31 to 0 strobe pulls the VDD pin down by 16 mV at tt, 9 mV at slow and 24 mV at fast (settle bench, extracted core, the clean-clone CI run); every RF row in the README's table runs with the supply impedance |
 | lesser | SW2's larger side sat at M, against the block's own rule | SW2's drain (fewer strips) now at M, its source at VSS | sparams rows | built and passing |
 | lesser | the generated ctrl cells carry no ad/as/pd/ps | not mended: the kit's cell netlists (sky130_fd_sc_hd.spice) have none, and the project does not copy kit cells. Their only loads are the drivers' inputs, so the decoder's edges in the benches are a little fast; the settle bench's figure is 5 ns after the strobe, far from that | none | open, stated here |
 | lesser | the shorted-section termination always sits behind cell 13's closed switches | the trombone's header says so; the datasheet will not credit it with more | datasheet (not built yet) | stated; datasheet not built yet |

@@ -1,7 +1,7 @@
 # okaphase: the project's make targets. Run from the project's root.
 #
 #   make sparams    the main job: the 32-state S-parameter bench at typical (the switch array's
-#                   extraction, built first), then its phase and insertion-loss plots in docs/img/
+#                   extraction, built first), then its phase and insertion-loss plots in doc/img/
 #   make test       the measurement code's tests (pytest), the generated ctrl netlists against a fresh
 #                   run of their generator, and the decoder bench
 #   make signoff    the whole sign-off (signoff run), then the pending list
@@ -38,8 +38,8 @@ venv: $(STAMP)
 
 sparams: $(STAMP) extracted
 	$(SIGNOFF) sim $(CONFIG) sparams --corner tt --samples 0
-	mkdir -p docs/img
-	python3 -m okameas.plots $(SPARAMS_RUN) docs/img --label "sparams bench, tt, extracted switch array"
+	mkdir -p doc/img
+	python3 -m okameas.plots $(SPARAMS_RUN) doc/img --label "sparams bench, tt, extracted switch array"
 
 test: $(STAMP)
 	python3 -m pytest -q tests

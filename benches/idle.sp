@@ -6,7 +6,7 @@
 * rising edge; the longest time constant in the macro is a switch gate or body at 2 ns or less (DR9), so
 * the supply current is averaged from ten of them after the strobe's falling edge, 42 ns, to 100 ns.
 * Ports: RF1 and RF2 into 50 ohm, no signal. Every PWL source runs past the end of the run (as in the
-* settle bench, docs/design-notes.md note 4).
+* settle bench, doc/design-notes.md note 4).
 * Figures: idd_ua (mean current from VDD, uA), idle_window_start_ns (where the average starts).
 * The post (benches/idle_post.py) checks, at the end of the run, every gate-driver output against the
 * rail the configuration rule gives for word 21, prints each one that differs, and then fails the run:
@@ -33,7 +33,7 @@ Xdut prt1 prt2 w0 w1 w2 w3 w4 stb rst vdd 0 okaphase
 
 * The varactors' charge expression overflows cosh when an operating-point iterate swings a node by
 * hundreds of volts (an ngspice error voids the run): gmin stepping in steps of 1.5 from the nodesets
-* keeps the iterates in range (docs/design-notes.md, note 7)
+* keeps the iterates in range (doc/design-notes.md, note 7)
 .option noopiter gminfactor=1.5
 .include benches/well_nodeset.spice
 

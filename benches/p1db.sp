@@ -43,7 +43,7 @@ Xdut prt1 prt2 w0 w1 w2 w3 w4 stb rst vdd 0 okaphase
 
 * The varactors' charge expression overflows cosh when an operating-point iterate swings a node by
 * hundreds of volts (an ngspice error voids the run): gmin stepping in steps of 1.5 from the nodesets
-* keeps the iterates in range (docs/design-notes.md, note 7).
+* keeps the iterates in range (doc/design-notes.md, note 7).
 * KLU was tried here and left out: with it a transient of this deck at tt overflowed cosh in a
 * line-B varactor (xbn12).
 .option noopiter gminfactor=1.5

@@ -12,7 +12,7 @@
 * the earlier 41 kohm. The switches' gates and bodies (2 ns, DR9) and the supply's 1 nH against the
 * macro's 40 pF (4 ns) are faster.
 * reltol = 1e-4 (the default is 1e-3): with the default the slow corner's run stopped at 40 ns, where
-* WORD changes, with "timestep too small"; Gear integration stopped at 60 ns (docs/design-notes.md,
+* WORD changes, with "timestep too small"; Gear integration stopped at 60 ns (doc/design-notes.md,
 * note 4).
 * The 32 gate-driver outputs go into the raw file too: the post checks them against the rule for
 * state 31 just before the second strobe and for state 0 at the end (risk R2), and prints no figure
@@ -46,7 +46,7 @@ Xdut prt1 prt2 w0 w1 w2 w3 w4 stb rst vdd 0 okaphase
 
 * The varactors' charge expression overflows cosh when an operating-point iterate swings a node by
 * hundreds of volts (an ngspice error voids the run): gmin stepping in steps of 1.5 from the nodesets
-* keeps the iterates in range (docs/design-notes.md, note 7).
+* keeps the iterates in range (doc/design-notes.md, note 7).
 * KLU was tried here and left out: with it this deck stopped at tt with "timestep too small" at
 * the initial time point.
 .option noopiter gminfactor=1.5

@@ -37,7 +37,7 @@ Xdut prt1 prt2 w0 w1 w2 w3 w4 stb rst vdd 0 okaphase
 
 * The varactors' charge expression overflows cosh when an operating-point iterate swings a node by
 * hundreds of volts (an ngspice error voids the run): gmin stepping in steps of 1.5 from the nodesets
-* keeps the iterates in range (docs/design-notes.md, note 7)
+* keeps the iterates in range (doc/design-notes.md, note 7)
 .option noopiter gminfactor=1.5
 .include benches/well_nodeset.spice
 

@@ -4,7 +4,7 @@
 #
 #   make layout       build/layout/switch_array.gds, the sign-off's layout (signoff/switch_array.toml),
 #                     with Magic's cells in build/layout/mag/ and its log in build/layout/magic.log
-#   make layout-png   docs/img/switch_array_layout.png from that GDS (scripts/layout_png.py, KLayout's
+#   make layout-png   doc/img/switch_array_layout.png from that GDS (scripts/layout_png.py, KLayout's
 #                     Python module in $PYTHON_EXE)
 
 LAYOUT_PDK_ROOT ?= $(PDK_ROOT)
@@ -12,7 +12,7 @@ LAYOUT_MAGICRC  ?= $(LAYOUT_PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_MAGIC    ?= magic
 LAYOUT_DIR      := build/layout
 LAYOUT_GDS      := $(LAYOUT_DIR)/switch_array.gds
-LAYOUT_PNG      := docs/img/switch_array_layout.png
+LAYOUT_PNG      := doc/img/switch_array_layout.png
 LAYOUT_PYTHON   ?= $(PYTHON_EXE)
 
 .PHONY: layout layout-png

@@ -5,7 +5,7 @@ Each plot is a header (Title, Date, Command, Plotname, Flags, No. Variables,
 No. Points, Variables) and then a data block, `Values:` (ASCII) or `Binary:`.
 
 Layout as ngspice-45 writes it (checked against files it wrote from a small RC
-deck; tests/data holds two of them):
+deck; tests/cases holds two of them):
 
 * ASCII: each point starts with its index, then one value a line, blank line
   between points. A real value is `%.15e`; a complex one `re,im`.

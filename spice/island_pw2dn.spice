@@ -3,7 +3,7 @@
 * The kit's card sky130_fd_pr__model__parasitic__diode_pw2dn with one change. The combined library
 * gives it rs = 900e-12 and ngspice divides rs by the instance area (um2), so an island of 117 um2
 * sees about 1e-11 ohm in series. Large-signal transients then stop with "timestep too small" while
-* every junction is reverse-biased (docs/design-notes.md, note 6). The kit's ngspice library gives
+* every junction is reverse-biased (doc/design-notes.md, note 6). The kit's ngspice library gives
 * the same card rs = 900 (ohm um2), about 7.7 ohm for that island, which is used here. Every other
 * parameter, and both corner parameters, are the kit's.
 .subckt island_pw2dn a c area=1 perim=1

@@ -21,7 +21,7 @@
 *     Vgs = 1.8 V): the connection's 2 Ron = 8 ohm in a 70-ohm line costs 0.5 dB. Off, with gate and body
 *     floating, it loads A_i with 75 fF (section bench): a fifth of the 362 fF node. It was 40 fingers
 *     first; the off switch's loss (Q about 10 through its gate and body resistors) then gave 0.06 dB a
-*     node, a state-dependent loss that set the rms gain error (docs/design-notes.md).
+*     node, a state-dependent loss that set the rms gain error (doc/design-notes.md).
 *   SW2: 48 fingers, W = 288 um. In a short it carries the current of both lines, so it is wider
 *     than SW1; off (only in the connection cell) it loads M_k, a fixed discontinuity in every state.
 *   Drain (fewer strips, nf/2 of them) on the swinging side: A_i / B_i for SW1, M_i for SW2; the source

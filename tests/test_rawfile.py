@@ -1,4 +1,4 @@
-"""Tests of okameas.rawfile against files that ngspice writes from tests/data/rc.cir at test time."""
+"""Tests of okameas.rawfile against files that ngspice writes from tests/cases/rc.cir at test time."""
 import atexit
 import shutil
 import subprocess
@@ -10,11 +10,11 @@ import pytest
 
 from okameas.rawfile import RawFileError, parse_raw, read_raw
 
-DATA = Path(__file__).parent / "data"
+DATA = Path(__file__).parent / "cases"
 
 
 def _write_raw_files() -> Path:
-    """Run tests/data/rc.cir with the ngspice on PATH in a scratch folder; a missing ngspice or a
+    """Run tests/cases/rc.cir with the ngspice on PATH in a scratch folder; a missing ngspice or a
     failed run stops the module (no raw file is stored in the project)."""
     exe = shutil.which("ngspice")
     if not exe:

@@ -78,7 +78,7 @@ and 148 fF on each midpoint. Its own row, the connection path's on resistance, i
 (at most 10); the same 10 ohm as a stretch at every corner is missed at slow (11.1 ohm,
 signoff/pending). The planted layout fault (one gate joiner's via left out) is caught by LVS.
 
-![layout of the switch array](docs/img/switch_array_layout.png)
+![layout of the switch array](doc/img/switch_array_layout.png)
 
 Each line node of the trombone carries, beside its MIM (cap_mim_m3_1, as the specification names
 for capacitors), a kit varactor (sky130_fd_pr__cap_var_lvt, in depletion, its n-well at 0.65 VDD).
@@ -95,26 +95,26 @@ their MIMs. The same circuit with all-MIM line nodes, on the schematic, against 
 | varactor beside each MIM (extracted switch array, the product) | in the table above | | |
 
 The first two lines are from `signoff sim signoff/okaphase.toml sparams --corner C` on the
-schematic (the all-MIM line on a copy of the product, docs/design-notes.md note 1).
+schematic (the all-MIM line on a copy of the product, doc/design-notes.md note 1).
 
 The varactors set the input-power rating, not compression. Their card bounds the gate-to-well
 voltage at -2.071 V for longer than 100 ns. At 1.8 V and tt the most negative gate-to-well voltage
 reaches it near +8.5 dBm of available input power in state 31 and +10.5 dBm in state 0
 (interpolated between the p1db bench's levels, extracted core), below the P1dB of +11.4 and
-+14.9 dBm. At 1.98 V the bound falls near +7 dBm in state 31 (docs/design-notes.md, note 8). The
++14.9 dBm. At 1.98 V the bound falls near +7 dBm in state 31 (doc/design-notes.md, note 8). The
 datasheet will rate the input power per supply.
 
 The main curves at typical, from the sparams bench at tt with the extracted switch array (the CI run of the table above; `make sparams` makes them anew):
 
-![insertion phase and phase error of the 32 states](docs/img/sparams_phase.png)
-![insertion loss of the 32 states, worst S11 and S22](docs/img/sparams_il.png)
+![insertion phase and phase error of the 32 states](doc/img/sparams_phase.png)
+![insertion loss of the 32 states, worst S11 and S22](doc/img/sparams_il.png)
 
 ## Set-up and the two commands
 
 On a machine with the tools below, from a clone of this repository:
 
 ```
-make sparams   # the main job: draws and extracts the switch array, runs the 32-state S-parameter bench at typical, then docs/img/sparams_phase.png and sparams_il.png
+make sparams   # the main job: draws and extracts the switch array, runs the 32-state S-parameter bench at typical, then doc/img/sparams_phase.png and sparams_il.png
 make test      # the tests: measurement code (pytest), the generated ctrl netlists, the decoder bench
 ```
 
@@ -123,7 +123,7 @@ Each installs the pinned Python packages (requirements.txt) into build/venv on f
 `make test`, draws and extracts the switch array (`make extracted`), runs `signoff run` on every
 configuration, and prints signoff/pending. `make layout` writes the core's GDS under build/ and
 `make layout-png` its picture; `make crossings` runs each block's shortest bench at the crossed
-corners (outside CI, docs/design-notes.md note 8).
+corners (outside CI, doc/design-notes.md note 8).
 
 A clean-clone run of `bash .ci/run` on 8 cores took 38 minutes. signoff reported 27 minutes for
 signoff/okaphase.toml's spec check (the 50 mismatch samples at slow are most of it) and 8 for its
@@ -155,4 +155,4 @@ installed by make from requirements.txt):
 | okameas/ | the measurement code: raw-file reader, 2-ports and phase/gain figures (scikit-rf), gate check, P1dB, settling |
 | tests/ | pytest tests of the measurement code; tests/faults/ planted faults (patches applied to copies only) |
 | signoff/ | okaphase.toml (the configuration), switch_array.toml (the drawn core alone, kind analog), okaphase.limits.toml (equal copy of the locked limits), pending |
-| docs/ | review.md (review findings and their guards), design-notes.md (design failures, causes, fixes), ctrl.md |
+| doc/ | review.md (review findings and their guards), design-notes.md (design failures, causes, fixes), ctrl.md |

@@ -12,7 +12,7 @@ figure is on the schematic (no core drawn yet).
 | id | finding | guard | status |
 |---|---|---|---|
 | D1 | a four-cell stub is 112.5 deg, worst S11 -8.3 dB | J = 3, a parameter of the decoder (rtl/okaphase_ctrl.sv); rows s11 and s22 at every corner (sparams bench); the datasheet's S11 for J = 2, 3, 4 | s11, s22: built and passing at tt, slow, fast. Decoder bench runs J = 2, 3, 4 against the rule: passing. Datasheet with S11 for J = 2, 3, 4: not built yet |
-| DR1 | the cap-corner remedy moved the wrong way | section bench: each node's capacitance split and delay per section at all three corners; rows phase_rms at slow and fast | section bench: built, run at every corner (docs/design-notes.md, note 1: the all-MIM node moves +12.5 % / -12.0 %; with the varactor (D2) and the extracted core the section's delay moves +2.4 % / -2.3 %). section_delay_stretch and phase_rms: built and passing at tt, slow, fast |
+| DR1 | the cap-corner remedy moved the wrong way | section bench: each node's capacitance split and delay per section at all three corners; rows phase_rms at slow and fast | section bench: built, run at every corner (doc/design-notes.md, note 1: the all-MIM node moves +12.5 % / -12.0 %; with the varactor (D2) and the extracted core the section's delay moves +2.4 % / -2.3 %). section_delay_stretch and phase_rms: built and passing at tt, slow, fast |
 | DR2 | one p-well means one body; the schematic lacked the island junctions | the schematic carries an island per switch with its diode to the deep n-well and the well's diode to the substrate (spice/switch_array.spice, spice/fine_bit.spice); LVS of the drawn core; the extracted-against-schematic phase shift in the sparams bench; p1db | schematic: built. Drawn core: built; LVS matched (signoff/switch_array.toml), its C-only extraction in every bench, the island junctions put back at the drawn areas (spice/array_wells.spice; the section bench reads all 42 by name, so a missing one voids it). The extracted-against-schematic shift in the sparams bench: not built (pending extraction-shift; the section bench shows 43 fF a node). p1db: built and passing at tt, a measured compression point (+11.4 dBm) |
 | DR3 | a latch register does not change on a rising edge | STROBE is a latch enable (rtl/okaphase_ctrl.sv); the decoder bench changes WORD while STROBE is low and checks that nothing moves (row decoder_hold_word); the flow's constraints time WORD to STROBE's falling edge (decoder_setup, decoder_hold) | latch and hold check: built and passing (RTL and mapped netlist). Flow: not built yet |
 | DR4 | the gate check accepted any rail | every bench compares each driver output with the rail the configuration rule gives and prints no RF figure when one differs (okameas/gates.py): sparams in every state (row sparams_gates counts them), p1db in every level's read windows (each gate's mean), settle just before its second strobe (state 31, the latches holding) and at the end, idle at the end; planted fault: F11 and F11_N swapped (tests/faults/swap_f11.patch) must fail a sparams row | built and passing: the fault is caught (signoff's faults check) |
@@ -30,12 +30,12 @@ Each case held for the plan as written (none was wrong); what was run for each, 
 |---|---|---|---|
 | 1. The extracted netlist drops the well junctions | Magic's C-only extraction writes devices and wiring but not the p-well to deep n-well diodes; with the MIMs sized to the extracted delay, silicon would sit about 1.7 % slower, about 1.8 deg rms, and the wells' corner would be lost | the island bodies are ports of switch_array (PA, PB, PM); spice/array_wells.spice holds each island's junction and the deep n-well's at the areas measured on the drawn core (SW1 islands 137.9 um2, SW2 200.2 um2), and the trombone and the cell bench put it beside the extracted array; the section bench reads all 42 junctions by name | fixed: a missing junction is an ngspice error, which voids the section bench at every corner |
 | 2. No binding row checks that the register holds its word or resets | a latch that lost its enable, or a reset that does not give state 0, passes every row of the plan | the decoder bench (benches/decoder.sh), on the RTL and on the mapped netlist: after each STROBE fall WORD is inverted and the outputs must not move; with STROBE low and WORD = 31, an RST_N pulse must give state 0 and keep it. A planted latch-enable fault (tests/faults/decoder_latch_enable.patch, `make decoder-fault`) gives 32 hold and 32 reset failures. The settle bench also changes WORD while STROBE is low | fixed: rows decoder_hold_word and decoder_reset (the project's own), built and passing |
-| 3. Setup and hold rows depend on port timing that the plan never gives | every path of ctrl starts or ends at a port, so its slack is whatever the assumed port delays make it; a constraint at the wrong edge passes hold with 14 ns of slack while a real host breaks it | the port timing was derived from the kit's tt Liberty for the mapped netlist (docs/ctrl.md): WORD setup 0.22 ns before STROBE falls, hold 0 ns after it, STROBE rise to the switches' inputs 0.96 ns | not built yet: the flow is on signoff/pending (key flow); its description carries the rule: constrain WORD to STROBE's falling edge with these setup and hold figures, bound the STROBE-to-output delay, and fail on any unconstrained path |
+| 3. Setup and hold rows depend on port timing that the plan never gives | every path of ctrl starts or ends at a port, so its slack is whatever the assumed port delays make it; a constraint at the wrong edge passes hold with 14 ns of slack while a real host breaks it | the port timing was derived from the kit's tt Liberty for the mapped netlist (doc/ctrl.md): WORD setup 0.22 ns before STROBE falls, hold 0 ns after it, STROBE rise to the switches' inputs 0.96 ns | not built yet: the flow is on signoff/pending (key flow); its description carries the rule: constrain WORD to STROBE's falling edge with these setup and hold figures, bound the STROBE-to-output delay, and fail on any unconstrained path |
 
 ## Review of the first cut
 
 Findings on the first cut (schematic), with the repair and the guard. Figures are from the runs
-named in docs/design-notes.md.
+named in doc/design-notes.md.
 
 | id | finding | repair | guard | status |
 |---|---|---|---|---|
@@ -52,7 +52,7 @@ named in docs/design-notes.md.
 
 | id | finding | repair | guard | status |
 |---|---|---|---|---|
-| V1 | a well bias at 0.8 VDD breaks the varactor's bound below the P1dB target | the wells sit at 0.65 VDD from a res_high_po divider (6 Mohm, 0.3 uA at 1.8 V) | p1db prints the most negative gate-to-well voltage at each level; the crossings run p1db at 0 dBm at 1.98 V | built: at 1.8 V and tt the gate-to-well voltage reaches the long-term bound (-2.071 V) near +8.5 dBm in state 31 and +10.5 dBm in state 0, interpolated between the p1db bench's levels; both P1dB figures lie beyond it, so the input-power rating, not compression, limits the input. The 1.98 V case is in docs/design-notes.md, note 8 |
+| V1 | a well bias at 0.8 VDD breaks the varactor's bound below the P1dB target | the wells sit at 0.65 VDD from a res_high_po divider (6 Mohm, 0.3 uA at 1.8 V) | p1db prints the most negative gate-to-well voltage at each level; the crossings run p1db at 0 dBm at 1.98 V | built: at 1.8 V and tt the gate-to-well voltage reaches the long-term bound (-2.071 V) near +8.5 dBm in state 31 and +10.5 dBm in state 0, interpolated between the p1db bench's levels; both P1dB figures lie beyond it, so the input-power rating, not compression, limits the input. The 1.98 V case is in doc/design-notes.md, note 8 |
 | V2 | the gain budget did not add up, and large varactor fingers miss it | fingers of w = 1 um, l = 0.18 um (Q 157 at tt, 107 at slow, 281 at fast, section bench) | gain_rms at every corner; the section bench prints the varactor's Q | built and passing: gain_rms at every corner in the README's table |
 | V3 | the well's decoupling sits in series with the varactor and dilutes its tracking | each node's well decoupled by a 1.37 pF MIM, 10.9 times its varactor | the section bench's split carries the varactor branch with its decoupling; phase rows at slow and fast | built and passing: phase_rms at slow and fast in the README's table |
 | V4 | a varactor in a fine bit's shunt branch would sit unbiased at 0 V | the fine bits keep their MIMs | none needed | built as reviewed |

@@ -1,9 +1,0 @@
-# Test data of okameas
-
-- `rc.cir`: a tiny RC deck (1 kohm, 1 pF) that writes one operating-point, one AC (3 points,
-  2.40 to 2.50 GHz) and one linearized transient plot (5 points) into two raw files, ASCII and
-  binary, with `set appendwrite`. tests/test_rawfile.py runs it with the ngspice on PATH into a
-  scratch folder at test time and reads what ngspice wrote; no raw file is stored here.
-
-The sparams tests make their raw files at run time too (okameas.synth, and an ngspice deck
-generated in tests/test_measure.py).

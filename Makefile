@@ -1,23 +1,7 @@
-# okaphase: the project's make targets. Run from the project's root.
-#
-#   make sparams    the main job: the 32-state S-parameter bench at typical (the switch array's
-#                   extraction, built first), then its phase and insertion-loss plots in doc/img/
-#   make test       the measurement code's tests (pytest), the generated ctrl netlists against a fresh
-#                   run of their generator, and the decoder bench
-#   make signoff    the whole sign-off (signoff run), then the pending list
-#   make section    the section bench at tt, slow and fast (the node's capacitance split, R1)
-#   make crossings  each block's shortest bench at the crossed corners of studies/crossings.toml,
-#                   and p1db at tt with the highest supply, outside CI; each run's exit status,
-#                   first line and missed rows go to build/crossings/summary.txt (a missed row is
-#                   recorded, and the sweep goes on)
-#   make ctrl, ctrl-check, decoder, decoder-fault: see mk/ctrl.mk
-#
-# Python packages (pinned in requirements.txt) go into build/venv, made on first use; signoff's post
-# scripts run "python3", so every target here puts build/venv/bin first on PATH.
-
 SHELL := /bin/bash
 VENV := build/venv
 STAMP := $(VENV)/.installed
+# signoff's post scripts run "python3": the venv's, with the pinned packages
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export TMPDIR := /tmp
 SIGNOFF ?= signoff
@@ -28,6 +12,7 @@ SPARAMS_RUN := build/signoff/okaphase.sim.sparams/spec/sparams/tt
 
 all: test
 
+# PYTHON PACKAGES
 $(STAMP): requirements.txt
 	@command -v python3 >/dev/null || { echo "make: python3 is not installed" >&2; exit 1; }
 	python3 -m venv $(VENV)
@@ -36,11 +21,13 @@ $(STAMP): requirements.txt
 
 venv: $(STAMP)
 
+# MAIN JOB
 sparams: $(STAMP) extracted
 	$(SIGNOFF) sim $(CONFIG) sparams --corner tt --samples 0
 	mkdir -p doc/img
 	python3 -m okameas.plots $(SPARAMS_RUN) doc/img --label "sparams bench, tt, extracted switch array"
 
+# TESTS AND SIGN-OFF
 test: $(STAMP)
 	python3 -m pytest -q tests
 	$(MAKE) --no-print-directory ctrl-check
@@ -52,12 +39,14 @@ signoff: $(STAMP) extracted
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 
+# STUDIES OUTSIDE CI
 section: extracted
 	for c in tt slow fast; do $(SIGNOFF) sim $(CONFIG) section --corner $$c || exit 1; done
 
 CROSS_CORNERS := slow_cold fast_hot_low ss_cap_low ff_cap_high
 CROSS_BENCHES := section idle sparams
 
+# A missed row is recorded in build/crossings/summary.txt and the sweep goes on.
 crossings: $(STAMP) extracted
 	mkdir -p build/crossings
 	rm -f build/crossings/summary.txt

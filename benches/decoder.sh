@@ -1,31 +1,4 @@
 #!/usr/bin/env bash
-# Decoder bench: okaphase_ctrl against the configuration rule, all 32 words.
-#
-# Run from the project root: bash benches/decoder.sh
-#
-# Views, each simulated with Icarus Verilog on benches/decoder_tb.sv:
-#   rtl     rtl/okaphase_ctrl.sv, J = 3 (the product)
-#   mapped  rtl/gen/okaphase_ctrl_mapped.v (J = 3) with the kit's Verilog cell
-#           models (sky130_fd_sc_hd, -DFUNCTIONAL -DUNIT_DELAY=#1)
-#   rtl_j2, rtl_j4   the RTL with J = 2 and J = 4, against the rule for that J
-# Checks per word (see decoder_tb.sv): word (the 32 outputs after a
-# transparent load), hold (WORD inverted while STROBE is low: nothing moves),
-# reset (RST_N pulse with STROBE low and WORD = 31: state 0, stays; RST_N low
-# overrides STROBE high).
-#
-# Prints every failing output (check, view, word, output, expected, got),
-# then exactly three figures, each the number of words (of 32) that fail that
-# check in any view (a word failing in several views counts once):
-#   word_failures = N
-#   hold_failures = N
-#   reset_failures = N
-# Exits non-zero and prints no figure if a tool or file is missing, a compile
-# or a simulation fails, or a run does not reach the testbench's end.
-#
-# Scratch folder: $SIGNOFF_DIR if set, else a mktemp folder (removed after a
-# clean run, kept and named after a failed one). Nothing is written in the tree.
-# DECODER_RTL and DECODER_MAPPED override the two sources (the planted-fault
-# test uses DECODER_RTL).
 set -euo pipefail
 
 die() {
@@ -36,8 +9,8 @@ die() {
 
 root=$(pwd)
 tb="$root/benches/decoder_tb.sv"
-rtl="${DECODER_RTL:-$root/rtl/okaphase_ctrl.sv}"
-mapped="${DECODER_MAPPED:-$root/rtl/gen/okaphase_ctrl_mapped.v}"
+rtl="$root/rtl/okaphase_ctrl.sv"
+mapped="$root/rtl/gen/okaphase_ctrl_mapped.v"
 timeout_s=300
 
 for tool in iverilog vvp timeout awk; do
@@ -51,6 +24,7 @@ done
 
 echo "decoder: $(iverilog -V 2>&1 | head -n 1)"
 
+# scratch kept after a failed run outside signoff
 made_scratch=0
 if [ -n "${SIGNOFF_DIR:-}" ]; then
     scratch="$SIGNOFF_DIR/decoder"
@@ -100,13 +74,15 @@ run_view() {
     echo "decoder: view $name (J $j): reached the end, $n failing output lines"
 }
 
+# VIEWS
 : >"$scratch/fails.txt"
 run_view rtl 3 0 "$rtl"
 run_view mapped 3 1 "$cells/primitives.v" "$cells/sky130_fd_sc_hd.v" "$mapped"
 run_view rtl_j2 2 0 "$rtl"
 run_view rtl_j4 4 0 "$rtl"
 
-# Every failing output, then the three figures: distinct words per check.
+# FIGURES
+# distinct failing words per check, over every view
 cat "$scratch/fails.txt"
 awk '
     $1 == "FAIL" {

@@ -1,21 +1,4 @@
-// Decoder bench testbench: okaphase_ctrl (RTL, or the mapped netlist with
-// +define+GATE) against the configuration rule, for all 32 words.
-//
-// Defines: GATE (instantiate the mapped netlist, which has no parameter),
-//          VIEW  (a string naming the view in the printed lines),
-//          CTRL_J (J of the rule and of the RTL; 3 unless given).
-//
-// Per word w, in this order:
-//   word   STROBE high, WORD = w: after settling, the 32 outputs equal the rule's
-//          for w (the register is transparent, the state arrives from the rise).
-//   hold   STROBE falls; WORD then goes to ~w while STROBE stays low: the outputs
-//          still equal w's, and none of them moves in the window.
-//   reset  STROBE low, WORD = 31: RST_N pulses low; the outputs go to state 0's
-//          and stay there, without moving, after RST_N rises. Then RST_N low with
-//          STROBE high and WORD = 31: state 0 (the clear overrides the enable).
-// A failing output prints one line:
-//   FAIL <check> view=<view> word=<w> output=<name> expected=<0|1> got=<value>
-// and a line TB_END ... closes a run that reached its end.
+// Testbench of okaphase_ctrl against the configuration rule, all 32 words.
 
 `timescale 1ns / 1ps
 
@@ -64,12 +47,8 @@ module decoder_tb;
     endcase
   endfunction
 
-  // The configuration rule, from the cell modes of the architecture's state map:
-  // cell i is the connection cell if i = k, propagates if i < k or
-  // k < i <= k + J (the stub), and is short if i > k + J. SW1 (series) is on in
-  // the connection and short modes, SW2 (shunt) in the propagation and short
-  // modes. Each output is the complement of "switch on" (inverting drivers).
-  // Fine bits: the 11.25 deg bit is w's bit 0, the 22.5 deg bit its bit 1.
+  // CONFIGURATION RULE
+  // SW1 on in connection and short cells, SW2 in propagation and short cells
   typedef enum int {CONNECTION, PROPAGATION, SHORT} mode_t;
 
   function automatic mode_t cell_mode(input int w, input int i);
@@ -107,8 +86,8 @@ module decoder_tb;
     end
   endtask
 
-  // Output-movement monitor: while a window is open, any change of any output
-  // is a failure of that window's check.
+  // OUTPUT MONITOR
+  // Any output change while a window is open fails that window's check.
   logic  window_open = 0;
   string window_what;
   int    window_word;

@@ -1,27 +1,18 @@
-* idle: okaphase quiescent supply current (array, drivers and decoder), from a transient (DR9)
-*
-* A DC operating point cannot be trusted to set the latches (risk R2), so the state is set as a host
-* sets it: RST_N low from 0 to 5 ns (state 0), then WORD = 21 (0b10101: a mid coarse state and the
-* 11.25 deg bit) and a STROBE pulse from 12 to 22 ns. The new state reaches the switches from the
-* rising edge; the longest time constant in the macro is a switch gate or body at 2 ns or less (DR9), so
-* the supply current is averaged from ten of them after the strobe's falling edge, 42 ns, to 100 ns.
-* Ports: RF1 and RF2 into 50 ohm, no signal. Every PWL source runs past the end of the run (as in the
-* settle bench, doc/design-notes.md note 4).
-* Figures: idd_ua (mean current from VDD, uA), idle_window_start_ns (where the average starts).
-* The post (benches/idle_post.py) checks, at the end of the run, every gate-driver output against the
-* rail the configuration rule gives for word 21, prints each one that differs, and then fails the run:
-* a current taken in the wrong state is no figure (risk R2).
+* idle: okaphase quiescent supply current
 .include spice/trombone.spice
 .include spice/okaphase.spice
 
-* supply through a stated impedance (1 nH, 0.5 ohm): the macro's own decoupling must close the RF
-* return and the strobe's gate charge (risk R7)
+* SUPPLY
+* 1 nH and 0.5 ohm, so that the macro's own decoupling closes the RF return and the strobe's charge
 Vdd vsup 0 dc {vdd}
 Lsup vsup vsupl 1n
 Rsup vsupl vdd 0.5
+* HOST SEQUENCE
+* The latches are set by reset and a strobe, as a host sets them: an operating point can't be trusted
+* to set them.
 Vrst rst 0 pwl(0 0 5n 0 5.1n {vdd} 200n {vdd})
 Vstb stb 0 pwl(0 0 12n 0 12.1n {vdd} 22n {vdd} 22.1n 0 200n 0)
-* WORD = 21 from 10 ns: bits 0, 2 and 4 high
+* WORD = 21
 Vw0 w0 0 pwl(0 0 10n 0 10.1n {vdd} 200n {vdd})
 Vw1 w1 0 dc 0
 Vw2 w2 0 pwl(0 0 10n 0 10.1n {vdd} 200n {vdd})
@@ -31,18 +22,20 @@ R1 prt1 0 50
 R2 prt2 0 50
 Xdut prt1 prt2 w0 w1 w2 w3 w4 stb rst vdd 0 okaphase
 
-* The varactors' charge expression overflows cosh when an operating-point iterate swings a node by
-* hundreds of volts (an ngspice error voids the run): gmin stepping in steps of 1.5 from the nodesets
-* keeps the iterates in range (doc/design-notes.md, note 7)
+* The varactors' charge expression overflows cosh when an operating-point iterate runs away, and an
+* ngspice error voids the run: gmin steps of 1.5 from the nodesets keep the iterates in range.
 .option noopiter gminfactor=1.5
 .include benches/well_nodeset.spice
 
 .control
 tran 20p 100n 0 100p
+* from ten gate time constants after STROBE falls
 meas tran iavg avg i(vdd) from=42n to=100n
 let idd_ua = -1e6*iavg
 let idle_window_start_ns = 42
 print idd_ua idle_window_start_ns
+
+* GATE LEVELS
 set filetype=ascii
 shell rm -f idle.raw
 let word = 21 + 0*time

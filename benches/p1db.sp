@@ -1,32 +1,13 @@
-* p1db: okaphase input 1-dB compression at 2.45 GHz, states 0 and 31, by transient (design review DR9)
-*
-* The whole macro on transistors, STROBE high and WORD held, so the latch bank sets the state from the
-* operating point; port 1 driven by a 2.45 GHz sine behind 50 ohm, port 2 into 50 ohm.
-* Levels: available source power in 3 dB steps from -9 dBm (small signal), then 0.5 to 1 dB steps
-* past each state's 1 dB point, which lies near +11.6 dBm in state 31 and +15 dBm in state 0 at tt.
-* Each state has its own list, 21 runs in all, about 13 minutes at tt. The post interpolates the 1 dB
-* point between the two levels that bracket it, and prints no figure when a state has not compressed
-* by 1 dB at its highest level.
-* Length of each run, from the switches' time constants (each at most 2 ns, DR9): the level is read
-* after ten of them, 20 ns, in two successive windows of 6 carrier cycles (2.45 ns each, longer than
-* one time constant), 20.1 to 22.55 ns and 22.55 to 25 ns; the post accepts a level only when the two
-* windows agree within 0.05 dB, and prints that change.
-* Step: at most 10 ps, 1/41 of a cycle (the post needs 1/32 or finer).
-* Varactor bound (risk R6, review V1): the most negative gate-to-well voltage over the 28 line nodes
-* and both windows is taken here with vecmin, so the node waveforms stay out of the raw file.
-* Output: p1db.raw, one transient plot a (state, level), with the vectors the post reads:
-* time, state, level_dbm, n_levels, vs (the open-circuit source), vout (port 2), t_end, n_cycles,
-* vgw_min, vgw_node (0..13 for a0..a13, 14..27 for b0..b13), and vdd with the 32 gate-driver outputs,
-* whose means over each window the post checks against the rule for the state (risk R2): a level
-* taken in the wrong state is no figure.
+* p1db: okaphase input 1-dB compression at 2.45 GHz, states 0 and 31
 .include spice/trombone.spice
 .include spice/okaphase.spice
 
-* supply through a stated impedance (1 nH, 0.5 ohm): the macro's own decoupling must close the RF
-* return and the strobe's gate charge (risk R7)
+* SUPPLY
+* 1 nH and 0.5 ohm, so that the macro's own decoupling closes the RF return and the strobe's charge
 Vdd vsup 0 dc {vdd}
 Lsup vsup vsupl 1n
 Rsup vsupl vdd 0.5
+* STROBE high: the latches are transparent, so the operating point sets the state
 Vstb stb 0 dc {vdd}
 Vrst rst 0 dc {vdd}
 Vw0 w0 0 dc 0
@@ -41,11 +22,8 @@ Xdut prt1 prt2 w0 w1 w2 w3 w4 stb rst vdd 0 okaphase
 
 .csparam vddv = {vdd}
 
-* The varactors' charge expression overflows cosh when an operating-point iterate swings a node by
-* hundreds of volts (an ngspice error voids the run): gmin stepping in steps of 1.5 from the nodesets
-* keeps the iterates in range (doc/design-notes.md, note 7).
-* KLU was tried here and left out: with it a transient of this deck at tt overflowed cosh in a
-* line-B varactor (xbn12).
+* The varactors' charge expression overflows cosh when an operating-point iterate runs away, and an
+* ngspice error voids the run: gmin steps of 1.5 from the nodesets keep the iterates in range.
 .option noopiter gminfactor=1.5
 .include benches/well_nodeset.spice
 

@@ -1,21 +1,4 @@
 #!/usr/bin/env python3
-"""Post script of the p1db bench: input P1dB of states 0 and 31 at 2.45 GHz.
-
-Reads $SIGNOFF_DIR/p1db.raw (or, without SIGNOFF_DIR, the file named as the first
-argument): one transient plot per (state, level), with vectors time, state,
-level_dbm, n_levels (the length of that state's level list), vs (open-circuit
-source node), vout (output into the 50-ohm load), t_end, n_cycles, vgw_min and
-vgw_node (the deck's varactor reading over the two windows), vdd and the 32 gates.
-Prints figures as "name = number" lines and notes as "note: ..." lines; on any
-fault it prints a message to stderr, no figure, and exits non-zero.
-
-Design-review finding DR9 (transient lengths): a level is read only after ten
-gate and body time constants (each at most 2 ns), and counts only when its last
-two windows of n_cycles agree within 0.05 dB. Each window is at least one time
-constant long, so that the agreement bounds the drift per time constant. A state
-whose gain has not dropped by 1 dB at its highest level gives no figure.
-"""
-
 from __future__ import annotations
 
 import math

@@ -1,21 +1,9 @@
-* section: one trombone line node with its switch, capacitance split and delay per section (DR1, DR6, V2, V3)
-*
-* Cell 5 of a switch_array in propagation mode (SW1 off, SW2 on: M_5 grounded), its island bodies on
-* array_wells as in the trombone, every other line node held at AC ground: the admittance at A_5 is
-* that of one off SW1 with its floating gate and body and, on the extracted core, the array's wiring
-* at that node. Beside it, one full trombone_node (MIM and varactor branch) and its MIM alone. The
-* varactor branch (varactor, well decoupling, well resistor) is the node less its MIM; its Q is that
-* branch's susceptance over its conductance. The wells sit at 0.65 vdd, as the macro's divider sets.
-* The delay per section follows from the node total C and the section's L (periodic structure):
-*   theta = 2 asin(omega sqrt(L C) / 2); target 22.5 deg at 2.45 GHz.
-* Figures: section_node_c_ff (total), section_mim_c_ff, section_varactor_c_ff (the branch),
-* section_varactor_q, section_varactor_share_pct, section_switch_c_ff (measured, with its island
-* junction and wiring), section_phase_deg, section_delay_ps,
-* section_delay_dev_pct = |theta / 22.5 deg - 1| x 100 (the project's own stretch row), and
-* section_island_junctions, the count of island junctions that array_wells holds: the deck reads each
-* of the 42 by name, so a missing one is an ngspice error and voids the run.
+* section: one line node and its switch, capacitance split and delay per section
 .include spice/trombone.spice
 
+* SWITCH ARRAY, CELL 5 IN PROPAGATION
+* Every other line node is held at AC ground, so the admittance at A5 is one off SW1 with its
+* floating gate and body and the array's wiring at that node.
 Vdd vdd 0 dc {vdd}
 Vvb vb 0 dc {0.65*vdd}
 Vg1 g1 0 dc 0
@@ -32,6 +20,7 @@ Xw pa0 pa1 pa2 pa3 pa4 pa5 pa6 pa7 pa8 pa9 pa10 pa11 pa12 pa13
 + pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 pb8 pb9 pb10 pb11 pb12 pb13
 + pm0 pm1 pm2 pm3 pm4 pm5 pm6 pm7 pm8 pm9 pm10 pm11 pm12 pm13
 + vdd 0 array_wells
+* ONE FULL NODE, AND ITS MIM ALONE
 Vn n 0 dc 0 ac 1
 Xn n vb 0 trombone_node half=0
 Vm m 0 dc 0 ac 1
@@ -42,8 +31,9 @@ XCm m 0 sky130_fd_pr__cap_mim_m3_1 W={trombone_s} L={trombone_s} MF=1
 
 .control
 op
+* Each of the 42 island junctions is read by name, so a missing one voids the run. A foreach over
+* @ names does not expand.
 let njunc = 0
-* one read a junction: a foreach over @ names does not expand
 let cj = @d.xw.xpa0.disl[cd]
 let njunc = njunc + 1
 let cj = @d.xw.xpb0.disl[cd]
@@ -129,6 +119,9 @@ let njunc = njunc + 1
 let cj = @d.xw.xpm13.disl[cd]
 let njunc = njunc + 1
 ac lin 1 2.45e9 2.45e9
+
+* SPLIT AND DELAY
+* the varactor branch is the node less its MIM; periodic structure theta = 2 asin(omega sqrt(L C) / 2)
 let w0 = 2*pi*2.45e9
 let section_island_junctions = op1.njunc
 let section_switch_c_ff = 1e15*imag(-i(va))/w0

@@ -1,18 +1,4 @@
 #!/usr/bin/env python3
-"""Post script of the settle bench: phase error 5 ns after the strobe (stretch row).
-
-Reads $SIGNOFF_DIR/settle.raw (or, without SIGNOFF_DIR, the file named as the first
-argument): one transient plot with vectors time, vs (source), vout (port 2 output),
-strobe (the STROBE pin), vdd (the macro's VDD pin) and the 32 gates. The deck strobes
-WORD from 0 to 31, then back from 31 to 0, with a small 2.45 GHz carrier at port 1.
-For each STROBE rising edge the phase arg(Vout/Vs) from two carrier cycles starting
-5 ns after it is compared with the final phase (the last two cycles before the next
-edge, or the end of the run), which must start ten of the macro's longest time
-constants after the edge. The VDD pin's droop after each edge is printed for
-information (design review V5). On any fault it prints a message to stderr, no
-figure, and exits non-zero.
-"""
-
 from __future__ import annotations
 
 import sys

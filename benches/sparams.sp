@@ -1,23 +1,13 @@
-* sparams: okaphase, 32 states, 2-port S-parameters over 2.40 to 2.50 GHz, 50-ohm ports
-*
-* The whole macro on transistors: the decoder's kit cells, the 32 drivers, the switches. STROBE is
-* held high, so the latch bank is transparent and a DC operating point sets the state (risk R2);
-* RST_N is high. WORD steps over the 32 states. In each state:
-*   op:  the 32 gate-driver outputs (the driver side of each gate resistor), written with the word
-*        and vdd; the post compares each with the rail the configuration rule gives, prints every gate
-*        that differs and then prints no figure (design review DR4, risk R2);
-*   ac:  port 1 driven (1 V behind 50 ohm, port 2 terminated in 50 ohm), then port 2 driven;
-*        11 points, 2.40 to 2.50 GHz in 10 MHz steps. The post (benches/sparams_post.py) builds each
-*        state's 2-port from the source and port voltages and computes the figures.
-* Output: sparams.raw (ASCII, three plots a state) in the run folder.
+* sparams: okaphase, 32 states, 2-port S-parameters over 2.40 to 2.50 GHz
 .include spice/trombone.spice
 .include spice/okaphase.spice
 
-* supply through a stated impedance (1 nH, 0.5 ohm): the macro's own decoupling must close the RF
-* return and the strobe's gate charge (risk R7)
+* SUPPLY
+* 1 nH and 0.5 ohm, so that the macro's own decoupling closes the RF return and the strobe's charge
 Vdd vsup 0 dc {vdd}
 Lsup vsup vsupl 1n
 Rsup vsupl vdd 0.5
+* STROBE high: the latches are transparent, so the operating point sets each state
 Vstb stb 0 dc {vdd}
 Vrst rst 0 dc {vdd}
 Vw0 w0 0 dc 0
@@ -25,19 +15,17 @@ Vw1 w1 0 dc 0
 Vw2 w2 0 dc 0
 Vw3 w3 0 dc 0
 Vw4 w4 0 dc 0
-* ports: source, 50-ohm series resistor, DUT terminal
+* PORTS
 Vs1 src1 0 dc 0 ac 1
 R1 src1 prt1 50
 Vs2 src2 0 dc 0 ac 0
 R2 src2 prt2 50
 Xdut prt1 prt2 w0 w1 w2 w3 w4 stb rst vdd 0 okaphase
 
-* the supply as a vector for the control block
 .csparam vddv = {vdd}
 
-* The varactors' charge expression overflows cosh when an operating-point iterate swings a node by
-* hundreds of volts (an ngspice error voids the run): gmin stepping in steps of 1.5 from the nodesets
-* keeps the iterates in range (doc/design-notes.md, note 7)
+* The varactors' charge expression overflows cosh when an operating-point iterate runs away, and an
+* ngspice error voids the run: gmin steps of 1.5 from the nodesets keep the iterates in range.
 .option noopiter gminfactor=1.5
 .include benches/well_nodeset.spice
 
@@ -46,6 +34,7 @@ set filetype=ascii
 set appendwrite
 shell rm -f sparams.raw
 foreach wd 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+  * WORD BITS
   let b0 = $wd - 2*floor($wd/2)
   let b1 = floor($wd/2) - 2*floor($wd/4)
   let b2 = floor($wd/4) - 2*floor($wd/8)
@@ -61,6 +50,8 @@ foreach wd 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 2
   alter vw2 dc = $&v2
   alter vw3 dc = $&v3
   alter vw4 dc = $&v4
+
+  * GATE LEVELS
   op
   let word = $wd
   let vdd = v(vdd)
@@ -73,6 +64,8 @@ foreach wd 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 2
   let f22_byp = v(xdut.f22_byp)
   let f22_cap = v(xdut.f22_cap)
   write sparams.raw word vdd sw1_0 sw1_1 sw1_2 sw1_3 sw1_4 sw1_5 sw1_6 sw1_7 sw1_8 sw1_9 sw1_10 sw1_11 sw1_12 sw1_13 sw2_0 sw2_1 sw2_2 sw2_3 sw2_4 sw2_5 sw2_6 sw2_7 sw2_8 sw2_9 sw2_10 sw2_11 sw2_12 sw2_13 f11_byp f11_cap f22_byp f22_cap
+
+  * PORT 1 DRIVEN
   alter vs1 ac = 1
   alter vs2 ac = 0
   ac lin 11 2.40e9 2.50e9
@@ -83,6 +76,8 @@ foreach wd 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 2
   let s2 = v(src2)
   let p2 = v(prt2)
   write sparams.raw frequency word drive s1 p1 s2 p2
+
+  * PORT 2 DRIVEN
   alter vs1 ac = 0
   alter vs2 ac = 1
   ac lin 11 2.40e9 2.50e9

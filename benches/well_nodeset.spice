@@ -1,7 +1,5 @@
-* Starting values for the operating point of every bench that holds the whole macro: the varactor
-* wells, the varactors' internal nodes and the bias at 0.65 vdd. With them, and with the decks' gmin
-* stepping in steps of 1.5, no operating point takes a varactor's gate-to-well voltage past the range of
-* the kit's cosh (doc/design-notes.md, note 7); the solution is the same.
+* well_nodeset: operating-point start for the whole macro
+* With these, and gmin steps of 1.5, no iterate takes a varactor past the range of the kit's cosh.
 .nodeset v(xdut.vb)={0.65*vdd}
 .nodeset v(xdut.xtr.xan0.xv.p2)={0.65*vdd}
 .nodeset v(xdut.xtr.xan1.xv.p2)={0.65*vdd}

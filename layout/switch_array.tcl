@@ -1,35 +1,6 @@
-# switch_array: the drawn core of okaphase (14 unit cells of SW1a, SW1b, SW2), in one Magic script.
-#
-# Run from an empty folder under build/ (make layout):
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/switch_array.tcl
-# It writes its cells (switch_array, switch_array_cell, switch_array_dummy and one cell a device
-# size, switch_array_nf32 ...) as .mag in the working folder, and the GDS named by $env(SA_GDS)
-# (default switch_array.gds).
-#
-# Every device comes from the kit's generators (sky130::sky130_fd_pr__nfet_01v8_draw,
-# sky130::sky130_fd_pr__res_high_po_0p35_draw, sky130::deep_nwell_draw); the wiring is painted here.
-# Units are um; every coordinate is on the 5 nm grid.
-#
-# Floorplan (one cell, x across the row, y from the driver edge at 0 to the line edge at H):
-#   y = H           A_i (over SW1a) and B_i (over SW1b) pins on metal3: the line edge
-#   SW1a | SW1b     two p-well islands, 32 fingers each, drain (line node) strap on the upper half,
-#                   source (M_i) strap on the lower half
-#   SW2             one p-well island, 48 fingers, drain (M_i) strap on the upper half, source (VSS)
-#                   strap on the lower half; M_i is one metal3 "T" joining the three straps
-#   deep n-well     one for the whole row, n-well between the islands, tied to VDD all round
-#   resistors       the six res_high_po of the cell on the p-substrate below the deep n-well
-#   VSS bus         metal3 along the row; SW2's source and the body resistors land on it
-#   y = 0           G1_i and G2_i pins on metal3: the driver edge
-# A dummy cell sits past each end, so cells 0 and 13 see the neighbours the others see: the same
-# wells, islands, tap rings, straps, metal3 and routes, plain poly in the resistors' outlines, and no
-# transistor or resistor (no device for LVS); every piece of it is on VSS.
-# Extracted (signoff extract): every A_i and B_i carries 42.1 fF of wiring, every M_i 147.6 fF, the
-# same in all 14 cells within 0.02 fF; most of it is the fingers' own drain-to-source metal (35 fF
-# a SW1, 51 fF for SW2).
-
 set sa_gds [expr {[info exists env(SA_GDS)] ? $env(SA_GDS) : "switch_array.gds"}]
 
-# ---------------------------------------------------------------- sizes
+# SIZES
 # cell pitch: two SW1 islands (17.03 um each) with 1.2 um of n-well between islands, also between cells
 set P 36.46
 set H 40.0
@@ -66,7 +37,7 @@ set XBM [expr {$XM + $HR2 - 0.8}]
 set XBB [expr {$XB + 7.0}]
 set XGB [expr {$XB + $HR1}]
 
-# ---------------------------------------------------------------- helpers
+# HELPERS
 proc fmt {v} { return [format %.3f $v] }
 proc bx {x0 y0 x1 y1} {
     box values [fmt $x0]um [fmt $y0]um [fmt $x1]um [fmt $y1]um
@@ -83,11 +54,8 @@ proc at {x y} { bx $x $y $x $y }
 # strip k (0..nf) of a switch centred at cx: finger pitch 0.48 um (generator, L = 0.15 < min_effl)
 proc strip {cx nf k} { return [expr {$cx - ($nf - 1) * 0.24 - 0.24 + 0.48 * $k}] }
 
-# One bulk switch in its island. jside: -1 joins the gates on the left, +1 on the right.
-# bxo: the body route's x offset from cx. Returns nothing; draws
-#   island p-well, the nfet (guard ring = island tap, its lower side on metal1), via1 on every
-#   drain strip (upper half) and source strip (lower half), the metal2 straps, via2 arrays and their
-#   metal3, the gate bars (metal1, top and bottom) and their metal2 joiner, the body via.
+# One bulk switch in its island. jside: -1 joins the gates on the left, +1 on the right; bxo is
+# the body route's x offset.
 proc bulk_switch {cx cy nf jside bxo dummy} {
     global WF LG
     set hd [expr {($nf - 1) * 0.24 + 0.385}]
@@ -178,7 +146,7 @@ proc hpo {x y0 l dummy} {
 # A vertical metal2 route from y_top down to y_bot at column x (0.3 um wide).
 proc route {x ytop ybot} { R m2 [expr {$x - 0.15}] $ybot [expr {$x + 0.15}] $ytop }
 
-# ---------------------------------------------------------------- the unit cell (and its dummy)
+# THE UNIT CELL (and its dummy)
 proc draw_cell {dummy} {
     global P H XA XB XM YM Y1 YD0 YD1 YRB VSS_Y0 VSS_Y1 RG1 RB1 RG2 RB2
     global XGA XBA XGM XBM XBB XGB
@@ -188,7 +156,7 @@ proc draw_cell {dummy} {
     bulk_switch $XB $Y1 32 +1 7.0 $dummy
     bulk_switch $XM $YM 48 -1 [expr {12.09 - 0.8}] $dummy
 
-    # ---- metal3: line risers (A, B), the M "T", SW2's source to the VSS bus
+    # METAL3
     # line risers: 4 um wide from the drain straps' metal3 to the line edge
     R m3 [expr {$XA - 2}] [expr {$Y1 + 1.975}] [expr {$XA + 2}] $H
     R m3 [expr {$XB - 2}] [expr {$Y1 + 1.975}] [expr {$XB + 2}] $H
@@ -206,7 +174,7 @@ proc draw_cell {dummy} {
         R m3 [expr {$XM - 4}] [expr {$YM - 0.6}] [expr {$XM + 4}] [expr {$YM + 0.6}]
     }
 
-    # ---- substrate tap (VSS) along the top of the resistor band, tied to the VSS stem
+    # SUBSTRATE TAP
     set yt0 17.0
     set yt1 17.17
     bx 0.3 $yt0 [expr {$P - 0.3}] $yt1
@@ -215,7 +183,7 @@ proc draw_cell {dummy} {
     via1 [expr {$XM - 3}] 16.955 [expr {$XM + 3}] 17.215
     via2 [expr {$XM - 3}] 16.945 [expr {$XM + 3}] 17.225
 
-    # ---- resistors: tops take the routes from the islands, bottoms go to pins or VSS
+    # RESISTORS
     set tga [hpo $XGA $YRB $RG1 $dummy]
     set tba [hpo $XBA $YRB $RB1 $dummy]
     set tgm [hpo $XGM $YRB $RG2 $dummy]
@@ -268,7 +236,7 @@ proc draw_cell {dummy} {
     }
 }
 
-# ---------------------------------------------------------------- device cells
+# DEVICE CELLS
 # The kit's generators draw at the origin of the cell being edited: each device gets a cell of its
 # own, placed by its origin.
 proc rescell {l} { return "switch_array_rhpo_[string map {. p} [fmt $l]]" }
@@ -296,7 +264,7 @@ proc make_devices {} {
     }
 }
 
-# ---------------------------------------------------------------- build
+# BUILD
 drc off
 snap internal
 make_devices
@@ -334,7 +302,7 @@ R m1 [expr {$rl - 0.145}] [expr {$rt - 0.145}] [expr {$rr + 0.145}] [expr {$rt +
 R m1 [expr {$rl - 0.145}] [expr {$rb - 0.145}] [expr {$rl + 0.145}] [expr {$rt + 0.145}]
 R m1 [expr {$rr - 0.145}] [expr {$rb - 0.145}] [expr {$rr + 0.145}] [expr {$rt + 0.145}]
 
-# ---------------------------------------------------------------- ports, in the schematic's order
+# PORTS, IN THE SCHEMATIC's order
 set idx 0
 proc pin {name layer x0 y0 x1 y1} {
     global idx

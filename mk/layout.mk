@@ -1,12 +1,3 @@
-# layout: the drawn core switch_array (layout/switch_array.tcl: Magic in batch, the kit's device
-# generators). Included by the top Makefile; run from the project root. Everything it writes is under
-# build/ (never committed) but the picture.
-#
-#   make layout       build/layout/switch_array.gds, the sign-off's layout (signoff/switch_array.toml),
-#                     with Magic's cells in build/layout/mag/ and its log in build/layout/magic.log
-#   make layout-png   doc/img/switch_array_layout.png from that GDS (scripts/layout_png.py, KLayout's
-#                     Python module in $PYTHON_EXE)
-
 LAYOUT_PDK_ROOT ?= $(PDK_ROOT)
 LAYOUT_MAGICRC  ?= $(LAYOUT_PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_MAGIC    ?= magic

@@ -1,19 +1,3 @@
-"""Read the sparams bench's raw file into 32 two-ports, with its checks.
-
-The deck writes, for each state w = 0..31 in turn, three plots:
-  (a) an operating point with vectors word, vdd and the 32 gate voltages
-      (names in okameas.gates.GATE_NAMES);
-  (b) an AC plot, port 1 driven: frequency, word, drive (= 1), s1, p1, s2, p2;
-  (c) an AC plot, port 2 driven: the same with drive = 2.
-word and drive are constant vectors of their plot's length. A vector written by
-ngspice as v(name) is found under name too.
-
-load_run checks that every state is there exactly once with its three plots,
-that every AC plot has the same frequency grid and that it covers the band, and
-runs the gate check on every state (the result is in Run.gate_failures; the
-caller prints no figure when it is not empty, and Run.networks is then left
-empty). Structural faults raise BenchError, GateError or RawFileError.
-"""
 from __future__ import annotations
 
 from dataclasses import dataclass, field

@@ -1,15 +1,3 @@
-"""Transient measurement of input P1dB: arrays in, numbers out.
-
-ngspice's transient steps are not uniform, so the fundamental is taken by
-integrating the piecewise-linear waveform exactly (no resampling). Settling
-follows design-review finding DR9 (transient lengths): a level counts only
-when two successive windows of the output agree within 0.05 dB.
-
-Powers: the input is the available power of the 50-ohm source,
-P = Vs_peak^2 / (8 R0) with Vs the open-circuit amplitude; the output is the
-power into the 50-ohm load, P = |Vout_peak|^2 / (2 R0).
-"""
-
 from __future__ import annotations
 
 import math

@@ -1,7 +1,3 @@
-"""The sparams bench's post: checks, figures, Touchstone files and the phase-error CSV.
-
-benches/sparams_post.py calls main(); see its docstring for the contract.
-"""
 from __future__ import annotations
 
 import math

@@ -1,27 +1,3 @@
-"""Strict reader for ngspice raw files, ASCII and binary.
-
-One file may hold many plots one after another (ngspice's `set appendwrite`).
-Each plot is a header (Title, Date, Command, Plotname, Flags, No. Variables,
-No. Points, Variables) and then a data block, `Values:` (ASCII) or `Binary:`.
-
-Layout as ngspice-45 writes it (checked against files it wrote from a small RC
-deck; tests/cases holds two of them):
-
-* ASCII: each point starts with its index, then one value a line, blank line
-  between points. A real value is `%.15e`; a complex one `re,im`.
-* Binary: little-endian doubles, point after point, every variable of a point
-  together; 8 bytes a value in a real plot, 16 (re, im) in a complex one, the
-  scale included.
-* An operating-point plot has no scale of its own: `write` puts the plot's first
-  vector ahead of the requested ones, so a name can appear twice.
-* `let x = v(node)` keeps the type voltage and is written as `v(x)`; a
-  `let` of a plain number is type notype and keeps its bare name.
-
-Strict: a missing header line, a short or overfull data block, an unparsable
-number, a file that does not end where a plot ends, or an empty file raise
-RawFileError naming the plot, the line and what is missing. A truncated file
-never yields a short plot.
-"""
 from __future__ import annotations
 
 import re

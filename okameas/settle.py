@@ -1,15 +1,3 @@
-"""Phase settling after a strobe: arrays in, numbers out.
-
-The stretch row asks for the phase settled within 2 degrees 5 ns after the strobe.
-For each STROBE rising edge, the output phase relative to the source,
-arg(Vout_f0 / Vs_f0), is read from a window of two carrier cycles that starts 5 ns
-after the edge, and compared with the final phase, read from the last two cycles
-before the next rising edge (or the end of the run). The final window must start
-late enough that every time constant of the macro has run out; the caller gives
-that time. The new state reaches the switches from the rising edge (STROBE is a
-latch enable; design-review finding DR3).
-"""
-
 from __future__ import annotations
 
 import cmath

@@ -1,31 +1,3 @@
-"""S-parameters from .ac port data, and the phase-shifter figures.
-
-Definitions (the specification's binding rows and the locked limits; the ramp
-and residual from the design review, finding DR7):
-
-* Band 2.40 to 2.50 GHz, 50-ohm ports. Insertion phase phi = -arg S21.
-* Phase error of state w at f: e_w(f) = wrap(phi_w - phi_0 - w * 11.25 deg * f / 2.45 GHz),
-  wrapped into (-180, 180].
-* rms phase error at f: the rms of e_w about their mean over the states. So that it
-  does not depend on where the +-180 deg cut falls, each error is first unwrapped
-  about the circular mean m of the errors, u_w = m + wrap(e_w - m); the figure is
-  the population standard deviation of u_w, that is the rms about their
-  (arithmetic) mean. It equals the plain standard deviation of e_w whenever the
-  errors lie within +-180 deg of m. (If the errors are spread so evenly that their
-  unit vectors cancel, m is undefined; 0 is used, and the figure is then large
-  whatever the centre.) Worst (largest) over the band.
-* State-0-referred rms, for information: sqrt(mean(e_w^2)), worst over the band.
-* Ramp and residual: u_w fitted with a + b w by least squares;
-  ramp = 100 b / (11.25 f / 2.45 GHz) in % of delay; residual rms = rms of u_w - (a + b w).
-* rms gain error at f: population standard deviation of 20 log10|S21| over the
-  states. Average insertion loss at f: -mean of 20 log10|S21|. Worst over the band.
-* S11, S22: the largest 20 log10|Sii| over all states and frequencies.
-
-Worst-case picks do not depend on the order in which states or frequencies are
-given: frequencies are sorted, every sum over states is exactly rounded
-(math.fsum), and a tie (equal values) goes to the lowest state index, then to the
-lowest frequency.
-"""
 from __future__ import annotations
 
 import math

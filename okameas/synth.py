@@ -1,17 +1,3 @@
-"""Synthetic sparams.raw files, in the ASCII layout ngspice writes, for tests and dry runs.
-
-The node voltages are those of the sparams bench: each port driven by a 1 V ac
-source behind 50 ohm, the other port's source at 0. For a two-port S (z0 = 50)
-the incident waves of the run with port k driven are a_k = 1 / (2 sqrt 50),
-a_other = 0; b = S a; the DUT terminal voltages p = sqrt(50) (a + b), and the
-source nodes s_k = 1, s_other = 0.
-
-    python3 -m okameas.synth RUN_DIR     # writes RUN_DIR/sparams.raw of a made-up shifter
-
-No simulator is involved: the layout (header lines, "%.15e" values, "re,im"
-complex values, the operating-point plot's leading copy of its first vector,
-v(name) for voltages) follows files written by ngspice-45.
-"""
 from __future__ import annotations
 
 import argparse
@@ -134,7 +120,7 @@ def shifter_s(freq, phase_err_deg=None, gain_db=None, s11=0.05, base_deg=120.0) 
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap = argparse.ArgumentParser(description="Write a synthetic sparams.raw of a made-up shifter, in the layout ngspice writes.")
     ap.add_argument("run_dir", help="folder to write sparams.raw into")
     args = ap.parse_args(argv)
     freq = np.linspace(2.40e9, 2.50e9, 11)

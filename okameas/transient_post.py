@@ -1,6 +1,3 @@
-"""What the transient benches' post scripts share: reading the run's raw file, its vectors, and the
-exit rules (figures on stdout and status 0; otherwise a message on stderr, no figure, status 1)."""
-
 from __future__ import annotations
 
 import math

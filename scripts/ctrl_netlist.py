@@ -1,23 +1,4 @@
 #!/usr/bin/env python3
-"""Write the ctrl block's mapped netlists from Yosys's raw outputs.
-
-Run by `make ctrl` (mk/ctrl.mk) after `yosys -c scripts/ctrl_synth.tcl`:
-
-    ctrl_netlist.py --work DIR --kit-spice FILE --j J --out-verilog FILE --out-spice FILE
-
-Inputs, in DIR: mapped.v and mapped.json (the netlist of okaphase_ctrl in
-sky130_fd_sc_hd cells, as Yosys wrote it) and stat.txt (Yosys's cell count).
-Outputs:
-  - the mapped Verilog: Yosys's text behind a generated-file header;
-  - a SPICE subcircuit `ctrl` with flat port names in the order of the
-    architecture's block table, each kit cell instantiated with the pin order
-    of its .subckt in the kit's sky130_fd_sc_hd.spice (VPWR, VPB -> VDD;
-    VGND, VNB -> VSS).
-The run stops with an error, and writes nothing, if the netlist has a constant
-or undriven bit, two ports on one net, a cell that the kit's SPICE file lacks,
-or a cell whose SPICE pins differ from its Liberty pins.
-"""
-
 import argparse
 import json
 import os
@@ -128,7 +109,7 @@ def build_nets(mod):
 
 
 def main():
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap = argparse.ArgumentParser(description="Write the ctrl block's mapped Verilog and SPICE netlists from Yosys's outputs.")
     ap.add_argument("--work", required=True)
     ap.add_argument("--kit-spice", required=True)
     ap.add_argument("--j", required=True, type=int)

@@ -1,9 +1,3 @@
-"""A picture of the drawn core: the whole row, and below it its left end (dummy, cells 0 and 1).
-
-Run with the Python that has the klayout module ($PYTHON_EXE), from the project's root:
-    $PYTHON_EXE scripts/layout_png.py build/layout/switch_array.gds doc/img/switch_array_layout.png
-The kit's layer properties (sky130A.lyp) give the colours; the text labels are hidden.
-"""
 import os
 import sys
 

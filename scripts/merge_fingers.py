@@ -1,20 +1,4 @@
 #!/usr/bin/env python3
-"""Merge the fingers of Magic's extraction of switch_array into one device per switch.
-
-Magic writes every gate finger as its own nfet_01v8 (1568 in the array), which makes each bench
-take minutes longer to set up and run than the schematic's 42 multi-finger devices. Fingers that
-share gate, body, model, length and finger width, and join the same two nets, are one switch: they
-are written as one finger multiplied by m, with the finger's mean diffusion areas and perimeters
-on each net (the net with less diffusion is written as the drain, as in the schematic), and mult
-set to m so that the kit's mismatch terms see the whole switch. The kit's nfet_01v8 card uses a
-fixed body resistance network a device (rbodymod = 1): one device with nf = 32 would put a single
-finger's body network under the whole switch and raise the off switch's loss (its Q at 2.45 GHz
-falls from 14 to 12), where m copies it as Magic's fingers have it. Every other line (wiring
-capacitors, resistors) is copied as it is.
-
-    python3 scripts/merge_fingers.py build/extracted/switch_array.spice OUT.spice
-"""
-
 from __future__ import annotations
 
 import re
@@ -42,6 +26,11 @@ def _params(tokens: list[str], where: str) -> dict[str, float]:
 
 
 def merge(text: str) -> str:
+    """Magic's fingers of one switch as one finger times m (and mult, for the mismatch terms).
+
+    nf would not do: the kit's card has one body resistance network a device (rbodymod = 1), so one
+    device with nf = 32 puts a single finger's network under the whole switch and lowers the off
+    switch's Q from 14 to 12."""
     lines = text.splitlines()
     if not any(line.lower().startswith(".subckt") for line in lines):
         raise MergeError("no .subckt in the netlist")
@@ -89,7 +78,7 @@ def merge(text: str) -> str:
 
 def main(argv: list[str]) -> int:
     if len(argv) != 3:
-        print(__doc__.strip().splitlines()[-1].strip(), file=sys.stderr)
+        print("usage: merge_fingers.py EXTRACTED.spice OUT.spice", file=sys.stderr)
         return 2
     try:
         with open(argv[1]) as f:

@@ -1,16 +1,4 @@
 #!/usr/bin/env python3
-"""Write the README's table of results from a signoff run's figures.
-
-    python3 scripts/results_table.py [build/signoff/okaphase/spec/values.csv]
-
-Reads the values.csv that `signoff run signoff/okaphase.toml` leaves (one line per row, corner or
-sample, and value) and the limits in signoff/okaphase.limits.toml and signoff/okaphase.toml, and
-replaces the part of README.md between the two results markers with a table: one line per row, the
-figure at tt, slow and fast (and the worst mismatch sample), each marked met or MISSED against the
-row's limit, and whether signoff/pending holds the row open. The table says which run made it (the configuration, the netlist kind, the file's date).
-Rows that no run measured say "no figure". The table in README.md is generated: edit this script, not
-the table.
-"""
 import csv
 import sys
 import tomllib

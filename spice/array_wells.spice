@@ -1,10 +1,6 @@
-* array_wells: the junctions of the switch_array's islands, which its C-only extraction does not write
-*
-* Each island's p-well to the deep n-well (VDD) and the deep n-well to the substrate (VSS), at the
-* areas and perimeters measured on the drawn core (build/layout/switch_array.gds from
-* layout/switch_array.tcl): SW1 islands 17.03 x 8.10 um, SW2 islands 24.71 x 8.10 um, the deep n-well
-* 585.36 x 20.60 um with its n-well ring 0.4 um outside it. The schematic and the extracted core both
-* get them here, in the level above the array.
+* array_wells: island and deep n-well junctions of switch_array
+* Magic's C-only extraction writes none of them. Areas and perimeters are measured on the drawn core
+* (SW1 islands 17.03 x 8.10 um, SW2 24.71 x 8.10 um, deep n-well 585.36 x 20.60 um).
 .subckt array_wells
 + PA0 PA1 PA2 PA3 PA4 PA5 PA6 PA7 PA8 PA9 PA10 PA11 PA12 PA13
 + PB0 PB1 PB2 PB3 PB4 PB5 PB6 PB7 PB8 PB9 PB10 PB11 PB12 PB13

@@ -1,11 +1,6 @@
-* island_pw2dn: the p-well island to deep n-well junction of the bulk switches
-*
-* The kit's card sky130_fd_pr__model__parasitic__diode_pw2dn with one change. The combined library
-* gives it rs = 900e-12 and ngspice divides rs by the instance area (um2), so an island of 117 um2
-* sees about 1e-11 ohm in series. Large-signal transients then stop with "timestep too small" while
-* every junction is reverse-biased (doc/design-notes.md, note 6). The kit's ngspice library gives
-* the same card rs = 900 (ohm um2), about 7.7 ohm for that island, which is used here. Every other
-* parameter, and both corner parameters, are the kit's.
+* island_pw2dn: p-well island to deep n-well junction
+* The kit's pw2dn card with rs = 900 ohm um2 from its ngspice library. The combined library's
+* 900e-12, divided by the area, leaves about 1e-11 ohm in series and stalls large-signal transients.
 .subckt island_pw2dn a c area=1 perim=1
 Disl a c island_pw2dn_card area={area} pj={perim}
 .model island_pw2dn_card d
@@ -25,7 +20,6 @@ Disl a c island_pw2dn_card area={area} pj={perim}
 + js = 1.4693e-017
 + jsw = 7.41e-018
 + n = 1.0791
-* the ngspice library's series resistance, ohm um2 (the combined library has 900e-12)
 + rs = 900
 + ik = {2.08e-009/1e-12}
 + ikr = {0/1e-12}

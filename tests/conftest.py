@@ -1,4 +1,3 @@
-"""Puts the project root on sys.path so that the tests import okameas from the work tree."""
 import sys
 from pathlib import Path
 

@@ -1,10 +1,3 @@
-"""Tests of the measurement code: figures, picks, two-ports, gate check, the sparams post.
-
-The specification's list: synthetic phases of known rms error; phases that wrap across
-+-180 deg; worst-state picks in both orders; a truncated raw file, which must fail. The
-design review's guards: an ideal delay line scores 0 and its advancing mirror fails (DR5);
-the ramp and residual (DR7); a gate at the wrong rail prints no figure (DR4).
-"""
 import re
 import shutil
 import subprocess

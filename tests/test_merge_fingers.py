@@ -1,4 +1,3 @@
-"""scripts/merge_fingers.py: Magic's fingers into one device a switch."""
 import importlib.util
 from pathlib import Path
 

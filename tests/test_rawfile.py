@@ -1,4 +1,3 @@
-"""Tests of okameas.rawfile against files that ngspice writes from tests/cases/rc.cir at test time."""
 import atexit
 import shutil
 import subprocess

@@ -1,6 +1,3 @@
-"""Tests of the transient measurement code (okameas.p1db, okameas.settle) and of the
-p1db and settle posts, on synthetic waveforms made here."""
-
 from __future__ import annotations
 
 import importlib.util

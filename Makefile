@@ -62,3 +62,4 @@ crossings: $(STAMP) extracted
 
 include mk/ctrl.mk
 include mk/layout.mk
+include mk/datasheet.mk

@@ -1,31 +1,15 @@
-"""The configuration rule and the gate check of the RF benches.
-
-Design review, findings R2 and DR4: a failed operating point, or a swapped drive
-(F11 and F11_N exchanged, a reversed bus), leaves every switch gate at a rail,
-but the wrong one. Every RF bench therefore compares each gate, at the driver
-side of its resistor, with the rail the configuration rule gives for the word,
-and prints no figure when one differs.
-
-Configuration rule (architecture, "State map"): k = w >> 2 is the coarse state;
-for cell i = 0..13 and stub length J (3 by default, design-review finding D1):
-SW1 of cell i is on iff i == k or i > k + J; SW2 of cell i is on iff i != k.
-Fine bits: bit0 = w & 1 is the 11.25 deg bit, bit1 = (w >> 1) & 1 the 22.5 deg bit;
-each has a bypass switch, on iff its bit is 0, and a shunt-C switch, on iff it is 1.
-
-Gate names: sw1_0..sw1_13, sw2_0..sw2_13, f11_byp, f11_cap, f22_byp, f22_cap.
-A gate is on when within 10 % of vdd from vdd, off when within 10 % of vdd from 0.
-"""
 from __future__ import annotations
 
 import math
 import operator
 from typing import Mapping
 
-__all__ = ["N_CELLS", "J_DEFAULT", "GATE_NAMES", "GateError", "gate_rule", "check_gates"]
+__all__ = ["N_CELLS", "J_DEFAULT", "GATE_NAMES", "GateError", "gate_rule", "check_gates",
+           "stub_length"]
 
 N_CELLS = 14
 J_DEFAULT = 3
-RAIL_TOL = 0.10          # fraction of vdd
+RAIL_TOL = 0.10          # of vdd, either side of the rail
 GATE_NAMES = tuple([f"sw1_{i}" for i in range(N_CELLS)] + [f"sw2_{i}" for i in range(N_CELLS)]
                    + ["f11_byp", "f11_cap", "f22_byp", "f22_cap"])
 
@@ -34,8 +18,26 @@ class GateError(ValueError):
     """The gate check could not be made: a gate is missing, or vdd or the word is invalid."""
 
 
+def stub_length(text: str | None) -> int:
+    """J from a corner parameter as signoff exports it (SIGNOFF_STUB_J); J_DEFAULT when unset.
+
+    Raises GateError unless the text is a whole number 0..N_CELLS."""
+    if text is None or not str(text).strip():
+        return J_DEFAULT
+    try:
+        value = float(text)
+    except ValueError:
+        raise GateError(f"stub length J must be a whole number, got {text!r}") from None
+    if not value.is_integer() or not 0 <= value <= N_CELLS:
+        raise GateError(f"stub length J must be a whole number 0..{N_CELLS}, got {text!r}")
+    return int(value)
+
+
 def gate_rule(word: int, j: int = J_DEFAULT) -> dict[str, bool]:
-    """{gate name: True if the rule turns it on} for word 0..31 and stub length j."""
+    """{gate name: True if the rule turns it on} for word 0..31 and stub length j.
+
+    With k = w >> 2, SW1 of cell i is on iff i == k or i > k + j, SW2 iff i != k. Each fine bit's
+    bypass is on when its bit is 0 and its shunt-C switch when it is 1."""
     try:
         word, j = operator.index(word), operator.index(j)
     except TypeError:

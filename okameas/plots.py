@@ -1,15 +1,3 @@
-"""PNG plots of a sparams run, for the datasheet.
-
-    python3 -m okameas.plots RUN_DIR OUT_DIR [--label "sparams, tt, schematic"]
-
-Reads RUN_DIR/sparams.raw as the post does (same checks, gate check included)
-and writes, about 800 x 500 px each:
-  OUT_DIR/sparams_phase.png  insertion phase relative to state 0 vs frequency,
-                             all 32 states; phase error of each state about the
-                             32-state mean, at the band edges and centre
-  OUT_DIR/sparams_il.png     |S21| in dB vs frequency, all 32 states; worst S11
-                             and S22 over the states vs frequency
-"""
 from __future__ import annotations
 
 import argparse

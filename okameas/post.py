@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from .bench import BenchError, load_run
-from .gates import GateError
+from .gates import J_DEFAULT, GateError
 from .rawfile import RawFileError
 from .sparams import band_select, figures, phase_errors, stack_networks
 
@@ -27,9 +27,7 @@ def _ghz(f: float) -> str:
 
 
 def write_outputs(run_dir: Path, networks, freq_hz) -> None:
-    """state_WW.s2p per state and phase_error.csv (deg; rows: frequency, columns: state)."""
-    for w, net in enumerate(networks):
-        net.write_touchstone(filename=f"state_{w:02d}", dir=str(run_dir), skrf_comment=False)
+    """phase_error.csv (deg; rows: frequency, columns: state). make s2p writes the Touchstone files."""
     f, s = stack_networks(networks)
     idx = band_select(f)
     e = phase_errors(s[:, idx, 1, 0], f[idx])
@@ -44,7 +42,7 @@ def format_figure(name: str, value: float) -> str:
     return f"{name} = {value + 0.0:.6f}"
 
 
-def main(run_dir) -> int:
+def main(run_dir, j: int = J_DEFAULT) -> int:
     if not run_dir:
         _err("no run folder: set SIGNOFF_DIR or give it as the first argument")
         return 2
@@ -54,7 +52,7 @@ def main(run_dir) -> int:
         _err(f"{raw} not found")
         return 2
     try:
-        run = load_run(raw)
+        run = load_run(raw, j)
     except (RawFileError, BenchError, GateError) as exc:
         _err(str(exc))
         return 2
@@ -95,4 +93,5 @@ def main(run_dir) -> int:
     print(f"note: worst S11 in state {figs['s11_state']} at {_ghz(figs['s11_freq_hz'])}")
     print(f"note: worst S22 in state {figs['s22_state']} at {_ghz(figs['s22_freq_hz'])}")
     print("note: ties go to the lowest state, then the lowest frequency")
+    print(f"note: gates checked against the configuration rule with a stub of {j} cells (J)")
     return 0

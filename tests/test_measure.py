@@ -382,9 +382,6 @@ def test_post_prints_figures(tmp_path, good_text):
     for n in names:
         assert got[n] == pytest.approx(ref[n], abs=2e-6), n
     assert "note: worst S11 in state 12 at 2.500 GHz" in res.stdout
-    assert len(list(tmp_path.glob("state_*.s2p"))) == 32
-    back = skrf.Network(str(tmp_path / "state_12.s2p"))
-    np.testing.assert_allclose(back.s, s[12], atol=1e-12)
     csv = (tmp_path / "phase_error.csv").read_text().splitlines()
     assert len(csv) == 12 and csv[0].split(",")[:2] == ["freq_hz", "e_00_deg"]
     assert len(csv[1].split(",")) == 33
@@ -416,7 +413,7 @@ def test_post_truncated_file_prints_no_figure(tmp_path, good_text, where):
     assert res.returncode != 0
     assert figure_lines(res.stdout) == []
     assert "error" in res.stderr and "plot" in res.stderr
-    assert not list(tmp_path.glob("*.s2p"))
+    assert not (tmp_path / "phase_error.csv").exists()
 
 
 def test_post_cut_between_plots_is_a_missing_state(tmp_path, good_text, capsys):

@@ -1,0 +1,302 @@
+# okaphase datasheet
+
+okaphase is a 5-bit passive phase shifter for the 2.4 GHz band, built as a hard macro on SKY130. It
+gives 32 states of 11.25 deg between two interchangeable 50-ohm ports. The RF path draws no DC
+power, neither port has a DC path into the macro, and nothing is trimmed.
+
+## Design
+
+### Lumped lines sized as a periodic structure
+
+The coarse section is a switched trombone line after "A Low-Loss Passive D-Band Phase Shifter for
+Calibration-Free, Precise Phase Control" (Abbasi and Lee, IEEE JSSC, 2024), sections II and III. At
+2.45 GHz the lines of that paper would be centimetres long, so we build each line from lumped LC
+pi-sections of 22.5 deg at a line impedance Z_L of 70 ohm.
+
+A chain of identical sections is a periodic structure, so we size it with omega sqrt(LC) =
+2 sin(theta/2) rather than the short-line form omega sqrt(LC) = theta. This gives L = 1.774 nH and
+a node total of 0.362 pF. The short-line values would give 22.65 deg a section, a 0.66 % delay
+ramp across the states. The inductors are lumped models with a Q of 12 at 2.45 GHz, outside the
+drawn core, and every figure here assumes that Q.
+
+Each line node holds a cap_mim_m3_1, a varactor (see below), the off capacitance of the cell's
+switch and the wiring of the drawn array (43 fF a node in its extraction). The line impedance sits
+above 50 ohm so that each port's L-match is a series MIM (2.05 pF, the DC block) and a shunt
+inductor (7.19 nH). The shunt inductor and the lines' last sections hold every line node at 0 V DC.
+
+Two switched-LC bits give 11.25 and 22.5 deg, one at each port. Each is a T of two inductors and a
+MIM, bypassed by a switch when its bit is 0. The fine bits are not true-time delay, so their step
+grows a little faster with frequency than a delay would.
+
+### The trombone's three modes
+
+The trombone has 14 unit cells between its two lines. Cell i joins node A_i to node B_i through two
+series switches (SW1a, SW1b) and grounds their midpoint through a shunt switch (SW2). With
+k = WORD[4:2] and a stub length J, every cell is in one of three modes:
+
+- connection (i = k): SW1 on, SW2 off. The signal runs out along line A, crosses at cell k and
+  returns along line B.
+- propagation (i < k, or k < i <= k + J): SW1 off, SW2 on. The cell only loads its two nodes with
+  the off SW1.
+- short (i > k + J): SW1 and SW2 on. Both lines are grounded at that cell.
+
+The signal passes 2k sections, so each coarse step is 45 deg of true-time delay and the coarse phase
+is (2k+1) tau0 omega with tau0 omega = 22.5 deg. Every state has exactly one connection cell. The J
+propagating cells after it, closed by the first short, form a shorted stub on each line. The stub
+hangs in shunt at the connection node and must look like an open circuit there.
+
+### Bulk switches with floating gates and bodies
+
+Every switch is an nfet_01v8 at L = 0.15 um (SW1 192 um wide, SW2 288 um) in its own p-well island.
+All 42 islands sit in one deep n-well, which is tied to VDD. Each gate is driven through its own
+res_high_po (4.3 kohm for SW1, 3.1 kohm for SW2), and each body is tied to VSS through its own
+res_high_po (6.9 kohm and 4.9 kohm).
+
+At 2.45 GHz these resistors are nearly an open circuit, so an off switch's gate and body follow
+its drain and source. The swing then divides across the overlaps and junctions instead of
+appearing whole between a grounded gate or body and the line, and the compression point lies well
+above the input-power rating (see below). One shared p-well would ground every body through the
+grounded midpoints and load each line with the full drain junction, so every switch has its own
+island. The resistors give gate and body time constants of 1.4 to 1.8 ns, under the 2 ns that the
+transient benches assume.
+
+The drawn core is this switch array (586 x 40 um, 14 cells at a 36.46 um pitch with a dummy cell
+past each end, `make layout-png`). Every bench simulates its C-only extraction. The fine bits, the
+L-matches, the varactors with their wells and the drivers are simulated as schematics and are not
+drawn.
+
+![layout of the switch array](img/switch_array_layout.png)
+
+The control logic is a latch register and decoder in sky130_fd_sc_hd cells, followed by 32 inverter
+drivers. Its routed picture is below.
+
+![routed control logic](img/ctrl_layout.png)
+
+### Choice of stub length
+
+The specification asks for a shorted quarter-wave stub of four propagating cells. The connection
+and the first short each sit at a cell's tap, so J propagating cells span J + 1 sections. Four
+cells would make a 112.5 deg stub, which loads the connection node capacitively. Two would make
+67.5 deg, which loads it inductively. Only J = 3 gives 90 deg and an open circuit at 2.45 GHz. The
+decoder takes J as a parameter, and the product uses J = 3.
+
+We ran the sparams bench at tt with the decoder mapped for each J (`make stub`, which writes its
+table in build/stub/stub.txt). The J = 3 run is the product at tt, so it repeats the results table.
+All three runs simulate the extracted switch array with the other blocks as schematics.
+
+| J | stub | worst S11 | worst S22 | rms phase error | average IL | rms gain error |
+|---|---|---|---|---|---|---|
+| 2 | 67.5 deg | -9.75 dB (state 20, 2.40 GHz) | -9.58 dB | 1.19 deg | 5.01 dB | 0.88 dB |
+| 3 | 90 deg | -11.97 dB (state 0, 2.50 GHz) | -11.91 dB | 0.80 deg | 4.57 dB | 0.87 dB |
+| 4 | 112.5 deg | -6.91 dB (state 0, 2.50 GHz) | -6.88 dB | 2.13 deg | 5.66 dB | 1.01 dB |
+
+J = 2 and J = 4 both miss the -10 dB match, and J = 4 also misses the 1.0 dB gain error. J = 3 is
+best in every column. With ideal switches the plan's ladder analysis gave a worst S11 of -8.9,
+-19.9 and -8.3 dB for J = 2, 3 and 4, so the real switches and the L-matches narrow the gap
+without changing the order.
+
+![S11 against the stub length](img/stub_s11.png)
+
+### The shorted-section termination
+
+After cell 13 each line ends in one more section into VSS. With J = 3 the highest connection cell
+is 7 and its stub closes at cell 11 at the latest, so cells 11 to 13 are short in every state. The
+termination therefore always sits behind cell 13's closed switches. It gives the lines a defined
+end and, with the L-matches' shunt inductors, a DC path for every line node.
+
+It does not form the stub, which the switches of cell k + J + 1 close. It sets no state's phase or
+match and it is not a matched load that absorbs power. No bench measures it alone, and we credit
+it with nothing more.
+
+### The corner-tracking line node (decision D2)
+
+In this kit every part of a line node moves with the capacitor corner. The MIM moves by about
++13 % at slow and -12 % at fast, and the off switch's junctions and island diodes move about as
+much. Every section's delay stretches alike, which makes one ramp across the states. With MIM
+alone the 6 deg rms phase error cannot be met at slow or fast.
+
+Each line node therefore carries, beside its MIM, a kit varactor (sky130_fd_pr__cap_var_lvt, 126
+fingers of 1 x 0.18 um) at 35 % of the node. Its gate sits on the line at 0 V DC and its n-well on
+a bias node vb = 0.65 VDD through 100 kohm, so it stays in depletion. Its capacitance follows the
+MOS corner and moves against the MIM (-9.1 % at slow and +9.6 % at fast in the kit's models).
+Each node's well is decoupled to VSS by a 1.37 pF MIM, 10.9 times the varactor, because a smaller
+decoupling capacitor in series with the varactor follows the cap corner and dilutes the tracking.
+The fine bits keep their MIMs.
+
+The specification names cap_mim_m3_1 for capacitors. Every line capacitor is a MIM, and the
+varactor is added as the corner-tracking element that a MIM cannot supply. The same circuit with
+all-MIM line nodes, beside the product (rms phase error, worst over the band):
+
+| line node | tt | slow | fast | run |
+|---|---|---|---|---|
+| all MIM | 0.65 deg | 7.26 deg | 7.09 deg | sparams bench, schematic, on a copy with the varactors taken out (doc/design-notes.md, note 1) |
+| MIM and varactor | 0.67 deg | 3.84 deg | 3.21 deg | sparams bench, schematic |
+| MIM and varactor, the product | 0.80 deg | 3.34 deg | 2.40 deg | `signoff run`, extracted switch array (results table) |
+
+The varactor costs about 0.02 dB of rms gain error. The extracted wiring (43 fF of each 362 fF
+node) has no corner in the kit's extraction. Had it moved with the MIM, the section delay at slow
+and fast would move by +3.3 % / -3.1 % instead of +2.4 % / -2.3 %, about 0.8 deg more rms phase
+error (section bench, extracted core).
+
+At power-up vb charges through the bias divider's 1.4 Mohm into about 48 pF. This is a time
+constant of about 65 us by hand calculation (no bench simulates the power-up). Until vb has settled
+the varactors sit near 0 V and the phase can be off by up to 6 % of the delay, so the integrator
+should allow about five time constants (0.3 ms) after VDD rises before relying on the phase.
+
+## Ports
+
+| port | direction | description |
+|---|---|---|
+| RF1 | inout | 50-ohm RF port behind a series MIM (DC block). Port 1 of the Touchstone files. |
+| RF2 | inout | 50-ohm RF port behind a series MIM. Port 2. The network is reciprocal, so RF1 and RF2 are interchangeable. |
+| WORD[4:0] | input | state w = 0 to 31. The insertion phase grows by w x 11.25 deg. |
+| STROBE | input | latch enable. The register follows WORD while STROBE is high and holds from its falling edge. |
+| RST_N | input | active low, asynchronous. Clears the register to state 0 and overrides STROBE. |
+| VDD | supply | 1.62 to 1.98 V. Ties the deep n-wells and biases the varactor wells. |
+| VSS | supply | ground and RF return. |
+
+WORD must be stable for the whole high phase of STROBE, and the new state reaches the switches from
+STROBE's rising edge. From power-up until RST_N is asserted or a strobe is given, the state is
+undefined, and every code is a legal state. The macro holds 40 pF of MIM from VDD to VSS. It closes
+the RF return of the deep n-wells and supplies the strobe's gate charge (about 8.6 pC from state 31
+to state 0). The benches feed VDD through 1 nH and 0.5 ohm, and the pin then droops by 16 mV at tt
+on that strobe (settle bench, extracted switch array). The quiescent current is 0.29 uA at tt (idle
+bench) and 1.06 uA at ff, 1.62 V and 85 C (doc/design-notes.md, note 8).
+
+## States
+
+WORD[4:2] = k selects the trombone's connection cell (45 deg steps), WORD[1] the 22.5 deg bit and
+WORD[0] the 11.25 deg bit. The nominal phase is the insertion phase relative to state 0 at
+2.45 GHz. Across the band it is WORD x 11.25 deg x f / 2.45 GHz, the true-time delay against which
+the phase error is measured.
+
+| WORD[4:2] (k) | WORD[1:0] = 0 | WORD[1:0] = 1 | WORD[1:0] = 2 | WORD[1:0] = 3 |
+|---|---|---|---|---|
+| 0 | 0: 0.00 deg | 1: 11.25 deg | 2: 22.50 deg | 3: 33.75 deg |
+| 1 | 4: 45.00 deg | 5: 56.25 deg | 6: 67.50 deg | 7: 78.75 deg |
+| 2 | 8: 90.00 deg | 9: 101.25 deg | 10: 112.50 deg | 11: 123.75 deg |
+| 3 | 12: 135.00 deg | 13: 146.25 deg | 14: 157.50 deg | 15: 168.75 deg |
+| 4 | 16: 180.00 deg | 17: 191.25 deg | 18: 202.50 deg | 19: 213.75 deg |
+| 5 | 20: 225.00 deg | 21: 236.25 deg | 22: 247.50 deg | 23: 258.75 deg |
+| 6 | 24: 270.00 deg | 25: 281.25 deg | 26: 292.50 deg | 27: 303.75 deg |
+| 7 | 28: 315.00 deg | 29: 326.25 deg | 30: 337.50 deg | 31: 348.75 deg |
+
+## Control timing
+
+The setup, hold and delay figures below are pre-layout. They come from the kit's Liberty and
+OpenSTA on the mapped netlist, with 0.1 ns edges, 10 fF on each output and no wiring (doc/ctrl.md).
+The OpenROAD flow's figures will replace them. The slow column uses sky130_fd_sc_hd__ss_100C_1v60,
+which is more pessimistic than the slow corner.
+
+<!-- timing: pre-layout figures from doc/ctrl.md; replace with the flow's -->
+
+| parameter | tt | slow | source |
+|---|---|---|---|
+| WORD setup before STROBE falls | 0.22 ns | 0.51 ns | Liberty, pre-layout |
+| WORD hold after STROBE falls (the host must give at least 0 ns) | -0.02 ns | -0.05 ns | Liberty, pre-layout |
+| STROBE high pulse, minimum | 0.30 ns | | Liberty, pre-layout |
+| STROBE rise to the decoder's outputs, maximum | 0.96 ns | 2.02 ns | OpenSTA, pre-layout |
+| RST_N fall to the decoder's outputs, maximum | 0.73 ns | | OpenSTA, pre-layout |
+| STROBE rise to settled phase: error 5 ns after the edge | 0.65 deg | 0.64 deg | settle bench, extracted switch array (fast: 0.43 deg) |
+
+<!-- end of timing -->
+
+The phase figure is the worst of the two strobes that the settle bench gives (0 to 31 and 31 to 0),
+read over two carrier cycles from 5 ns after STROBE rises, against the final phase. The stretch
+target is 2 deg.
+
+## Results
+
+From `signoff run signoff/okaphase.toml` (the figures of the README's table, 2026-12-20 23:44 UTC),
+worst over 2.40 to 2.50 GHz with 50-ohm ports. "Extracted" means the drawn switch array's C-only
+extraction with every other block as its schematic (signoff labels these runs "schematic" because
+the other blocks have no layout). p1db_in is the lower of states 0 and 31. Rows marked "no
+figure" are not built yet and stand on signoff/pending.
+
+<!-- results: the README's table, same rows; regenerate after each sign-off run -->
+
+| row | limit | tt | slow | fast | mismatch (slow, worst of 50) | bench | netlist |
+|---|---|---|---|---|---|---|---|
+| phase_rms | <= 6 deg | 0.8011 met | 3.341 met | 2.399 met | - | sparams | extracted |
+| phase_rms_tt | <= 6 deg | 0.8011 met | - | - | - | sparams | extracted |
+| gain_rms | <= 1 dB | 0.8707 met | 0.9041 met | 0.8446 met | - | sparams | extracted |
+| il_avg | <= 8 dB | 4.571 met | 5.183 met | 4.038 met | - | sparams | extracted |
+| s11 | <= -10 dB | -11.97 met | -12.02 met | -11.82 met | - | sparams | extracted |
+| s22 | <= -10 dB | -11.91 met | -11.93 met | -11.79 met | - | sparams | extracted |
+| p1db_in | >= 0 dBm | 11.42 met | - | - | - | p1db | extracted |
+| phase_rms_mismatch | <= 6 deg | - | - | - | 3.403 met | sparams | extracted |
+| idd_quiescent | <= 1 uA | 0.2865 met | - | - | - | idle | extracted |
+| model_phase_rms | <= 1 deg | no figure | no figure | no figure | - | model | not built |
+| decoder_words | <= 0 | 0 met | - | - | - | decoder | RTL and mapped netlist, J = 2, 3, 4 |
+| decoder_setup | >= 0 ns | no figure | - | - | - | flow | not built |
+| decoder_hold | >= 0 ns | no figure | - | - | - | flow | not built |
+| decoder_electrical | <= 0 | no figure | - | - | - | flow | not built |
+| phase_rms_typ_stretch | <= 2.5 deg | 0.8011 met | - | - | - | sparams | extracted |
+| settle_stretch | <= 2 deg | 0.653 met | 0.637 met | 0.433 met | - | settle | extracted |
+| decoder_area | reported, um2 | no figure | - | - | - | flow | not built |
+| sparams_gates | <= 0 | 0 met | 0 met | 0 met | - | sparams | extracted |
+| decoder_hold_word | <= 0 | 0 met | - | - | - | decoder | RTL and mapped netlist |
+| decoder_reset | <= 0 | 0 met | - | - | - | decoder | RTL and mapped netlist |
+| section_delay_stretch | <= 4.8 % | 0.01697 met | 2.437 met | 2.28 met | - | section | extracted |
+
+<!-- end of results -->
+
+The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 85 C, resistors and capacitors high) and fast
+(ff, 1.98 V, -40 C, resistors and capacitors low). The crossed corners that the specification's
+ranges allow were run once outside the sign-off (`make crossings`, doc/design-notes.md note 8). They
+hold every RF row, with the phase at most 3.0 deg and the closest margin on S22 (-10.9 dB at ss,
+1.62 V, 85 C with the passives low).
+
+## Absolute maximum ratings
+
+| parameter | rating | basis |
+|---|---|---|
+| supply VDD | 1.98 V | the specification's range, 1.62 to 1.98 V. Nothing above it was simulated. |
+| temperature | -40 to 85 C | the specification's range |
+| RF input power at 1.8 V | +8.5 dBm available | state 31, varactor gate-to-well voltage at the card's long-term bound |
+| RF input power at 1.98 V | +7 dBm available | state 31, the same bound |
+| DC on RF1 or RF2 | none needed | each port has a series MIM |
+
+The input-power rating is set by the varactors, not by compression. The kit's card for
+cap_var_lvt bounds the gate-to-well voltage at -2.071 V for longer than 100 ns, -2.161 V for 20 ns
+and -2.301 V at any time. The p1db bench prints the most negative gate-to-well voltage over the 28
+line nodes at each level, and we interpolate linearly between its levels.
+
+- At 1.8 V and tt (`signoff sim signoff/okaphase.toml p1db --corner tt`, extracted switch array),
+  the long-term bound is reached at +8.5 dBm in state 31 and +10.4 dBm in state 0. The P1dB is
+  +11.4 and +14.9 dBm, so the macro compresses only beyond its rating.
+- At 1.98 V and tt (`make crossings`, corner tt_high_supply), state 31 crosses the bound between +6
+  and +9 dBm, near +7 dBm, and state 0 between +9 and +12 dBm.
+
+Only states 0 and 31 were run, and state 31 is the lower of the two. The bound was not run at
+1.62 V, where the well bias, and with it the standing reverse voltage on the varactors, is lowest.
+Where the supply can reach 1.98 V, the input must stay at or below +7 dBm.
+
+## Curves
+
+All curves are at tt from the benches named, with the extracted switch array.
+
+Insertion phase and phase error of the 32 states (sparams bench, the sign-off run of the results
+table, `make sparams`):
+
+![insertion phase and phase error](img/sparams_phase.png)
+
+Insertion loss of the 32 states with the worst S11 and S22 (same run):
+
+![insertion loss and match](img/sparams_il.png)
+
+Output power and gain compression in states 0 and 31 at 2.45 GHz (p1db bench, `make p1db-plot`).
+The dash-dot lines mark the varactors' long-term bound.
+
+![P1dB in states 0 and 31](img/p1db.png)
+
+## Touchstone files
+
+`make s2p` writes one file a state, build/s2p/okaphase_state_00.s2p to okaphase_state_31.s2p. They
+come from the sparams bench's run at tt (the folder that `make sparams` leaves, which `make s2p`
+runs first when its raw file is missing), through the same reader, gate check and 2-port builder as
+the bench's figures, and scikit-rf's Touchstone writer. Port 1 is RF1 and port 2 is RF2, 50 ohm,
+real and imaginary parts, 2.40 to 2.50 GHz in 10 MHz steps. Nothing outside the band was
+simulated. Each file's comment lines name the bench, the corner, the extracted block and the run
+folder. The files are generated and are not committed. Another run folder can be given as
+`make s2p S2P_RUN=FOLDER`.

@@ -14,12 +14,25 @@ NOTES = {
     "phase_rms_mismatch": "50 samples",
     "p1db_in": "states 0 and 31; the varactors' input-power rating lies below it (see below)",
     "decoder_words": "RTL and mapped netlist, J = 2, 3, 4",
-    "decoder_area": "a stretch row of the flow, not built yet (flow on signoff/pending)",
+    "decoder_area": "reported only",
     "sparams_gates": "the project's own row: gates against the configuration rule",
     "decoder_hold_word": "the project's own row",
     "decoder_reset": "the project's own row",
     "section_delay_stretch": "the project's own row: one section's delay (R1)",
 }
+
+# What each bench simulates: the switch array is its C-only extraction in every analog bench
+NETLISTS = {
+    "sparams": "extracted switch array",
+    "p1db": "extracted switch array",
+    "idle": "extracted switch array",
+    "settle": "extracted switch array",
+    "section": "extracted switch array",
+    "model": "Verilog-A cells against the extracted array",
+    "decoder": "RTL and mapped netlist",
+    "flow": "routed (OpenROAD, sky130hd)",
+}
+DOCUMENTS = ("README.md", "doc/datasheet.md")
 
 
 def pending():
@@ -87,8 +100,8 @@ def main(argv):
     lines = [BEGIN, "",
              f"From `signoff run signoff/okaphase.toml` (netlists: {', '.join(sorted(netlists))}), figures of "
              f"{stamp}; the worst over 2.40 to 2.50 GHz. 'MISSED' rows are on signoff/pending with these figures.",
-             "", "| row | limit | unit | tt | slow | fast | mismatch (slow, worst sample) | kind | note |",
-             "|---|---|---|---|---|---|---|---|---|"]
+             "", "| row | limit | unit | tt | slow | fast | mismatch (slow, worst sample) | kind | bench, netlist | note |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
     open_rows = pending()
     for row in limits():
         values = found.get(row["name"], [])
@@ -99,18 +112,20 @@ def main(argv):
             cells = ["-", "-", "-", cell(row, samples)]
         else:
             cells = [cell(row, at[c]) if (not row.get("corners") or c in row["corners"]) else "-" for c in CORNERS] + ["-"]
+        bench = row["figure"].split(".")[0]
         lines.append(f"| {row['name']} | {bound(row)} | {row.get('unit', '')} | " + " | ".join(cells)
-                     + f" | {kind} | {note(row['name'], open_rows)} |")
+                     + f" | {kind} | {bench}, {NETLISTS.get(bench, 'unknown')} | {note(row['name'], open_rows)} |")
     lines += ["", END]
-    readme = ROOT / "README.md"
-    text = readme.read_text()
-    if BEGIN not in text or END not in text:
-        print("results_table: README.md has no results markers", file=sys.stderr)
-        return 1
-    head, rest = text.split(BEGIN, 1)
-    tail = rest.split(END, 1)[1]
-    readme.write_text(head + "\n".join(lines) + tail)
-    print(f"results_table: README.md table from {source}")
+    for name in DOCUMENTS:
+        document = ROOT / name
+        text = document.read_text()
+        if BEGIN not in text or END not in text:
+            print(f"results_table: {name} has no results markers", file=sys.stderr)
+            return 1
+        head, rest = text.split(BEGIN, 1)
+        tail = rest.split(END, 1)[1]
+        document.write_text(head + "\n".join(lines) + tail)
+        print(f"results_table: {name} table from {source}")
     return 0
 
 

@@ -63,3 +63,5 @@ crossings: $(STAMP) extracted
 include mk/ctrl.mk
 include mk/layout.mk
 include mk/datasheet.mk
+include mk/flow.mk
+include mk/model.mk

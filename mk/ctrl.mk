@@ -1,13 +1,3 @@
-# ctrl: the control logic (rtl/okaphase_ctrl.sv), its mapping to kit cells and
-# its bench. Included by the top Makefile; run from the project root.
-#
-#   make ctrl             synthesise with Yosys, write rtl/gen/okaphase_ctrl_mapped.v
-#                         and spice/ctrl.spice (generated files, committed)
-#   make ctrl-check       regenerate into a scratch folder, fail on any difference
-#                         from the committed files
-#   make decoder          the decoder bench (benches/decoder.sh)
-#   make decoder-fault    the bench against a planted latch-enable fault: must fail
-
 CTRL_PDK_ROOT ?= $(PDK_ROOT)
 CTRL_LIB      ?= $(CTRL_PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CTRL_KIT_SPICE ?= $(CTRL_PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -19,7 +9,7 @@ CTRL_YOSYS    ?= yosys
 CTRL_OUT_V     ?= rtl/gen/okaphase_ctrl_mapped.v
 CTRL_OUT_SPICE ?= spice/ctrl.spice
 
-.PHONY: ctrl ctrl-check decoder decoder-fault
+.PHONY: ctrl ctrl-check decoder
 
 # abc hangs with a long TMPDIR: Yosys runs with TMPDIR=/tmp.
 ctrl:
@@ -54,6 +44,3 @@ decoder:
 	for f in word_failures hold_failures reset_failures; do \
 	  grep -q "^$$f = 0$$" "$$log" || { echo "decoder: FAIL: $$f is not 0" >&2; exit 1; }; \
 	done; echo "decoder: PASS"
-
-decoder-fault:
-	bash benches/decoder_fault.sh

@@ -8,6 +8,7 @@ import numpy as np
 import skrf
 
 __all__ = [
+    "phase_shift_rms",
     "F0", "STEP_DEG", "BAND", "Z0", "N_STATES", "Worst",
     "wrap_deg", "rms_about_mean", "two_port", "stack_networks", "band_select", "phase_errors",
     "phase_stats", "phase_rms", "phase_rms_ref0", "gain_rms", "il_avg",
@@ -260,6 +261,20 @@ def phase_rms_ref0(s21, freq) -> Worst:
 # --------------------------------------------------------------------------
 # gain, loss, reflection
 # --------------------------------------------------------------------------
+def phase_shift_rms(s21_a, s21_b, freq) -> Worst:
+    """Worst rms over the states of one netlist's phase error less another's (deg), state 0 held.
+
+    d_w = wrap(e_w(a) - e_w(b)), so d_0 = 0, and the rms is taken about zero: a shift that grows with
+    w, as extra wiring on every line node gives, counts whole. Tie: lowest frequency."""
+    a, f = _prepare(s21_a, freq)
+    b, g = _prepare(s21_b, freq)
+    if a.shape != b.shape:
+        raise ValueError(f"phase_shift_rms: {a.shape} states x frequencies against {b.shape}")
+    d = wrap_deg(phase_errors(a, f) - phase_errors(b, g))
+    rms = np.array([math.sqrt(math.fsum(d[:, k] ** 2) / d.shape[0]) for k in range(f.size)])
+    return _worst_over_band(rms, f)
+
+
 def _db(x) -> np.ndarray:
     return 20.0 * np.log10(np.abs(x))
 

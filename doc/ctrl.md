@@ -107,9 +107,9 @@ simulation fails, a run times out (300 s), or a run does not reach the testbench
 words. Scratch: $SIGNOFF_DIR/decoder if set, else a mktemp folder. `make decoder` also fails
 unless all three figures are 0. Result at this revision: 0, 0, 0.
 
-`make decoder-fault` (`benches/decoder_fault.sh`) applies `tests/faults/decoder_latch_enable.patch`
-(a deliberate test bug: the latch enable stuck high) to a copy of the RTL and passes only if the
-bench completes with hold_failures > 0. Result: hold_failures = 32 (and reset_failures = 32).
+The planted fault `decoder_latch_enable` (tests/faults/decoder_latch_enable.patch, the latch
+enable stuck high) is a [[fault]] entry of signoff/okaphase.toml. signoff applies it to a copy and
+the row decoder_hold_word must fail there: it gives 32 hold failures (and 32 reset failures).
 
 ## Transistor-level check
 
@@ -120,44 +120,50 @@ current 0.21 to 0.25 nA at 27 C. A transient (reset, strobe 31, strobe 5, then W
 STROBE low) gave all 32 outputs at the rule's rails for states 31 and 5 and at the end of the
 hold window; SW1_N1, the output sampled through the window, stayed within 4 uV of 0 V.
 
-## Timing rule for the OpenROAD flow (not built here)
+## Place and route (`make flow`, bench `flow`)
 
-Numbers for `rtl/gen/okaphase_ctrl_mapped.v` from the kit's tt Liberty
-(sky130_fd_sc_hd__tt_025C_1v80): setup and hold read from the dlrtp_1 tables (`setup_falling`,
-`hold_falling`, `recovery_falling`, `removal_falling`, `min_pulse_width`, interpolated), delays from
-OpenSTA; 0.1 ns edges on WORD, STROBE and RST_N, 10 fF on each output (one inverter's gates), no
-wiring. The slow column uses sky130_fd_sc_hd__ss_100C_1v60, the nearest kit Liberty to the slow
-corner (1.62 V, 85 C), and is more pessimistic than it.
+We take the committed mapped netlist through the kit's stock OpenROAD flow (sky130hd) with
+SYNTH_NETLIST_FILES, so the routed block holds exactly the cells that spice/ctrl.spice simulates.
+The bench fails if the flow's netlist differs from rtl/gen/okaphase_ctrl_mapped.v. Two settings
+keep it so: DONT_BUFFER_PORTS = 1, and GPL_TIMING_DRIVEN = 0, because timing-driven placement
+removes the buf_1 that keeps SW2_N[7] and SW1_N[10] on separate nets. The flow times CORNERS = slow
+fast (sky130_fd_sc_hd__ss_100C_1v60 and ff_n40C_1v95) with a 5 % derate each way and 0.1 ns setup
+and hold margins (OR_SEED = 1). The die is 46 x 46 um.
 
-| quantity | tt | ss_100C_1v60 | what it asks of the host and the flow |
-|---|---:|---:|---|
-| WORD setup before STROBE falls | 0.22 ns (D rising; 0.04 falling) | 0.51 ns | WORD valid before STROBE rises (architecture), at the latest this long before the fall |
-| WORD hold after STROBE falls | -0.02 ns (D falling; -0.21 rising) | -0.05 ns | hold WORD >= 0 ns after the fall |
-| STROBE high pulse, minimum | 0.30 ns | - | |
-| STROBE rise to outputs, max | 0.96 ns (latch k[2] GATE-Q 0.49, and2_0 0.25, and2_0 0.22, to SW2_N[6]) | 2.02 ns (to SW1_N[2]) | the switches see the new state this late after the rise, plus the drivers and gate RC |
-| RST_N fall to outputs, max | 0.73 ns (to SW1_N[8]) | - | |
-| RST_N rise vs STROBE fall (recovery / removal) | -0.06 / 0.07 ns | -0.07 / 0.10 ns | release RST_N with STROBE low, away from its edges |
+The constraints (flow/ctrl/constraint.sdc) encode the port timing that the datasheet gives. Every
+figure is taken at the STROBE pin, so the clock tree counts against the block.
 
-At tt and ss_100C_1v60 OpenSTA reports no max-slew, max-capacitance or fanout violation; the
-largest load is latch k[2] (13 gate inputs, 25 fF, 0.25 ns slew at tt). For the flow's 50 MHz
-strobe (20 ns period, 10 ns high): STROBE is the clock; WORD gets input delays that place its
-changes outside [rise - setup, fall + hold]; outputs get an output delay against the rising edge
-that budgets the delay above (at 50 MHz, 2.02 ns at slow leaves about 18 ns of the period).
+| rule | value |
+|---|---|
+| STROBE | 50 MHz, 10 ns high |
+| WORD valid before STROBE rises | 1.0 ns |
+| WORD held after STROBE falls | 1.0 ns |
+| WORD changes | only while STROBE is low |
+| RST_N released | at least 1.0 ns after STROBE falls and 1.0 ns before it rises |
+| STROBE rise to every output settled | 3.5 ns |
+| output load | 15 fF (one sw_driver input, 10 fF, and the wire) |
+| input transition | 0.2 ns |
 
-The OpenSTA commands behind the delay rows (tt shown; swap the Liberty for the slow column):
+WORD's input delays are set against the falling edge and stay inside the low phase, so OpenSTA
+checks its setup against the rising edge. Recovery and removal of RST_N are timed to STROBE's fall.
+OpenSTA's clear arcs stay off, so the RST_N-to-output delay is not bounded by the flow (0.73 ns at
+tt from the kit's Liberty). The hold figure was raised from 0.5 to 1.0 ns because at 0.5 ns the
+slow clock tree (0.58 ns) left 0.01 ns and the flow began to insert delay cells. The output bound
+is 3.5 ns rather than 3.0 ns because at 3.0 ns the flow resized two cells.
 
-    read_liberty $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
-    read_verilog rtl/gen/okaphase_ctrl_mapped.v
-    link_design okaphase_ctrl
-    set sta_preset_clear_arcs_enabled 1
-    create_clock -name strobe -period 20 -waveform {0 10} [get_ports STROBE]
-    set_clock_transition 0.1 [get_clocks strobe]
-    set_input_transition 0.1 [all_inputs]
-    set_load 0.010 [all_outputs]
-    set_input_delay -clock strobe -clock_fall 0 [get_ports {WORD[*]}]
-    set_input_delay -clock strobe 0 [get_ports RST_N]
-    set_output_delay -clock strobe 0 [all_outputs]
-    report_checks -path_delay max -to [all_outputs]
-    report_checks -path_delay min -from [get_ports {WORD[*]}]
-    report_checks -path_delay max -from [get_ports RST_N] -unconstrained
-    report_check_types -max_slew -max_capacitance -max_fanout -violators
+The bench (benches/flow.sh) reads the routed block with each corner loaded alone and prints the
+worst over both. It fails on a missing tool or report section, an unparsed line, an unconstrained
+path, a routing DRC violation or a flow failure. Results (`signoff sim signoff/okaphase.toml flow`,
+about 2 minutes):
+
+| figure | slow | fast |
+|---|---|---|
+| setup slack | 0.535 ns | 1.194 ns |
+| hold slack (worst: RST_N removal) | 0.349 ns | 0.402 ns |
+| slew, capacitance and fanout violations | 0 | 0 |
+| routing DRC violations | 0 | 0 |
+
+The routed block holds the 39 mapped cells and 4 clock-tree cells, 284 um2 of cell area at 23 %
+utilisation. `make ctrl-layout-png` draws it.
+
+![routed control logic](img/ctrl_layout.png)

@@ -183,27 +183,24 @@ the phase error is measured.
 
 ## Control timing
 
-The setup, hold and delay figures below are pre-layout. They come from the kit's Liberty and
-OpenSTA on the mapped netlist, with 0.1 ns edges, 10 fF on each output and no wiring (doc/ctrl.md).
-The OpenROAD flow's figures will replace them. The slow column uses sky130_fd_sc_hd__ss_100C_1v60,
-which is more pessimistic than the slow corner.
+STROBE is a latch enable. WORD must be valid before STROBE rises and held until after it falls,
+and the new state reaches the switches from the rising edge. The figures below are those that the
+routed control logic is constrained to and meets at the slow and fast corners with a 5 % derate
+(`flow` bench, OpenROAD on sky130hd, doc/ctrl.md), with a 50 MHz strobe and each output loaded by
+one switch driver.
 
-<!-- timing: pre-layout figures from doc/ctrl.md; replace with the flow's -->
+| parameter | value | note |
+|---|---|---|
+| STROBE frequency | 50 MHz at most | 10 ns high |
+| WORD setup before STROBE rises | 1.0 ns min | slack 0.53 ns at slow |
+| WORD hold after STROBE falls | 1.0 ns min | slack 0.35 ns at slow (RST_N removal is the worst) |
+| RST_N release after STROBE falls, and before it rises | 1.0 ns min | RST_N low clears to state 0 at any time |
+| STROBE rise to the drivers' inputs | 3.5 ns max | slow gives 2.97 ns |
+| STROBE rise to settled phase | within 0.65 deg 5 ns after the edge | settle bench, extracted switch array: 0.65 / 0.64 / 0.43 deg at tt / slow / fast |
 
-| parameter | tt | slow | source |
-|---|---|---|---|
-| WORD setup before STROBE falls | 0.22 ns | 0.51 ns | Liberty, pre-layout |
-| WORD hold after STROBE falls (the host must give at least 0 ns) | -0.02 ns | -0.05 ns | Liberty, pre-layout |
-| STROBE high pulse, minimum | 0.30 ns | | Liberty, pre-layout |
-| STROBE rise to the decoder's outputs, maximum | 0.96 ns | 2.02 ns | OpenSTA, pre-layout |
-| RST_N fall to the decoder's outputs, maximum | 0.73 ns | | OpenSTA, pre-layout |
-| STROBE rise to settled phase: error 5 ns after the edge | 0.65 deg | 0.64 deg | settle bench, extracted switch array (fast: 0.43 deg) |
-
-<!-- end of timing -->
-
-The phase figure is the worst of the two strobes that the settle bench gives (0 to 31 and 31 to 0),
+The phase figure is the worse of the two strobes that the settle bench gives (0 to 31 and 31 to 0),
 read over two carrier cycles from 5 ns after STROBE rises, against the final phase. The stretch
-target is 2 deg.
+target is 2 deg. WORD must not change while STROBE is high.
 
 ## Results
 

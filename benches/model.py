@@ -292,11 +292,14 @@ def build_model(run_dir, header, netlist, vdd):
     return osdi, fit, model_array, model_trombone
 
 
+def corner_inputs():
+    """The run folder, header, netlist and supply that signoff gives this corner's command."""
+    return (Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]),
+            Path(os.environ["SIGNOFF_NETLIST"]), float(os.environ["SIGNOFF_VDD"]))
+
+
 def main():
-    run_dir = Path(os.environ["SIGNOFF_DIR"])
-    header = Path(os.environ["SIGNOFF_HEADER"])
-    netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
+    run_dir, header, netlist, vdd = corner_inputs()
     started = time.monotonic()
 
     osdi, fit, model_array, model_trombone = build_model(run_dir, header, netlist, vdd)

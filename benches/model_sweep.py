@@ -9,7 +9,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model import TROMBONE, ModelError, build_model, ladder_run, write_ladder  # noqa: E402
+from model import TROMBONE, ModelError, build_model, corner_inputs, ladder_run, write_ladder  # noqa: E402
 from okameas.bench import BenchError  # noqa: E402
 from okameas.model import FitError  # noqa: E402
 from okameas.rawfile import RawFileError  # noqa: E402
@@ -77,10 +77,7 @@ def plot(path, table, label):
 
 
 def main():
-    run_dir = Path(os.environ["SIGNOFF_DIR"])
-    header = Path(os.environ["SIGNOFF_HEADER"])
-    netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
+    run_dir, header, netlist, vdd = corner_inputs()
     started = time.monotonic()
 
     osdi, fit, model_array, model_trombone = build_model(run_dir, header, netlist, vdd)

@@ -33,7 +33,9 @@ signoff/pending.
      - one p-well island per switch, each with its body resistor; the island and deep n-well junctions
        in the netlist at the drawn areas
      - LVS of the drawn core (signoff/switch_array.toml); every bench on the extraction; the section
-       bench reads all 42 junctions; p1db
+       bench reads all 42 junctions; p1db; the model bench prints the extracted-against-schematic
+       shift (12.7 deg rms at tt, over the 1 deg budget because the schematic has no wiring, on
+       signoff/pending)
    * - DR3
      - a latch register does not change on STROBE's rising edge: hold slack about -10 ns at 50 MHz
      - serious

@@ -8,7 +8,7 @@ WIDTH = 1400           # pixels across both panes
 ZOOM_UM = 3 * 36.46    # the left pane: the dummy and cells 0 and 1 (one pitch is 36.46 um)
 
 
-def render(gds, lyp, box, width):
+def render(gds, lyp, box, width, hidden_layers=(235,)):
     view = lay.LayoutView()
     view.load_layout(gds, True)
     view.load_layer_props(lyp)
@@ -16,7 +16,7 @@ def render(gds, lyp, box, width):
     for layer in view.each_layer():
         # labels and pins clutter a small picture; boundaries are not drawn
         info = layer.source_layer, layer.source_datatype
-        if info[1] in (5, 16, 59) or info[0] == 235:
+        if info[1] in (5, 16, 59) or info[0] in hidden_layers:
             layer.visible = False
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")

@@ -1,8 +1,11 @@
 import os
 import sys
+from pathlib import Path
 
 import klayout.db as db
-import klayout.lay as lay
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "scripts"))
+from layout_png import render  # noqa: E402
 
 WIDTH = 600  # pixels
 
@@ -12,23 +15,9 @@ def main(gds, png):
     layout = db.Layout()
     layout.read(gds)
     box = layout.top_cell().dbbox().enlarged(0.5, 0.5)
-
-    view = lay.LayoutView()
-    view.load_layout(gds, True)
-    view.load_layer_props(lyp)
-    view.max_hier()
-    for layer in view.each_layer():
-        # Hide labels, pins and boundaries, which clutter a small picture
-        if layer.source_datatype in (5, 16, 59) or layer.source_layer in (81, 235, 236):
-            layer.visible = False
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "false")
-
-    height = max(1, int(round(WIDTH * box.height() / box.width())))
-    view.zoom_box(box)
-    view.get_pixels_with_options(WIDTH, height, 0, 1, 0.0, box).write_png(png)
-    print(f"layout_png: wrote {png} ({WIDTH} x {height} px)")
+    # the routed block's boundary and text layers clutter it too
+    render(gds, lyp, box, WIDTH, hidden_layers=(81, 235, 236)).write_png(png)
+    print(f"layout_png: wrote {png}")
 
 
 if __name__ == "__main__":

@@ -240,3 +240,29 @@ The sparams runs at fast_hot_low and ss_cap_low used gmin steps of 2, the others
   long-term bound (-2.071 V). State 31 crosses that bound between +6 dBm (-1.98 V) and +9 dBm
   (-2.23 V), near +7 dBm by the swing's amplitude, and state 0 between +9 and +12 dBm. P1dB at 1.98 V
   is +11.4 dBm (state 31) and +15.0 dBm (state 0), again beyond the bound.
+
+## 9. The routed control logic drifted from the netlist that the benches simulate
+
+- Seen: the OpenROAD flow of ctrl (`signoff sim signoff/okaphase.toml flow`), started from the
+  committed mapped netlist. With timing-driven placement the routed block lost the buf_1 that keeps
+  SW2_N[7] and SW1_N[10] apart, so two ports shared a net. With a 0.5 ns WORD hold the slow clock
+  tree (0.58 ns) left 0.01 ns of hold slack and the flow began to insert delay cells. With a 3.0 ns
+  STROBE-to-output bound it resized two cells.
+- Cause: each repair is legal for the flow, but it leaves a routed block whose cells differ from
+  spice/ctrl.spice, so the transistor benches would no longer simulate what is routed.
+- Fix: GPL_TIMING_DRIVEN = 0 and DONT_BUFFER_PORTS = 1, a WORD hold of 1.0 ns and an output bound of
+  3.5 ns in the constraints (and so in the datasheet). The bench fails when the flow's netlist
+  differs from the mapped one. The routed block holds the 39 mapped cells and 4 clock-tree cells,
+  with 0.35 ns hold slack and 0.53 ns setup slack at slow.
+
+## 10. The schematic switch array runs about 6 % fast against its extraction
+
+- Seen: the model bench runs the ladder with the schematic switch array beside the extracted one.
+  At tt the schematic ladder gives 6.73 deg rms phase error against 0.80 deg extracted, and the two
+  differ by 12.7 deg rms over the states (`signoff sim signoff/okaphase.toml model --corner tt`).
+- Cause: the schematic carries no wiring. The estimate (15 fF a node) was removed when the
+  extraction replaced it, and the MIMs were then centred on the extraction, whose wiring is 43 fF of
+  each 362 fF node (section bench). The estimate was a third of the drawn wiring, most of which is
+  the fingers' own drain-to-source metal.
+- Status: not mended, because every bench simulates the extraction. The review's 1 deg budget for
+  the extraction shift (DR2) is missed, and the item stays on signoff/pending with its figure.

@@ -268,7 +268,8 @@ of the delay) beside the residual rms, because a corner stretches every section 
 
 A Verilog-A switch (model/switch_cell.va, compiled by OpenVAF) stands for each transistor switch
 of the array: a channel of Ron when the gate is above VDD/2, a capacitance Coff across it when
-below, and a junction capacitance Cj from each terminal to the body. The `model` bench fits Ron, Coff
+below, and a capacitance Cj from each terminal to the body, which holds the junctions, the island
+diodes and the cell's wiring as the extraction has them. The `model` bench fits Ron, Coff
 and Cj at each corner from the extracted array's cell in its three modes, rebuilds the 32-state
 ladder with the model cells and every other part unchanged, and compares its rms phase error with
 the transistor ladder's. Each branch of the cell's 3-port admittance is fitted over the band as

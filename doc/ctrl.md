@@ -158,7 +158,7 @@ about 2 minutes):
 
 | figure | slow | fast |
 |---|---|---|
-| setup slack | 0.535 ns | 1.194 ns |
+| setup slack (worst: STROBE to SW2_N[6] at slow) | 0.535 ns | 1.194 ns |
 | hold slack (worst: RST_N removal) | 0.349 ns | 0.402 ns |
 | slew, capacitance and fanout violations | 0 | 0 |
 | routing DRC violations | 0 | 0 |

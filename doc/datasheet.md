@@ -201,10 +201,10 @@ one switch driver.
 | parameter | value | note |
 |---|---|---|
 | STROBE frequency | 50 MHz at most | 10 ns high |
-| WORD setup before STROBE rises | 1.0 ns min | slack 0.53 ns at slow |
-| WORD hold after STROBE falls | 1.0 ns min | slack 0.35 ns at slow (RST_N removal is the worst) |
-| RST_N release after STROBE falls, and before it rises | 1.0 ns min | RST_N low clears to state 0 at any time |
-| STROBE rise to the drivers' inputs | 3.5 ns max | slow gives 2.97 ns |
+| WORD setup before STROBE rises | 1.0 ns min | slack 1.50 ns at slow |
+| WORD hold after STROBE falls | 1.0 ns min | slack 0.51 ns at slow |
+| RST_N release after STROBE falls, and before it rises | 1.0 ns min | removal slack 0.35 ns at slow; RST_N low clears to state 0 at any time |
+| STROBE rise to the drivers' inputs | 3.5 ns max | 2.97 ns at slow (SW2_N[6]), slack 0.53 ns |
 | STROBE rise to settled phase | within 0.65 deg 5 ns after the edge | settle bench, extracted switch array: 0.65 / 0.64 / 0.43 deg at tt / slow / fast |
 
 The phase figure is the worse of the two strobes that the settle bench gives (0 to 31 and 31 to 0),

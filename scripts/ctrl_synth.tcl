@@ -1,13 +1,3 @@
-# Yosys script, run as `yosys -c scripts/ctrl_synth.tcl` by `make ctrl` (mk/ctrl.mk):
-# maps rtl/okaphase_ctrl.sv to sky130_fd_sc_hd cells. scripts/ctrl_netlist.py then
-# turns its raw outputs into rtl/gen/okaphase_ctrl_mapped.v and spice/ctrl.spice.
-#
-# Environment:
-#   CTRL_RTL   the RTL file (rtl/okaphase_ctrl.sv)
-#   CTRL_LIB   the kit's tt Liberty (sky130_fd_sc_hd__tt_025C_1v80.lib)
-#   CTRL_J     the decoder's parameter J (3 for the product)
-#   CTRL_WORK  a scratch folder for the raw mapped netlist (Verilog, JSON, stat)
-
 set rtl  $::env(CTRL_RTL)
 set lib  $::env(CTRL_LIB)
 set j    $::env(CTRL_J)

@@ -1,108 +1,15 @@
 #!/usr/bin/env python3
 from __future__ import annotations
 
-import math
 import sys
-from dataclasses import dataclass
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from okameas.transient_post import PostError, constant, gates_mean, run, vector  # noqa: E402
+from okameas.transient_post import PostError, constant, run  # noqa: E402
 
-from okameas.p1db import (  # noqa: E402
-    SETTLE_TOL_DB, MeasurementError, P1dBResult, fundamental, p1db, read_level, source_power_dbm)
-
-F0 = 2.45e9  # carrier, Hz
-STATES = (0, 31)  # the shortest and the longest state
-TAU_MAX_S = 2e-9  # DR9: gate and body time constants are at most 2 ns
-N_TAU = 10  # DR9: read a level only after ten time constants
-# A window at least one time constant long (5 cycles at 2.45 GHz), so that windows
-# agreeing within 0.05 dB bound the drift per time constant, not per fraction of one.
-MIN_WINDOW_S = TAU_MAX_S
-SOURCE_TOL_DB = 0.1  # the measured source must match level_dbm (catches a wrong amplitude)
-N_NODES = 14  # line nodes a0..a13 and b0..b13 carry a varactor each
-# cap_var_lvt's card: gate-to-well bounds (V) and how long each may be held (risk R6, review V1)
-VGW_BOUNDS = ((-2.071, "the long-term bound"), (-2.161, "the 20 ns bound"),
-              (-2.301, "the absolute bound"))
-
-
-@dataclass(frozen=True)
-class LevelRun:
-    state: int
-    level_dbm: float
-    gain_db: float
-    change_db: float  # output, later window against earlier, dB
-    source_dbm: float  # available power measured from vs in the later window
-    vgw_min_v: float  # most negative varactor gate-to-well voltage over both windows
-    vgw_node: str  # the line node where it occurs
-    gate_excursion_v: float  # largest gate excursion from its rail over both windows
-    gate_name: str  # the gate where it occurs
-
-
-def node_name(index_f: float) -> str:
-    index = int(round(index_f))
-    if abs(index_f - index) > 1e-6 or not 0 <= index < 2 * N_NODES:
-        raise PostError(f"vgw_node {index_f:g} is not a line node index 0..{2 * N_NODES - 1}")
-    return f"a{index}" if index < N_NODES else f"b{index - N_NODES}"
-
-
-def measure_plot(plot, index: int) -> LevelRun:
-    if not str(plot.name).lower().startswith("transient"):
-        raise PostError(f"plot {index} is '{plot.name}', not a transient analysis")
-    try:
-        t = vector(plot, "time")
-        vs = vector(plot, "vs")
-        vout = vector(plot, "vout")
-        state_f = constant(plot, "state")
-        level = constant(plot, "level_dbm")
-        t_end = constant(plot, "t_end")
-        n_f = constant(plot, "n_cycles")
-        vgw_min = constant(plot, "vgw_min")
-        vgw_node = node_name(constant(plot, "vgw_node"))
-    except PostError as e:
-        raise PostError(f"plot {index}: {e}") from e
-    state = int(round(state_f))
-    if abs(state_f - state) > 1e-6 or state not in STATES:
-        raise PostError(f"plot {index}: state {state_f:g} is not one of {STATES}")
-    n = int(round(n_f))
-    if abs(n_f - n) > 1e-6 or n < 1:
-        raise PostError(f"plot {index}: n_cycles {n_f:g} is not a whole number >= 1")
-    where = f"plot {index} (state {state}, level {level:+.2f} dBm)"
-    if n / F0 < MIN_WINDOW_S * (1 - 1e-9):
-        raise PostError(
-            f"{where}: windows of {n} cycles ({n / F0 * 1e9:.3f} ns) are shorter than a time "
-            f"constant ({MIN_WINDOW_S * 1e9:g} ns): use n_cycles >= {math.ceil(MIN_WINDOW_S * F0)}")
-    if t.size < 2:
-        raise PostError(f"{where}: fewer than two time points")
-    if abs(t[-1] - t_end) > 1e-3 / F0:
-        raise PostError(f"{where}: the run ends at {t[-1] * 1e9:.3f} ns, not at t_end ({t_end * 1e9:.3f} ns)")
-    first = t_end - 2 * n / F0
-    if first - t[0] < N_TAU * TAU_MAX_S * (1 - 1e-9):
-        raise PostError(
-            f"{where}: the first window starts {(first - t[0]) * 1e9:.3f} ns into the run, "
-            f"before ten time constants ({N_TAU * TAU_MAX_S * 1e9:g} ns)")
-    # the deck starts its search from 100 V, so a search that compared nothing stays there
-    if not -10.0 < vgw_min < 10.0:
-        raise PostError(f"{where}: vgw_min {vgw_min:g} V is no reading of the varactors")
-    try:
-        # risk R2: the state that the level was taken in, judged in each window
-        excursions = [gates_mean(plot, state, lo, lo + n / F0) for lo in (first, first + n / F0)]
-        reading = read_level(t, vout, F0, t_end, n)
-        a_s = abs(fundamental(t, vs, F0, t_end - n / F0, n))
-    except (PostError, MeasurementError) as e:
-        raise PostError(f"{where}: {e}") from e
-    if a_s <= 0:
-        raise PostError(f"{where}: no carrier at the source")
-    p_src = source_power_dbm(a_s)
-    if abs(p_src - level) > SOURCE_TOL_DB:
-        raise PostError(
-            f"{where}: the source vs gives {p_src:+.3f} dBm available, not level_dbm "
-            f"(check its amplitude: Vs_peak = sqrt(8 * 50 ohm * P))")
-    # gain = P_load / P_avail = (|Vout|^2 / 100) / (|Vs|^2 / 400), both in the later window
-    gain = 20.0 * math.log10(reading.late / a_s) + 10.0 * math.log10(4.0)
-    excursion, gate = max(excursions)
-    return LevelRun(state, level, gain, reading.change_db, p_src, vgw_min, vgw_node, excursion, gate)
+from okameas.p1db import SETTLE_TOL_DB, MeasurementError, P1dBResult, p1db  # noqa: E402
+from okameas.p1db_run import STATES, VGW_BOUNDS, LevelRun, measure_plot  # noqa: E402
 
 
 def first_below(runs: list[LevelRun], bound: float) -> LevelRun | None:

@@ -7,6 +7,8 @@ from typing import Mapping
 
 import numpy as np
 
+from .sparams import real_frequency
+
 __all__ = ["MODES", "SW1_ON", "SW2_ON", "PORTS", "FitError", "Branch", "SwitchFit", "CellFit",
            "fit_branch", "branches", "fit_cell", "log_errors"]
 
@@ -46,16 +48,10 @@ class CellFit:
 def _frequency(freq_hz) -> np.ndarray:
     if freq_hz is None:
         raise FitError("no frequency given")
-    f = np.asarray(freq_hz)
-    if np.iscomplexobj(f):
-        if np.any(f.imag != 0):
-            raise FitError("frequency has an imaginary part")
-        f = f.real
-    f = f.astype(float)
-    if f.ndim != 1 or f.size < 2:
-        raise FitError(f"frequency must be a 1-D array of two points or more, got shape {f.shape}")
-    if not np.all(np.isfinite(f)) or np.any(f <= 0):
-        raise FitError("frequencies must be finite and positive")
+    try:
+        f = real_frequency(freq_hz, "fit", least=2)
+    except ValueError as exc:
+        raise FitError(str(exc)) from None
     if np.unique(f).size != f.size:
         raise FitError("frequency grid repeats a point")
     return f

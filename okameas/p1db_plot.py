@@ -1,29 +1,17 @@
 from __future__ import annotations
 
 import argparse
-import importlib.util
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from .p1db import MeasurementError, p1db
+from .p1db_run import STATES, VGW_BOUNDS, measure_plot
 from .rawfile import RawFileError, read_raw
 from .transient_post import PostError
 
-ROOT = Path(__file__).resolve().parent.parent
-POST = ROOT / "benches" / "p1db_post.py"
-VGW_LONG_TERM_V = -2.071      # cap_var_lvt's card, held beyond 100 ns
-
-
-def _post():
-    spec = importlib.util.spec_from_file_location("p1db_post", POST)
-    if spec is None or spec.loader is None:
-        raise OSError(f"cannot load {POST}")
-    module = importlib.util.module_from_spec(spec)
-    sys.modules[spec.name] = module
-    spec.loader.exec_module(module)
-    return module
+VGW_LONG_TERM_V = VGW_BOUNDS[0][0]
 
 
 def bound_crossing(levels, vgw, bound: float = VGW_LONG_TERM_V) -> float | None:
@@ -42,16 +30,15 @@ def bound_crossing(levels, vgw, bound: float = VGW_LONG_TERM_V) -> float | None:
 
 
 def sweep(run_dir) -> dict[int, dict]:
-    post = _post()
     raw = Path(run_dir) / "p1db.raw"
     if not raw.is_file():
         raise RawFileError(f"{raw} not found")
     plots = read_raw(raw)
     if not plots:
         raise RawFileError(f"{raw} holds no plot")
-    runs = [post.measure_plot(plot, index) for index, plot in enumerate(plots, 1)]
+    runs = [measure_plot(plot, index) for index, plot in enumerate(plots, 1)]
     out = {}
-    for state in post.STATES:
+    for state in STATES:
         mine = sorted((r for r in runs if r.state == state), key=lambda r: r.level_dbm)
         if len(mine) < 2:
             raise MeasurementError(f"state {state}: {len(mine)} level(s) in {raw}")

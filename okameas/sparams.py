@@ -8,7 +8,7 @@ import numpy as np
 import skrf
 
 __all__ = [
-    "phase_shift_rms",
+    "phase_shift_rms", "real_frequency",
     "F0", "STEP_DEG", "BAND", "Z0", "N_STATES", "Worst",
     "wrap_deg", "rms_about_mean", "two_port", "stack_networks", "band_select", "phase_errors",
     "phase_stats", "phase_rms", "phase_rms_ref0", "gain_rms", "il_avg",
@@ -39,6 +39,24 @@ def wrap_deg(x):
     return np.where(y <= -180.0, y + 360.0, y)
 
 
+def real_frequency(freq_hz, what: str, least: int = 1) -> np.ndarray:
+    """An .ac scale as a real 1-D array of at least `least` finite, positive frequencies.
+
+    ngspice writes the scale of an AC plot as complex numbers with no imaginary part."""
+    f = np.asarray(freq_hz)
+    if np.iscomplexobj(f):
+        if np.any(f.imag != 0):
+            raise ValueError(f"{what}: frequency has an imaginary part")
+        f = f.real
+    f = f.astype(float)
+    if f.ndim != 1 or f.size < least:
+        raise ValueError(f"{what}: frequency must be a 1-D array of {least} point(s) or more, "
+                         f"got shape {f.shape}")
+    if not np.all(np.isfinite(f)) or np.any(f <= 0):
+        raise ValueError(f"{what}: frequencies must be finite and positive")
+    return f
+
+
 # --------------------------------------------------------------------------
 # two-port from the two .ac runs
 # --------------------------------------------------------------------------
@@ -52,16 +70,7 @@ def two_port(freq_hz, drive1: Mapping, drive2: Mapping, r_port: float = 50.0) ->
     a = (V + Z0 I) / (2 sqrt Z0), b = (V - Z0 I) / (2 sqrt Z0), V = p_k;
     S = B A^-1 with the two runs as the columns of A and B.
     """
-    f = np.asarray(freq_hz)
-    if np.iscomplexobj(f):
-        if np.any(f.imag != 0):
-            raise ValueError("two_port: frequency has an imaginary part")
-        f = f.real
-    f = f.astype(float)
-    if f.ndim != 1 or f.size == 0:
-        raise ValueError("two_port: freq_hz must be a non-empty 1-D array")
-    if not np.all(np.isfinite(f)) or np.any(f <= 0):
-        raise ValueError("two_port: frequencies must be finite and positive")
+    f = real_frequency(freq_hz, "two_port", least=1)
     if not (np.isfinite(r_port) and r_port > 0):
         raise ValueError(f"two_port: r_port must be positive, got {r_port}")
     a = np.empty((f.size, 2, 2), complex)

@@ -556,11 +556,12 @@ def test_p1db_post_vgw_bound_notes():
 
 
 def test_p1db_post_vgw_node_names_and_bad_readings():
+    from okameas.p1db_run import node_name
     post = load_post("p1db_post")
-    assert [post.node_name(i) for i in (0, 13, 14, 27)] == ["a0", "a13", "b0", "b13"]
+    assert [node_name(i) for i in (0, 13, 14, 27)] == ["a0", "a13", "b0", "b13"]
     for bad in (28, -1, 3.5):
         with pytest.raises(post.PostError, match="vgw_node"):
-            post.node_name(bad)
+            node_name(bad)
     plots = post_plots()
     plots[3] = post_plot(0, POST_LEVELS[3], vgw_node=28)
     with pytest.raises(post.PostError, match="vgw_node"):

@@ -20,11 +20,9 @@ Xw pa0 pa1 pa2 pa3 pa4 pa5 pa6 pa7 pa8 pa9 pa10 pa11 pa12 pa13
 + pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 pb8 pb9 pb10 pb11 pb12 pb13
 + pm0 pm1 pm2 pm3 pm4 pm5 pm6 pm7 pm8 pm9 pm10 pm11 pm12 pm13
 + vdd 0 array_wells
-* ONE FULL NODE, AND ITS MIM ALONE
+* ONE FULL LINE NODE: THE DRAWN TILE, ITS WELL JUNCTION AND THE BOOKED LOAD
 Vn n 0 dc 0 ac 1
-Xn n vb 0 trombone_node half=0
-Vm m 0 dc 0 ac 1
-XCm m 0 sky130_fd_pr__cap_mim_m3_1 W={trombone_s} L={trombone_s} MF=1
+Xn n vb 0 trombone_node
 
 .csparam lsec = {trombone_l}
 .option noopiter
@@ -121,21 +119,18 @@ let njunc = njunc + 1
 ac lin 1 2.45e9 2.45e9
 
 * SPLIT AND DELAY
-* the varactor branch is the node less its MIM; periodic structure theta = 2 asin(omega sqrt(L C) / 2)
+* periodic structure: theta = 2 asin(omega sqrt(L C) / 2)
 let w0 = 2*pi*2.45e9
 let section_island_junctions = op1.njunc
 let section_switch_c_ff = 1e15*imag(-i(va))/w0
-let section_mim_c_ff = 1e15*imag(-i(vm))/w0
-let yvar = -i(vn) + i(vm)
-let section_varactor_c_ff = 1e15*imag(yvar)/w0
-let section_varactor_q = imag(yvar)/real(yvar)
-let section_node_c_ff = section_switch_c_ff + section_mim_c_ff + section_varactor_c_ff
-let section_varactor_share_pct = 100*section_varactor_c_ff/section_node_c_ff
+let section_tile_c_ff = 1e15*imag(-i(vn))/w0
+let section_tile_q = imag(-i(vn))/real(-i(vn))
+let section_node_c_ff = section_switch_c_ff + section_tile_c_ff
 let x = w0*sqrt(lsec*section_node_c_ff*1e-15)/2
 let section_phase_deg = 2*atan(x/sqrt(1 - x*x))*180/pi
 let section_delay_ps = 1e12*section_phase_deg/360/2.45e9
 let section_delay_dev_pct = 100*abs(section_phase_deg/22.5 - 1)
-print section_node_c_ff section_mim_c_ff section_varactor_c_ff section_varactor_q section_varactor_share_pct
+print section_node_c_ff section_tile_c_ff section_tile_q
 print section_switch_c_ff section_island_junctions
 print section_phase_deg section_delay_ps section_delay_dev_pct
 .endc

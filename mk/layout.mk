@@ -33,13 +33,16 @@ $(LAYOUT_GDS): layout/switch_array.tcl
 
 # The extraction that every bench simulates: Magic's (signoff extract, which also runs the match),
 # with its 1568 gate fingers merged into the 42 switches (scripts/merge_fingers.py). Magic's own
-# netlist simulates the same but takes minutes longer to set up in every run.
+# netlist simulates the same but takes minutes longer to set up in every run. Magic writes each
+# island's p-well to deep n-well and the deep n-well to substrate as plain capacitors; array_wells
+# carries the kit's junctions for them, so the merge drops Magic's (design review E4).
 LAYOUT_EXTRACTED := build/extracted/switch_array_merged.spice
+ARRAY_JUNCTIONS := --junction 'P[ABM]*:VDD' --junction VDD:VSS
 
 .PHONY: extracted
-extracted: $(LAYOUT_EXTRACTED)
+extracted: $(LAYOUT_EXTRACTED) $(NODE_EXTRACTED)
 
 $(LAYOUT_EXTRACTED): $(LAYOUT_GDS) scripts/merge_fingers.py
 	$(SIGNOFF) extract signoff/switch_array.toml switch_array
-	python3 scripts/merge_fingers.py build/extracted/switch_array.spice $(LAYOUT_EXTRACTED)
+	python3 scripts/merge_fingers.py $(ARRAY_JUNCTIONS) build/extracted/switch_array.spice $(LAYOUT_EXTRACTED)
 	@echo "extracted: wrote $(LAYOUT_EXTRACTED)"

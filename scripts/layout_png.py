@@ -26,26 +26,30 @@ def render(gds, lyp, box, width, hidden_layers=(235,)):
     return view.get_pixels_with_options(width, height, 0, 1, 0.0, box)
 
 
-def main(gds, png):
+def main(gds, png, zoom_um=ZOOM_UM):
+    """The whole layout, and below it its left end zoom_um wide (none when zoom_um is 0)."""
     lyp = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp")
     layout = db.Layout()
     layout.read(gds)
     whole = layout.top_cell().dbbox().enlarged(1.0, 1.0)
-    end = db.DBox(whole.left, whole.bottom, whole.left + ZOOM_UM, whole.top)
-    top = render(gds, lyp, whole, WIDTH)
-    low = render(gds, lyp, end, WIDTH)
+    panes = [render(gds, lyp, whole, WIDTH)]
+    if zoom_um > 0:
+        end = db.DBox(whole.left, whole.bottom, whole.left + zoom_um, whole.top)
+        panes.append(render(gds, lyp, end, WIDTH))
     gap = 8
-    out = lay.PixelBuffer(WIDTH, top.height() + gap + low.height())
+    out = lay.PixelBuffer(WIDTH, sum(pane.height() for pane in panes) + gap * (len(panes) - 1))
     out.fill(0xffffffff)
-    for y in range(top.height()):
-        for x in range(WIDTH):
-            out.set_pixel(x, y, top.pixel(x, y))
-    for y in range(low.height()):
-        for x in range(WIDTH):
-            out.set_pixel(x, top.height() + gap + y, low.pixel(x, y))
+    top = 0
+    for pane in panes:
+        for y in range(pane.height()):
+            for x in range(WIDTH):
+                out.set_pixel(x, top + y, pane.pixel(x, y))
+        top += pane.height() + gap
     out.write_png(png)
     print(f"layout_png: wrote {png} ({WIDTH} x {out.height()} px)")
 
 
 if __name__ == "__main__":
-    main(*sys.argv[1:3])
+    if len(sys.argv) not in (3, 4):
+        sys.exit("usage: layout_png.py GDS PNG [ZOOM_UM]")
+    main(sys.argv[1], sys.argv[2], *(float(arg) for arg in sys.argv[3:]))

@@ -4,63 +4,63 @@
 + G2_0 G2_1 G2_2 G2_3 G2_4 G2_5 G2_6 G2_7 G2_8 G2_9 G2_10 G2_11 G2_12 G2_13
 + VB VDD VSS
 * LINE A
-XAn0 A0 VB VSS trombone_node half=1  $ the line starts with a half section
+XAn0 A0 VB VSS trombone_node_half  $ the line starts with a half section
 XAl1 A0 A1 ind_q12 l={trombone_l}
-XAn1 A1 VB VSS trombone_node half=0
+XAn1 A1 VB VSS trombone_node
 XAl2 A1 A2 ind_q12 l={trombone_l}
-XAn2 A2 VB VSS trombone_node half=0
+XAn2 A2 VB VSS trombone_node
 XAl3 A2 A3 ind_q12 l={trombone_l}
-XAn3 A3 VB VSS trombone_node half=0
+XAn3 A3 VB VSS trombone_node
 XAl4 A3 A4 ind_q12 l={trombone_l}
-XAn4 A4 VB VSS trombone_node half=0
+XAn4 A4 VB VSS trombone_node
 XAl5 A4 A5 ind_q12 l={trombone_l}
-XAn5 A5 VB VSS trombone_node half=0
+XAn5 A5 VB VSS trombone_node
 XAl6 A5 A6 ind_q12 l={trombone_l}
-XAn6 A6 VB VSS trombone_node half=0
+XAn6 A6 VB VSS trombone_node
 XAl7 A6 A7 ind_q12 l={trombone_l}
-XAn7 A7 VB VSS trombone_node half=0
+XAn7 A7 VB VSS trombone_node
 XAl8 A7 A8 ind_q12 l={trombone_l}
-XAn8 A8 VB VSS trombone_node half=0
+XAn8 A8 VB VSS trombone_node
 XAl9 A8 A9 ind_q12 l={trombone_l}
-XAn9 A9 VB VSS trombone_node half=0
+XAn9 A9 VB VSS trombone_node
 XAl10 A9 A10 ind_q12 l={trombone_l}
-XAn10 A10 VB VSS trombone_node half=0
+XAn10 A10 VB VSS trombone_node
 XAl11 A10 A11 ind_q12 l={trombone_l}
-XAn11 A11 VB VSS trombone_node half=0
+XAn11 A11 VB VSS trombone_node
 XAl12 A11 A12 ind_q12 l={trombone_l}
-XAn12 A12 VB VSS trombone_node half=0
+XAn12 A12 VB VSS trombone_node
 XAl13 A12 A13 ind_q12 l={trombone_l}
-XAn13 A13 VB VSS trombone_node half=0
+XAn13 A13 VB VSS trombone_node
 * termination: behind cell 13's closed switches in every state
 XAlt A13 VSS ind_q12 l={trombone_l}
 * LINE B
-XBn0 B0 VB VSS trombone_node half=1
+XBn0 B0 VB VSS trombone_node_half
 XBl1 B0 B1 ind_q12 l={trombone_l}
-XBn1 B1 VB VSS trombone_node half=0
+XBn1 B1 VB VSS trombone_node
 XBl2 B1 B2 ind_q12 l={trombone_l}
-XBn2 B2 VB VSS trombone_node half=0
+XBn2 B2 VB VSS trombone_node
 XBl3 B2 B3 ind_q12 l={trombone_l}
-XBn3 B3 VB VSS trombone_node half=0
+XBn3 B3 VB VSS trombone_node
 XBl4 B3 B4 ind_q12 l={trombone_l}
-XBn4 B4 VB VSS trombone_node half=0
+XBn4 B4 VB VSS trombone_node
 XBl5 B4 B5 ind_q12 l={trombone_l}
-XBn5 B5 VB VSS trombone_node half=0
+XBn5 B5 VB VSS trombone_node
 XBl6 B5 B6 ind_q12 l={trombone_l}
-XBn6 B6 VB VSS trombone_node half=0
+XBn6 B6 VB VSS trombone_node
 XBl7 B6 B7 ind_q12 l={trombone_l}
-XBn7 B7 VB VSS trombone_node half=0
+XBn7 B7 VB VSS trombone_node
 XBl8 B7 B8 ind_q12 l={trombone_l}
-XBn8 B8 VB VSS trombone_node half=0
+XBn8 B8 VB VSS trombone_node
 XBl9 B8 B9 ind_q12 l={trombone_l}
-XBn9 B9 VB VSS trombone_node half=0
+XBn9 B9 VB VSS trombone_node
 XBl10 B9 B10 ind_q12 l={trombone_l}
-XBn10 B10 VB VSS trombone_node half=0
+XBn10 B10 VB VSS trombone_node
 XBl11 B10 B11 ind_q12 l={trombone_l}
-XBn11 B11 VB VSS trombone_node half=0
+XBn11 B11 VB VSS trombone_node
 XBl12 B11 B12 ind_q12 l={trombone_l}
-XBn12 B12 VB VSS trombone_node half=0
+XBn12 B12 VB VSS trombone_node
 XBl13 B12 B13 ind_q12 l={trombone_l}
-XBn13 B13 VB VSS trombone_node half=0
+XBn13 B13 VB VSS trombone_node
 XBlt B13 VSS ind_q12 l={trombone_l}
 * SWITCHES AND THEIR WELLS
 Xsw A0 A1 A2 A3 A4 A5 A6 A7 A8 A9 A10 A11 A12 A13
@@ -79,21 +79,22 @@ Xw pa0 pa1 pa2 pa3 pa4 pa5 pa6 pa7 pa8 pa9 pa10 pa11 pa12 pa13
 
 * SECTION VALUES
 * omega sqrt(L C) = 2 sin(theta / 2) at 22.5 deg and 2.45 GHz, 70 ohm: 1.774 nH and 0.362 pF a node.
-* trombone_s is centred on the section bench with the extracted core.
+* The node's parts are drawn in line_node, centred on the section bench with the extracted core.
 .param trombone_l = 1.774n
-.param trombone_s = 7.42   $ MIM side, um
-.param trombone_nv = 126   $ varactor fingers, about 1.0 fF each
-.param trombone_sd = 26    $ well decoupling MIM side, um
+* fF a full node booked for what is not drawn: the two inductor terminals and the routes to them
+.param trombone_book = 20
 
-* The varactor follows the MOS corner (-9 % slow, +10 % fast) against the MIM's cap corner, so at
-* 35 % of the node it cancels most of the delay ramp. It stays in depletion up to the rated input power.
-.subckt trombone_node N VB VSS half=0
-.param share = {half ? 0.5 : 1}
-XC N VSS sky130_fd_pr__cap_mim_m3_1 W={trombone_s * sqrt(share)} L={trombone_s * sqrt(share)} MF=1
-* small fingers for Q (about 140 at tt)
-XV N W VSS sky130_fd_pr__cap_var_lvt w=1 l=0.18 vm={trombone_nv * share}
-* 11 times the varactor: a smaller one would dilute its tracking
-XCd W VSS sky130_fd_pr__cap_mim_m3_1 W={trombone_sd * sqrt(share)} L={trombone_sd * sqrt(share)} MF=1
-* isolates the wells from one another at RF
-XRw W VB VSS sky130_fd_pr__res_high_po w=0.35 l=107
+* LINE NODES
+* The drawn tile and the booked load. The tile's well W is decoupled on the tile, so its n-well to
+* substrate junction is left as Magic writes it, a plain capacitor: no kit junction is added here.
+.subckt trombone_node N VB VSS
+Xt N VB W VSS line_node
+* BOOKED WIRE LOAD, NOT DRAWN
+* Scaled with the MIM's area coefficient, so that it moves with the cap corner as a plate would.
+Cbook N VSS {trombone_book * 1f * sw_cap_mim_ca / 2e-15}
 .ends trombone_node
+
+.subckt trombone_node_half N VB VSS
+Xt N VB W VSS line_node_half
+Cbook N VSS {0.5 * trombone_book * 1f * sw_cap_mim_ca / 2e-15}
+.ends trombone_node_half

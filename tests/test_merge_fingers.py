@@ -64,3 +64,74 @@ def test_garbled_parameter_fails():
 def test_missing_area_fails():
     with pytest.raises(merge_fingers.MergeError, match="has no ad"):
         merge_fingers.merge(NET.replace("X0 A gi M P sky130_fd_pr__nfet_01v8 ad=0.99 ", "X0 A gi M P sky130_fd_pr__nfet_01v8 "))
+
+
+# WELL JUNCTIONS (design review E4)
+WELLS = """* two islands in a deep n-well, extracted by Magic
+.subckt sw A PA PB VDD VSS
+Cw1 PA VDD 1.867e-14
+Cw2 VDD PB 2.704e-14
+Cw3 VDD VSS 1.756e-12
+Cw4 A PA 1.44e-15
+Cw5 A VSS 3.4e-16
+.ends sw
+"""
+
+
+def caps(text):
+    return {line.split()[0] for line in text.splitlines() if line.startswith("C")}
+
+
+def test_junction_capacitors_are_dropped_in_either_order():
+    text, dropped = merge_fingers.drop_junctions(WELLS, [("P[AB]*", "VDD"), ("VDD", "VSS")])
+    assert caps(text) == {"Cw4", "Cw5"}
+    assert len(dropped) == 3
+    assert sum(float(line.split()[3]) for line in dropped) == pytest.approx(1.867e-14 + 2.704e-14 + 1.756e-12)
+
+
+def test_wiring_to_a_well_is_kept():
+    text, _ = merge_fingers.drop_junctions(WELLS, [("P*", "VDD")])
+    assert "Cw4 A PA 1.44e-15" in text and "Cw3 VDD VSS 1.756e-12" in text
+
+
+def test_junction_rule_that_matches_nothing_fails():
+    with pytest.raises(merge_fingers.MergeError, match="no extracted capacitor between W:VSS"):
+        merge_fingers.drop_junctions(WELLS, [("P*", "VDD"), ("W", "VSS")])
+
+
+def test_block_without_switches_needs_no_mos(tmp_path):
+    source = tmp_path / "wells.spice"
+    source.write_text(WELLS)
+    out = tmp_path / "out.spice"
+    assert merge_fingers.main(["merge_fingers.py", "--junction", "P*:VDD", str(source), str(out)]) == 1
+    assert merge_fingers.main(["merge_fingers.py", "--no-mos", "--junction", "P*:VDD", str(source), str(out)]) == 0
+    text = out.read_text()
+    assert caps(text) == {"Cw3", "Cw4", "Cw5"}
+    assert "2 well capacitors dropped (45.7 fF)" in text
+
+
+VARACTORS = """.subckt line_node N VB W VSS
+X0 N W VSS sky130_fd_pr__cap_var_lvt w=1 l=0.18
+X1 N W VSS sky130_fd_pr__cap_var_lvt w=1 l=0.18
+X2 N W VSS sky130_fd_pr__cap_var_lvt w=1 l=0.18
+X3 W VSS sky130_fd_pr__cap_mim_m3_1 l=26 w=26
+.ends line_node
+"""
+
+
+def test_varactor_fingers_become_one_device_times_three():
+    out = merge_fingers.merge_varactors(VARACTORS)
+    (dev,) = [line.split() for line in out.splitlines() if "cap_var" in line]
+    assert dev[1:5] == ["N", "W", "VSS", "sky130_fd_pr__cap_var_lvt"]
+    assert dev[5:] == ["w=1", "l=0.18", "m=3"]
+    assert "X3 W VSS sky130_fd_pr__cap_mim_m3_1 l=26 w=26" in out
+
+
+def test_varactor_with_vm_fails():
+    with pytest.raises(merge_fingers.MergeError, match="has vm"):
+        merge_fingers.merge_varactors(VARACTORS.replace("l=0.18\nX1", "l=0.18 vm=2\nX1", 1))
+
+
+def test_no_varactor_fails():
+    with pytest.raises(merge_fingers.MergeError, match="no varactor"):
+        merge_fingers.merge_varactors(VARACTORS.replace("cap_var_lvt", "nfet_01v8"))

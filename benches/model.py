@@ -21,11 +21,8 @@ VERILOG_A = ROOT / "model" / "switch_cell.va"
 CELL_DECK = ROOT / "benches" / "model_cell.sp"
 LADDER_DECK = ROOT / "benches" / "sparams.sp"
 TROMBONE = ROOT / "spice" / "trombone.spice"
-# the drawn blocks' schematics, each with the subcircuits that it defines
-SCHEMATICS = {ROOT / "spice" / "switch_array.spice": ("switch_array", "switch_cell", "bulk_switch"),
-              ROOT / "spice" / "line_node.spice": ("line_node",),
-              ROOT / "spice" / "line_node_half.spice": ("line_node_half",)}
-LINE_WIRING = ROOT / "spice" / "line_wiring.spice"
+SCHEMATIC_ARRAY = ROOT / "spice" / "switch_array.spice"
+ARRAY_WIRING = ROOT / "spice" / "array_wiring.spice"
 PROBE_CELL = 6          # a middle cell, with neighbours on both sides
 N_CELLS = 14
 MINUTES = 12            # time-out of one ngspice run
@@ -212,40 +209,32 @@ def write_model_array(path, ports, fit, vdd):
     path.write_text("\n".join(lines) + "\n")
 
 
-def write_trombone(path, array_name, tiles=None, wiring=False):
-    """The trombone with its switch array (and, given tiles, its line nodes) under other names."""
+def write_trombone(path, array_name, wiring=False):
     lines = TROMBONE.read_text().splitlines()
     hits = [k for k, line in enumerate(lines) if not line.startswith("*") and re.search(r"\sswitch_array\s*$", line)]
     if len(hits) != 1:
         raise ModelError(f"{TROMBONE}: {len(hits)} instances of switch_array, 1 expected")
     lines[hits[0]] = re.sub(r"switch_array\s*$", array_name, lines[hits[0]])
-    for name, renamed in (tiles or {}).items():
-        found = [k for k, line in enumerate(lines) if not line.startswith("*") and re.search(rf"\s{name}\s*$", line)]
-        if not found:
-            raise ModelError(f"{TROMBONE}: no instance of {name}")
-        for k in found:
-            lines[k] = re.sub(rf"{name}\s*$", renamed, lines[k])
     if wiring:
         nodes = [f"{side}{i}" for side in "AB" for i in range(N_CELLS)]
-        lines.insert(hits[0] + 1, f"Xwiring {' '.join(nodes)} VSS line_wiring")
+        lines.insert(hits[0] + 1, f"Xwiring {' '.join(nodes)} VSS array_wiring")
     path.write_text("\n".join(lines) + "\n")
 
 
 # SCHEMATIC LADDER
-# The drawn blocks' schematics under their own names, so that they sit beside the extractions that
-# signoff gives.
-def write_schematics(path):
+# The schematic array under its own names, so that it sits beside the extraction that signoff gives.
+def write_schematic_array(path):
+    text = SCHEMATIC_ARRAY.read_text()
+    names = ("switch_array", "switch_cell", "bulk_switch")
+    for name in names:
+        if not re.search(rf"(?im)^\.subckt\s+{name}\s", text):
+            raise ModelError(f"{SCHEMATIC_ARRAY} defines no {name}")
     lines = []
-    for source, names in SCHEMATICS.items():
-        text = source.read_text()
-        for name in names:
-            if not re.search(rf"(?im)^\.subckt\s+{name}\s", text):
-                raise ModelError(f"{source} defines no {name}")
-        for line in text.splitlines():
-            if not line.startswith("*"):
-                for name in names:
-                    line = re.sub(rf"(?<![\w.]){name}(?![\w.])", f"{name}_schematic", line)
-            lines.append(line)
+    for line in text.splitlines():
+        if not line.startswith("*"):
+            for name in names:
+                line = re.sub(rf"(?<![\w.]){name}(?![\w.])", f"{name}_schematic", line)
+        lines.append(line)
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -319,19 +308,18 @@ def main():
 
     osdi, fit, model_array, model_trombone = build_model(run_dir, header, netlist, vdd)
 
-    schematics = run_dir / "drawn_schematics.spice"
-    write_schematics(schematics)
+    schematic_array = run_dir / "switch_array_schematic.spice"
+    write_schematic_array(schematic_array)
     schematic_trombone = run_dir / "trombone_schematic.spice"
-    # the extractions' wiring as a marked wire load a level above the schematics
-    write_trombone(schematic_trombone, "switch_array_schematic", wiring=True,
-                   tiles={"line_node": "line_node_schematic", "line_node_half": "line_node_half_schematic"})
+    # the extraction's wiring as a marked wire load a level above the schematic array
+    write_trombone(schematic_trombone, "switch_array_schematic", wiring=True)
 
     # The ladders run side by side, one thread each: the transistor ladder alone takes about 4.5
     # minutes at the fast corner.
     decks = [write_ladder(run_dir / "transistor", header, netlist, TROMBONE),
              write_ladder(run_dir / "model", header, netlist, model_trombone, extra=[model_array], osdi=osdi),
              write_ladder(run_dir / "schematic", header, netlist, schematic_trombone,
-                          extra=[schematics, LINE_WIRING])]
+                          extra=[schematic_array, ARRAY_WIRING])]
     processes = [start_ngspice(deck) for deck in decks]
     try:
         for deck, process in zip(decks, processes):

@@ -3,15 +3,24 @@ set ln_gds [expr {[info exists env(LN_GDS)] ? $env(LN_GDS) : "line_node.gds"}]
 # SIZES
 # width along the line: the switch array's cell pitch, so one tile sits beside each array cell
 set P 36.46
-# node MIM side (trombone_s), re-centred on the section bench; the half node has half the area
-set S_NODE 3.3
-# varactor: 126 fingers of 1 x 0.18 um (trombone_nv), 9 to a row so that the block fits the pitch
-set NV 108
-set NF_ROW 9
+# node MIM side, centred on the section bench; the half node has half the area, but not under the
+# generator's 2 um minimum
+set S_NODE 2.7
+# fingers of 1 x 0.18 um in each varactor of the pair; the half node has half
+set NV 216
 set WV 1.0
 set LV 0.18
-# well decoupling MIM side (trombone_sd), about 11 times the varactor
-set S_DEC 26.0
+# columns (fingers a row) of each array; the rows follow, 8 in the full node and 4 in the half
+set NF_ROW 27
+# The N metal over the n-well is kept down three ways. Only every other poly contact row gets a
+# metal1 gate bar: the poly fingers run unbroken through the array, so each gate still has a
+# contact at one end. The N spine (metal2) stands outside the well, left of it. The well straps
+# leave the rows to the right, away from the bars, so that N and W metal never overlap.
+# the generator's finger pitch (x) and row pitch (y) with shared contacts
+set FX 0.86
+set FY 1.55
+# between the two arrays' outlines, poly.2 and met1.2 with the generator's surround
+set GAP 0.3
 # well resistor, res_high_po w = 0.35, l = 107 um as four straight pieces of 26.75 um in series
 set RL 26.75
 set NR 4
@@ -19,20 +28,16 @@ set NR 4
 set RX 2.2
 # connection edge: a 4 um metal3 stub at the array's line A riser (x = 9.115); mirror for line B
 set XC 9.115
-# the generator's varactor finger pitch (x) and row pitch (y)
-set FX 2.78
-set FY 3.18
-# varactor block outline (where the generator's ring would stand) from the outer finger's centre
-set RING_X 1.125
-set RING_Y 1.325
-# bands (y): metal4 line bus, varactor block bottom, column B devices
+# bands (y): metal4 line bus, n-well bottom, node MIM bottom
 set BUS_Y0 0.6
 set BUS_Y1 2.6
-set YV0 4.4
+set YW0 4.635
 set YM0 3.4
-# varactor block centre (x): N spine 0.35 um from the tile's left edge
-set CXV 13.45
-# left edge of column B (node MIM and resistors), right of the W spine
+# spines (x centres): N on metal2, VSS on metal1, both left of the n-well
+set XN 0.55
+set XS 1.2
+# n-well left edge; column B (node MIM and resistors) starts at XB0
+set XW0 1.45
 set XB0 26.8
 
 # HELPERS
@@ -72,6 +77,9 @@ proc mimcell {side} {
     save $name
     return $name
 }
+
+# One array: rows share their poly contacts (poverlap) and fingers their n+ contacts. dev_sub_dist 0
+# keeps the fingers in one n-well; the generator's default gives each finger its own.
 proc varcell {rows} {
     global NF_ROW WV LV
     set name "line_node_var_$rows"
@@ -81,8 +89,10 @@ proc varcell {rows} {
     dict set p l $LV
     dict set p nf $NF_ROW
     dict set p m $rows
-    # no ring: the tile draws one n-well over the block and its own substrate tap below it
     dict set p guard 0
+    dict set p poverlap 1
+    dict set p dev_sub_dist 0
+    dict set p dev_sub_space 0
     sky130::sky130_fd_pr__cap_var_lvt_draw $p
     save $name
     return $name
@@ -99,74 +109,104 @@ proc rescell {} {
     return $name
 }
 
+# GATE BARS
+# Metal1 bars on the odd poly contact rows of an array centred at (cx, cy), out to xend on the
+# left. The even rows keep the generator's small pads, grown to metal1's minimum area (met1.6).
+proc gate_bars {cx cy rows xend} {
+    global NF_ROW FX FY
+    set xp0 [expr {$cx - ($NF_ROW - 1) * $FX / 2.0}]
+    set xp1 [expr {$cx + ($NF_ROW - 1) * $FX / 2.0}]
+    set bars {}
+    for {set j 0} {$j <= $rows} {incr j} {
+        set yc [expr {$cy + ($j - $rows / 2.0) * $FY}]
+        if {$j % 2 == 1} {
+            R m1 $xend [expr {$yc - 0.115}] [expr {$xp1 + 0.145}] [expr {$yc + 0.115}]
+            lappend bars $yc
+        } else {
+            for {set i 0} {$i < $NF_ROW} {incr i} {
+                set xp [expr {$xp0 + $i * $FX}]
+                R m1 [expr {$xp - 0.145}] [expr {$yc - 0.145}] [expr {$xp + 0.145}] [expr {$yc + 0.145}]
+            }
+        }
+    }
+    return $bars
+}
+
+# WELL STRAPS
+# Each row's metal1 plate (the generator's, over the n+ contacts) runs right to the W spine at xw.
+proc well_straps {cx cy rows xw} {
+    global NF_ROW FX FY
+    set xe [expr {$cx + $NF_ROW * $FX / 2.0}]
+    for {set j 0} {$j < $rows} {incr j} {
+        set yr [expr {$cy + ($j - ($rows - 1) / 2.0) * $FY}]
+        R m1 $xe [expr {$yr - 0.2}] [expr {$xw + 0.2}] [expr {$yr + 0.2}]
+        via1 [expr {$xw - 0.13}] [expr {$yr - 0.13}] [expr {$xw + 0.13}] [expr {$yr + 0.13}]
+    }
+}
+
 # ONE TILE
 # share is 1 for the full node and 0.5 for the half node (A0, B0).
 proc draw_tile {cell share} {
-    global P S_NODE NV NF_ROW S_DEC NR RX XC FX FY RING_X RING_Y BUS_Y0 BUS_Y1 YV0 YM0 CXV XB0 RL
+    global P S_NODE NV NF_ROW FX FY GAP NR RX XC BUS_Y0 BUS_Y1 YW0 YM0 XN XS XW0 XB0 RL
 
-    set rows [expr {int(round($NV * $share)) / $NF_ROW}]
+    set nv [expr {int(round($NV * $share))}]
+    if {$nv % $NF_ROW != 0} { error "$cell: $nv fingers do not fill rows of $NF_ROW" }
+    set rows [expr {$nv / $NF_ROW}]
     # (the MIM generator rounds the side to 0.01 um)
-    set s_node [grid [expr {$S_NODE * sqrt($share)}] 0.01]
-    set s_dec [grid [expr {$S_DEC * sqrt($share)}] 0.01]
+    set s_node [expr {max(2.0, [grid [expr {$S_NODE * sqrt($share)}] 0.01])}]
     set vcell [varcell $rows]
     set ncell [mimcell $s_node]
-    set dcell [mimcell $s_dec]
     set rcell [rescell]
     lassign [halfsize $ncell] hxn hyn
-    lassign [halfsize $dcell] hxd hyd
+    lassign [halfsize $vcell] hxv hyv
 
     load $cell -force
 
-    # VARACTOR BLOCK
-    set ring_hy [expr {($rows - 1) * $FY / 2.0 + $RING_Y}]
-    set ring_hx [expr {($NF_ROW - 1) * $FX / 2.0 + $RING_X}]
-    set cy [expr {$YV0 + $ring_hy}]
-    set yvt [expr {$YV0 + 2 * $ring_hy}]
-    at $CXV $cy
-    getcell $vcell child 0 0 parent [fmt $CXV]um [fmt $cy]um
-    set xn [expr {$CXV - $ring_hx - 0.655}]
-    set xw [expr {$CXV + $ring_hx + 0.655}]
-    set xf0 [expr {$CXV - ($NF_ROW - 1) * $FX / 2.0}]
-    set xf1 [expr {$CXV + ($NF_ROW - 1) * $FX / 2.0}]
-    for {set j 0} {$j < $rows} {incr j} {
-        set yr [expr {$cy + ($j - ($rows - 1) / 2.0) * $FY}]
-        # gates: metal1 bars over the poly contacts above and below the row, out to the N spine
-        foreach sgn {1 -1} {
-            set yb [expr {$yr + $sgn * 0.775}]
-            R m1 [expr {$xn - 0.2}] [expr {$yb - 0.115}] [expr {$xf1 + 0.3}] [expr {$yb + 0.115}]
-            R m1 [expr {$xn - 0.2}] [expr {$yb - 0.2}] [expr {$xn + 0.2}] [expr {$yb + 0.2}]
-            via1 [expr {$xn - 0.13}] [expr {$yb - 0.13}] [expr {$xn + 0.13}] [expr {$yb + 0.13}]
-        }
-        # wells: a via1 on each finger's tap metal, a metal2 strap out to the W spine
-        for {set i 0} {$i < $NF_ROW} {incr i} {
-            set xf [expr {$xf0 + $i * $FX}]
-            via1 [expr {$xf - 0.13}] [expr {$yr - 0.13}] [expr {$xf + 0.13}] [expr {$yr + 0.13}]
-        }
-        R m2 [expr {$xf0 - 0.3}] [expr {$yr - 0.2}] [expr {$xw + 0.2}] [expr {$yr + 0.2}]
+    # PAIR
+    # VSS side below, line side above. Poly ends 0.165 um past the outer contact rows; the well
+    # stands 0.16 um beyond them (varac.5 asks 0.15).
+    set hdx $hxv
+    set cx [expr {$XW0 + $hdx}]
+    set y_vss [expr {$YW0 + 0.325 + $rows * $FY / 2.0}]
+    set y_line [expr {$y_vss + 2 * $hyv + $GAP}]
+    set yw1 [expr {$y_line + $rows * $FY / 2.0 + 0.325}]
+    foreach y [list $y_vss $y_line] {
+        at $cx $y
+        getcell $vcell child 0 0 parent [fmt $cx]um [fmt $y]um
     }
-    set yr0 [expr {$cy - ($rows - 1) / 2.0 * $FY}]
-    # one n-well over every finger: the generator's own wells stop 0.015 um past the poly contact
-    # heads (varac.5 asks 0.15 um), and grown by that much they would sit under 1.27 um apart
-    R nwell [expr {$xf0 - 0.755}] [expr {$yr0 - 1.09}] [expr {$xf1 + 0.755}] [expr {$yr0 + ($rows - 1) * $FY + 1.09}]
+    R nwell $XW0 $YW0 [expr {$cx + $hdx}] $yw1
+    set xw [expr {$cx + $NF_ROW * $FX / 2.0 + 0.5}]
+    well_straps $cx $y_vss $rows $xw
+    well_straps $cx $y_line $rows $xw
 
-    # N: spine down to the metal4 bus, the bus with its two landings, the stub to the array
-    R m2 [expr {$xn - 0.2}] 0.9 [expr {$xn + 0.2}] [expr {$yr0 + ($rows - 1) * $FY + 1.0}]
-    R m2 [expr {$xn - 0.2}] 0.9 [expr {$xn + 0.7}] 2.3
-    via2 [expr {$xn - 0.1}] 1.0 [expr {$xn + 0.6}] 2.2
-    R m3 [expr {$xn - 0.2}] 0.9 [expr {$xn + 0.7}] 2.3
-    via3 [expr {$xn - 0.1}] 1.0 [expr {$xn + 0.6}] 2.2
+    # N: bars of the line side to the spine, spine down to the metal4 bus, the bus with its two
+    # landings, the stub to the array
+    set bars [gate_bars $cx $y_line $rows [expr {$XN - 0.2}]]
+    foreach yb $bars {
+        R m1 [expr {$XN - 0.2}] [expr {$yb - 0.2}] [expr {$XN + 0.2}] [expr {$yb + 0.2}]
+        via1 [expr {$XN - 0.13}] [expr {$yb - 0.13}] [expr {$XN + 0.13}] [expr {$yb + 0.13}]
+    }
+    R m2 [expr {$XN - 0.2}] 0.9 [expr {$XN + 0.2}] [expr {[lindex $bars end] + 0.2}]
+    R m2 [expr {$XN - 0.2}] 0.9 [expr {$XN + 0.7}] 2.3
+    via2 [expr {$XN - 0.1}] 1.0 [expr {$XN + 0.6}] 2.2
+    R m3 [expr {$XN - 0.2}] 0.9 [expr {$XN + 0.7}] 2.3
+    via3 [expr {$XN - 0.1}] 1.0 [expr {$XN + 0.6}] 2.2
     R m4 0.35 $BUS_Y0 [expr {$P - 0.35}] $BUS_Y1
     R m3 [expr {$XC - 2}] 0 [expr {$XC + 2}] $BUS_Y1
     via3 [expr {$XC - 1.8}] [expr {$BUS_Y0 + 0.2}] [expr {$XC + 1.8}] [expr {$BUS_Y1 - 0.2}]
 
-    # VSS: a substrate tap under the block, up to a metal3 strip, on to the node MIM
-    set yrg [expr {$YV0 - 0.5}]
-    bx [expr {$xf0 - 0.7}] [expr {$yrg - 0.085}] [expr {$xf1 + 0.7}] [expr {$yrg + 0.085}]
+    # VSS: bars of the VSS side to a metal1 spine, down to a substrate tap under the well, up to a
+    # metal3 strip, on to the node MIM
+    set vbars [gate_bars $cx $y_vss $rows [expr {$XS - 0.15}]]
+    set yrg [expr {$YW0 - 0.735}]
+    R m1 [expr {$XS - 0.15}] [expr {$yrg - 0.2}] [expr {$XS + 0.15}] [expr {[lindex $vbars end] + 0.115}]
+    bx [expr {$XS - 0.15}] [expr {$yrg - 0.085}] [expr {$cx + 6}] [expr {$yrg + 0.085}]
     sky130::subconn_draw
-    mcon [expr {$CXV - 3}] [expr {$yrg - 0.085}] [expr {$CXV + 3}] [expr {$yrg + 0.085}]
-    via1 [expr {$CXV - 3}] [expr {$yrg - 0.13}] [expr {$CXV + 3}] [expr {$yrg + 0.13}]
-    via2 [expr {$CXV - 3}] [expr {$yrg - 0.14}] [expr {$CXV + 3}] [expr {$yrg + 0.14}]
-    R m3 [expr {$CXV - 3.2}] 3.3 [expr {$XB0 + 1.0}] [expr {$yrg + 0.45}]
+    mcon [expr {$XS - 0.1}] [expr {$yrg - 0.085}] [expr {$cx + 5.8}] [expr {$yrg + 0.085}]
+    R m1 [expr {$XS - 0.15}] [expr {$yrg - 0.2}] [expr {$cx + 5.9}] [expr {$yrg + 0.2}]
+    via1 [expr {$cx - 3}] [expr {$yrg - 0.13}] [expr {$cx + 5.8}] [expr {$yrg + 0.13}]
+    via2 [expr {$cx - 3}] [expr {$yrg - 0.14}] [expr {$cx + 5.8}] [expr {$yrg + 0.14}]
+    R m3 [expr {$cx - 3.2}] 3.3 [expr {$XB0 + 1.0}] [expr {$yrg + 0.45}]
 
     # NODE MIM: top plate onto the bus
     set xnm [expr {$XB0 + $hxn}]
@@ -197,36 +237,21 @@ proc draw_tile {cell share} {
         R m1 [expr {$x - 0.2}] [expr {$yr_b + 0.4}] [expr {$x + 0.2}] [expr {$yr_b + 1.1}]
         via1 [expr {$x - 0.13}] [expr {$yr_b + 0.5}] [expr {$x + 0.13}] [expr {$yr_b + 1.0}]
     }
-    # W end to the W spine, VB end to the tile's right edge
+
+    # W: spine over both arrays' straps, across to the resistor; VB end to the tile's right edge
+    set yw_lo [expr {min($y_vss - ($rows - 1) * $FY / 2.0, $yr_b + 0.4) - 0.2}]
+    set yw_hi [expr {max($y_line + ($rows - 1) * $FY / 2.0, $yr_b + 1.1) + 0.2}]
+    R m2 [expr {$xw - 0.2}] $yw_lo [expr {$xw + 0.2}] $yw_hi
     R m2 [expr {$xw - 0.2}] [expr {$yr_b + 0.4}] [expr {$xr0 + 0.2}] [expr {$yr_b + 1.1}]
     R m2 [expr {$xr1 - 0.2}] [expr {$yr_b + 0.4}] [expr {$P - 0.3}] [expr {$yr_b + 1.1}]
-
-    # W: spine up past the block, across to a via stack under the decoupling MIM's top plate
-    set yd0 [expr {max($yvt + 3.0, 0)}]
-    set xdm [expr {0.3 + $hxd}]
-    set ydm [expr {$yd0 + $hyd}]
-    set xpad0 [expr {$xdm + $hxd - 3.3}]
-    set xpad1 [expr {$xdm + $hxd - 2.1}]
-    R m2 [expr {$xw - 0.2}] [expr {$yr0 - 0.2}] [expr {$xw + 0.2}] [expr {$yvt + 1.6}]
-    R m2 $xpad0 [expr {$yvt + 0.6}] [expr {$xw + 0.2}] [expr {$yvt + 1.6}]
-    via2 [expr {$xpad0 + 0.2}] [expr {$yvt + 0.7}] [expr {$xpad1 - 0.2}] [expr {$yvt + 1.5}]
-    R m3 $xpad0 [expr {$yvt + 0.5}] $xpad1 [expr {$yvt + 1.7}]
-    via3 [expr {$xpad0 + 0.2}] [expr {$yvt + 0.7}] [expr {$xpad1 - 0.2}] [expr {$yvt + 1.5}]
-    R m4 [expr {$xpad0 - 0.1}] [expr {$yvt + 0.4}] [expr {$xpad1 + 0.1}] [expr {$yd0 + 0.6}]
-
-    # DECOUPLING MIM, its bottom plate joined to VSS by a metal3 column in column B
-    at $xdm $ydm
-    getcell $dcell child 0 0 parent [fmt $xdm]um [fmt $ydm]um
-    R m3 $XB0 $YM0 [expr {$XB0 + 0.9}] [expr {$yd0 + 1.5}]
-    R m3 [expr {$xdm + $hxd - 0.5}] $yd0 [expr {$XB0 + 0.9}] [expr {$yd0 + 1.5}]
 
     # PORTS, IN THE SCHEMATIC'S ORDER
     set idx 0
     foreach {name layer x0 y0 x1 y1} [list \
         N m4 0.35 $BUS_Y0 2.35 $BUS_Y1 \
         VB m2 [expr {$P - 1.0}] [expr {$yr_b + 0.4}] [expr {$P - 0.3}] [expr {$yr_b + 1.1}] \
-        W m2 [expr {$xw - 0.2}] [expr {$yvt + 0.6}] [expr {$xw + 0.2}] [expr {$yvt + 1.6}] \
-        VSS m3 $XB0 [expr {$YM0 + 2 * $hyn + 1.0}] [expr {$XB0 + 0.9}] [expr {$YM0 + 2 * $hyn + 2.0}]] {
+        W m2 [expr {$xw - 0.2}] [expr {$yw_hi - 1.0}] [expr {$xw + 0.2}] $yw_hi \
+        VSS m3 [expr {$cx - 3.2}] 3.3 [expr {$cx - 2.2}] [expr {$yrg + 0.45}]] {
         bx $x0 $y0 $x1 $y1
         label $name c $layer
         port make [incr idx]
@@ -238,10 +263,11 @@ proc draw_tile {cell share} {
     label N c m3
     save $cell
 
-    set wx [expr {$xf1 - $xf0 + 1.51}]
-    set wy [expr {($rows - 1) * $FY + 2.18}]
-    puts [format "%s: n-well %.3f um2, %.3f um, tile %.2f x %.2f um" $cell \
-        [expr {$wx * $wy}] [expr {2 * ($wx + $wy)}] $P [expr {$yd0 + 2 * $hyd + 0.3}]]
+    set wx [expr {2 * $hdx}]
+    set wy [expr {$yw1 - $YW0}]
+    puts [format "%s: %d + %d fingers as 2 x %d rows of %d, n-well %.3f um2, %.3f um, tile %.2f x %.2f um" \
+        $cell $nv $nv $rows $NF_ROW [expr {$wx * $wy}] [expr {2 * ($wx + $wy)}] $P \
+        [expr {max($yw1, $yr_t) + 0.3}]]
 }
 
 # BUILD

@@ -40,7 +40,7 @@ LAYOUT_EXTRACTED := build/extracted/switch_array_merged.spice
 ARRAY_JUNCTIONS := --junction 'P[ABM]*:VDD' --junction VDD:VSS
 
 .PHONY: extracted
-extracted: $(LAYOUT_EXTRACTED) $(NODE_EXTRACTED)
+extracted: $(LAYOUT_EXTRACTED)
 
 $(LAYOUT_EXTRACTED): $(LAYOUT_GDS) scripts/merge_fingers.py
 	$(SIGNOFF) extract signoff/switch_array.toml switch_array

@@ -1,8 +1,7 @@
 NODE_DIR       := build/layout
 NODE_GDS       := $(NODE_DIR)/line_node.gds
-NODE_EXTRACTED := build/extracted/line_node_merged.spice build/extracted/line_node_half_merged.spice
 
-.PHONY: node-layout node-extracted
+.PHONY: node-layout
 
 # As for the array (mk/layout.mk): Magic runs in an empty folder of its own with stdin from
 # /dev/null, and the script's last line must say "line_node: wrote".
@@ -21,18 +20,6 @@ node-layout:
 
 $(NODE_GDS): layout/line_node.tcl
 	$(MAKE) --no-print-directory node-layout
-
-# The varactor's fingers become one device times m. Magic's plain capacitor for the n-well to the
-# substrate stays: W is decoupled on the tile, and no kit junction stands for it a level above.
-node-extracted: $(NODE_EXTRACTED)
-
-$(NODE_EXTRACTED) &: $(NODE_GDS) scripts/merge_fingers.py
-	$(SIGNOFF) extract signoff/line_node.toml line_node line_node_half
-	for c in line_node line_node_half; do \
-	  python3 scripts/merge_fingers.py --no-mos --varactors \
-	    build/extracted/$$c.spice build/extracted/$${c}_merged.spice || { rm -f $(NODE_EXTRACTED); exit 1; }; \
-	done
-	@echo "node-extracted: wrote $(NODE_EXTRACTED)"
 
 # PICTURE
 NODE_PNG := doc/img/line_node_layout.png

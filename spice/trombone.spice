@@ -85,10 +85,19 @@ Xw pa0 pa1 pa2 pa3 pa4 pa5 pa6 pa7 pa8 pa9 pa10 pa11 pa12 pa13
 .param trombone_book = 20
 
 * LINE NODES
-* The drawn tile and the booked load. The tile's well W is decoupled on the tile, so its n-well to
-* substrate junction is left as Magic writes it, a plain capacitor: no kit junction is added here.
+* The drawn tile, its well's junction, its wiring and the booked load. The varactor pair's common well
+* W swings at RF, so its junction to the substrate is the kit's diode at the drawn area, not Magic's
+* plain capacitor. signoff refuses the tile's extraction without that capacitor (signoff/pending), so
+* the tile is its schematic here and its extracted wiring is written beside it: node_cap holds the two
+* to the extraction within 1 %.
 .subckt trombone_node N VB VSS
 Xt N VB W VSS line_node
+* n-well drawn 623.2 um2, 100.0 um round
+Xj VSS W well_ps2nw area=623.246 perim=99.96
+* EXTRACTED WIRING OF THE TILE
+* gate bars over the common n-well, and the N bus with its landings
+Cnw N W 50.4f
+Cns N VSS 10.4f
 * BOOKED WIRE LOAD, NOT DRAWN
 * Scaled with the MIM's area coefficient, so that it moves with the cap corner as a plate would.
 Cbook N VSS {trombone_book * 1f * sw_cap_mim_ca / 2e-15}
@@ -96,5 +105,8 @@ Cbook N VSS {trombone_book * 1f * sw_cap_mim_ca / 2e-15}
 
 .subckt trombone_node_half N VB VSS
 Xt N VB W VSS line_node_half
+Xj VSS W well_ps2nw area=327.258 perim=75.16
+Cnw N W 26.1f
+Cns N VSS 9.1f
 Cbook N VSS {0.5 * trombone_book * 1f * sw_cap_mim_ca / 2e-15}
 .ends trombone_node_half

@@ -99,39 +99,12 @@ def test_junction_rule_that_matches_nothing_fails():
         merge_fingers.drop_junctions(WELLS, [("P*", "VDD"), ("W", "VSS")])
 
 
-def test_block_without_switches_needs_no_mos(tmp_path):
-    source = tmp_path / "wells.spice"
-    source.write_text(WELLS)
+def test_dropped_capacitors_are_counted_in_the_header(tmp_path):
+    source = tmp_path / "array.spice"
+    source.write_text(NET.replace("Cw0 A M 3.4e-14", "Cw0 A M 3.4e-14\nCw9 P VSS 2.0e-14"))
     out = tmp_path / "out.spice"
-    assert merge_fingers.main(["merge_fingers.py", "--junction", "P*:VDD", str(source), str(out)]) == 1
-    assert merge_fingers.main(["merge_fingers.py", "--no-mos", "--junction", "P*:VDD", str(source), str(out)]) == 0
+    assert merge_fingers.main(["merge_fingers.py", "--junction", "P:VSS", str(source), str(out)]) == 0
     text = out.read_text()
-    assert caps(text) == {"Cw3", "Cw4", "Cw5"}
-    assert "2 well capacitors dropped (45.7 fF)" in text
-
-
-VARACTORS = """.subckt line_node N VB W VSS
-X0 N W VSS sky130_fd_pr__cap_var_lvt w=1 l=0.18
-X1 N W VSS sky130_fd_pr__cap_var_lvt w=1 l=0.18
-X2 N W VSS sky130_fd_pr__cap_var_lvt w=1 l=0.18
-X3 W VSS sky130_fd_pr__cap_mim_m3_1 l=26 w=26
-.ends line_node
-"""
-
-
-def test_varactor_fingers_become_one_device_times_three():
-    out = merge_fingers.merge_varactors(VARACTORS)
-    (dev,) = [line.split() for line in out.splitlines() if "cap_var" in line]
-    assert dev[1:5] == ["N", "W", "VSS", "sky130_fd_pr__cap_var_lvt"]
-    assert dev[5:] == ["w=1", "l=0.18", "m=3"]
-    assert "X3 W VSS sky130_fd_pr__cap_mim_m3_1 l=26 w=26" in out
-
-
-def test_varactor_with_vm_fails():
-    with pytest.raises(merge_fingers.MergeError, match="has vm"):
-        merge_fingers.merge_varactors(VARACTORS.replace("l=0.18\nX1", "l=0.18 vm=2\nX1", 1))
-
-
-def test_no_varactor_fails():
-    with pytest.raises(merge_fingers.MergeError, match="no varactor"):
-        merge_fingers.merge_varactors(VARACTORS.replace("cap_var_lvt", "nfet_01v8"))
+    assert "Cw9" not in text and "Cw0 A M 3.4e-14" in text
+    assert "1 well capacitor dropped (20.0 fF)" in text
+    assert merge_fingers.main(["merge_fingers.py", "--junction", "W:VSS", str(source), str(out)]) == 1

@@ -264,5 +264,80 @@ The sparams runs at fast_hot_low and ss_cap_low used gmin steps of 2, the others
   extraction replaced it, and the MIMs were then centred on the extraction, whose wiring is 43 fF of
   each 362 fF node (section bench). The estimate was a third of the drawn wiring, most of which is
   the fingers' own drain-to-source metal.
-- Status: not mended, because every bench simulates the extraction. The review's 1 deg budget for
-  the extraction shift (DR2) is missed, and the item stays on signoff/pending with its figure.
+- Fix: the model bench's schematic ladder carries the extraction's wiring as a marked wire load a
+  level above the schematic array (spice/array_wiring.spice, 40.3 fF on each line node: the section
+  bench's load at a node, 119.3 fF extracted against 79.0 fF schematic, once Magic's well capacitors
+  are dropped as in note 12). switch_array.spice, the LVS reference, stays as it is. The shift is now
+  a row of the project's own, extraction_shift (at most 1 deg at every corner): 0.07 deg at tt in
+  `signoff sim signoff/okaphase.toml model --corner tt`, the other corners in the README's table.
+
+## 11. Decision D3, the anti-series varactor pair, against D2
+
+- Seen: the D3 trial of the architecture left out the n-well to substrate junction of the pair's
+  common well W, which the drawn pair has (review P2). We drew the pair, put the kit's junction on W
+  at the drawn area and perimeter, and ran D2 and D3 side by side on scratch copies of commit 23c80a6
+  with the same 20 fF booked on every line node, each re-centred at tt on the section bench (D2 MIM
+  side 6.82 um, D3 5.59 um). Both line nodes were schematics there, with the extracted switch array.
+
+  | sparams bench | D2 tt | D2 slow | D2 fast | D3 tt | D3 slow | D3 fast |
+  |---|---|---|---|---|---|---|
+  | phase_rms (deg) | 0.750 | 3.248 | 2.500 | 0.775 | 2.640 | 1.750 |
+  | ramp (% of delay) | +0.21 | +2.92 | -2.36 | +0.25 | +2.30 | -1.58 |
+  | gain_rms (dB) | 0.874 | 0.905 | 0.853 | 0.883 | 0.913 | 0.862 |
+  | S11 (dB) | -12.23 | -12.27 | -12.08 | -12.18 | -12.43 | -11.80 |
+
+  Less the booked load, the D3 branch moves -6.1 / +6.3 % at slow and fast against D2's -7.1 / +7.0 %,
+  close to the review's hand figures, but it is 43 % of the node against 35 %, so it cancels more of
+  the MIM's and the switch's ramp.
+- The junction card: the combined library that signoff supplies holds no card named
+  sky130_fd_pr__model__parasitic__diode_ps2nw. Its n-well to substrate junction is the subcircuit
+  sky130_fd_pr__model__parasitic__diode_pd2nw ("Nwell to isolated Pwell" in its header, the ps2nw
+  values in its body), whose rs = 900e-12 divided by the area is the trap of note 6. spice/well_ps2nw.spice
+  is the ngspice library's ps2nw card with the combined library's corner (sw_nw_pw_cj, +13.3 % at ss,
+  -13.8 % at ff) and rs = 900 ohm um2.
+- The drawn tiles then went side by side on the same benches (note 12): D2's 108-finger tile gave
+  0.76 / 2.24 / 1.55 deg at tt / slow / fast, D3's pair of 216-finger varactors 0.78 / 1.92 / 1.16 deg
+  (`signoff sim signoff/okaphase.toml sparams --corner C`, each tile re-centred at tt).
+- The rating (architecture, D3: the card's long-term bound at +10 dBm or more at 1.98 V in every
+  state). `make rating` on the two copies, every state at +6 and +9 dBm, gave +11.07 dBm or more
+  with D3 and +7.04 dBm or more with D2, both lowest in state 23. The product's own rating, read
+  over both varactors of each pair, is in the datasheet.
+- Status: by the rule, D3 is adopted. The phase rows are better at slow and fast, not merely within
+  0.2 deg, and the rating rises by about 4 dB. The tt row is 0.02 deg worse, S11 at fast 0.2 to
+  0.3 dB worse and the gain error about 0.01 dB higher. The 1.37 pF well-decoupling MIM goes, so the
+  tile is 39 um deep instead of 72 um.
+
+## 12. The drawn line node
+
+- D2's tile first. The generator's varactor in rows of 9 with metal1 gate bars along every row gave
+  84 fF from N to W, the bars' fringe over the painted n-well: more than the node's MIM (115 fF of a
+  351 fF tile against the 240 fF schematic node, `signoff sim signoff/line_node.toml node_cap --corner
+  tt`). The kit's card also adds a fixed 0.15 fF from each terminal to the substrate per device: with
+  m = 126, as the layout-to-schematic compare counts, that is 19 fF more than the schematic's
+  vm = 126. Re-centred, the tile held 108 fingers and a 3.3 um MIM, and its own wiring, which the
+  kit's extraction gives no corner, took the section's corner movement from +2.4 / -2.3 % to
+  +1.39 / -1.37 % (section bench).
+- D3's tile (layout/line_node.tcl): each array shares its poly contacts between rows and its n+
+  contacts between fingers, with dev_sub_dist 0 so that both arrays sit in one n-well, and only every
+  other poly contact row has a gate bar. N to W is 50.4 fF for 216 fingers a side, 37 fF of it inside
+  the generator's array (`signoff extract signoff/line_node.toml line_node`).
+- signoff refuses the tile's extraction once Magic's plain capacitor for the well's junction (117 fF)
+  is dropped: what stays is 65 of 182 fF, under the half of Magic's capacitance that an `extracted`
+  netlist must hold. W swings at RF in D3, so that junction must be the kit's diode, with its bias and
+  corner: kept as Magic's linear capacitor instead, the section's slow ramp read +0.67 % against
+  +1.03 % with the diode (section bench on scratch copies). Nor can the tile go in as signoff's own
+  extraction: 216 fingers a side left one by one took a sparams run at tt past ten minutes against
+  about 90 s. So the benches simulate the tile's schematic, with the extraction's N to W and N to
+  VSS wiring written beside it in trombone_node and the kit's diode on W. The row node_capacitance
+  (signoff/line_node.toml) holds the two to the extraction within 1 % with W held: 346.29 fF against
+  346.27 fF, and 179.10 against 179.06 fF in the half node. It stays on signoff/pending as a tool item.
+- The extraction's well resistor, four pieces with 1 fF from each joint to VSS, gives the tile a Q of
+  200 against 227 for the schematic with the written wiring (W on its junction, tt): about 2 uS more
+  loss a node, below 0.001 dB a node.
+- Mismatch: the varactors are one device times m, so each shares one mismatch draw, which overstates
+  their mismatch by the square root of the finger count. The mismatch row is therefore read high.
+- Magic's full rules flag licon.16 ("All taps must be contacted") at every varactor gate. The kit's
+  generator varactor drawn alone with its defaults gets the same flag; the kit's KLayout deck finds
+  nothing. It stays on signoff/pending as a tool item.
+- The node MIM is 2.7 um (full) and 2.0 um (half, the generator's minimum, 0.6 fF over half a plate:
+  the half nodes are in every state's path, so this is a common phase only).

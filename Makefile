@@ -61,8 +61,9 @@ crossings: $(STAMP) extracted
 	echo "exit $$?: $$(head -n 1 build/crossings/p1db.tt_high_supply.log)" | tee -a build/crossings/summary.txt
 
 include mk/ctrl.mk
-include mk/line_node.mk
 include mk/layout.mk
+include mk/line_node.mk
+include mk/studies.mk
 include mk/datasheet.mk
 include mk/flow.mk
 include mk/model.mk

@@ -57,15 +57,16 @@ foreach st 0 31
     let early = 100*(time lt tfirst)
     let vgw_lo = 100
     let vgw_at = -1
+    * each node's pair: the line-side varactor (line to W) and the VSS-side one (VSS to W)
     foreach i 0 1 2 3 4 5 6 7 8 9 10 11 12 13
       * nodes a0 and b0 are the trombone's ports, named in the macro
       if $i = 0
-        let ga = vecmin(v(xdut.a0) - v(xdut.xtr.xan0.w) + early)
-        let gb = vecmin(v(xdut.b0) - v(xdut.xtr.xbn0.w) + early)
+        let ga = min(vecmin(v(xdut.a0) - v(xdut.xtr.xan0.w) + early), vecmin(early - v(xdut.xtr.xan0.w)))
+        let gb = min(vecmin(v(xdut.b0) - v(xdut.xtr.xbn0.w) + early), vecmin(early - v(xdut.xtr.xbn0.w)))
       else
         * braces, because ngspice reads $i.w as a variable named i.w
-        let ga = vecmin(v(xdut.xtr.a$i) - v(xdut.xtr.xan{$i}.w) + early)
-        let gb = vecmin(v(xdut.xtr.b$i) - v(xdut.xtr.xbn{$i}.w) + early)
+        let ga = min(vecmin(v(xdut.xtr.a$i) - v(xdut.xtr.xan{$i}.w) + early), vecmin(early - v(xdut.xtr.xan{$i}.w)))
+        let gb = min(vecmin(v(xdut.xtr.b$i) - v(xdut.xtr.xbn{$i}.w) + early), vecmin(early - v(xdut.xtr.xbn{$i}.w)))
       end
       if ga lt vgw_lo
         let vgw_lo = ga

@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from okameas.transient_post import PostError, constant, run  # noqa: E402
 
 from okameas.p1db import SETTLE_TOL_DB, MeasurementError, P1dBResult, p1db  # noqa: E402
-from okameas.p1db_run import STATES, VGW_BOUNDS, LevelRun, measure_plot  # noqa: E402
+from okameas.p1db_run import STATES, VGW_BOUNDS, LevelRun, bound_flag, measure_plot  # noqa: E402
 
 
 def first_below(runs: list[LevelRun], bound: float) -> LevelRun | None:
@@ -69,6 +69,7 @@ def analyse(plots) -> list[str]:
               for s in STATES]
     lines += [f"p1db_vgw_min_state{s}_v = {at_compression[s].vgw_min_v:.3f}" for s in STATES]
     lines.append(f"p1db_gate_excursion_v = {rippled.gate_excursion_v:.3f}")
+    lines += [f"p1db_driver_offset_state{s}_v = {at_compression[s].driver_offset_v:.3f}" for s in STATES]
 
     for s in STATES:
         r = results[s]
@@ -92,13 +93,18 @@ def analyse(plots) -> list[str]:
             tag = "" if abs(r.change_db) <= SETTLE_TOL_DB else "  NOT SETTLED (above the bracket, not used)"
             lines.append(f"note: state {s} level {r.level_dbm:+.2f} dBm: gain {r.gain_db:+.3f} dB, "
                          f"window change {r.change_db:+.4f} dB, vgw min {r.vgw_min_v:.3f} V "
-                         f"(node {r.vgw_node}), gate excursion {r.gate_excursion_v:.3f} V "
-                         f"({r.gate_name}){tag}")
+                         f"(node {r.vgw_node}, {bound_flag(r.vgw_min_v)}), gate excursion "
+                         f"{r.gate_excursion_v:.3f} V ({r.gate_name}), on-gate drivers "
+                         f"{r.driver_offset_least_v:.3f} to {abs(r.driver_offset_v):.3f} V off vdd on "
+                         f"average (largest {r.driver_offset_gate}){tag}")
     lines.append("note: vgw is the varactor gate-to-well voltage, its minimum over the 28 line nodes "
                  "and both read windows")
     lines.append(f"note: p1db_gate_excursion_v is the largest gate excursion from its rail in any read "
                  f"window (state {rippled.state}, {rippled.level_dbm:+.2f} dBm, {rippled.gate_name}); "
                  f"information only")
+    lines.append("note: p1db_driver_offset_stateN_v is the largest mean offset from vdd of an on gate's driver "
+                 "output, at the compression level (RF rectified through the gate resistors); "
+                 "information only")
     lines.append("note: in every run each of the 32 gates, averaged over each read window, sat at the "
                  "rail the rule gives for its state")
     return lines

@@ -3,7 +3,8 @@ from __future__ import annotations
 import math
 from dataclasses import dataclass
 
-from .p1db import MeasurementError, fundamental, read_level, source_power_dbm
+from .gates import GATE_NAMES, gate_rule
+from .p1db import MeasurementError, fundamental, read_level, source_power_dbm, window_mean
 from .transient_post import PostError, constant, gates_mean, vector
 
 F0 = 2.45e9  # carrier, Hz
@@ -31,6 +32,36 @@ class LevelRun:
     vgw_node: str  # the line node where it occurs
     gate_excursion_v: float  # largest gate excursion from its rail over both windows
     gate_name: str  # the gate where it occurs
+    driver_offset_v: float  # largest mean offset of an on gate's driver from vdd, over both windows
+    driver_offset_gate: str  # the gate where it occurs
+    driver_offset_least_v: float  # smallest such offset over the on gates
+
+
+def bounds_passed(vgw_min_v: float) -> list[str]:
+    """The names of the card's bounds that a gate-to-well minimum lies past, mildest first."""
+    return [name for bound, name in VGW_BOUNDS if vgw_min_v < bound]
+
+
+def bound_flag(vgw_min_v: float) -> str:
+    """The card's bounds that a gate-to-well minimum passes, in words for a level's note."""
+    passed = [name.removeprefix("the ").removesuffix(" bound") for name in bounds_passed(vgw_min_v)]
+    if not passed:
+        return "within the card's bounds"
+    listed = passed[0] if len(passed) == 1 else ", ".join(passed[:-1]) + " and " + passed[-1]
+    return f"PAST the {listed} bound{'s' * (len(passed) > 1)}"
+
+
+def driver_offsets(plot, word: int, t_start: float, t_stop: float) -> dict[str, float]:
+    """Each on gate's mean distance below vdd over [t_start, t_stop], both averaged over the window.
+
+    Design review E5: under a large carrier the on-gate drivers' outputs sit off their rails, because
+    the RF on a gate is rectified through its resistor. gates_mean judges the same means against a
+    10 % band; this gives their size."""
+    t = vector(plot, "time")
+    vdd = window_mean(t, vector(plot, "vdd"), t_start, t_stop)
+    rule = gate_rule(word)
+    return {name: vdd - window_mean(t, vector(plot, name), t_start, t_stop)
+            for name in GATE_NAMES if rule[name]}
 
 
 def node_name(index_f: float) -> str:
@@ -40,7 +71,7 @@ def node_name(index_f: float) -> str:
     return f"a{index}" if index < N_NODES else f"b{index - N_NODES}"
 
 
-def measure_plot(plot, index: int) -> LevelRun:
+def measure_plot(plot, index: int, states=STATES) -> LevelRun:
     if not str(plot.name).lower().startswith("transient"):
         raise PostError(f"plot {index} is '{plot.name}', not a transient analysis")
     try:
@@ -56,8 +87,8 @@ def measure_plot(plot, index: int) -> LevelRun:
     except PostError as e:
         raise PostError(f"plot {index}: {e}") from e
     state = int(round(state_f))
-    if abs(state_f - state) > 1e-6 or state not in STATES:
-        raise PostError(f"plot {index}: state {state_f:g} is not one of {STATES}")
+    if abs(state_f - state) > 1e-6 or state not in states:
+        raise PostError(f"plot {index}: state {state_f:g} is not one of {tuple(states)}")
     n = int(round(n_f))
     if abs(n_f - n) > 1e-6 or n < 1:
         raise PostError(f"plot {index}: n_cycles {n_f:g} is not a whole number >= 1")
@@ -81,6 +112,7 @@ def measure_plot(plot, index: int) -> LevelRun:
     try:
         # risk R2: the state that the level was taken in, judged in each window
         excursions = [gates_mean(plot, state, lo, lo + n / F0) for lo in (first, first + n / F0)]
+        offsets = driver_offsets(plot, state, first, t_end)
         reading = read_level(t, vout, F0, t_end, n)
         a_s = abs(fundamental(t, vs, F0, t_end - n / F0, n))
     except (PostError, MeasurementError) as e:
@@ -95,4 +127,6 @@ def measure_plot(plot, index: int) -> LevelRun:
     # gain = P_load / P_avail = (|Vout|^2 / 100) / (|Vs|^2 / 400), both in the later window
     gain = 20.0 * math.log10(reading.late / a_s) + 10.0 * math.log10(4.0)
     excursion, gate = max(excursions)
-    return LevelRun(state, level, gain, reading.change_db, p_src, vgw_min, vgw_node, excursion, gate)
+    offset_gate = max(offsets, key=lambda name: abs(offsets[name]))
+    return LevelRun(state, level, gain, reading.change_db, p_src, vgw_min, vgw_node, excursion, gate,
+                    offsets[offset_gate], offset_gate, min(abs(v) for v in offsets.values()))

@@ -12,7 +12,7 @@ CORNERS = ("tt", "slow", "fast")
 # What a figure alone does not say. Whether a row is open is read from signoff/pending, not written here.
 NOTES = {
     "phase_rms_mismatch": "50 samples",
-    "p1db_in": "states 0 and 31; the varactors' input-power rating lies below it (datasheet)",
+    "p1db_in": "states 0 and 31; read past the varactors' gate-to-well bounds, above the input-power rating (datasheet)",
     "decoder_words": "RTL and mapped netlist, J = 2, 3, 4",
     "decoder_area": "reported only",
     "sparams_gates": "the project's own row: gates against the configuration rule",
@@ -33,6 +33,13 @@ NETLISTS = {
     "flow": "routed (OpenROAD, sky130hd)",
 }
 DOCUMENTS = ("README.md", "doc/datasheet.md")
+# Figures printed by a bench but gated by no row, each placed below the row it explains
+INFORMATION = (
+    {"after": "phase_rms_tt", "name": "phase_rms_ref0", "label": "state-0-referred rms phase error",
+     "bench": "sparams", "figure": "phase_rms_ref0_deg", "unit": "deg",
+     "note": "for information, gates nothing: the phase error of a host that calibrates to state 0; "
+             "the rows above use the rms about the 32-state mean"},
+)
 
 
 def pending():
@@ -85,11 +92,31 @@ def cell(row, values):
     return f"{worst:.4g} {verdict(row, worst)}"
 
 
-def main(argv):
-    source = Path(argv[1]) if len(argv) > 1 else ROOT / "build/signoff/okaphase/spec/values.csv"
-    if not source.is_file():
-        print(f"results_table: no {source}: run `signoff run signoff/okaphase.toml` first", file=sys.stderr)
-        return 1
+def printed(spec, bench, corner, figure):
+    """A figure as the bench's post printed it in the run at corner, or None when that run has none."""
+    log = spec / bench / corner / "post.log"
+    if not log.is_file():
+        return None
+    for line in log.read_text().splitlines():
+        name, sep, value = line.partition(" = ")
+        if sep and name.strip() == figure:
+            try:
+                return float(value)
+            except ValueError:
+                return None
+    return None
+
+
+def information_line(entry, spec):
+    values = [printed(spec, entry["bench"], c, entry["figure"]) for c in CORNERS]
+    cells = [f"{v:.4g}" if v is not None else "no figure" for v in values]
+    return (f"| {entry['name']} ({entry['label']}) | none | {entry['unit']} | " + " | ".join(cells)
+            + f" | - | information | {entry['bench']}, {NETLISTS.get(entry['bench'], 'unknown')} | "
+            + f"{entry['note']} |")
+
+
+def table(source):
+    """The results section's lines from a signoff run's spec/values.csv and the post logs beside it."""
     found = {}
     netlists = set()
     with source.open() as stream:
@@ -103,7 +130,10 @@ def main(argv):
              "", "| row | limit | unit | tt | slow | fast | mismatch (slow, worst sample) | kind | bench, netlist | note |",
              "|---|---|---|---|---|---|---|---|---|---|"]
     open_rows = pending()
-    for row in limits():
+    rows = limits()
+    if lost := [entry["after"] for entry in INFORMATION if entry["after"] not in {row["name"] for row in rows}]:
+        raise ValueError(f"no row {', '.join(lost)} to place the information rows below")
+    for row in rows:
         values = found.get(row["name"], [])
         at = {c: [v for w, v in values if w == c] for c in CORNERS}
         samples = [v for w, v in values if "sample" in w]
@@ -115,7 +145,20 @@ def main(argv):
         bench = row["figure"].split(".")[0]
         lines.append(f"| {row['name']} | {bound(row)} | {row.get('unit', '')} | " + " | ".join(cells)
                      + f" | {kind} | {bench}, {NETLISTS.get(bench, 'unknown')} | {note(row['name'], open_rows)} |")
-    lines += ["", END]
+        lines += [information_line(entry, source.parent) for entry in INFORMATION if entry["after"] == row["name"]]
+    return lines + ["", END]
+
+
+def main(argv):
+    source = Path(argv[1]) if len(argv) > 1 else ROOT / "build/signoff/okaphase/spec/values.csv"
+    if not source.is_file():
+        print(f"results_table: no {source}: run `signoff run signoff/okaphase.toml` first", file=sys.stderr)
+        return 1
+    try:
+        lines = table(source)
+    except ValueError as e:
+        print(f"results_table: {e}", file=sys.stderr)
+        return 1
     for name in DOCUMENTS:
         document = ROOT / name
         text = document.read_text()

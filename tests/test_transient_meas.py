@@ -525,7 +525,8 @@ def test_p1db_post_prints_both_states_and_the_lower(vsat, monkeypatch):
     fig = figures(lines)
     assert set(fig) == {"p1db_in_dbm", "p1db_state0_dbm", "p1db_state31_dbm",
                         "p1db_window_change_state0_db", "p1db_window_change_state31_db",
-                        "p1db_vgw_min_state0_v", "p1db_vgw_min_state31_v", "p1db_gate_excursion_v"}
+                        "p1db_vgw_min_state0_v", "p1db_vgw_min_state31_v", "p1db_gate_excursion_v",
+                        "p1db_driver_offset_state0_v", "p1db_driver_offset_state31_v"}
     for s in (0, 31):
         assert fig[f"p1db_state{s}_dbm"] == pytest.approx(hand_p1db(POST_LEVELS, vsat[s]), abs=0.05)
         assert fig[f"p1db_vgw_min_state{s}_v"] == pytest.approx(vgw_of(compression_level(vsat[s])), abs=1e-3)

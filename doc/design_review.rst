@@ -2,9 +2,11 @@ Design review
 =============
 
 Findings from the review of the plan, from a second pass over the plan, from the review of the
-first cut and from the review of the corner-tracking node (decision D2). A finding is serious when a
-binding row could pass wrongly, or could not be measured, without its fix. Open items stay on
-signoff/pending.
+first cut, from the review of the corner-tracking node (decision D2), from the review of the drawn
+and extracted design (E1 to E7) and from the review of the plan beyond the specification (P1 to P5).
+A finding is serious when a binding row could pass wrongly, or could not be measured, without its
+fix. Open items stay on signoff/pending. E2, E7, P1, P3 and P4 belong to the port side and the gain
+control, which are not built yet: their rows say so.
 
 .. list-table::
    :header-rows: 1
@@ -33,9 +35,9 @@ signoff/pending.
      - one p-well island per switch, each with its body resistor; the island and deep n-well junctions
        in the netlist at the drawn areas
      - LVS of the drawn core (signoff/switch_array.toml); every bench on the extraction; the section
-       bench reads all 42 junctions; p1db; the model bench prints the extracted-against-schematic
-       shift (12.7 deg rms at tt, over the 1 deg budget because the schematic has no wiring, on
-       signoff/pending)
+       bench reads all 42 junctions; p1db; row extraction_shift (the model bench's schematic ladder,
+       with the extraction's wiring as a wire load, within 1 deg of the extracted ladder at every
+       corner)
    * - DR3
      - a latch register does not change on STROBE's rising edge: hold slack about -10 ns at 50 MHz
      - serious
@@ -75,10 +77,12 @@ signoff/pending.
        within 0.05 dB; idle averaged from ten time constants after the strobe
      - p1db prints each level's window change; idle prints its window start
    * - case 1
-     - Magic's C-only extraction drops the well junctions: silicon about 1.7 % slower than the benches
+     - Magic's C-only extraction has no junction device for the wells, only plain capacitors with no
+       bias or corner: silicon about 1.7 % slower than the benches
      - serious
-     - island bodies are ports of the core; array_wells puts the junctions back at the drawn areas
-     - section bench (a missing junction voids it)
+     - island bodies are ports of the core; array_wells puts the kit's junctions at the drawn areas, and
+       the merge drops Magic's plain capacitors for them (E4)
+     - section bench (a missing junction voids it); tests/test_merge_fingers.py
    * - case 2
      - no row checks that the register holds its word or resets
      - serious
@@ -140,7 +144,7 @@ signoff/pending.
      - the gain budget exceeded 1.0 dB, and large varactor fingers miss it
      - serious
      - varactor fingers of w = 1 um, l = 0.18 um
-     - section bench prints the varactor's Q; row gain_rms at every corner
+     - section bench prints the line node's Q; row gain_rms at every corner
    * - V3
      - the well's decoupling in series with the varactor dilutes its tracking
      - serious
@@ -156,3 +160,74 @@ signoff/pending.
      - minor
      - VDD decoupling (C5); the bias node's 65 us power-up time in the datasheet
      - settle bench with the supply impedance
+   * - E1
+     - nothing booked on a line node outside the drawn core: +20 fF a node gives 6.14 deg at slow
+     - serious
+     - the line node drawn as a tile (decision D3's pair, its MIM and well resistor, the inductor
+       landings); 20 fF a node booked for the inductors' terminals and routes, scaled with the MIM
+       corner; re-centred; the allowance for 0 to 40 fF in the datasheet
+     - rows phase_rms at slow and fast; node_capacitance and node_half_capacitance
+       (signoff/line_node.toml); make allowance
+   * - E2
+     - the match margin rests on the undrawn port side: +40 fF on four port-side nodes takes S11 at
+       fast to -10.27 dB
+     - serious
+     - not built yet: the fine bits and the L-matches' capacitors are to be drawn and the match
+       re-centred on them
+     - rows s11 and s22 at every corner, as today
+   * - E3
+     - every row assumes Q = 12 at 85 C; Q = 10 at slow gives gain_rms 1.038 dB
+     - serious
+     - the inductor stays Q = 12 (the specification's); the datasheet states the assumption and the gain
+       row's sensitivity to Q at slow
+     - make inductor-q (Q = 10, 12 and 14 at slow), recorded in the datasheet
+   * - E4
+     - the island junctions counted twice (Magic's plain capacitors and the kit's junctions)
+     - minor
+     - the merge drops the array's island-to-deep-n-well and deep-n-well-to-substrate capacitors by rule
+       (scripts/merge_fingers.py --junction), failing when a rule matches nothing; the tile's pair well
+       carries the kit's diode a level above, its plain capacitor outside the simulated netlist
+     - tests/test_merge_fingers.py; row extraction_shift
+   * - E5
+     - P1dB read past the varactor card's bounds, and the rating taken in two states only
+     - minor
+     - the p1db post flags every level past a bound and prints the on-gate drivers' mean offset from
+       their rails; the rating found over every state at 1.98 V on both varactors of each pair
+     - p1db bench notes; make rating, recorded in the datasheet's ratings
+   * - E6
+     - the state-0-referred rms phase error is not published beside the rms about the mean
+     - minor
+     - both in the results table and the datasheet; the rows stay as locked
+     - scripts/results_table.py and its test
+   * - E7
+     - the settle figure at slow comes from a control netlist without routed wire loads
+     - minor
+     - not built yet: with the gain control's control logic
+     - row settle_stretch, as today
+   * - P1
+     - the attenuator's switch capacitance as a lump at a0 breaks S11 and S22 at ATT = 0
+     - serious
+     - not built yet: the gain control is not built
+     - none yet
+   * - P2
+     - the D3 trial left out the pair's n-well junction, which can erase its tracking gain
+     - serious
+     - the pair drawn with its junction carried at the drawn area by the kit's card; D3 adopted by its
+       rule (phase at slow and fast better than D2's, rating +11 dBm or more at 1.98 V in every state)
+     - design note 11; rows phase_rms at slow and fast; make rating
+   * - P3
+     - an equalising adder after the latches breaks decoder_setup
+     - serious
+     - not built yet: the gain control is not built
+     - rows decoder_setup and decoder_hold, as today
+   * - P4
+     - the attenuation scale drifts with the corners, so every state's error adds with one sign
+     - serious
+     - not built yet: the gain control is not built
+     - none yet
+   * - P5
+     - CI time and il_avg at slow
+     - serious
+     - CI quotes each configuration's CPU time and each bench's run time; studies stay make targets;
+       the attenuator's loss budget with the gain control
+     - CI's printout and the README; row il_avg at slow

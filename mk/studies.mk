@@ -1,43 +1,36 @@
 # STUDIES OUTSIDE CI
 # Each study runs at most three ngspice runs at once and keeps every run's log under its build folder.
 
-.PHONY: inductor-q rating
+comma := ,
+
+.PHONY: inductor-q allowance rating
+
+# SPARAMS AT A STUDY'S CORNERS
+# $(1) configuration, $(2) run folder, $(3) corners (comma list), $(4) figures (comma list), $(5) title.
+# signoff exits 1 when a row is missed, which a study expects (gain_rms at Q = 10), so a run fails
+# here only when it exits otherwise or leaves a figure unprinted.
+define sparams_sweep
+	rm -rf $(2)
+	mkdir -p $(2)
+	/usr/bin/time -q -f "CPU time %U s user, %S s system, %e s elapsed, 3 runs at once" -o $(2)/time.txt \
+	  $(SIGNOFF) sim $(1) sparams --corner $(3) --samples 0 -j 3 --out $(2)/run > $(2)/run.log 2>&1; \
+	  s=$$?; test $$s -le 1 || { tail -20 $(2)/run.log; exit 1; }
+	{ echo "$(5)"; echo "sparams bench, $(1), extracted switch array; runs in $(2)/run/spec/sparams"; echo; \
+	  python3 scripts/sweep_table.py $(2)/run sparams $(3) $(4) && echo && cat $(2)/time.txt; } > $(2)/summary.txt \
+	  || { cat $(2)/summary.txt; exit 1; }
+	cat $(2)/summary.txt
+endef
 
 # INDUCTOR Q AT SLOW
-# The sparams bench at the slow corner with the inductors' Q at 10, 12 and 14 (design review E3).
-INDUCTOR_Q_OUT := build/inductor_q
-INDUCTOR_Q_CORNERS := slow_q10 slow_q12 slow_q14
-INDUCTOR_Q_FIGURES := gain_rms_db il_avg_db phase_rms_deg
-
-# signoff exits 1 when a row is missed (gain_rms at Q = 10 is expected to), so a run counts as failed
-# only when it exits otherwise or leaves a figure unprinted.
+# The inductors' Q at 10, 12 and 14 at the slow corner (design review E3).
 inductor-q: $(STAMP) extracted
-	rm -rf $(INDUCTOR_Q_OUT)
-	mkdir -p $(INDUCTOR_Q_OUT)
-	for c in $(INDUCTOR_Q_CORNERS); do \
-	  ( /usr/bin/time -q -f "$$c: %e s elapsed, %U s user, %S s system" -o $(INDUCTOR_Q_OUT)/$$c.time \
-	      $(SIGNOFF) sim studies/inductor_q.toml sparams --corner $$c --samples 0 --out $(INDUCTOR_Q_OUT)/$$c \
-	      > $(INDUCTOR_Q_OUT)/$$c.log 2>&1; echo $$? > $(INDUCTOR_Q_OUT)/$$c.status ) & \
-	done; wait
-	{ echo "sparams bench, studies/inductor_q.toml, extracted switch array"; \
-	  echo "slow corner (ss, 1.62 V, 85 C, res and cap high), ind_q12_q set by the corner"; \
-	  echo; \
-	  printf '%-10s %4s' corner q; printf ' %14s' $(INDUCTOR_Q_FIGURES); echo "  run folder"; \
-	  for c in $(INDUCTOR_Q_CORNERS); do \
-	    printf '%-10s %4s' $$c $${c#slow_q}; \
-	    for f in $(INDUCTOR_Q_FIGURES); do \
-	      v=$$(grep -s -m1 -oP "^$$f = \K\S+" $(INDUCTOR_Q_OUT)/$$c/spec/sparams/$$c/post.log); \
-	      printf ' %14s' "$${v:-missing}"; \
-	    done; echo "  $(INDUCTOR_Q_OUT)/$$c/spec/sparams/$$c"; \
-	  done; \
-	  echo; cat $(INDUCTOR_Q_OUT)/*.time; } > $(INDUCTOR_Q_OUT)/summary.txt
-	cat $(INDUCTOR_Q_OUT)/summary.txt
-	@fail=0; for c in $(INDUCTOR_Q_CORNERS); do \
-	  s=$$(cat $(INDUCTOR_Q_OUT)/$$c.status); \
-	  if [ "$$s" != 0 ] && [ "$$s" != 1 ]; then echo "inductor-q: $$c exited $$s (see $(INDUCTOR_Q_OUT)/$$c.log)" >&2; fail=1; fi; \
-	done; \
-	if grep -q missing $(INDUCTOR_Q_OUT)/summary.txt; then echo "inductor-q: a figure is missing" >&2; fail=1; fi; \
-	exit $$fail
+	$(call sparams_sweep,studies/inductor_q.toml,build/inductor_q,slow_q10$(comma)slow_q12$(comma)slow_q14,gain_rms_db$(comma)il_avg_db$(comma)phase_rms_deg,slow corner (ss$(comma) 1.62 V$(comma) 85 C$(comma) res and cap high)$(comma) ind_q12_q set by the corner)
+
+# INTEGRATOR'S ALLOWANCE
+# 0, 10 and 40 fF booked on every line node in place of the product's 20 fF (design review E1).
+ALLOWANCE_CORNERS := tt_book0,slow_book0,fast_book0,tt_book10,slow_book10,fast_book10,tt_book40,slow_book40,fast_book40
+allowance: $(STAMP) extracted
+	$(call sparams_sweep,studies/allowance.toml,build/allowance,$(ALLOWANCE_CORNERS),phase_rms_deg$(comma)phase_ramp_pct$(comma)gain_rms_db$(comma)s11_db$(comma)s22_db,the product books 20 fF a node; these corners book trombone_book fF instead)
 
 # INPUT-POWER RATING AT 1.98 V
 # Every state at tt, 27 C and 1.98 V, at +9 and +12 dBm: the input where the most negative gate-to-well

@@ -19,15 +19,18 @@ NOTES = {
     "decoder_hold_word": "the project's own row",
     "decoder_reset": "the project's own row",
     "section_delay_stretch": "the project's own row: one section's delay (R1)",
+    "extraction_shift": "the project's own row: the extracted ladder against the schematic ladder with the extracted wiring (DR2, E1)",
 }
 
-# What each bench simulates: the switch array is its C-only extraction in every analog bench
+# What each bench simulates: the switch array is its C-only extraction in every analog bench, and the
+# line nodes their schematics with the extraction's wiring beside them
+ANALOG = "extracted switch array and line-node wiring"
 NETLISTS = {
-    "sparams": "extracted switch array",
-    "p1db": "extracted switch array",
-    "idle": "extracted switch array",
-    "settle": "extracted switch array",
-    "section": "extracted switch array",
+    "sparams": ANALOG,
+    "p1db": ANALOG,
+    "idle": ANALOG,
+    "settle": ANALOG,
+    "section": ANALOG,
     "model": "Verilog-A cells against the extracted array",
     "decoder": "RTL and mapped netlist",
     "flow": "routed (OpenROAD, sky130hd)",

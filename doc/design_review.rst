@@ -158,7 +158,7 @@ control, which are not built yet: their rows say so.
    * - V5
      - power-up time, the strobe's gate charge and the RF return were not stated
      - minor
-     - VDD decoupling (C5); the bias node's 65 us power-up time in the datasheet
+     - VDD decoupling (C5); the bias node's power-up time in the datasheet (about 36 us with the pairs)
      - settle bench with the supply impedance
    * - E1
      - nothing booked on a line node outside the drawn core: +20 fF a node gives 6.14 deg at slow

@@ -61,9 +61,9 @@ island. The resistors give gate and body time constants of 1.4 to 1.8 ns, under 
 transient benches assume.
 
 The drawn core is this switch array (586 x 40 um, 14 cells at a 36.46 um pitch with a dummy cell
-past each end, `make layout-png`). Every bench simulates its C-only extraction. The fine bits, the
-L-matches, the varactors with their wells and the drivers are simulated as schematics and are not
-drawn.
+past each end, `make layout-png`). Every bench simulates its C-only extraction. The line nodes are
+drawn too, as tiles at the same pitch (below). The fine bits, the L-matches and the drivers are
+simulated as schematics and are not drawn.
 
 ![layout of the switch array](img/switch_array_layout.png)
 
@@ -73,8 +73,10 @@ SW1b) are on metal3 at the top edge and the gate pins (G1_i, G2_i) on metal3 at 
 above a VSS bus that runs along the row. All 14 cells are drawn alike in one orientation, so their
 wiring is equal: 42.1 fF on each line node and 147.6 fF on each midpoint, the same in every cell
 within 0.02 fF. Most of it is the fingers' own drain-to-source metal. The island bodies are ports of
-the core, because Magic's extraction writes no p-well to deep n-well junction, and their junctions
-are placed in the level above at the drawn areas (SW1 islands 137.9 um2, SW2 200.2 um2).
+the core. Magic's extraction writes each island's junction to the deep n-well, and the deep n-well's
+to the substrate, only as plain capacitors with no bias or corner, so the kit's junctions are placed
+in the level above at the drawn areas (SW1 islands 137.9 um2, SW2 200.2 um2) and the extraction
+that the benches simulate drops Magic's capacitors for them (scripts/merge_fingers.py).
 
 The control logic is a latch register and decoder in sky130_fd_sc_hd cells, followed by 32 inverter
 drivers. Its routed picture is below.
@@ -117,40 +119,68 @@ It does not form the stub, which the switches of cell k + J + 1 close. It sets n
 match and it is not a matched load that absorbs power. No bench measures it alone, and we credit
 it with nothing more.
 
-### The corner-tracking line node (decision D2)
+### The corner-tracking line node (decision D3)
 
 In this kit every part of a line node moves with the capacitor corner. The MIM moves by about
 +13 % at slow and -12 % at fast, and the off switch's junctions and island diodes move about as
 much. Every section's delay stretches alike, which makes one ramp across the states. With MIM
 alone the 6 deg rms phase error cannot be met at slow or fast.
 
-Each line node therefore carries, beside its MIM, a kit varactor (sky130_fd_pr__cap_var_lvt, 126
-fingers of 1 x 0.18 um) at 35 % of the node. Its gate sits on the line at 0 V DC and its n-well on
-a bias node vb = 0.65 VDD through 100 kohm, so it stays in depletion. Its capacitance follows the
-MOS corner and moves against the MIM (-9.1 % at slow and +9.6 % at fast in the kit's models).
-Each node's well is decoupled to VSS by a 1.37 pF MIM, 10.9 times the varactor, because a smaller
-decoupling capacitor in series with the varactor follows the cap corner and dilutes the tracking.
-The fine bits keep their MIMs.
+Each line node is therefore a drawn tile (line_node, 36.46 x 39 um, one beside each array cell)
+with a 2.7 um MIM and a pair of kit varactors (sky130_fd_pr__cap_var_lvt, 216 fingers of 1 x 0.18
+um each) in anti-series in one n-well. The first varactor's gate sits on the line and the second's
+on VSS, and their common well W sits on vb = 0.65 VDD through 100 kohm, so both stay in depletion.
+Their capacitance follows the MOS corner and moves against the MIM (-9.1 % at slow and +9.6 % at
+fast in the kit's models). At RF each varactor carries about half the line's swing, which raises
+the input at which the kit card's gate-to-well bound is reached by about 4 dB over a single
+varactor. W swings too, so the well's junction to the substrate (623 um2 drawn) is part of the
+branch and moves with the junction corner, against the varactors. The half nodes at A0 and B0 have
+half the pair and a 2 um MIM. The fine bits keep their MIMs.
 
-The specification names cap_mim_m3_1 for capacitors. Every line capacitor is a MIM, and the
-varactor is added as the corner-tracking element that a MIM cannot supply. The same circuit with
-all-MIM line nodes, beside the product (rms phase error, worst over the band):
+![the line-node tiles, full and half](img/line_node_layout.png)
+
+The gate bars over the common well put 50.4 fF between the line and W, and the line bus with its
+two inductor landings 10.4 fF to VSS (26.1 and 9.1 fF in the half node). signoff will not simulate
+the tile's extraction once Magic's linear capacitor for the well's junction is replaced by the
+kit's diode (signoff/pending), so the benches simulate the tile's schematic with this wiring beside
+it. The rows of signoff/line_node.toml hold that netlist to the extraction within 1 %: 346.29 fF
+against 346.27 fF at the line with W held, and 179.10 against 179.06 fF in the half node. The
+extraction's well resistor, drawn as four pieces, adds a little loss that the schematic lacks
+(tile Q 200 against 227 at tt), below 0.001 dB a node.
+
+The specification names cap_mim_m3_1 for capacitors. Every line capacitor that is not a varactor
+is a MIM, and the varactors are added as the corner-tracking element that a MIM cannot supply. We
+tried a single varactor beside a larger MIM, with its well decoupled by a 1.37 pF MIM (decision D2),
+and the pair won on the phase rows and the rating (doc/design-notes.md notes 11 and 12). Beside the
+product (rms phase error, worst over the band):
 
 | line node | tt | slow | fast | run |
 |---|---|---|---|---|
-| all MIM | 0.65 deg | 7.26 deg | 7.09 deg | sparams bench, schematic, on a copy with the varactors taken out (doc/design-notes.md, note 1) |
-| MIM and varactor | 0.67 deg | 3.84 deg | 3.21 deg | sparams bench, schematic |
-| MIM and varactor, the product | 0.80 deg | 3.34 deg | 2.40 deg | `signoff run`, extracted switch array (results table) |
+| all MIM | 0.65 deg | 7.26 deg | 7.09 deg | sparams bench, schematic nodes, on a copy with the varactors taken out (note 1) |
+| MIM and one varactor (D2), drawn | 0.76 deg | 2.24 deg | 1.55 deg | sparams bench, the D2 tile at commit 7b27794 |
+| MIM and the pair (D3), drawn, the product | see the results table | | | `signoff run` |
 
-The varactor costs about 0.02 dB of rms gain error. The extracted wiring (43 fF of each 362 fF
-node) has no corner in the kit's extraction. Had it moved with the MIM, the section delay at slow
-and fast would move by +3.3 % / -3.1 % instead of +2.4 % / -2.3 %, about 0.8 deg more rms phase
-error (section bench, extracted core).
+The tile's wiring has no corner in the kit's extraction, and it is nearly a fifth of the node.
 
-At power-up vb charges through the bias divider's 1.4 Mohm into about 48 pF. This is a time
-constant of about 65 us by hand calculation (no bench simulates the power-up). Until vb has settled
-the varactors sit near 0 V and the phase can be off by up to 6 % of the delay, so the integrator
-should allow about five time constants (0.3 ms) after VDD rises before relying on the phase.
+### Booked capacitance and the integrator's allowance
+
+The inductors are lumped models with no capacitance of their own, and the routes from the tile to
+their terminals are not drawn. We book 20 fF on every line node for them (10 fF at A0 and B0): two
+50 um runs of 4 um metal5 to the two spiral terminals are about 10 fF, and we allow as much again
+for the spirals' own terminal capacitance that their model leaves out. The booked load scales with
+the MIM's area coefficient, so it moves with the cap corner as a plate would, and the node is
+centred with it (22.50 deg a section at tt, section bench). A spiral can carry more than this. The
+table gives the phase rows with other amounts booked in its place, the node left as centred for
+20 fF (`make allowance`, studies/allowance.toml, sparams bench):
+
+ALLOWANCE_TABLE
+
+At power-up vb charges through the bias divider's 1.4 Mohm into about 26 pF: the 10 pF bias MIM,
+and each well with both its varactors (the line is at DC ground through the L-matches' shunt
+inductors) and its junction, about 0.6 pF a full node. This is a time constant of about 36 us by
+hand calculation (no bench simulates the power-up). Until vb has settled the varactors sit near
+0 V and the phase can be off by up to 6 % of the delay, so the integrator should allow about five
+time constants (0.2 ms) after VDD rises before relying on the phase.
 
 ## Ports
 

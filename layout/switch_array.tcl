@@ -38,18 +38,7 @@ set XBB [expr {$XB + 7.0}]
 set XGB [expr {$XB + $HR1}]
 
 # HELPERS
-proc fmt {v} { return [format %.3f $v] }
-proc bx {x0 y0 x1 y1} {
-    box values [fmt $x0]um [fmt $y0]um [fmt $x1]um [fmt $y1]um
-}
-proc R {layer x0 y0 x1 y1} {
-    bx $x0 $y0 $x1 $y1
-    paint $layer
-}
-proc via1 {x0 y0 x1 y1} { bx $x0 $y0 $x1 $y1; sky130::via1_draw }
-proc via2 {x0 y0 x1 y1} { bx $x0 $y0 $x1 $y1; sky130::via2_draw }
-proc mcon {x0 y0 x1 y1} { bx $x0 $y0 $x1 $y1; sky130::mcon_draw }
-proc at {x y} { bx $x $y $x $y }
+source [file join [file dirname [info script]] draw.tcl]
 
 # strip k (0..nf) of a switch centred at cx: finger pitch 0.48 um (generator, L = 0.15 < min_effl)
 proc strip {cx nf k} { return [expr {$cx - ($nf - 1) * 0.24 - 0.24 + 0.48 * $k}] }

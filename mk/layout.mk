@@ -8,19 +8,26 @@ LAYOUT_PYTHON   ?= $(PYTHON_EXE)
 
 .PHONY: layout layout-png
 
-# Magic reads the script from an empty folder (it saves every cell there); stdin is /dev/null so
-# that a Tcl error ends Magic instead of leaving it at its prompt. The script's last line says
-# "switch_array: wrote": without it the build fails, and no old GDS is left behind.
+# MAGIC
+# Magic reads a script from an empty folder (it saves every cell there); stdin is /dev/null so that a
+# Tcl error ends Magic instead of leaving it at its prompt. The script's last line says "NAME: wrote":
+# without it the build fails, and no old GDS is left behind.
+# $(1) make target, $(2) script, $(3) the variable that names the GDS for it, $(4) GDS, $(5) folder,
+# $(6) log, $(7) NAME
+define magic_layout
+	@test -n "$(LAYOUT_PDK_ROOT)" || { echo "$(1): PDK_ROOT is not set" >&2; exit 1; }
+	@test -f "$(LAYOUT_MAGICRC)" || { echo "$(1): no $(LAYOUT_MAGICRC)" >&2; exit 1; }
+	rm -rf $(5) $(4)
+	mkdir -p $(5)
+	cd $(5) && $(3)=$(abspath $(4)) $(LAYOUT_MAGIC) -dnull -noconsole -rcfile $(LAYOUT_MAGICRC) \
+	  $(abspath $(2)) < /dev/null > $(abspath $(6)) 2>&1; \
+	  rc=$$?; grep -q "^$(7): wrote" $(abspath $(6)) && test -s $(abspath $(4)) && test $$rc -eq 0 \
+	  || { echo "$(1): Magic failed (exit $$rc), log follows" >&2; grep -v "^Diagnostic" $(abspath $(6)) | tail -30 >&2; \
+	       rm -f $(abspath $(4)); exit 1; }
+endef
+
 layout:
-	@test -n "$(LAYOUT_PDK_ROOT)" || { echo "layout: PDK_ROOT is not set" >&2; exit 1; }
-	@test -f "$(LAYOUT_MAGICRC)" || { echo "layout: no $(LAYOUT_MAGICRC)" >&2; exit 1; }
-	rm -rf $(LAYOUT_DIR)/mag $(LAYOUT_GDS)
-	mkdir -p $(LAYOUT_DIR)/mag
-	cd $(LAYOUT_DIR)/mag && SA_GDS=../switch_array.gds $(LAYOUT_MAGIC) -dnull -noconsole \
-	  -rcfile $(LAYOUT_MAGICRC) ../../../layout/switch_array.tcl < /dev/null > ../magic.log 2>&1; \
-	  rc=$$?; grep -q "^switch_array: wrote" ../magic.log && test -s ../switch_array.gds && test $$rc -eq 0 \
-	  || { echo "layout: Magic failed (exit $$rc), log follows" >&2; grep -v "^Diagnostic" ../magic.log | tail -30 >&2; \
-	       rm -f ../switch_array.gds; exit 1; }
+	$(call magic_layout,layout,layout/switch_array.tcl,SA_GDS,$(LAYOUT_GDS),$(LAYOUT_DIR)/mag,$(LAYOUT_DIR)/magic.log,switch_array)
 	@echo "layout: wrote $(LAYOUT_GDS)"
 
 layout-png: $(LAYOUT_GDS)

@@ -12,7 +12,7 @@ CORNERS = ("tt", "slow", "fast")
 # What a figure alone does not say. Whether a row is open is read from signoff/pending, not written here.
 NOTES = {
     "phase_rms_mismatch": "50 samples",
-    "p1db_in": "states 0 and 31; read past the varactors' gate-to-well bounds, above the input-power rating (datasheet)",
+    "p1db_in": "states 0 and 31, the lower; the p1db bench flags every level past a varactor bound (datasheet, ratings)",
     "decoder_words": "RTL and mapped netlist, J = 2, 3, 4",
     "decoder_area": "reported only",
     "sparams_gates": "the project's own row: gates against the configuration rule",

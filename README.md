@@ -77,17 +77,25 @@ From `signoff run signoff/okaphase.toml` (netlists: configured, schematic), figu
   Magic's full rules and the kit's KLayout deck and matches spice/switch_array.spice in LVS. Its
   own row, the connection path's on resistance, is 7.9 ohm at tt (at most 10). The same 10 ohm as a
   stretch is missed at slow (11.1 ohm, on signoff/pending).
+- The line-node tiles alone (`signoff run signoff/line_node.toml`, kind analog) match their
+  schematics in LVS and are clean in the kit's KLayout deck. Magic flags licon.16 at every varactor
+  gate, as it does on the kit's own generator varactor (a tool item on signoff/pending), so that
+  configuration ends in SIGNOFF OPEN. Its rows hold the tiles' schematics with the wiring written
+  beside them to the extraction within 0.03 %.
 - An all-MIM line misses the phase row at slow and fast (7.26 and 7.09 deg on the schematic), because
-  every part of a line node moves with the capacitor corner. The varactor beside each MIM moves the
-  other way and brings them to the figures above (datasheet, "The corner-tracking line node").
-- The varactors set the input-power rating, +8.5 dBm at 1.8 V and +7 dBm at 1.98 V in state 31, below
-  the P1dB of +11.4 dBm (datasheet, "Absolute maximum ratings").
-- The model bench also runs the ladder with the schematic switch array, which carries no wiring and
-  runs about 6 % fast: 12.7 deg rms of shift at tt against the review's 1 deg budget for it (on
-  signoff/pending, doc/design-notes.md note 10).
+  every part of a line node moves with the capacitor corner. The varactor pairs move the other way
+  and bring them to the figures above (datasheet, "The corner-tracking line node").
+- Every line node books 20 fF for the undrawn inductor terminals and routes. The datasheet gives the
+  phase rows for 0 to 40 fF ("Booked capacitance and the integrator's allowance"): with 40 fF the
+  phase at slow is 4.96 deg.
+- The varactors set the input-power rating, +11.7 dBm at 1.98 V over all 32 states (`make rating`).
+  The P1dB of state 31, the row's figure, lies below it, and state 0's above it.
+- Every row assumes inductors with Q = 12 at 85 C. With Q = 10 the gain row misses at slow (1.041 dB,
+  `make inductor-q`).
 - Records too long for CI use the model: `make model-sweep` runs all 32 states over 2.0 to 2.9 GHz in
-  5 MHz steps. P1dB was run in states 0 and 31 only.
+  5 MHz steps.
 
+![layout of the line-node tiles](doc/img/line_node_layout.png)
 ![layout of the switch array](doc/img/switch_array_layout.png)
 
 The main curves at typical, from the sparams bench at tt with the extracted switch array (the CI run

@@ -173,7 +173,17 @@ centred with it (22.50 deg a section at tt, section bench). A spiral can carry m
 table gives the phase rows with other amounts booked in its place, the node left as centred for
 20 fF (`make allowance`, studies/allowance.toml, sparams bench):
 
-ALLOWANCE_TABLE
+| booked a full node | rms phase error tt / slow / fast | delay ramp tt / slow / fast | worst S11 or S22 |
+|---|---|---|---|
+| 0 fF | 3.00 / 2.23 / 3.70 deg | -2.71 / -1.71 / -3.43 % | -12.25 dB (fast) |
+| 10 fF | 1.52 / 1.19 / 2.35 deg | -1.23 / -0.09 / -2.22 % | -11.87 dB (fast) |
+| 20 fF, the product | PRODUCT_ROW |
+| 40 fF | 3.33 / 4.96 / 2.16 deg | +3.05 / +4.59 / +1.78 % | -10.76 dB (fast) |
+
+The phase, gain and match rows hold from 0 to 40 fF a node (gain_rms 0.86 to 0.92 dB in the same
+runs). Beyond the booked 20 fF the phase
+error at slow grows by about 0.15 deg a fF, and the match at fast loses about 0.04 dB a fF, so an
+integrator can add about 20 fF a node to what is booked and keep 1 deg and 0.7 dB of margin.
 
 At power-up vb charges through the bias divider's 1.4 Mohm into about 26 pF: the 10 pF bias MIM,
 and each well with both its varactors (the line is at DC ground through the L-matches' shunt
@@ -280,9 +290,28 @@ From `signoff run signoff/okaphase.toml` (netlists: configured, schematic), figu
 
 The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 85 C, resistors and capacitors high) and fast
 (ff, 1.98 V, -40 C, resistors and capacitors low). The crossed corners that the specification's
-ranges allow were run once outside the sign-off (`make crossings`, doc/design-notes.md note 8). They
-hold every RF row, with the phase at most 3.0 deg and the closest margin on S22 (-10.9 dB at ss,
-1.62 V, 85 C with the passives low).
+ranges allow were run once outside the sign-off (`make crossings`, doc/design-notes.md note 8), on
+the design before the line node was drawn (one varactor a node, decision D2). They held every RF
+row, with the phase at most 3.0 deg and the closest margin on S22 (-10.9 dB at ss, 1.62 V, 85 C with
+the passives low). They have not been run again with the drawn pairs.
+
+### The inductors' Q
+
+Every row assumes lumped inductors with Q = 12 at 2.45 GHz at every temperature, the
+specification's inductor. A spiral loses about a fifth of its Q between 27 and 85 C, and the
+inductors carry most of the gain error, so the gain row at slow depends on the integrator's
+spirals. `make inductor-q` runs the sparams bench at the slow corner with Q = 10, 12 and 14
+(studies/inductor_q.toml):
+
+| Q at 2.45 GHz | rms gain error | average insertion loss | rms phase error |
+|---|---|---|---|
+| 10 | 1.041 dB (over the 1.0 dB row) | 5.54 dB | 1.91 deg |
+| 12 | 0.908 dB | 5.14 dB | 1.92 deg |
+| 14 | 0.814 dB | 4.85 dB | 1.94 deg |
+
+The gain row holds down to a Q of about 10.6 at 85 C, and the phase does not move. The slope of the
+loss over the states is theta / (2 Q) a section whatever the line impedance, so no resizing of the
+line helps. The remedy is to equalise the loss with the gain control, which is later work.
 
 ## Measurement
 
@@ -327,24 +356,32 @@ error stays below 6 deg (worst 2.44 deg, at 2.9 GHz), and S11 and S22 stay at or
 |---|---|---|
 | supply VDD | 1.98 V | the specification's range, 1.62 to 1.98 V. Nothing above it was simulated. |
 | temperature | -40 to 85 C | the specification's range |
-| RF input power at 1.8 V | +8.5 dBm available | state 31, varactor gate-to-well voltage at the card's long-term bound |
-| RF input power at 1.98 V | +7 dBm available | state 31, the same bound |
+| RF input power | +11.7 dBm available | state 18, the lowest of the 32 at 1.98 V: a varactor of a pair at the card's long-term bound (`make rating`) |
 | DC on RF1 or RF2 | none needed | each port has a series MIM |
 
-The input-power rating is set by the varactors, not by compression. The kit's card for
-cap_var_lvt bounds the gate-to-well voltage at -2.071 V for longer than 100 ns, -2.161 V for 20 ns
-and -2.301 V at any time. The p1db bench prints the most negative gate-to-well voltage over the 28
-line nodes at each level, and we interpolate linearly between its levels.
+The input-power rating is set by the varactors. The kit's card for cap_var_lvt bounds the
+gate-to-well voltage at -2.071 V for longer than 100 ns, -2.161 V for 20 ns and -2.301 V at any
+time. Both varactors of a pair stand at -vb at DC, and the signal moves each by about half the
+line's swing. `make rating` (studies/rating.toml, tt, 27 C, 1.98 V, where vb and with it the
+standing reverse voltage is highest) runs every one of the 32 states at +9 and +12 dBm. It reads
+the most negative gate-to-well voltage over both varactors of all 28 pairs and finds the input
+where it reaches -2.071 V, linear in source amplitude. A third level in one state (+10.5 dBm in
+state 23) lies 10.8 mV off that line and moves its crossing by 0.03 dB. build/rating/summary.txt
+holds the table. The long states reach the bound first:
 
-- At 1.8 V and tt (`signoff sim signoff/okaphase.toml p1db --corner tt`, extracted switch array),
-  the long-term bound is reached at +8.5 dBm in state 31 and +10.4 dBm in state 0. The P1dB is
-  +11.4 and +14.9 dBm, so the macro compresses only beyond its rating.
-- At 1.98 V and tt (`make crossings`, corner tt_high_supply), state 31 crosses the bound between +6
-  and +9 dBm, near +7 dBm, and state 0 between +9 and +12 dBm.
+| states | input at the long-term bound, 1.98 V |
+|---|---|
+| 0 to 7 | +13.0 to +13.3 dBm (beyond the +12 dBm level, extrapolated) |
+| 8 to 11 | +12.3 to +12.5 dBm |
+| 12 to 23 | +11.7 to +12.0 dBm, lowest in state 18 (+11.72 dBm) |
+| 24 to 31 | +12.3 to +12.6 dBm |
 
-Only states 0 and 31 were run, and state 31 is the lower of the two. The bound was not run at
-1.62 V, where the well bias, and with it the standing reverse voltage on the varactors, is lowest.
-Where the supply can reach 1.98 V, the input must stay at or below +7 dBm.
+At 1.8 V the bias is 0.12 V lower, so every state's bound lies higher. The p1db bench at tt and
+1.8 V flags every level past a bound, and it reads -1.92 V in state 31 at its compression point
+(+11.5 dBm) and -2.05 V in state 0 at its own (+15.0 dBm), both inside the long-term bound. In
+state 0 the P1dB lies above the rating, so it describes the model beyond the rating and not an
+operating level. With the single varactor of decision D2 the rating was +7.0 dBm (state 23), below
+the P1dB (design note 11).
 
 ## Curves
 

@@ -33,9 +33,10 @@ test: $(STAMP)
 	$(MAKE) --no-print-directory ctrl-check
 	$(MAKE) --no-print-directory decoder
 
-signoff: $(STAMP) extracted
+signoff: $(STAMP) extracted $(NODE_GDS)
 	$(SIGNOFF) run $(CONFIG)
 	$(SIGNOFF) run signoff/switch_array.toml
+	$(SIGNOFF) run signoff/line_node.toml
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 

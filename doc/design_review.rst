@@ -98,7 +98,7 @@ control, which are not built yet: their rows say so.
      - the wiring estimate had no corner, so slow and fast read about 0.25 deg optimistic
      - minor
      - estimate scaled with the MIM, then replaced by the extraction
-     - section bench (extracted wiring 43 fF a node)
+     - section bench (the array's extracted wiring, 40 fF a node); line nodes with their extracted wiring
    * - C2
      - the combined library's island diode card (rs = 900e-12 over the area) stalled transients above
        +2 dBm

@@ -19,8 +19,9 @@ a node total of 0.362 pF. The short-line values would give 22.65 deg a section, 
 ramp across the states. The inductors are lumped models with a Q of 12 at 2.45 GHz, outside the
 drawn core, and every figure here assumes that Q.
 
-Each line node holds a cap_mim_m3_1, a varactor (see below), the off capacitance of the cell's
-switch and the wiring of the drawn array (43 fF a node in its extraction). The line impedance sits
+Each line node holds the drawn tile (a cap_mim_m3_1 and a varactor pair, see below), the off
+capacitance of the cell's switch with the drawn array's wiring (119 fF a node at tt, 40 fF of it
+wiring), and 20 fF booked for the undrawn inductor terminals and routes. The line impedance sits
 above 50 ohm so that each port's L-match is a series MIM (2.05 pF, the DC block) and a shunt
 inductor (7.19 nH). The shunt inductor and the lines' last sections hold every line node at 0 V DC.
 

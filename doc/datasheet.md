@@ -94,13 +94,14 @@ decoder takes J as a parameter, and the product uses J = 3.
 
 We ran the sparams bench at tt with the decoder mapped for each J (`make stub`, which writes its
 table in build/stub/stub.txt). The J = 3 run is the product at tt, so it repeats the results table.
-All three runs simulate the extracted switch array with the other blocks as schematics.
+All three runs simulate the extracted switch array and the line nodes with their extracted wiring,
+with the other blocks as schematics.
 
 | J | stub | worst S11 | worst S22 | rms phase error | average IL | rms gain error |
 |---|---|---|---|---|---|---|
-| 2 | 67.5 deg | -9.75 dB (state 20, 2.40 GHz) | -9.58 dB | 1.19 deg | 5.01 dB | 0.88 dB |
-| 3 | 90 deg | -11.97 dB (state 0, 2.50 GHz) | -11.91 dB | 0.80 deg | 4.57 dB | 0.87 dB |
-| 4 | 112.5 deg | -6.91 dB (state 0, 2.50 GHz) | -6.88 dB | 2.13 deg | 5.66 dB | 1.01 dB |
+| 2 | 67.5 deg | -9.55 dB (state 20, 2.40 GHz) | -9.39 dB | 1.32 deg | 5.07 dB | 0.90 dB |
+| 3 | 90 deg | -12.10 dB (state 0, 2.50 GHz) | -12.04 dB | 0.78 deg | 4.60 dB | 0.88 dB |
+| 4 | 112.5 deg | -6.98 dB (state 0, 2.50 GHz) | -6.95 dB | 2.14 deg | 5.66 dB | 1.02 dB |
 
 J = 2 and J = 4 both miss the -10 dB match, and J = 4 also misses the 1.0 dB gain error. J = 3 is
 best in every column. With ideal switches the plan's ladder analysis gave a worst S11 of -8.9,
@@ -348,8 +349,8 @@ The model has no loss in its off switches or junctions, so its rms gain error re
 low and its insertion loss 0.3 to 0.4 dB low. It serves the phase, not the loss. We use it for
 records too long for the sign-off: `make model-sweep` runs the model ladder at tt over 2.0 to
 2.9 GHz in 5 MHz steps (about 2 minutes, build/model_sweep/). Over that whole range the rms phase
-error stays below 6 deg (worst 2.44 deg, at 2.9 GHz), and S11 and S22 stay at or below -10 dB from
-2.0 to 2.665 GHz.
+error stays below 6 deg (worst 2.40 deg), and S11 and S22 stay at or below -10 dB from 2.0 to
+2.68 GHz.
 
 ## Absolute maximum ratings
 

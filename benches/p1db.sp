@@ -23,8 +23,8 @@ Xdut prt1 prt2 w0 w1 w2 w3 w4 stb rst vdd 0 okaphase
 .csparam vddv = {vdd}
 
 * The varactors' charge expression overflows cosh when an operating-point iterate runs away, and an
-* ngspice error voids the run: gmin steps of 1.5 from the nodesets keep the iterates in range.
-.option noopiter gminfactor=1.5
+* ngspice error voids the run: gmin steps of 1.3 from the nodesets keep the iterates in range.
+.option noopiter gminfactor=1.3
 .include benches/well_nodeset.spice
 
 .control

@@ -27,7 +27,7 @@ Xdut prt1 prt2 w0 w1 w2 w3 w4 stb rst vdd 0 okaphase
 .csparam st = {state}
 .csparam stcheck = {check_state}
 
-.option noopiter gminfactor=1.5
+.option noopiter gminfactor=1.3
 .include benches/well_nodeset.spice
 
 .control

@@ -211,6 +211,14 @@ estimated wiring (no core drawn yet).
   in steps of 1.5 (`.option noopiter gminfactor=1.5`, Sparse 1.3) in every deck that holds the whole
   macro. The figures are those of the runs with errors or with other methods where those ran (slow
   nominal: 3.337 deg, 0.903 dB, 5.173 dB). The 50 samples at slow are in the README's table.
+- Seen again with the drawn varactor pairs (D3): in the clean-clone CI run of 56ec157, sample 15 of
+  50 at slow gave three such errors in one line-side varactor (node a2, xv0), in three states' gmin
+  stepping, and signoff voided the run. On copies of that run's deck, steps of 1.3 or 1.2, KLU, and
+  starting values of 0 V on every line node each ran clean (and took 99, 120, 58 and 77 s, four at
+  once). Steps of 1.3 follow the rule of this note, smaller steps fail less, and every whole-macro
+  deck now takes them (`.option noopiter gminfactor=1.3`). The 50 samples at slow then ran clean
+  (`signoff sim signoff/okaphase.toml sparams --corner slow --samples 50`), as did the sign-off run
+  in the README's table.
 
 ## 8. The crossings
 

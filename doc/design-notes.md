@@ -343,7 +343,8 @@ The sparams runs at fast_hot_low and ss_cap_low used gmin steps of 2, the others
   200 against 227 for the schematic with the written wiring (W on its junction, tt): about 2 uS more
   loss a node, below 0.001 dB a node.
 - Mismatch: the varactors are one device times m, so each shares one mismatch draw, which overstates
-  their mismatch by the square root of the finger count. The mismatch row is therefore read high.
+  their mismatch by the square root of the finger count. The mismatch row is therefore read high:
+  its worst sample of 50 at slow is 2.52 deg against 1.92 deg nominal (README's table).
 - Magic's full rules flag licon.16 ("All taps must be contacted") at every varactor gate. The kit's
   generator varactor drawn alone with its defaults gets the same flag; the kit's KLayout deck finds
   nothing. It stays on signoff/pending as a tool item.

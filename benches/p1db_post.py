@@ -97,8 +97,8 @@ def analyse(plots) -> list[str]:
                          f"{r.gate_excursion_v:.3f} V ({r.gate_name}), on-gate drivers "
                          f"{r.driver_offset_least_v:.3f} to {abs(r.driver_offset_v):.3f} V off vdd on "
                          f"average (largest {r.driver_offset_gate}){tag}")
-    lines.append("note: vgw is the varactor gate-to-well voltage, its minimum over the 28 line nodes "
-                 "and both read windows")
+    lines.append("note: vgw is the varactor gate-to-well voltage, its minimum over both varactors of the 28 "
+                 "line nodes' pairs and both read windows")
     lines.append(f"note: p1db_gate_excursion_v is the largest gate excursion from its rail in any read "
                  f"window (state {rippled.state}, {rippled.level_dbm:+.2f} dBm, {rippled.gate_name}); "
                  f"information only")

@@ -92,6 +92,11 @@ Xw pa0 pa1 pa2 pa3 pa4 pa5 pa6 pa7 pa8 pa9 pa10 pa11 pa12 pa13
 * to the extraction within 1 %.
 .subckt trombone_node N VB VSS
 Xt N VB W VSS line_node
+Xl N W VSS trombone_node_load
+.ends trombone_node
+
+* What the tile's schematic leaves out: the well's junction, the extracted wiring and the booked load
+.subckt trombone_node_load N W VSS
 * n-well drawn 623.2 um2, 100.0 um round
 Xj VSS W well_ps2nw area=623.246 perim=99.96
 * EXTRACTED WIRING OF THE TILE
@@ -101,12 +106,16 @@ Cns N VSS 10.4f
 * BOOKED WIRE LOAD, NOT DRAWN
 * Scaled with the MIM's area coefficient, so that it moves with the cap corner as a plate would.
 Cbook N VSS {trombone_book * 1f * sw_cap_mim_ca / 2e-15}
-.ends trombone_node
+.ends trombone_node_load
 
 .subckt trombone_node_half N VB VSS
 Xt N VB W VSS line_node_half
+Xl N W VSS trombone_node_half_load
+.ends trombone_node_half
+
+.subckt trombone_node_half_load N W VSS
 Xj VSS W well_ps2nw area=327.258 perim=75.16
 Cnw N W 26.1f
 Cns N VSS 9.1f
 Cbook N VSS {0.5 * trombone_book * 1f * sw_cap_mim_ca / 2e-15}
-.ends trombone_node_half
+.ends trombone_node_half_load

@@ -24,6 +24,17 @@ Xw pa0 pa1 pa2 pa3 pa4 pa5 pa6 pa7 pa8 pa9 pa10 pa11 pa12 pa13
 Vn n 0 dc 0 ac 1
 Xn n vb 0 trombone_node
 
+* THE SAME NODE WITH ITS PAIR WRITTEN BOTH WAYS
+* Each varactor card holds two fixed strays once a device. Written with vm they count once, as the
+* benches must simulate them; the layout-to-schematic netlist's m repeats them once a finger.
+.include build/line_node/line_node_forms.spice
+Vo no 0 dc 0 ac 1
+Xo no vb wo 0 line_node_once
+Xol no wo 0 trombone_node_load
+Vr nr 0 dc 0 ac 1
+Xr nr vb wr 0 line_node_repeated
+Xrl nr wr 0 trombone_node_load
+
 .csparam lsec = {trombone_l}
 .option noopiter
 
@@ -130,8 +141,19 @@ let x = w0*sqrt(lsec*section_node_c_ff*1e-15)/2
 let section_phase_deg = 2*atan(x/sqrt(1 - x*x))*180/pi
 let section_delay_ps = 1e12*section_phase_deg/360/2.45e9
 let section_delay_dev_pct = 100*abs(section_phase_deg/22.5 - 1)
+
+* STRAYS ONCE AND REPEATED
+let section_once_c_ff = section_switch_c_ff + 1e15*imag(-i(vo))/w0
+let x = w0*sqrt(lsec*section_once_c_ff*1e-15)/2
+let section_phase_once_deg = 2*atan(x/sqrt(1 - x*x))*180/pi
+let section_repeated_c_ff = section_switch_c_ff + 1e15*imag(-i(vr))/w0
+let x = w0*sqrt(lsec*section_repeated_c_ff*1e-15)/2
+let section_phase_repeated_deg = 2*atan(x/sqrt(1 - x*x))*180/pi
+let section_strays_dev_pct = 100*abs(section_phase_deg - section_phase_once_deg)/22.5
 print section_node_c_ff section_tile_c_ff section_tile_q
 print section_switch_c_ff section_island_junctions
 print section_phase_deg section_delay_ps section_delay_dev_pct
+print section_once_c_ff section_phase_once_deg section_repeated_c_ff section_phase_repeated_deg
+print section_strays_dev_pct
 .endc
 .end

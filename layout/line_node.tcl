@@ -5,12 +5,12 @@ set ln_gds [expr {[info exists env(LN_GDS)] ? $env(LN_GDS) : "line_node.gds"}]
 set P 36.46
 # node MIM side, centred on the section bench; the half node has half the area, but not under the
 # generator's 2 um minimum
-set S_NODE 2.7
+set S_NODE 3.4
 # fingers of 1 x 0.18 um in each varactor of the pair; the half node has half
-set NV 216
+set NV 270
 set WV 1.0
 set LV 0.18
-# columns (fingers a row) of each array; the rows follow, 8 in the full node and 4 in the half
+# columns (fingers a row) of each array; the rows follow, 10 in the full node and 5 in the half
 set NF_ROW 27
 # The N metal over the n-well is kept down three ways. Only every other poly contact row gets a
 # metal1 gate bar: the poly fingers run unbroken through the array, so each gate still has a

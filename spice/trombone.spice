@@ -97,12 +97,11 @@ Xl N W VSS trombone_node_load
 
 * What the tile's schematic leaves out: the well's junction, the extracted wiring and the booked load
 .subckt trombone_node_load N W VSS
-* n-well drawn 623.2 um2, 100.0 um round
-Xj VSS W well_ps2nw area=623.246 perim=99.96
+Xj VSS W well_ps2nw area=771.24 perim=112.36
 * EXTRACTED WIRING OF THE TILE
 * gate bars over the common n-well, and the N bus with its landings
-Cnw N W 50.4f
-Cns N VSS 10.4f
+Cnw N W 62.6f
+Cns N VSS 11.3f
 * BOOKED WIRE LOAD, NOT DRAWN
 * Scaled with the MIM's area coefficient, so that it moves with the cap corner as a plate would.
 Cbook N VSS {trombone_book * 1f * sw_cap_mim_ca / 2e-15}
@@ -114,8 +113,8 @@ Xl N W VSS trombone_node_half_load
 .ends trombone_node_half
 
 .subckt trombone_node_half_load N W VSS
-Xj VSS W well_ps2nw area=327.258 perim=75.16
-Cnw N W 26.1f
-Cns N VSS 9.1f
+Xj VSS W well_ps2nw area=401.255 perim=81.36
+Cnw N W 32.3f
+Cns N VSS 10.2f
 Cbook N VSS {0.5 * trombone_book * 1f * sw_cap_mim_ca / 2e-15}
 .ends trombone_node_half_load

@@ -88,8 +88,8 @@ Xw pa0 pa1 pa2 pa3 pa4 pa5 pa6 pa7 pa8 pa9 pa10 pa11 pa12 pa13
 * The drawn tile, its well's junction, its wiring and the booked load. The varactor pair's common well
 * W swings at RF, so its junction to the substrate is the kit's diode at the drawn area, not Magic's
 * plain capacitor. signoff refuses the tile's extraction without that capacitor (signoff/pending), so
-* the tile is its schematic here and its extracted wiring is written beside it: node_cap holds the two
-* to the extraction within 1 %.
+* the tile is its schematic here and its extracted wiring is written beside it. The node_wiring bench
+* (signoff/line_node.toml) holds Cnw and Cns to the extraction and Xj to the drawn n-well.
 .subckt trombone_node N VB VSS
 Xt N VB W VSS line_node
 Xl N W VSS trombone_node_load

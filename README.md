@@ -82,8 +82,9 @@ From `signoff run signoff/okaphase.toml` (netlists: configured, schematic), figu
 - The line-node tiles alone (`signoff run signoff/line_node.toml`, kind analog) match their
   schematics in LVS and are clean in the kit's KLayout deck. Magic flags licon.16 at every varactor
   gate, as it does on the kit's own generator varactor (a tool item on signoff/pending), so that
-  configuration ends in SIGNOFF OPEN. Its rows hold the tiles' schematics with the wiring written
-  beside them to the extraction within 0.03 %.
+  configuration ends in SIGNOFF OPEN. Its rows hold the wiring written beside the tiles' schematics
+  (spice/trombone.spice) to the extraction's capacitors at the line within 0.3 %, and the well
+  junction's area and perimeter to the drawn n-well within 0.0001 %.
 - An all-MIM line misses the phase row at slow and fast (7.26 and 7.09 deg on the schematic), because
   every part of a line node moves with the capacitor corner. The varactor pairs move the other way
   and bring them to the figures above (datasheet, "The corner-tracking line node").
@@ -169,7 +170,7 @@ installed by make from requirements.txt):
 - **Yosys** and **Icarus Verilog** for the control logic and its bench, and **OpenROAD** with
   OpenROAD-flow-scripts ($FLOW_HOME) for its place and route.
 - **scikit-rf** (pinned in requirements.txt, with numpy, scipy, matplotlib and pytest) for the
-  measurement code.
+  measurement code, and the **klayout** Python package (pinned too) for the drawn n-well's figures.
 
 ## What is where
 
@@ -180,8 +181,8 @@ installed by make from requirements.txt):
 | model/ | switch_cell.va, the Verilog-A switch |
 | rtl/ | okaphase_ctrl.sv (latch register and decoder, J a parameter); rtl/gen/ holds the mapped netlist (generated) |
 | flow/ | the control logic's OpenROAD configuration, constraints and report script |
-| benches/ | plain ngspice decks (sparams, p1db, idle, settle, section, cell), their post scripts, and the command benches (model, flow, decoder) |
-| okameas/ | the measurement code: raw-file reader, 2-ports and phase and gain figures (scikit-rf), gate check, P1dB, settling, the model's fit, Touchstone files, plots |
+| benches/ | plain ngspice decks (sparams, p1db, idle, settle, section, cell), their post scripts, and the command benches (model, flow, decoder, node_wiring) |
+| okameas/ | the measurement code: raw-file reader, 2-ports and phase and gain figures (scikit-rf), gate check, P1dB, settling, the model's fit, Touchstone files, plots, SPICE subcircuit and GDS readers for the line node's wiring check |
 | scripts/ | generators: the ctrl netlists, the results tables, the layout pictures, merge_fingers.py (the extraction that the benches simulate); run_times.py (each bench's run time from signoff's logs) and sweep_table.py (a study's table) |
 | studies/ | configurations outside CI: the crossed corners, the stub lengths, the model sweep, the inductors' Q, the booked allowance and the input-power rating |
 | tests/ | pytest tests; tests/cases/ holds the tests' own inputs; tests/faults/ the planted faults (patches applied to copies only) |

@@ -145,10 +145,11 @@ The gate bars over the common well put 50.4 fF between the line and W, and the l
 two inductor landings 10.4 fF to VSS (26.1 and 9.1 fF in the half node). signoff will not simulate
 the tile's extraction once Magic's linear capacitor for the well's junction is replaced by the
 kit's diode (signoff/pending), so the benches simulate the tile's schematic with this wiring beside
-it. The rows of signoff/line_node.toml hold that netlist to the extraction within 1 %: 346.29 fF
-against 346.27 fF at the line with W held, and 179.10 against 179.06 fF in the half node. The
-extraction's well resistor, drawn as four pieces, adds a little loss that the schematic lacks
-(tile Q 200 against 227 at tt), below 0.001 dB a node.
+it. The node_wiring bench of signoff/line_node.toml reads both sides. Its rows hold the written
+wiring to the extraction's capacitors at the line within 1 % (0.28 % at most on the current tile),
+and the junction's area and perimeter to the drawn n-well in the GDS within 0.1 %. The extraction's
+well resistor, drawn as four pieces, adds a little loss that the schematic lacks (tile Q 200
+against 227 at tt), below 0.001 dB a node.
 
 The specification names cap_mim_m3_1 for capacitors. Every line capacitor that is not a varactor
 is a MIM, and the varactors are added as the corner-tracking element that a MIM cannot supply. We

@@ -319,11 +319,11 @@ The sparams runs at fast_hot_low and ss_cap_low used gmin steps of 2, the others
 
 - D2's tile first. The generator's varactor in rows of 9 with metal1 gate bars along every row gave
   84 fF from N to W, the bars' fringe over the painted n-well: more than the node's MIM (115 fF of a
-  351 fF tile against the 240 fF schematic node, `signoff sim signoff/line_node.toml node_cap --corner
-  tt`). The kit's card also adds a fixed 0.15 fF from each terminal to the substrate per device: with
-  m = 126, as the layout-to-schematic compare counts, that is 19 fF more than the schematic's
-  vm = 126. Re-centred, the tile held 108 fingers and a 3.3 um MIM, and its own wiring, which the
-  kit's extraction gives no corner, took the section's corner movement from +2.4 / -2.3 % to
+  351 fF tile against the 240 fF schematic node, from an ac run of the tile's extraction at tt). The
+  kit's card also adds a fixed 0.15 fF from each terminal to the substrate per device: with m = 126,
+  as the layout-to-schematic compare counts, that is 19 fF more than the schematic's vm = 126.
+  Re-centred, the tile held 108 fingers and a 3.3 um MIM, and its own wiring, which the kit's
+  extraction gives no corner, took the section's corner movement from +2.4 / -2.3 % to
   +1.39 / -1.37 % (section bench).
 - D3's tile (layout/line_node.tcl): each array shares its poly contacts between rows and its n+
   contacts between fingers, with dev_sub_dist 0 so that both arrays sit in one n-well, and only every
@@ -336,9 +336,15 @@ The sparams runs at fast_hot_low and ss_cap_low used gmin steps of 2, the others
   +1.03 % with the diode (section bench on scratch copies). Nor can the tile go in as signoff's own
   extraction: 216 fingers a side left one by one took a sparams run at tt past ten minutes against
   about 90 s. So the benches simulate the tile's schematic, with the extraction's N to W and N to
-  VSS wiring written beside it in trombone_node and the kit's diode on W. The row node_capacitance
-  (signoff/line_node.toml) holds the two to the extraction within 1 % with W held: 346.29 fF against
-  346.27 fF, and 179.10 against 179.06 fF in the half node. It stays on signoff/pending as a tool item.
+  VSS wiring written beside it in trombone_node_load and the kit's diode on W. The refusal stays on
+  signoff/pending as a tool item (line-node-extraction).
+- The node_wiring bench (signoff/line_node.toml) holds that load to the drawing. Cnw and Cns are
+  compared with the extraction's capacitors from N to W and to VSS (50.40 against 50.44 fF and 10.40
+  against 10.37 fF, 26.10 against 26.15 and 9.10 against 9.08 fF in the half node), the capacitors
+  from N to VB and the well resistor's joints (0.015 and 0.018 fF) are bounded, and Xj's area and
+  perimeter are compared with the drawn n-well's merged polygons in the GDS. It replaced an ac run
+  that compared the extraction's capacitance at N with typed constants, which passed an edit of the
+  written wiring or a redrawn well (design review L2).
 - The extraction's well resistor, four pieces with 1 fF from each joint to VSS, gives the tile a Q of
   200 against 227 for the schematic with the written wiring (W on its junction, tt): about 2 uS more
   loss a node, below 0.001 dB a node.

@@ -166,8 +166,7 @@ control, which are not built yet: their rows say so.
      - the line node drawn as a tile (decision D3's pair, its MIM and well resistor, the inductor
        landings); 20 fF a node booked for the inductors' terminals and routes, scaled with the MIM
        corner; re-centred; the allowance for 0 to 40 fF in the datasheet
-     - rows phase_rms at slow and fast; node_capacitance and node_half_capacitance
-       (signoff/line_node.toml); make allowance
+     - rows phase_rms at slow and fast; the node_wiring rows (signoff/line_node.toml); make allowance
    * - E2
      - the match margin rests on the undrawn port side: +40 fF on four port-side nodes takes S11 at
        fast to -10.27 dB
@@ -231,3 +230,17 @@ control, which are not built yet: their rows say so.
      - CI quotes each configuration's CPU time and each bench's run time; studies stay make targets;
        the attenuator's loss budget with the gain control
      - CI's printout and the README; row il_avg at slow
+   * - L2
+     - the line node's written load drifts from the tile and nothing fails: +10 fF on Cnw and -100 um2
+       on the junction's area in trombone_node_load passed every row of signoff/line_node.toml, whose
+       bench compared the extraction with typed capacitances and whose junction figures were typed
+       from the layout script's printout
+     - serious
+     - the node_wiring bench reads both sides: Cnw and Cns against signoff's own extraction of each
+       tile (capacitors from N to W and to VSS), the other capacitors at N bounded, and Xj's area and
+       perimeter against the drawn n-well's merged polygons in the GDS; a missing or unread file,
+       cell, subcircuit, element or line fails; the typed bench is removed
+     - rows node_cnw, node_cns, node_other_wiring, node_well_area, node_well_perimeter and the same
+       for node_half (signoff/line_node.toml); faults node_load_wiring and node_load_well (one edit,
+       tests/faults/node_load_edit.patch), caught by node_cnw and node_well_area;
+       tests/test_node_wiring.py

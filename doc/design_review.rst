@@ -3,7 +3,8 @@ Design review
 
 Findings from the review of the plan, from a second pass over the plan, from the review of the
 first cut, from the review of the corner-tracking node (decision D2), from the review of the drawn
-and extracted design (E1 to E7) and from the review of the plan beyond the specification (P1 to P5).
+and extracted design (E1 to E7), from the review of the plan beyond the specification (P1 to P5)
+and from the review of the drawn line node (L1 to L4).
 A finding is serious when a binding row could pass wrongly, or could not be measured, without its
 fix. Open items stay on signoff/pending. E2, E7, P1, P3 and P4 belong to the port side and the gain
 control, which are not built yet: their rows say so.
@@ -230,6 +231,20 @@ control, which are not built yet: their rows say so.
      - CI quotes each configuration's CPU time and each bench's run time; studies stay make targets;
        the attenuator's loss budget with the gain control
      - CI's printout and the README; row il_avg at slow
+   * - L1
+     - the line node was centred on the varactor card's two fixed strays repeated once a finger: m =
+       216 on each varactor put 32.4 fF from N and 64.8 fF from W to VSS in every full node that the
+       card means once a device; with them counted once the section read 21.02 deg and phase_rms at
+       tt 7.13 deg
+     - serious
+     - the benches simulate each varactor as one device of vm fingers, written by make node-netlist
+       from the layout-to-schematic netlist (which keeps m, the only count that compare takes) and
+       tested device by device; short 1 um fingers kept (Q 143 against 14 for fifteen 14.4 um fingers
+       with the repeated strays under 1 %); the node re-centred with 270 fingers a varactor and a
+       3.4 um MIM; mismatch now scales with the fingers as the card means
+     - row section_node_strays (the simulated node against the once-counted reading, at every
+       corner) and its fault line_node_strays_repeated; tests/test_line_node_netlist.py; make strays
+       (the phase rows with the strays repeated, in the datasheet)
    * - L2
      - the line node's written load drifts from the tile and nothing fails: +10 fF on Cnw and -100 um2
        on the junction's area in trombone_node_load passed every row of signoff/line_node.toml, whose

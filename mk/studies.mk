@@ -3,7 +3,7 @@
 
 comma := ,
 
-.PHONY: inductor-q allowance rating
+.PHONY: inductor-q allowance rating strays supply
 
 # SPARAMS AT A STUDY'S CORNERS
 # $(1) configuration, $(2) run folder, $(3) corners (comma list), $(4) figures (comma list), $(5) title.
@@ -53,3 +53,44 @@ rating: $(STAMP) extracted
 	  echo "input: available power at which the most negative varactor gate-to-well voltage reaches -2.071 V"; \
 	  echo; cat $(RATING_OUT)/table.txt; echo; cat $(RATING_OUT)/time.txt; } > $(RATING_OUT)/summary.txt
 	cat $(RATING_OUT)/summary.txt
+
+# STRAYS REPEATED
+# The phase rows with each line node simulated from its layout-to-schematic netlist, whose m repeats
+# every varactor card's two fixed strays once a finger (design review L1): a sensitivity, not a
+# design. The benches take the node's netlist from signoff/okaphase.toml, so the study runs in a copy
+# of the project whose configuration names spice/line_node*.spice instead.
+STRAYS_OUT := build/strays_repeated
+strays: $(STAMP) extracted
+	rm -rf $(STRAYS_OUT)
+	mkdir -p $(STRAYS_OUT)/project/build
+	git ls-files -z | xargs -0 cp --parents -t $(STRAYS_OUT)/project
+	cp -r build/extracted build/line_node $(STRAYS_OUT)/project/build/
+	sed -i 's#^schematic = "build/line_node/\(line_node\(_half\)\?\)\.spice"#schematic = "spice/\1.spice"#' \
+	  $(STRAYS_OUT)/project/signoff/okaphase.toml
+	test $$(grep -c '^schematic = "spice/line_node\(_half\)\?\.spice"' $(STRAYS_OUT)/project/signoff/okaphase.toml) -eq 2 \
+	  || { echo "strays: the copy's configuration does not name both layout-to-schematic netlists" >&2; exit 1; }
+	cd $(STRAYS_OUT)/project && /usr/bin/time -q -f "CPU time %U s user, %S s system, %e s elapsed, 3 runs at once" \
+	  -o ../time.txt $(SIGNOFF) sim signoff/okaphase.toml sparams --corner tt,slow,fast --samples 0 -j 3 \
+	  --out ../run > ../run.log 2>&1; s=$$?; test $$s -le 1 || { tail -20 ../run.log; exit 1; }
+	{ echo "line nodes from spice/line_node*.spice (m: the card's strays once a finger), the node as centred for vm"; \
+	  echo "sparams bench in a copy of the project, extracted switch array; runs in $(STRAYS_OUT)/run/spec/sparams"; echo; \
+	  python3 scripts/sweep_table.py $(STRAYS_OUT)/run sparams tt,slow,fast phase_rms_deg,phase_ramp_pct,gain_rms_db,s11_db,s22_db \
+	  && echo && cat $(STRAYS_OUT)/time.txt; } > $(STRAYS_OUT)/summary.txt || { cat $(STRAYS_OUT)/summary.txt; exit 1; }
+	cat $(STRAYS_OUT)/summary.txt
+
+# PHASE AGAINST SUPPLY
+# Every state's insertion phase at tt, 27 C, at 1.62, 1.8 and 1.98 V: the supply moves the varactors'
+# well bias, 0.65 VDD (design review L3).
+SUPPLY_OUT := build/supply
+supply: $(STAMP) extracted
+	rm -rf $(SUPPLY_OUT)
+	mkdir -p $(SUPPLY_OUT)
+	/usr/bin/time -q -f "CPU time %U s user, %S s system, %e s elapsed, 3 runs at once" -o $(SUPPLY_OUT)/time.txt \
+	  $(SIGNOFF) sim studies/supply.toml sparams --corner tt,tt_1v62,tt_1v98 --samples 0 -j 3 \
+	  --out $(SUPPLY_OUT)/run > $(SUPPLY_OUT)/run.log 2>&1; s=$$?; test $$s -le 1 || { tail -20 $(SUPPLY_OUT)/run.log; exit 1; }
+	{ echo "sparams bench, studies/supply.toml, tt and 27 C, extracted switch array; runs in $(SUPPLY_OUT)/run/spec/sparams"; \
+	  echo "insertion phase -arg S21 of each state, worst over 2.40 to 2.50 GHz"; echo; \
+	  python3 scripts/supply_table.py $(SUPPLY_OUT)/run tt:tt_1v62 tt_1v98:tt tt_1v98:tt_1v62 && echo && \
+	  python3 scripts/sweep_table.py $(SUPPLY_OUT)/run sparams tt_1v62,tt,tt_1v98 phase_rms_deg,phase_ramp_pct,gain_rms_db,s11_db,s22_db \
+	  && echo && cat $(SUPPLY_OUT)/time.txt; } > $(SUPPLY_OUT)/summary.txt || { cat $(SUPPLY_OUT)/summary.txt; exit 1; }
+	cat $(SUPPLY_OUT)/summary.txt

@@ -239,10 +239,11 @@ def write_schematic_array(path):
 
 
 # 32-STATE LADDERS
-def write_ladder(folder, header, netlist, trombone, extra=(), osdi=None, sweep=None):
+def write_ladder(folder, header, netlist, trombone, extra=(), osdi=None, band=None):
     folder.mkdir(exist_ok=True)
     lines = LADDER_DECK.read_text().splitlines()
-    includes = sweeps = 0
+    includes = 0
+    given = []
     out = [lines[0]]
     if osdi:
         out += [".control", f"pre_osdi {osdi}", ".endc"]
@@ -255,13 +256,16 @@ def write_ladder(folder, header, netlist, trombone, extra=(), osdi=None, sweep=N
                 line, includes = f".include {trombone}", includes + 1
             elif not target.startswith("/"):
                 line = f".include {ROOT / target}"
-        if sweep and re.match(r"(?i)\s*ac\s+lin\s", line):
-            line, sweeps = re.sub(r"(?i)ac\s+lin\s.*", f"ac {sweep}", line), sweeps + 1
+        match = re.match(r"(?i)\.param\s+(\w+)\s*=", line)
+        if band and match and match[1].lower() in band:
+            line = f".param {match[1].lower()} = {band[match[1].lower()]}"
+            given.append(match[1].lower())
         out.append(line)
     if includes != 1:
         raise ModelError(f"{LADDER_DECK}: {includes} includes of spice/trombone.spice, 1 expected")
-    if sweep and sweeps != 2:
-        raise ModelError(f"{LADDER_DECK}: {sweeps} ac lines, 2 expected (one for each driven port)")
+    if band and sorted(given) != sorted(band):
+        raise ModelError(f"{LADDER_DECK}: sets {', '.join(given) or 'none'} of the band parameters "
+                         f"{', '.join(band)}, each once expected")
     deck = folder / "sparams.sp"
     deck.write_text("\n".join(out) + "\n")
     (folder / "sparams.raw").unlink(missing_ok=True)

@@ -15,7 +15,7 @@ from okameas.model import FitError  # noqa: E402
 from okameas.rawfile import RawFileError  # noqa: E402
 from okameas.sparams import figures, phase_stats, stack_networks  # noqa: E402
 
-SWEEP = "lin 181 2.0e9 2.9e9"
+SWEEP = {"sparams_start_hz": 2.0e9, "sparams_stop_hz": 2.9e9, "sparams_points": 181}
 PHASE_LIMIT = 6.0        # deg, the specification's rms phase error
 RETURN_LIMIT = -10.0     # dB, the specification's S11 and S22
 
@@ -82,7 +82,7 @@ def main():
 
     osdi, fit, model_array, model_trombone = build_model(run_dir, header, netlist, vdd)
     deck = write_ladder(run_dir / "model", header, netlist, model_trombone, extra=[model_array], osdi=osdi,
-                        sweep=SWEEP)
+                        band=SWEEP)
     networks = ladder_run(deck).networks
     band = figures(networks)
     table = per_frequency(networks)

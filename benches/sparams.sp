@@ -16,18 +16,29 @@ Vw2 w2 0 dc 0
 Vw3 w3 0 dc 0
 Vw4 w4 0 dc 0
 * PORTS
-Vs1 src1 0 dc 0 ac 1
-R1 src1 prt1 50
-Vs2 src2 0 dc 0 ac 0
-R2 src2 prt2 50
+* Each port source holds its 50 ohm (z0), so that one sp analysis drives both ports from one
+* operating point.
+Vp1 prt1 0 dc 0 ac 1 portnum 1 z0 50
+Vp2 prt2 0 dc 0 ac 1 portnum 2 z0 50
 Xdut prt1 prt2 w0 w1 w2 w3 w4 stb rst vdd 0 okaphase
 
+* BAND
+* A study's corner can set these again (studies/s2p.toml); signoff writes its values last.
+.param sparams_start_hz = 2.40e9
+.param sparams_stop_hz = 2.50e9
+.param sparams_points = 11
+
 .csparam vddv = {vdd}
+.csparam band_start = {sparams_start_hz}
+.csparam band_stop = {sparams_stop_hz}
+.csparam band_points = {sparams_points}
 
 * The varactors' charge expression overflows cosh when an operating-point iterate runs away, and an
 * ngspice error voids the run: gmin steps of 1.3 from the nodesets keep the iterates in range.
 .option noopiter gminfactor=1.3
 .include benches/well_nodeset.spice
+* The sp analysis keeps its operating point as a plot of its own, where the gate levels are read.
+.option keepopinfo
 
 .control
 set filetype=ascii
@@ -51,8 +62,14 @@ foreach wd 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 2
   alter vw3 dc = $&v3
   alter vw4 dc = $&v4
 
+  * S-PARAMETERS
+  sp lin $&band_points $&band_start $&band_stop
+  let word = $wd + 0*real(frequency)
+  write sparams.raw frequency word s_1_1 s_2_1 s_1_2 s_2_2
+
   * GATE LEVELS
-  op
+  * The plot before the sp plot is its operating point ("AC Operating Point"): the post checks the name.
+  setplot previous
   let word = $wd
   let vdd = v(vdd)
   foreach i 0 1 2 3 4 5 6 7 8 9 10 11 12 13
@@ -64,30 +81,6 @@ foreach wd 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 2
   let f22_byp = v(xdut.f22_byp)
   let f22_cap = v(xdut.f22_cap)
   write sparams.raw word vdd sw1_0 sw1_1 sw1_2 sw1_3 sw1_4 sw1_5 sw1_6 sw1_7 sw1_8 sw1_9 sw1_10 sw1_11 sw1_12 sw1_13 sw2_0 sw2_1 sw2_2 sw2_3 sw2_4 sw2_5 sw2_6 sw2_7 sw2_8 sw2_9 sw2_10 sw2_11 sw2_12 sw2_13 f11_byp f11_cap f22_byp f22_cap
-
-  * PORT 1 DRIVEN
-  alter vs1 ac = 1
-  alter vs2 ac = 0
-  ac lin 11 2.40e9 2.50e9
-  let word = $wd + 0*real(frequency)
-  let drive = 1 + 0*real(frequency)
-  let s1 = v(src1)
-  let p1 = v(prt1)
-  let s2 = v(src2)
-  let p2 = v(prt2)
-  write sparams.raw frequency word drive s1 p1 s2 p2
-
-  * PORT 2 DRIVEN
-  alter vs1 ac = 0
-  alter vs2 ac = 1
-  ac lin 11 2.40e9 2.50e9
-  let word = $wd + 0*real(frequency)
-  let drive = 2 + 0*real(frequency)
-  let s1 = v(src1)
-  let p1 = v(prt1)
-  let s2 = v(src2)
-  let p2 = v(prt2)
-  write sparams.raw frequency word drive s1 p1 s2 p2
   destroy all
 end
 echo "sparams: 32 states written to sparams.raw"

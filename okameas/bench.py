@@ -8,9 +8,14 @@ from .gates import GATE_NAMES, J_DEFAULT, check_gates
 from .rawfile import Plot, read_raw
 from .sparams import BAND, N_STATES, band_select, two_port
 
-__all__ = ["BenchError", "Run", "load_run", "PORT_NODES"]
+__all__ = ["BenchError", "Run", "load_run", "SP_PLOT", "OP_PLOT", "S_NAMES"]
 
-PORT_NODES = ("s1", "p1", "s2", "p2")
+# RAW-FILE CONTRACT
+# Each state writes two plots, in any order: the sp analysis and the operating point it kept
+# (.option keepopinfo). Both carry the state as the vector word.
+SP_PLOT = "SP Analysis"                  # frequency, word, s_1_1, s_2_1, s_1_2, s_2_2
+OP_PLOT = "AC Operating Point"           # word, vdd and every gate of GATE_NAMES, one point
+S_NAMES = ("s_1_1", "s_2_1", "s_1_2", "s_2_2")
 
 
 class BenchError(ValueError):
@@ -19,97 +24,102 @@ class BenchError(ValueError):
 
 @dataclass
 class Run:
-    freq_hz: np.ndarray                      # the shared AC grid, as written
+    freq_hz: np.ndarray                      # the shared sp grid, as written
     networks: list                           # skrf.Network per state, index = state
     vdd: dict[int, float]
     gates: dict[int, dict[str, float]]
     gate_failures: list[str] = field(default_factory=list)
 
 
+def _where(plot: Plot) -> str:
+    return f"plot {plot.index} ({plot.name!r}, line {plot.line})"
+
+
 def _const(plot: Plot, name: str, what: str) -> float:
     key = plot.find(name)
     if key is None:
-        raise BenchError(f"plot {plot.index} ({plot.name!r}, line {plot.line}): no vector {name!r}")
+        raise BenchError(f"{_where(plot)}: no vector {name!r}")
     v = np.asarray(plot.vectors[key])
     if v.size == 0:
-        raise BenchError(f"plot {plot.index}: vector {name!r} is empty")
+        raise BenchError(f"{_where(plot)}: vector {name!r} is empty")
     if np.iscomplexobj(v):
         if np.any(v.imag != 0):
-            raise BenchError(f"plot {plot.index}: {what} {name!r} has an imaginary part")
+            raise BenchError(f"{_where(plot)}: {what} {name!r} has an imaginary part")
         v = v.real
     if not np.all(np.isfinite(v)) or np.any(v != v[0]):
-        raise BenchError(f"plot {plot.index} ({plot.name!r}, line {plot.line}): {what} {name!r} "
-                         f"is not one finite constant: {v[:4]}")
+        raise BenchError(f"{_where(plot)}: {what} {name!r} is not one finite constant: {v[:4]}")
     return float(v[0])
 
 
 def _int_const(plot: Plot, name: str, lo: int, hi: int) -> int:
     x = _const(plot, name, "vector")
     if x != round(x) or not lo <= x <= hi:
-        raise BenchError(f"plot {plot.index} ({plot.name!r}, line {plot.line}): {name} = {x}, "
-                         f"expected an integer {lo}..{hi}")
+        raise BenchError(f"{_where(plot)}: {name} = {x}, expected an integer {lo}..{hi}")
     return int(round(x))
+
+
+def _sp_plot(p: Plot) -> None:
+    if p.variables[0][0].lower() != "frequency" or not p.is_complex:
+        raise BenchError(f"{_where(p)}: an sp plot must be complex with frequency as its scale")
+    missing = [name for name in ("word",) + S_NAMES if p.find(name) is None]
+    if missing:
+        raise BenchError(f"{_where(p)}: no vector {', '.join(missing)}")
+
+
+def _op_plot(p: Plot) -> None:
+    if p.npoints != 1 or p.is_complex:
+        raise BenchError(f"{_where(p)}: an operating-point plot must be real with one point, "
+                         f"got {p.npoints} point(s)")
+    missing = [name for name in ("word", "vdd") if p.find(name) is None]
+    if missing:
+        raise BenchError(f"{_where(p)}: no vector {', '.join(missing)}")
 
 
 def load_run(path, j: int = J_DEFAULT, band=BAND, n_states: int = N_STATES) -> Run:
     plots = read_raw(path)
     ops: dict[int, Plot] = {}
-    acs: dict[tuple[int, int], Plot] = {}
+    sps: dict[int, Plot] = {}
     for p in plots:
-        has_freq = p.variables[0][0].lower() == "frequency"
-        if has_freq:
-            if p.find("drive") is None or p.find("word") is None:
-                raise BenchError(f"plot {p.index} ({p.name!r}, line {p.line}): an AC plot needs "
-                                 f"vectors word and drive")
-            w = _int_const(p, "word", 0, n_states - 1)
-            d = _int_const(p, "drive", 1, 2)
-            if (w, d) in acs:
-                raise BenchError(f"plot {p.index} (line {p.line}): a second AC plot for state {w}, "
-                                 f"drive {d} (first: plot {acs[(w, d)].index})")
-            acs[(w, d)] = p
-        elif p.find("word") is not None and p.find("vdd") is not None:
-            if p.npoints != 1:
-                raise BenchError(f"plot {p.index} ({p.name!r}, line {p.line}): an operating-point "
-                                 f"plot has {p.npoints} points, 1 expected")
-            w = _int_const(p, "word", 0, n_states - 1)
-            if w in ops:
-                raise BenchError(f"plot {p.index} (line {p.line}): a second operating point for "
-                                 f"state {w} (first: plot {ops[w].index})")
-            ops[w] = p
+        if p.name == SP_PLOT:
+            _sp_plot(p)
+            table = sps
+        elif p.name == OP_PLOT:
+            _op_plot(p)
+            table = ops
         else:
-            raise BenchError(f"plot {p.index} ({p.name!r}, line {p.line}) is neither an operating "
-                             f"point (word, vdd, gates) nor an AC plot (frequency, word, drive)")
-    missing = []
-    for w in range(n_states):
-        for what, ok in (("operating point", w in ops), ("AC drive 1", (w, 1) in acs),
-                         ("AC drive 2", (w, 2) in acs)):
-            if not ok:
-                missing.append(f"state {w}: {what}")
+            raise BenchError(f"{_where(p)} is neither {SP_PLOT!r} (frequency, word, "
+                             f"{', '.join(S_NAMES)}) nor the operating point that the sp analysis "
+                             f"kept, {OP_PLOT!r} (word, vdd, gates)")
+        w = _int_const(p, "word", 0, n_states - 1)
+        if w in table:
+            raise BenchError(f"plot {p.index} (line {p.line}): a second {p.name!r} plot for state "
+                             f"{w} (first: plot {table[w].index})")
+        table[w] = p
+    missing = [f"state {w}: {name}" for w in range(n_states)
+               for name, table in ((OP_PLOT, ops), (SP_PLOT, sps)) if w not in table]
     if missing:
         raise BenchError(f"{path}: {len(missing)} plot(s) missing: " + "; ".join(missing))
 
-    # One frequency grid, covering the band.
-    first = acs[(0, 1)]
+    # SHARED FREQUENCY GRID
     grid = None
-    for (w, d), p in sorted(acs.items()):
+    for w, p in sorted(sps.items()):
         f = np.asarray(p.scale)
-        if np.iscomplexobj(f):
-            if np.any(f.imag != 0):
-                raise BenchError(f"plot {p.index}: frequency has an imaginary part")
-            f = f.real
+        if np.any(f.imag != 0):
+            raise BenchError(f"{_where(p)}: frequency has an imaginary part")
+        f = f.real.astype(float)
         if grid is None:
-            grid = f.astype(float)
+            grid = f
         elif f.shape != grid.shape or np.any(f != grid):
-            raise BenchError(f"plot {p.index} (state {w}, drive {d}, line {p.line}): frequency grid "
-                             f"differs from that of plot {first.index}")
+            raise BenchError(f"{_where(p)}, state {w}: frequency grid differs from that of plot "
+                             f"{sps[0].index}")
     if np.any(np.diff(grid) <= 0):
-        raise BenchError("the AC frequency grid is not strictly ascending")
+        raise BenchError("the sp frequency grid is not strictly ascending")
     try:
         band_select(grid, band)
     except ValueError as exc:
-        raise BenchError(f"AC plots: {exc}") from None
+        raise BenchError(f"sp plots: {exc}") from None
 
-    # Gate check on every state.
+    # GATE CHECK
     failures: list[str] = []
     vdds: dict[int, float] = {}
     gates: dict[int, dict[str, float]] = {}
@@ -120,30 +130,21 @@ def load_run(path, j: int = J_DEFAULT, band=BAND, n_states: int = N_STATES) -> R
         for g in GATE_NAMES:
             key = p.find(g)
             if key is not None:
-                values[g] = float(np.real(p.vectors[key][0]))
+                values[g] = float(p.vectors[key][0])
         vdds[w], gates[w] = vdd, values
         failures.extend(check_gates(w, values, vdd, j))
     if failures:
         # No figure may come from a run whose switches are not where the rule puts them.
         return Run(freq_hz=grid, networks=[], vdd=vdds, gates=gates, gate_failures=failures)
 
-    # Two-ports.
+    # TWO-PORTS
     nets = []
     for w in range(n_states):
-        runs = []
-        for d in (1, 2):
-            p = acs[(w, d)]
-            run = {}
-            for node in PORT_NODES:
-                if p.find(node) is None:
-                    raise BenchError(f"plot {p.index} (state {w}, drive {d}, line {p.line}): no "
-                                     f"node voltage {node!r}")
-                run[node] = np.asarray(p.get(node), dtype=complex)
-            runs.append(run)
+        p = sps[w]
         try:
-            net = two_port(grid, runs[0], runs[1])
+            net = two_port(grid, *(p.get(name) for name in S_NAMES))
         except ValueError as exc:
-            raise BenchError(f"state {w}: {exc}") from None
+            raise BenchError(f"state {w}, {_where(p)}: {exc}") from None
         net.name = f"state_{w:02d}"
         nets.append(net)
     return Run(freq_hz=grid, networks=nets, vdd=vdds, gates=gates, gate_failures=failures)

@@ -18,7 +18,7 @@ __all__ = [
 F0 = 2.45e9             # Hz, centre of the band; the step is defined here
 STEP_DEG = 11.25        # deg per state at F0
 BAND = (2.40e9, 2.50e9)  # Hz
-Z0 = 50.0               # ohm, reference impedance of the waves and of the Networks
+Z0 = 50.0               # ohm, the ports' reference impedance
 N_STATES = 32
 BAND_TOL = 1e-6         # relative: a grid point within this of a band edge counts as on it
 
@@ -40,9 +40,9 @@ def wrap_deg(x):
 
 
 def real_frequency(freq_hz, what: str, least: int = 1) -> np.ndarray:
-    """An .ac scale as a real 1-D array of at least `least` finite, positive frequencies.
+    """An AC or sp scale as a real 1-D array of at least `least` finite, positive frequencies.
 
-    ngspice writes the scale of an AC plot as complex numbers with no imaginary part."""
+    ngspice writes the scale of those plots as complex numbers with no imaginary part."""
     f = np.asarray(freq_hz)
     if np.iscomplexobj(f):
         if np.any(f.imag != 0):
@@ -58,51 +58,30 @@ def real_frequency(freq_hz, what: str, least: int = 1) -> np.ndarray:
 
 
 # --------------------------------------------------------------------------
-# two-port from the two .ac runs
+# two-port from the sp analysis
 # --------------------------------------------------------------------------
-def two_port(freq_hz, drive1: Mapping, drive2: Mapping, r_port: float = 50.0) -> skrf.Network:
-    """S-parameters (z0 = 50 ohm) from the node voltages of two .ac runs.
+S_ORDER = (("s11", 0, 0), ("s21", 1, 0), ("s12", 0, 1), ("s22", 1, 1))
 
-    drive1 and drive2 hold complex arrays under 's1', 'p1', 's2', 'p2': the voltage
-    at each port's source node (behind its series resistor r_port) and at the DUT
-    terminal, for the run with port 1 driven and the run with port 2 driven.
-    Port current into the DUT I_k = (s_k - p_k) / r_port; waves
-    a = (V + Z0 I) / (2 sqrt Z0), b = (V - Z0 I) / (2 sqrt Z0), V = p_k;
-    S = B A^-1 with the two runs as the columns of A and B.
+
+def two_port(freq_hz, s11, s21, s12, s22) -> skrf.Network:
+    """A 2-port Network (z0 = 50 ohm) from the four S-parameters of an sp analysis.
+
+    Each is a complex array over freq_hz. sij = b_i / a_j, as ngspice names it S_i_j, so s21 is the
+    transmission from port 1 to port 2 and lands in Network.s[:, 1, 0].
     """
     f = real_frequency(freq_hz, "two_port", least=1)
-    if not (np.isfinite(r_port) and r_port > 0):
-        raise ValueError(f"two_port: r_port must be positive, got {r_port}")
-    a = np.empty((f.size, 2, 2), complex)
-    b = np.empty((f.size, 2, 2), complex)
-    for col, (label, run) in enumerate((("drive1", drive1), ("drive2", drive2))):
-        for port in (1, 2):
-            s = _node(run, f"s{port}", label, f.size)
-            p = _node(run, f"p{port}", label, f.size)
-            i = (s - p) / r_port
-            a[:, port - 1, col] = (p + Z0 * i) / (2 * math.sqrt(Z0))
-            b[:, port - 1, col] = (p - Z0 * i) / (2 * math.sqrt(Z0))
-    cond = np.linalg.cond(a)
-    bad = ~np.isfinite(cond) | (cond > 1e12)
-    if np.any(bad):
-        k = int(np.argmax(bad))
-        raise ValueError(f"two_port: the two runs do not give independent incident waves at "
-                         f"{f[k] / 1e9:.4f} GHz (condition {cond[k]:.3g}); is each run driving "
-                         f"its own port?")
-    # S A = B  ->  A^T S^T = B^T
-    s_mat = np.swapaxes(np.linalg.solve(np.swapaxes(a, 1, 2), np.swapaxes(b, 1, 2)), 1, 2)
+    given = {"s11": s11, "s21": s21, "s12": s12, "s22": s22}
+    s_mat = np.empty((f.size, 2, 2), complex)
+    for name, row, col in S_ORDER:
+        v = np.asarray(given[name])
+        if v.shape != (f.size,):
+            raise ValueError(f"two_port: {name} has shape {v.shape}, expected ({f.size},)")
+        v = v.astype(complex)
+        if not np.all(np.isfinite(v)):
+            k = int(np.argmax(~np.isfinite(v)))
+            raise ValueError(f"two_port: {name} is not finite (NaN or inf) at {f[k] / 1e9:.4f} GHz")
+        s_mat[:, row, col] = v
     return skrf.Network(frequency=skrf.Frequency.from_f(f, unit="Hz"), s=s_mat, z0=Z0)
-
-
-def _node(run: Mapping, key: str, label: str, n: int) -> np.ndarray:
-    if key not in run:
-        raise ValueError(f"two_port: {label} has no node voltage {key!r}")
-    v = np.asarray(run[key], dtype=complex)
-    if v.shape != (n,):
-        raise ValueError(f"two_port: {label}[{key!r}] has shape {v.shape}, expected ({n},)")
-    if not np.all(np.isfinite(v)):
-        raise ValueError(f"two_port: {label}[{key!r}] is not finite (NaN or inf)")
-    return v
 
 
 # --------------------------------------------------------------------------

@@ -1,29 +1,17 @@
 from __future__ import annotations
 
 import argparse
-import math
 from pathlib import Path
 
 import numpy as np
 
+from .bench import OP_PLOT, S_NAMES, SP_PLOT
 from .gates import GATE_NAMES, J_DEFAULT, gate_rule
-from .sparams import F0, STEP_DEG, Z0
+from .sparams import F0, STEP_DEG
 
-__all__ = ["node_voltages", "plot_text", "sparams_raw_text", "write_sparams_raw", "shifter_s"]
+__all__ = ["plot_text", "state_plots", "sparams_raw_text", "write_sparams_raw", "shifter_s"]
 
 TITLE = "* okaphase sparams bench (synthetic)"
-
-
-def node_voltages(s: np.ndarray, drive: int) -> dict[str, np.ndarray]:
-    """{'s1','p1','s2','p2'} for S [f, 2, 2] with port `drive` (1 or 2) driven."""
-    s = np.asarray(s, dtype=complex)
-    a = np.zeros((s.shape[0], 2), complex)
-    a[:, drive - 1] = 1.0 / (2.0 * math.sqrt(Z0))
-    b = np.einsum("fij,fj->fi", s, a)
-    p = math.sqrt(Z0) * (a + b)
-    src = np.zeros((s.shape[0], 2), complex)
-    src[:, drive - 1] = 1.0
-    return {"s1": src[:, 0], "p1": p[:, 0], "s2": src[:, 1], "p2": p[:, 1]}
 
 
 def _fmt_real(x: float) -> str:
@@ -57,7 +45,7 @@ def plot_text(plotname: str, variables: list[tuple[str, str]], columns: list[np.
 
 def state_plots(word: int, freq: np.ndarray, s: np.ndarray, vdd: float = 1.8,
                 gates: dict[str, float] | None = None, j: int = J_DEFAULT) -> list[str]:
-    """The three plots of one state: operating point, AC drive 1, AC drive 2.
+    """The two plots of one state as the bench writes them: the sp analysis, then its operating point.
 
     gates overrides gate voltages (a name mapped to None leaves it out);
     by default every gate sits at the rail the rule gives."""
@@ -67,21 +55,20 @@ def state_plots(word: int, freq: np.ndarray, s: np.ndarray, vdd: float = 1.8,
             volts.pop(g, None)
         else:
             volts[g] = v
+    n = len(freq)
+    s = np.asarray(s, dtype=complex)
+    variables = [("frequency", "frequency"), ("word", "notype")]
+    variables += [(name, "s-param") for name in S_NAMES]
+    cols = [np.asarray(freq, float), np.full(n, float(word))]
+    cols += [s[:, 0, 0], s[:, 1, 0], s[:, 0, 1], s[:, 1, 1]]
+    out = [plot_text(SP_PLOT, variables, cols, True)]
     names = [g for g in GATE_NAMES if g in volts]
-    # ngspice puts the operating point's first vector ahead of those written.
-    variables = [("v(vdd)", "voltage"), ("word", "notype"), ("v(vdd)", "voltage")]
+    # ngspice puts the operating point's first node ahead of the vectors written.
+    variables = [("v(vsup)", "voltage"), ("word", "notype"), ("v(vdd)", "voltage")]
     variables += [(f"v({g})", "voltage") for g in names]
     cols = [np.array([vdd]), np.array([float(word)]), np.array([vdd])]
     cols += [np.array([volts[g]]) for g in names]
-    out = [plot_text("Operating Point", variables, cols, False)]
-    n = len(freq)
-    for drive in (1, 2):
-        nv = node_voltages(s, drive)
-        variables = [("frequency", "frequency"), ("word", "notype"), ("drive", "notype")]
-        variables += [(f"v({k})", "voltage") for k in ("s1", "p1", "s2", "p2")]
-        cols = [np.asarray(freq, float), np.full(n, float(word)), np.full(n, float(drive))]
-        cols += [nv[k] for k in ("s1", "p1", "s2", "p2")]
-        out.append(plot_text("AC Analysis", variables, cols, True))
+    out.append(plot_text(OP_PLOT, variables, cols, False))
     return out
 
 

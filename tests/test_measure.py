@@ -220,53 +220,31 @@ def test_figures_use_the_band_only():
         figures(networks(make_s21(E, freq=FREQ[:-1]), freq=FREQ[:-1]))
 
 
-# ---------------------------------------------------------------- two-port waves
-def _drives_of(s):
-    return synth.node_voltages(s, 1), synth.node_voltages(s, 2)
-
-
-def test_two_port_series_resistor_by_hand():
-    r = 30.0
-    f = np.array([2.4e9, 2.5e9])
-    # Port 1 driven: loop 50 + R + 50 ohm around a 1 V source.
-    i = 1.0 / (100.0 + r)
-    d1 = {"s1": np.ones(2), "p1": np.full(2, 1 - 50 * i), "s2": np.zeros(2), "p2": np.full(2, 50 * i)}
-    d2 = {"s1": np.zeros(2), "p1": np.full(2, 50 * i), "s2": np.ones(2), "p2": np.full(2, 1 - 50 * i)}
-    net = two_port(f, d1, d2)
+# ---------------------------------------------------------------- two-port from the sp vectors
+def test_two_port_places_each_parameter():
+    """Four different complex values, none the transpose of another: S21 is b2 / a1."""
+    f = np.array([2.40e9, 2.45e9, 2.50e9])
+    s11, s21, s12, s22 = (np.full(3, v) for v in (0.1 + 0.2j, -0.6 + 0.1j, 0.02 - 0.03j, -0.3j))
+    net = two_port(f, s11, s21, s12, s22)
     assert isinstance(net, skrf.Network) and np.allclose(net.z0, 50.0)
-    s11, s21 = r / (r + 100.0), 100.0 / (r + 100.0)
-    np.testing.assert_allclose(net.s, np.broadcast_to([[s11, s21], [s21, s11]], (2, 2, 2)),
-                               atol=1e-14)
+    np.testing.assert_array_equal(net.s[:, 1, 0], s21)
+    np.testing.assert_array_equal(net.s[:, 0, 1], s12)
+    np.testing.assert_array_equal(net.s[:, 0, 0], s11)
+    np.testing.assert_array_equal(net.s[:, 1, 1], s22)
+    np.testing.assert_array_equal(net.f, f)
 
 
-def test_two_port_matched_attenuator_by_hand():
-    """6.02 dB matched pi attenuator (shunt 150, series 37.5 ohm): S11 = 0, S21 = 0.5.
-    The input sees 50 ohm, so p1 = 0.5 V; the output is half of it."""
-    f = np.array([2.45e9])
-    d1 = {"s1": [1.0], "p1": [0.5], "s2": [0.0], "p2": [0.25]}
-    d2 = {"s1": [0.0], "p1": [0.25], "s2": [1.0], "p2": [0.5]}
-    np.testing.assert_allclose(two_port(f, d1, d2).s[0], [[0, 0.5], [0.5, 0]], atol=1e-15)
-    # The pi network itself, solved by nodal analysis, gives those voltages.
-    rsh, rse = 150.0, 37.5
-    y = np.array([[1 / 50 + 1 / rsh + 1 / rse, -1 / rse], [-1 / rse, 1 / 50 + 1 / rsh + 1 / rse]])
-    p1, p2 = np.linalg.solve(y, [1 / 50, 0])
-    assert (p1, p2) == (pytest.approx(0.5, abs=1e-15), pytest.approx(0.25, abs=1e-15))
-
-
-def test_two_port_round_trip_any_s():
-    s = RNG.normal(0, 0.4, (11, 2, 2)) + 1j * RNG.normal(0, 0.4, (11, 2, 2))   # not reciprocal
-    d1, d2 = _drives_of(s)
-    np.testing.assert_allclose(two_port(FREQ, d1, d2).s, s, atol=1e-13)
-
-
-def test_two_port_rejects_dependent_runs_and_nan():
-    s = np.tile(np.array([[0.1, 0.5], [0.5, 0.1]], complex), (11, 1, 1))
-    d1, d2 = _drives_of(s)
-    with pytest.raises(ValueError, match="independent"):
-        two_port(FREQ, d1, d1)
-    d2 = dict(d2, p2=np.where(np.arange(11) == 3, np.nan, d2["p2"]))
-    with pytest.raises(ValueError, match="drive2.*p2.*not finite"):
-        two_port(FREQ, d1, d2)
+def test_two_port_rejects_nan_and_wrong_length():
+    f = FREQ
+    good = [np.full(11, 0.1 + 0j), np.full(11, 0.5 + 0j), np.full(11, 0.5 + 0j), np.full(11, 0.1 + 0j)]
+    bad = [v.copy() for v in good]
+    bad[3][4] = np.nan
+    with pytest.raises(ValueError, match="s22 is not finite.*2.4400 GHz"):
+        two_port(f, *bad)
+    with pytest.raises(ValueError, match=r"s12 has shape \(10,\)"):
+        two_port(f, good[0], good[1], good[2][:10], good[3])
+    with pytest.raises(ValueError, match="frequencies must be finite and positive"):
+        two_port(-f, *good)
 
 
 # ---------------------------------------------------------------- gate check
@@ -400,7 +378,7 @@ def test_post_states_in_any_order(tmp_path, capsys):
 
 def _cuts(text):
     """A file cut mid-plot, mid-number and in a header."""
-    mid_plot = text.index(" 5\t", text.index("Plotname: AC Analysis", len(text) // 2))
+    mid_plot = text.index(" 5\t", text.index("Plotname: SP Analysis", len(text) // 2))
     number = text.index("e+09", len(text) // 3) - 6
     header = text.index("No. Points", len(text) // 2)
     return {"mid-plot": text[:mid_plot], "mid-number": text[:number], "header": text[:header]}
@@ -432,6 +410,33 @@ def test_post_duplicate_state(tmp_path, capsys):
     assert "second" in res.stderr and "state 7" in res.stderr
 
 
+def test_post_rejects_other_plots(tmp_path, good_text, capsys):
+    """The gate levels must come from the sp analysis' own operating point, and every plot must be
+    one of the two the bench writes."""
+    cases = {
+        "separate op": (good_text.replace("Plotname: AC Operating Point", "Plotname: Operating Point", 1),
+                        "neither"),
+        "two .ac runs": (good_text.replace("Plotname: SP Analysis", "Plotname: AC Analysis", 1), "neither"),
+        "no S12": (good_text.replace("\ts_1_2\ts-param", "\ts_1_9\ts-param", 1), "no vector s_1_2"),
+        "no vdd": (good_text.replace("\t2\tv(vdd)\tvoltage", "\t2\tv(vdx)\tvoltage", 1), "no vector vdd"),
+    }
+    for name, (text, message) in cases.items():
+        assert text != good_text, name
+        (tmp_path / "sparams.raw").write_text(text)
+        res = post_inproc(tmp_path, capsys)
+        assert res.returncode == 2 and figure_lines(res.stdout) == [], name
+        assert message in res.stderr, (name, res.stderr)
+
+
+def test_post_missing_operating_point(tmp_path, capsys):
+    plots = [synth.state_plots(w, FREQ, shifter()[w]) for w in range(32)]
+    plots[5] = plots[5][:1]
+    (tmp_path / "sparams.raw").write_text("".join(sum(plots, [])))
+    res = post_inproc(tmp_path, capsys)
+    assert res.returncode == 2 and figure_lines(res.stdout) == []
+    assert "1 plot(s) missing: state 5: AC Operating Point" in res.stderr
+
+
 def test_post_gate_swap_prints_no_figure(tmp_path, capsys):
     gates = {5: {"f11_byp": 1.8, "f11_cap": 0.0}, 22: {"sw1_6": 1.8}}
     (tmp_path / "sparams.raw").write_text(synth.sparams_raw_text(FREQ, shifter(), gates=gates))
@@ -455,14 +460,14 @@ def test_post_missing_gate(tmp_path, capsys):
 
 
 def test_post_nan(tmp_path, good_text, capsys):
-    i = good_text.index("v(p2)", len(good_text) // 2)
+    i = good_text.index("s_2_2", len(good_text) // 2)
     i = good_text.index(" 3\t", i)
     lines = good_text[i:].split("\n")
-    lines[6] = "\tnan,nan"                                 # p2 of that point
+    lines[5] = "\tnan,nan"                                 # S22 of that point
     (tmp_path / "sparams.raw").write_text(good_text[:i] + "\n".join(lines))
     res = run_post(tmp_path, capsys)
     assert res.returncode == 2 and figure_lines(res.stdout) == []
-    assert "not finite" in res.stderr
+    assert "s22 is not finite" in res.stderr
 
 
 def test_post_grid_must_cover_band_and_match(tmp_path, capsys):
@@ -489,26 +494,29 @@ def test_post_without_run_folder(tmp_path):
 ZL, TD0 = 60.0, 100e-12
 
 
-def ngspice_deck(n_points=11, filetype="ascii"):
-    """A sparams-like deck: a lossless 60-ohm line whose delay steps by 11.25 deg at F0,
-    ports through 50 ohm, gate voltages from sources at the rule's rails."""
+def ngspice_deck(n_points=11, filetype="ascii", network=None):
+    """A deck that writes the bench's layout: sp through two 50-ohm port sources, then the gate
+    levels from the operating point that sp kept, set by sources at the rule's rails. By default the
+    network is a lossless 60-ohm line whose delay steps by 11.25 deg at F0."""
     tau0 = STEP_DEG / 360.0 / F0
+    if network is None:
+        network = [f"T1 p1 0 p2 0 z0={ZL} td={TD0}"]
+        steps = [[f"alter T1 td = {TD0 + w * tau0:.15e}"] for w in range(32)]
+    else:
+        steps = [[] for _ in range(32)]
     lines = ["* okameas test: sparams layout written by ngspice",
-             "Vs1 s1 0 dc 0 ac 1", "Vs2 s2 0 dc 0 ac 0", "R1 s1 p1 50", "R2 s2 p2 50",
-             f"T1 p1 0 p2 0 z0={ZL} td={TD0}", "Vdd vdd 0 dc 1.8"]
+             "Vp1 p1 0 dc 0 ac 1 portnum 1 z0 50", "Vp2 p2 0 dc 0 ac 1 portnum 2 z0 50",
+             *network, "Vdd vdd 0 dc 1.8"]
     lines += [f"V{g} {g} 0 dc 0" for g in GATE_NAMES]
-    lines += [".control", "set num_threads=1", f"set filetype={filetype}", "set appendwrite"]
-    ac = f"ac lin {n_points} 2.4g 2.5g"
+    lines += [".option keepopinfo", ".control", "set num_threads=1", f"set filetype={filetype}",
+              "set appendwrite"]
     for w in range(32):
         lines += [f"alter V{g} dc = {1.8 if on else 0}" for g, on in gate_rule(w).items()]
-        lines += [f"alter T1 td = {TD0 + w * tau0:.15e}", "alter Vs1 ac = 1", "alter Vs2 ac = 0",
-                  "op", f"let word = {w}", "write sparams.raw word vdd " + " ".join(GATE_NAMES)]
-        for drive in (1, 2):
-            if drive == 2:
-                lines += ["alter Vs1 ac = 0", "alter Vs2 ac = 1"]
-            lines += [ac, f"let word = {w}*unitvec(length(frequency))",
-                      f"let drive = {drive}*unitvec(length(frequency))",
-                      "write sparams.raw frequency word drive s1 p1 s2 p2"]
+        lines += steps[w]
+        lines += [f"sp lin {n_points} 2.4g 2.5g", f"let word = {w}*unitvec(length(frequency))",
+                  "write sparams.raw frequency word s_1_1 s_2_1 s_1_2 s_2_2",
+                  "setplot previous", f"let word = {w}",
+                  "write sparams.raw word vdd " + " ".join(GATE_NAMES), "destroy all"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -521,10 +529,10 @@ def line_s(f, td, zl=ZL, z0=Z0):
     return np.moveaxis(np.array([[s11, s21], [s21, s11]]), -1, 0)
 
 
-def _run_ngspice(d, filetype):
+def _run_ngspice(d, filetype, network=None):
     exe = shutil.which("ngspice")
     assert exe, "ngspice is not on PATH"
-    (d / "sparams.cir").write_text(ngspice_deck(filetype=filetype))
+    (d / "sparams.cir").write_text(ngspice_deck(filetype=filetype, network=network))
     res = subprocess.run([exe, "-b", "sparams.cir"], cwd=d, capture_output=True, text=True,
                          timeout=120)
     assert res.returncode == 0, res.stdout[-2000:] + res.stderr[-2000:]
@@ -545,6 +553,21 @@ def test_ngspice_run_gives_the_line_s_parameters(ngspice_run):
     for w in (0, 13, 31):
         np.testing.assert_allclose(run.networks[w].s, line_s(run.freq_hz, TD0 + w * tau0),
                                    atol=1e-9)
+
+
+def test_ngspice_unilateral_two_port(tmp_path):
+    """Port 1 shunted by 100 ohm drives a 30 mS transconductance into port 2, shunted by 25 ohm:
+    S11 = 1/3, S22 = -1/3, S12 = 0 and S21 = -gm (25 || 50 ohm) (1 + S11) = -2/3. A swapped index,
+    a lost sign or a factor of 2 in the waves each shows here."""
+    network = ["R1 p1 0 100", "G1 p2 0 p1 0 0.03", "R2 p2 0 25"]
+    run = load_run(_run_ngspice(tmp_path, "ascii", network) / "sparams.raw")
+    assert run.gate_failures == []
+    for w in (0, 31):
+        s = run.networks[w].s
+        np.testing.assert_allclose(s[:, 0, 0], 1 / 3, atol=1e-9)
+        np.testing.assert_allclose(s[:, 1, 0], -2 / 3, atol=1e-9)
+        np.testing.assert_allclose(s[:, 0, 1], 0, atol=1e-9)
+        np.testing.assert_allclose(s[:, 1, 1], -1 / 3, atol=1e-9)
 
 
 def test_post_on_ngspice_run(ngspice_run):

@@ -23,7 +23,7 @@ Vp2 prt2 0 dc 0 ac 1 portnum 2 z0 50
 Xdut prt1 prt2 w0 w1 w2 w3 w4 stb rst vdd 0 okaphase
 
 * BAND
-* A study's corner can set these again (studies/s2p.toml); signoff writes its values last.
+* A study's corner can set these again (studies/s2p.toml), because signoff writes its values after the deck.
 .param sparams_start_hz = 2.40e9
 .param sparams_stop_hz = 2.50e9
 .param sparams_points = 11
@@ -68,7 +68,8 @@ foreach wd 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 2
   write sparams.raw frequency word s_1_1 s_2_1 s_1_2 s_2_2
 
   * GATE LEVELS
-  * The plot before the sp plot is its operating point ("AC Operating Point"): the post checks the name.
+  * The plot before the sp plot is the operating point that sp kept ("AC Operating Point"), and the
+  * post checks that name.
   setplot previous
   let word = $wd
   let vdd = v(vdd)

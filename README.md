@@ -156,7 +156,9 @@ The tests, the layouts and the extraction took the rest of the time. The run use
 CPU-minutes, so on 2 cores CI would take close to two hours, about its 120-minute limit. An earlier
 clean-clone run of 8b3b683, with other work on the machine, took 43 minutes and 265 CPU-minutes.
 Each whole-macro operating point takes gmin steps of 1.3 (doc/design-notes.md note 7), which made a
-sparams run about half as long again as with steps of 1.5.
+sparams run about half as long again as with steps of 1.5. Since that run the sparams bench, and the
+model bench's ladders with it, solve one operating point a state instead of three (note 13). A
+sparams run at tt then takes 83 s of ngspice instead of 234 s, with the same figures.
 
 Tools the project needs (the EDA tools and the kit come with the machine; the Python packages are
 installed by make from requirements.txt):

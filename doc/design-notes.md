@@ -350,3 +350,47 @@ The sparams runs at fast_hot_low and ss_cap_low used gmin steps of 2, the others
   nothing. It stays on signoff/pending as a tool item.
 - The node MIM is 2.7 um (full) and 2.0 um (half, the generator's minimum, 0.6 fF over half a plate:
   the half nodes are in every state's path, so this is a common phase only).
+
+## 13. The sparams bench solved each state's operating point three times
+
+- Seen: the sparams bench takes the largest part of CI's CPU time (106 runs of it in the
+  clean-clone run of 1a5f4f4, README). One run at tt took 191 s of ngspice, and its log held 96 operating points, each
+  with gmin steps of 1.3 (note 7).
+- Cause: each state ran `op` for the gate check, then two `ac` runs, port 1 driven and then port 2.
+  Every analysis solves its operating point from the start, so the same operating point was solved
+  three times a state.
+- Fix: ngspice's sp analysis. The port sources carry `portnum` and `z0 = 50`, which is the ports'
+  50 ohm, and one `sp lin 11 2.40e9 2.50e9` a state gives S_1_1, S_2_1, S_1_2 and S_2_2 from one
+  operating point. With `.option keepopinfo` the analysis keeps that operating point as a plot of its
+  own ("AC Operating Point"), and the gate check reads the same driver-side gate nodes there as it
+  read after `op`. The reader takes only that plot and the sp plot, so gate levels from a separate
+  `op` fail the run. The model bench's three ladders run the same deck.
+- Reading each driver's device parameters after sp (`@m...[vds]`) was tried on a small deck and not
+  taken. A parameter that ngspice does not keep after sp (a resistor's current) reads 0 with no
+  error, and so does a device name built from a loop variable. The gate check would take either for a
+  gate at VSS.
+- Figures: the deck before and after, `signoff sim signoff/okaphase.toml sparams --corner C
+  --samples 0`, the two runs of each corner side by side. Every figure and pick is the same, and the
+  gate levels are equal to the last bit.
+
+  | | tt | slow |
+  |---|---|---|
+  | phase_rms_deg | 0.780941 | 1.924976 |
+  | phase_rms_ref0_deg | 2.149858 | 5.486166 |
+  | gain_rms_db | 0.881657 | 0.908395 |
+  | il_avg_db | 4.596168 | 5.138762 |
+  | s11_db, s22_db | -12.100690, -12.041343 | -12.578195, -12.517964 |
+  | phase_ramp_pct | 0.220812 | 1.501135 |
+  | largest figure difference | 8e-15 | 2.1e-14 |
+  | largest S21 difference, 32 states and 11 frequencies | 2.2e-14 deg, 4.4e-15 dB | 2.3e-14 deg, 5.3e-15 dB |
+  | operating points in the log, before / after | 96 / 32 | 96 / 32 |
+  | ngspice run, before / after | 234 / 83 s | 200 / 84 s |
+  | signoff sim, CPU time before / after | 271 / 117 s | 245 / 128 s |
+
+- The model bench's figures at tt did not move: model_phase_rms 0.082287 deg and extraction_shift
+  0.100024 deg before and after, every ladder's figures equal to 1e-6 (the bench's script run one
+  ngspice at a time on the header and netlist that signoff gives it). Its cell characterisation keeps
+  its `op` and three `ac` runs a mode, which take 2 s. Moved to one 3-port sp a mode, it fitted SW1's
+  Coff 0.6 % higher and gave model_phase_rms 0.053 deg. The ports' 50 ohm leaves the cell's terminals
+  about 1e-17 V off 0 V, and at Vds = 0 the off switch's capacitance depends on which terminal BSIM4
+  takes as the source.

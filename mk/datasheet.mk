@@ -1,4 +1,4 @@
-S2P_RUN  ?= $(SPARAMS_RUN)
+CORNER   ?= tt
 S2P_DIR  ?= build/s2p
 STUB_OUT ?= build/stub
 P1DB_DEFAULT := build/signoff/okaphase.sim.p1db/spec/p1db/tt
@@ -9,14 +9,19 @@ STUB_CTRL := build/stub
 
 .PHONY: s2p stub p1db-plot
 
-# The product's runs at tt are made as make sparams makes them when their raw file is missing. A run
-# folder given on the command line is taken as it is.
-s2p: $(STAMP)
-	if [ "$(S2P_RUN)" = "$(SPARAMS_RUN)" ] && [ ! -f $(SPARAMS_RUN)/sparams.raw ]; then \
-	  $(MAKE) --no-print-directory extracted && \
-	  $(SIGNOFF) sim $(CONFIG) sparams --corner tt --samples 0 || exit 1; \
-	fi
-	python3 -m okameas.touchstone $(S2P_RUN) $(S2P_DIR)
+# TOUCHSTONE FILES
+# One file a state at a sign-off corner (CORNER = tt, slow or fast) over 2.0 to 3.0 GHz, from the sparams
+# bench at that corner of studies/s2p.toml. signoff exits 1 when a row is missed, which does not stop the
+# files; the raw file and the gate check decide.
+S2P_RUN_DIR = $(S2P_DIR)/$(CORNER)/run
+S2P_COMMAND = $(SIGNOFF) sim studies/s2p.toml sparams --corner $(CORNER)_wide --samples 0 --out $(S2P_RUN_DIR)
+
+s2p: $(STAMP) extracted
+	@case "$(CORNER)" in tt|slow|fast) ;; *) echo "make s2p: CORNER must be tt, slow or fast, not $(CORNER)" >&2; exit 1;; esac
+	rm -rf $(S2P_RUN_DIR)
+	mkdir -p $(S2P_DIR)/$(CORNER)
+	$(S2P_COMMAND) > $(S2P_DIR)/$(CORNER)/run.log 2>&1; s=$$?; test $$s -le 1 || { tail -20 $(S2P_DIR)/$(CORNER)/run.log; exit 1; }
+	python3 -m okameas.touchstone $(S2P_RUN_DIR)/spec/sparams/$(CORNER)_wide $(S2P_DIR)/$(CORNER) --command "$(S2P_COMMAND)"
 
 # Each sim's exit status goes to the summary and the sweep goes on: at J = 2 and 4 the S11 row is
 # expected to miss. The table is made from the raw files, so a run without one fails there.

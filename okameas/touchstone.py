@@ -20,58 +20,84 @@ class RunFolderError(ValueError):
     """The run folder does not say how the run was made."""
 
 
+# Line-node cells simulated as their schematics with their extracted wiring written beside them, by
+# the subcircuit that carries the wiring (spice/trombone.spice)
+WIRED_BY = {"line_node": "trombone_node_load", "line_node_half": "trombone_node_half_load"}
+
+
 @dataclass(frozen=True)
 class Provenance:
     bench: str
     corner: str
     conditions: str           # as signoff writes it, e.g. "tt, 1.8 V, 27 C"
     extracted: tuple[str, ...]
+    wired: tuple[str, ...]
     run_dir: str
+    command: str = ""
 
-    def comment_lines(self, word: int, j: int) -> list[str]:
-        netlist = (", ".join(self.extracted) + " extracted (C-only), the other blocks schematic"
-                   if self.extracted else "schematic (no block extracted)")
+    def netlist(self) -> str:
+        parts = []
+        if self.extracted:
+            its = "its" if len(self.extracted) == 1 else "their"
+            parts.append(f"{' and '.join(self.extracted)} as {its} C-only extraction")
+        if len(self.wired) == 1:
+            parts.append(f"{self.wired[0]} as its schematic with its extracted wiring beside it")
+        elif self.wired:
+            parts.append(f"{' and '.join(self.wired)} as their schematics with their extracted wiring "
+                         f"beside them")
+        parts.append("every other block as its schematic" if parts else "every block as its schematic")
+        return "; ".join(parts)
+
+    def comment_lines(self, word: int, j: int, freq_hz) -> list[str]:
         return [
             f" okaphase, state {word} (WORD = {word}), nominal phase {word * 11.25:.2f} deg at 2.45 GHz against state 0",
             " Generated file: do not edit. Made by okameas.touchstone (make s2p) from the raw file",
             f" of the {self.bench} bench, through okameas.bench.load_run and okameas.sparams.two_port.",
-            f" Corner: {self.corner} ({self.conditions}). Netlist: {netlist}.",
+            f" Corner: {self.corner} ({self.conditions}), {freq_hz[0] / 1e9:.3f} to {freq_hz[-1] / 1e9:.3f} GHz "
+            f"in {len(freq_hz)} points.",
+            f" Run: {self.command or 'not recorded'}",
             f" Run folder: {self.run_dir}",
+            f" Netlist: {self.netlist()}.",
             f" Gates checked against the configuration rule (J = {j}) in every state.",
             " Ports: 1 = RF1, 2 = RF2, both 50 ohm.",
         ]
 
 
-def provenance(run_dir) -> Provenance:
+def provenance(run_dir, command: str = "") -> Provenance:
     run_dir = Path(run_dir)
     deck, cells = run_dir / "run.sp", run_dir / "cells.spice"
     for path in (deck, cells):
         if not path.is_file():
             raise RunFolderError(f"{path} not found: not a run folder that signoff left")
-    first = deck.read_text(errors="replace").splitlines()[:1]
+    deck_text = deck.read_text(errors="replace")
+    first = deck_text.splitlines()[:1]
     match = re.match(r"\*\s*run at\s+(.+)$", first[0].strip()) if first else None
     if not match:
         raise RunFolderError(f"{deck}: first line is not signoff's '* run at CORNER, VDD, TEMP'")
     conditions = match.group(1).strip()
-    extracted = []
+    extracted, listed, heading = [], set(), True
     for line in cells.read_text(errors="replace").splitlines():
-        if not line.startswith("*"):
-            break
+        heading = heading and line.startswith("*")
         cell = re.match(r"\*\s*(\S+), extracted\b", line)
-        if cell:
+        if heading and cell:
             extracted.append(cell.group(1))
+        cell = re.match(r"\*\s*(\w+)\s*$", line)
+        if cell:
+            listed.add(cell.group(1))
+    wired = tuple(cell for cell, load in WIRED_BY.items()
+                  if cell in listed and re.search(rf"(?im)^\.subckt\s+{load}\s", deck_text))
     return Provenance(bench=run_dir.parent.name, corner=run_dir.name, conditions=conditions,
-                      extracted=tuple(extracted), run_dir=str(run_dir))
+                      extracted=tuple(extracted), wired=wired, run_dir=str(run_dir), command=command)
 
 
-def write_states(run_dir, out_dir, j: int = J_DEFAULT) -> list[Path]:
+def write_states(run_dir, out_dir, j: int = J_DEFAULT, command: str = "") -> list[Path]:
     run_dir, out_dir = Path(run_dir), Path(out_dir)
     if not run_dir.is_dir():
         raise RunFolderError(f"run folder {run_dir} not found")
     raw = run_dir / "sparams.raw"
     if not raw.is_file():
         raise RunFolderError(f"{raw} not found")
-    origin = provenance(run_dir)
+    origin = provenance(run_dir, command)
     run = load_run(raw, j)
     if run.gate_failures:
         raise GateError(f"{len(run.gate_failures)} gate(s) differ from the configuration rule, first: "
@@ -82,7 +108,7 @@ def write_states(run_dir, out_dir, j: int = J_DEFAULT) -> list[Path]:
     scratch = Path(tempfile.mkdtemp(prefix=".s2p_", dir=out_dir))
     try:
         for word, network in enumerate(run.networks):
-            network.comments = "\n".join(origin.comment_lines(word, j))
+            network.comments = "\n".join(origin.comment_lines(word, j, run.freq_hz))
             network.write_touchstone(filename=f"{PREFIX}{word:02d}", dir=str(scratch),
                                      skrf_comment=True, form="ri")
         written = []
@@ -100,9 +126,10 @@ def main(argv=None) -> int:
     ap.add_argument("run_dir")
     ap.add_argument("out_dir")
     ap.add_argument("--j", type=int, default=J_DEFAULT, help="stub length of the run's decoder")
+    ap.add_argument("--command", default="", help="the signoff command that made the run")
     args = ap.parse_args(argv)
     try:
-        written = write_states(args.run_dir, args.out_dir, args.j)
+        written = write_states(args.run_dir, args.out_dir, args.j, args.command)
     except (RunFolderError, RawFileError, BenchError, GateError, ValueError, OSError) as exc:
         print(f"okameas.touchstone: error: {exc}", file=sys.stderr)
         return 2

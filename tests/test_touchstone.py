@@ -9,7 +9,9 @@ from okameas.rawfile import RawFileError
 from okameas.touchstone import RunFolderError, main, write_states
 
 FREQ = np.linspace(2.40e9, 2.50e9, 11)
-CELLS_HEADER = "* The cells of bench sparams\n* switch_array, extracted by the project\n* switch_array\n"
+CELLS_HEADER = ("* The cells of bench sparams\n* switch_array, extracted by the project\n* switch_array\n"
+                "* lmatch\n* line_node_half\n* line_node\n")
+WIRING = ".subckt trombone_node_load N W VSS\nCnw N W 50.4f\n.ends trombone_node_load\n"
 
 
 def shifter():
@@ -23,7 +25,7 @@ def run_folder(root, text, corner="tt", j=3):
     folder = root / "spec" / "sparams" / corner
     folder.mkdir(parents=True)
     (folder / "sparams.raw").write_text(text)
-    (folder / "run.sp").write_text(f"* run at {corner}, 1.8 V, 27 C\n.include cells.spice\n")
+    (folder / "run.sp").write_text(f"* run at {corner}, 1.8 V, 27 C\n.include cells.spice\n{WIRING}")
     (folder / "cells.spice").write_text(CELLS_HEADER)
     return folder
 
@@ -54,12 +56,37 @@ def test_known_two_port_round_trip(tmp_path, good_text):
 
 def test_comment_lines_name_the_run(tmp_path, good_text):
     folder = run_folder(tmp_path / "run", good_text)
-    text = write_states(folder, tmp_path / "s2p")[7].read_text(encoding="latin-1")
+    command = "signoff sim studies/s2p.toml sparams --corner tt_wide --samples 0 --out x"
+    text = write_states(folder, tmp_path / "s2p", command=command)[7].read_text(encoding="latin-1")
     comments = "\n".join(line for line in text.splitlines() if line.startswith("!"))
-    for needed in ("Generated file", "sparams bench", "Corner: tt (tt, 1.8 V, 27 C)",
-                   "switch_array extracted", str(folder), "state 7", "78.75 deg"):
-        assert needed in comments
+    for needed in ("Generated file", "sparams bench", "Corner: tt (tt, 1.8 V, 27 C), 2.400 to 2.500 GHz in 11 points",
+                   f"Run: {command}", f"Run folder: {folder}", "state 7", "78.75 deg",
+                   "Netlist: switch_array as its C-only extraction; line_node as its schematic with its extracted "
+                   "wiring beside it; every other block as its schematic."):
+        assert needed in comments, needed
     assert "# hz s ri r 50" in text.lower()
+
+
+def test_wide_band_run(tmp_path):
+    """make s2p's runs cover 2.0 to 3.0 GHz; every point is written, and the band inside is checked."""
+    freq = np.linspace(2.0e9, 3.0e9, 101)
+    w = np.arange(32)
+    s = synth.shifter_s(freq, 1.5 * np.sin(w), -5.0 - 0.03 * w, s11=0.1)
+    folder = run_folder(tmp_path / "run", synth.sparams_raw_text(freq, s), corner="slow_wide")
+    written = write_states(folder, tmp_path / "s2p")
+    net = skrf.Network(str(written[9]))
+    np.testing.assert_allclose(net.f, freq, rtol=1e-12)
+    np.testing.assert_allclose(net.s, s[9], atol=1e-9)
+    assert "2.000 to 3.000 GHz in 101 points" in written[9].read_text(encoding="latin-1")
+
+
+def test_netlist_without_extraction_or_wiring(tmp_path, good_text):
+    folder = run_folder(tmp_path / "run", good_text)
+    (folder / "cells.spice").write_text("* The cells of bench sparams\n* switch_array\n* line_node\n")
+    (folder / "run.sp").write_text("* run at tt, 1.8 V, 27 C\n.include cells.spice\n")
+    text = write_states(folder, tmp_path / "s2p")[0].read_text(encoding="latin-1")
+    assert "! Netlist: every block as its schematic." in text
+    assert "! Run: not recorded" in text
 
 
 # ---------------------------------------------------------------- inputs that must fail

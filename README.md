@@ -123,7 +123,7 @@ signoff/pending. Other targets:
 | target | what it does |
 |---|---|
 | make signoff | the whole sign-off, then the pending list |
-| make s2p | one Touchstone file a state, build/s2p/okaphase_state_WW.s2p, from the sparams run at tt |
+| make s2p | one Touchstone file a state over 2.0 to 3.0 GHz, build/s2p/CORNER/okaphase_state_WW.s2p, at CORNER = tt (the default), slow or fast |
 | make p1db-plot | doc/img/p1db.png from the p1db bench at tt |
 | make stub | the sparams bench at tt for J = 2, 3 and 4 (doc/img/stub_s11.png) |
 | make model-sweep | the model ladder over 2.0 to 2.9 GHz, into build/model_sweep/ |

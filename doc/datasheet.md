@@ -407,11 +407,14 @@ The dash-dot lines mark the varactors' long-term bound.
 
 ## Touchstone files
 
-`make s2p` writes one file a state, build/s2p/okaphase_state_00.s2p to okaphase_state_31.s2p. They
-come from the sparams bench's run at tt (the folder that `make sparams` leaves, which `make s2p`
-runs first when its raw file is missing), through the same reader, gate check and 2-port builder as
-the bench's figures, and scikit-rf's Touchstone writer. Port 1 is RF1 and port 2 is RF2, 50 ohm,
-real and imaginary parts, 2.40 to 2.50 GHz in 10 MHz steps. Nothing outside the band was
-simulated. Each file's comment lines name the bench, the corner, the extracted block and the run
-folder. The files are generated and are not committed. Another run folder can be given as
-`make s2p S2P_RUN=FOLDER`.
+`make s2p` writes one file a state at a sign-off corner, build/s2p/CORNER/okaphase_state_00.s2p to
+okaphase_state_31.s2p, with CORNER tt (the default), slow or fast (`make s2p CORNER=slow`). Each set
+comes from a run of the sparams bench at that corner of studies/s2p.toml (tt_wide, slow_wide,
+fast_wide), which sets the bench's band to 2.0 to 3.0 GHz in 10 MHz steps, while the signed-off runs
+keep 2.40 to 2.50 GHz in 11 points. The band's points are on both grids, and the runs print the
+sign-off figures. The files go through the same reader, gate check and 2-port builder as the bench's
+figures, and scikit-rf's Touchstone writer. Port 1 is RF1 and port 2 is RF2, 50 ohm, real and
+imaginary parts. Each file's comment lines name the corner and its conditions, the band, the signoff
+command and run folder, and the netlist: the switch array as its C-only extraction, the line nodes
+as their schematics with their extracted wiring beside them, and every other block as its schematic.
+The files are generated and are not committed.

@@ -159,7 +159,7 @@ control, which are not built yet: their rows say so.
    * - V5
      - power-up time, the strobe's gate charge and the RF return were not stated
      - minor
-     - VDD decoupling (C5); the bias node's power-up time in the datasheet (about 36 us with the pairs)
+     - VDD decoupling (C5); the bias node's power-up time in the datasheet (about 42 us with the pairs)
      - settle bench with the supply impedance
    * - E1
      - nothing booked on a line node outside the drawn core: +20 fF a node gives 6.14 deg at slow
@@ -259,3 +259,24 @@ control, which are not built yet: their rows say so.
        for node_half (signoff/line_node.toml); faults node_load_wiring and node_load_well (one edit,
        tests/faults/node_load_edit.patch), caught by node_cnw and node_well_area;
        tests/test_node_wiring.py
+   * - L3
+     - the crossings carried one varactor a node (decision D2); with the pair, S22 at ss with the
+       passives low is -10.5 dB, the design's closest margin, at a corner that the sign-off does not
+       run; the supply's effect on each state's phase was not recorded
+     - minor
+     - the crossings rerun with the re-centred node and recorded (S22 -10.59 dB at ss with the passives
+       low, phase at most 1.60 deg); each state's phase against supply at tt recorded (at most
+       1.39 deg from 1.62 to 1.98 V, 0.23 deg rms less the change common to the states); the match
+       is re-centred with the port side drawn (E2)
+     - make crossings (design note 8) and make supply, both in the datasheet; rows s11 and s22 at
+       every corner
+   * - L4
+     - CI took 35 minutes idle and 43 with other work against an aim of 30: each sparams state solved
+       three operating points (op for the gate check, one ac for each driven port)
+     - minor
+     - ngspice's sp analysis drives both ports from one operating point, which it keeps as a plot
+       (.option keepopinfo) where the gate check reads every gate; figures equal to 1e-13 on all 32
+       states at tt and slow before the switch (design note 13); the model bench's ladders run the
+       same deck
+     - CI's printout of each configuration's CPU time and each bench's summed runs, in the README;
+       row sparams_gates and its fault swap_f11

@@ -33,12 +33,13 @@ allowance: $(STAMP) extracted
 	$(call sparams_sweep,studies/allowance.toml,build/allowance,$(ALLOWANCE_CORNERS),phase_rms_deg$(comma)phase_ramp_pct$(comma)gain_rms_db$(comma)s11_db$(comma)s22_db,the product books 20 fF a node; these corners book trombone_book fF instead)
 
 # INPUT-POWER RATING AT 1.98 V
-# Every state at tt, 27 C and 1.98 V, at +9 and +12 dBm: the input where the most negative gate-to-well
+# Every state at tt, 27 C and 1.98 V, at +12 and +14 dBm: the input where the most negative gate-to-well
 # voltage of either varactor of a pair reaches -2.071 V, linear in source amplitude. One state also
-# runs +10.5 dBm to check that line. State 23 was the lowest with the single varactors of decision D2.
+# runs +13 dBm to check that line. State 18 was the lowest at +9 and +12 dBm, which no longer bracket
+# the bound (design note 14).
 RATING_OUT := build/rating
 RATING_STATES := $(shell seq -s, 0 31)
-RATING_CHECK_STATE := 23
+RATING_CHECK_STATE := 18
 RATING_JOBS := 3
 
 rating: $(STAMP) extracted
@@ -65,6 +66,8 @@ strays: $(STAMP) extracted
 	mkdir -p $(STRAYS_OUT)/project/build
 	git ls-files -z | xargs -0 cp --parents -t $(STRAYS_OUT)/project
 	cp -r build/extracted build/line_node $(STRAYS_OUT)/project/build/
+	mkdir -p $(STRAYS_OUT)/project/build/layout
+	cp $(LAYOUT_GDS) $(STRAYS_OUT)/project/build/layout/
 	sed -i 's#^schematic = "build/line_node/\(line_node\(_half\)\?\)\.spice"#schematic = "spice/\1.spice"#' \
 	  $(STRAYS_OUT)/project/signoff/okaphase.toml
 	test $$(grep -c '^schematic = "spice/line_node\(_half\)\?\.spice"' $(STRAYS_OUT)/project/signoff/okaphase.toml) -eq 2 \
@@ -83,14 +86,8 @@ strays: $(STAMP) extracted
 # well bias, 0.65 VDD (design review L3).
 SUPPLY_OUT := build/supply
 supply: $(STAMP) extracted
-	rm -rf $(SUPPLY_OUT)
-	mkdir -p $(SUPPLY_OUT)
-	/usr/bin/time -q -f "CPU time %U s user, %S s system, %e s elapsed, 3 runs at once" -o $(SUPPLY_OUT)/time.txt \
-	  $(SIGNOFF) sim studies/supply.toml sparams --corner tt,tt_1v62,tt_1v98 --samples 0 -j 3 \
-	  --out $(SUPPLY_OUT)/run > $(SUPPLY_OUT)/run.log 2>&1; s=$$?; test $$s -le 1 || { tail -20 $(SUPPLY_OUT)/run.log; exit 1; }
-	{ echo "sparams bench, studies/supply.toml, tt and 27 C, extracted switch array; runs in $(SUPPLY_OUT)/run/spec/sparams"; \
-	  echo "insertion phase -arg S21 of each state, worst over 2.40 to 2.50 GHz"; echo; \
-	  python3 scripts/supply_table.py $(SUPPLY_OUT)/run tt:tt_1v62 tt_1v98:tt tt_1v98:tt_1v62 && echo && \
-	  python3 scripts/sweep_table.py $(SUPPLY_OUT)/run sparams tt_1v62,tt,tt_1v98 phase_rms_deg,phase_ramp_pct,gain_rms_db,s11_db,s22_db \
-	  && echo && cat $(SUPPLY_OUT)/time.txt; } > $(SUPPLY_OUT)/summary.txt || { cat $(SUPPLY_OUT)/summary.txt; exit 1; }
-	cat $(SUPPLY_OUT)/summary.txt
+	$(call sparams_sweep,studies/supply.toml,$(SUPPLY_OUT),tt_1v62$(comma)tt$(comma)tt_1v98,phase_rms_deg$(comma)phase_ramp_pct$(comma)gain_rms_db$(comma)s11_db$(comma)s22_db,tt and 27 C at 1.62$(comma) 1.8 and 1.98 V)
+	{ echo "insertion phase -arg S21 of each state, worst over 2.40 to 2.50 GHz"; echo; \
+	  python3 scripts/supply_table.py $(SUPPLY_OUT)/run tt:tt_1v62 tt_1v98:tt tt_1v98:tt_1v62; } > $(SUPPLY_OUT)/phase.txt \
+	  || { cat $(SUPPLY_OUT)/phase.txt; exit 1; }
+	cat $(SUPPLY_OUT)/phase.txt

@@ -54,9 +54,9 @@ alter vw3 dc = $&v3
 alter vw4 dc = $&v4
 
 if st eq stcheck
-  set levels = ( 9 10.5 12 )
+  set levels = ( 12 13 14 )
 else
-  set levels = ( 9 12 )
+  set levels = ( 12 14 )
 end
 let nlv = $#levels
 

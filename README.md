@@ -9,7 +9,9 @@ steps), after "A Low-Loss Passive D-Band Phase Shifter for Calibration-Free, Pre
 The whole 32-state circuit runs on transistors. The switch array (the core) and the line nodes are
 drawn in Magic from the kit's generators; every bench simulates the array's C-only extraction and the
 line nodes with their extracted wiring. Each line node carries a pair of kit varactors in
-anti-series beside its MIM, which tracks the capacitor corner. The datasheet is doc/datasheet.md.
+anti-series beside its MIM, which tracks the capacitor corner; the benches write each varactor with
+the card's own finger count (vm), so that its fixed strays count once a device. The datasheet is
+doc/datasheet.md.
 
 ## Block diagram
 
@@ -132,7 +134,9 @@ signoff/pending. Other targets:
 | make layout, make layout-png | the core's GDS under build/layout/, and its picture |
 | make section, make crossings | the section bench at the three corners; each block's shortest bench at the crossed corners |
 | make inductor-q, make allowance, make rating | the studies of the datasheet: gain at slow for Q = 10, 12, 14; the phase rows for 0 to 40 fF booked a node; the input-power rating over the 32 states at 1.98 V |
+| make supply, make strays | each state's phase against the supply at tt (1.62, 1.8 and 1.98 V); the phase rows with the varactor card's strays repeated once a finger, in a copy of the project |
 | make node-layout, make node-layout-png | the line-node tiles' GDS under build/layout/, and their picture |
+| make node-netlist | the line nodes as the benches simulate them, build/line_node/ (each varactor with vm), from spice/line_node*.spice |
 | make ctrl, make ctrl-check | the control logic's mapped netlists, and their check against a fresh run |
 
 A clean-clone run of `bash .ci/run` on 8 cores (commit 1a5f4f4) took 35 minutes (2094 s) and ended
@@ -185,8 +189,8 @@ installed by make from requirements.txt):
 | flow/ | the control logic's OpenROAD configuration, constraints and report script |
 | benches/ | plain ngspice decks (sparams, p1db, idle, settle, section, cell), their post scripts, and the command benches (model, flow, decoder, node_wiring) |
 | okameas/ | the measurement code: raw-file reader, 2-ports and phase and gain figures (scikit-rf), gate check, P1dB, settling, the model's fit, Touchstone files, plots, SPICE subcircuit and GDS readers for the line node's wiring check |
-| scripts/ | generators: the ctrl netlists, the results tables, the layout pictures, merge_fingers.py (the extraction that the benches simulate); run_times.py (each bench's run time from signoff's logs) and sweep_table.py (a study's table) |
-| studies/ | configurations outside CI: the crossed corners, the stub lengths, the model sweep, the inductors' Q, the booked allowance and the input-power rating |
+| scripts/ | generators: the ctrl netlists, the results tables, the layout pictures, merge_fingers.py (the extraction that the benches simulate), line_node_netlist.py (the line nodes that the benches simulate); run_times.py (each bench's run time from signoff's logs), sweep_table.py and supply_table.py (a study's tables) |
+| studies/ | configurations outside CI: the crossed corners, the stub lengths, the model sweep, the inductors' Q, the booked allowance, the input-power rating, the supply and the wide-band Touchstone runs |
 | tests/ | pytest tests; tests/cases/ holds the tests' own inputs; tests/faults/ the planted faults (patches applied to copies only) |
 | signoff/ | okaphase.toml (the configuration), switch_array.toml and line_node.toml (the drawn blocks alone, kind analog), okaphase.limits.toml (an equal copy of the locked limits), pending |
 | doc/ | datasheet.md, design_review.rst (review findings and what covers them), design-notes.md (design failures, causes and fixes), ctrl.md (the control logic) |

@@ -99,9 +99,9 @@ with the other blocks as schematics.
 
 | J | stub | worst S11 | worst S22 | rms phase error | average IL | rms gain error |
 |---|---|---|---|---|---|---|
-| 2 | 67.5 deg | -9.55 dB (state 20, 2.40 GHz) | -9.39 dB | 1.32 deg | 5.07 dB | 0.90 dB |
-| 3 | 90 deg | -12.10 dB (state 0, 2.50 GHz) | -12.04 dB | 0.78 deg | 4.60 dB | 0.88 dB |
-| 4 | 112.5 deg | -6.98 dB (state 0, 2.50 GHz) | -6.95 dB | 2.14 deg | 5.66 dB | 1.02 dB |
+| 2 | 67.5 deg | -9.56 dB (state 20, 2.40 GHz) | -9.40 dB | 1.28 deg | 5.08 dB | 0.91 dB |
+| 3 | 90 deg | -12.07 dB (state 0, 2.50 GHz) | -12.01 dB | 0.81 deg | 4.61 dB | 0.89 dB |
+| 4 | 112.5 deg | -6.97 dB (state 0, 2.50 GHz) | -6.94 dB | 2.17 deg | 5.68 dB | 1.03 dB |
 
 J = 2 and J = 4 both miss the -10 dB match, and J = 4 also misses the 1.0 dB gain error. J = 3 is
 best in every column. With ideal switches the plan's ladder analysis gave a worst S11 of -8.9,
@@ -128,28 +128,39 @@ In this kit every part of a line node moves with the capacitor corner. The MIM m
 much. Every section's delay stretches alike, which makes one ramp across the states. With MIM
 alone the 6 deg rms phase error cannot be met at slow or fast.
 
-Each line node is therefore a drawn tile (line_node, 36.46 x 39 um, one beside each array cell)
-with a 2.7 um MIM and a pair of kit varactors (sky130_fd_pr__cap_var_lvt, 216 fingers of 1 x 0.18
+Each line node is therefore a drawn tile (line_node, 36.46 x 40 um, one beside each array cell)
+with a 3.4 um MIM and a pair of kit varactors (sky130_fd_pr__cap_var_lvt, 270 fingers of 1 x 0.18
 um each) in anti-series in one n-well. The first varactor's gate sits on the line and the second's
 on VSS, and their common well W sits on vb = 0.65 VDD through 100 kohm, so both stay in depletion.
-Their capacitance follows the MOS corner and moves against the MIM (-9.1 % at slow and +9.6 % at
-fast in the kit's models). At RF each varactor carries about half the line's swing, which raises
+Their capacitance follows the MOS corner and moves against the MIM (one varactor of the product's
+fingers at its bias, 0.65 VDD: 296 fF at tt, -8.7 % at slow and +9.3 % at fast, Q 143 / 99 / 254 at
+2.45 GHz in the kit's models). At RF each varactor carries about half the line's swing, which raises
 the input at which the kit card's gate-to-well bound is reached by about 4 dB over a single
-varactor. W swings too, so the well's junction to the substrate (623 um2 drawn) is part of the
+varactor. W swings too, so the well's junction to the substrate (771 um2 drawn) is part of the
 branch and moves with the junction corner, against the varactors. The half nodes at A0 and B0 have
-half the pair and a 2 um MIM. The fine bits keep their MIMs.
+half the pair and half the MIM's area (2.4 um). The fine bits keep their MIMs.
+
+The kit's card holds two fixed strays of 0.15 fF (gate and well to the substrate) once a device,
+and scales only its gate capacitance with the finger count vm. The layout-to-schematic compare
+counts fingers only as m, which would repeat the strays once a finger (40.5 fF from the line and
+81 fF from W to VSS a full node, which no drawing has). So spice/line_node*.spice keep m for that
+compare, and the benches simulate the same devices with vm, written by `make node-netlist`. The
+section bench builds the node both ways and the row section_node_strays holds the simulated node to
+the vm reading (design note 14). Fewer, wider fingers would keep the repeated strays under 1 % of
+the node, but at a Q of about 14 instead of 143.
 
 ![the line-node tiles, full and half](img/line_node_layout.png)
 
-The gate bars over the common well put 50.4 fF between the line and W, and the line bus with its
-two inductor landings 10.4 fF to VSS (26.1 and 9.1 fF in the half node). signoff will not simulate
+The gate bars over the common well put 62.6 fF between the line and W, and the line bus with its
+two inductor landings 11.3 fF to VSS (32.3 and 10.2 fF in the half node). signoff will not simulate
 the tile's extraction once Magic's linear capacitor for the well's junction is replaced by the
 kit's diode (signoff/pending), so the benches simulate the tile's schematic with this wiring beside
 it. The node_wiring bench of signoff/line_node.toml reads both sides. Its rows hold the written
-wiring to the extraction's capacitors at the line within 1 % (0.28 % at most on the current tile),
+wiring to the extraction's capacitors at the line within 1 % (0.43 % at most on the current tile),
 and the junction's area and perimeter to the drawn n-well in the GDS within 0.1 %. The extraction's
-well resistor, drawn as four pieces, adds a little loss that the schematic lacks (tile Q 200
-against 227 at tt), below 0.001 dB a node.
+well resistor, drawn as four pieces with about 1 fF from each joint to VSS, adds a little loss that
+the schematic lacks, about 2 uS a node on the 216-finger tile (design note 12), below 0.001 dB a
+node.
 
 The specification names cap_mim_m3_1 for capacitors. Every line capacitor that is not a varactor
 is a MIM, and the varactors are added as the corner-tracking element that a MIM cannot supply. We
@@ -165,6 +176,19 @@ product (rms phase error, worst over the band):
 
 The tile's wiring has no corner in the kit's extraction, and it is nearly a fifth of the node.
 
+If the card's fixed strays were real once a finger, the node as centred would be 7.7 % slow
+(section bench, 24.24 deg a section). `make strays` runs the sparams bench with the line nodes
+simulated from spice/line_node*.spice, where m repeats the strays, in a copy of the project:
+
+| corner | rms phase error | delay ramp | rms gain error | worst S11 / S22 |
+|---|---|---|---|---|
+| tt | 8.70 deg | +8.13 % | 0.904 dB | -9.86 / -9.81 dB |
+| slow | 9.76 deg | +9.16 % | 0.931 dB | -10.36 / -10.33 dB |
+| fast | 8.00 deg | +7.39 % | 0.883 dB | -9.26 / -9.24 dB |
+
+These figures are a sensitivity, not a design: such a node would be re-centred, as it was before
+design note 14.
+
 ### Booked capacitance and the integrator's allowance
 
 The inductors are lumped models with no capacitance of their own, and the routes from the tile to
@@ -172,25 +196,25 @@ their terminals are not drawn. We book 20 fF on every line node for them (10 fF 
 50 um runs of 4 um metal5 to the two spiral terminals are about 10 fF, and we allow as much again
 for the spirals' own terminal capacitance that their model leaves out. The booked load scales with
 the MIM's area coefficient, so it moves with the cap corner as a plate would, and the node is
-centred with it (22.50 deg a section at tt, section bench). A spiral can carry more than this. The
+centred with it (22.51 deg a section at tt, section bench). A spiral can carry more than this. The
 table gives the phase rows with other amounts booked in its place, the node left as centred for
 20 fF (`make allowance`, studies/allowance.toml, sparams bench):
 
 | booked a full node | rms phase error tt / slow / fast | delay ramp tt / slow / fast | worst S11 or S22 |
 |---|---|---|---|
-| 0 fF | 3.00 / 2.23 / 3.70 deg | -2.71 / -1.71 / -3.43 % | -12.25 dB (fast) |
-| 10 fF | 1.52 / 1.19 / 2.35 deg | -1.23 / -0.09 / -2.22 % | -11.87 dB (fast) |
-| 20 fF, the product | 0.78 / 1.92 / 1.18 deg | +0.22 / +1.50 / -0.90 % | -11.49 dB (fast) |
-| 40 fF | 3.33 / 4.96 / 2.16 deg | +3.05 / +4.59 / +1.78 % | -10.76 dB (fast) |
+| 0 fF | 2.93 / 2.16 / 3.61 deg | -2.65 / -1.63 / -3.35 % | -12.21 dB (fast) |
+| 10 fF | 1.46 / 1.18 / 2.27 deg | -1.17 / -0.01 / -2.13 % | -11.83 dB (fast) |
+| 20 fF, the product | 0.81 / 1.99 / 1.12 deg | +0.28 / +1.58 / -0.81 % | -11.45 dB (fast) |
+| 40 fF | 3.40 / 5.03 / 2.24 deg | +3.11 / +4.66 / +1.86 % | -10.73 dB (fast) |
 
 The phase, gain and match rows hold from 0 to 40 fF a node (gain_rms 0.86 to 0.92 dB in the same
 runs). Beyond the booked 20 fF the phase
 error at slow grows by about 0.15 deg a fF, and the match at fast loses about 0.04 dB a fF, so an
 integrator can add about 20 fF a node to what is booked and keep 1 deg and 0.7 dB of margin.
 
-At power-up vb charges through the bias divider's 1.4 Mohm into about 26 pF: the 10 pF bias MIM,
+At power-up vb charges through the bias divider's 1.4 Mohm into about 30 pF: the 10 pF bias MIM,
 and each well with both its varactors (the line is at DC ground through the L-matches' shunt
-inductors) and its junction, about 0.6 pF a full node. This is a time constant of about 36 us by
+inductors) and its junction, about 0.74 pF a full node. This is a time constant of about 42 us by
 hand calculation (no bench simulates the power-up). Until vb has settled the varactors sit near
 0 V and the phase can be off by up to 6 % of the delay, so the integrator should allow about five
 time constants (0.2 ms) after VDD rises before relying on the phase.
@@ -295,10 +319,19 @@ From `signoff run signoff/okaphase.toml` (netlists: configured, schematic), figu
 
 The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 85 C, resistors and capacitors high) and fast
 (ff, 1.98 V, -40 C, resistors and capacitors low). The crossed corners that the specification's
-ranges allow were run once outside the sign-off (`make crossings`, doc/design-notes.md note 8), on
-the design before the line node was drawn (one varactor a node, decision D2). They held every RF
-row, with the phase at most 3.0 deg and the closest margin on S22 (-10.9 dB at ss, 1.62 V, 85 C with
-the passives low). They have not been run again with the drawn pairs.
+ranges allow were run once outside the sign-off with the product's line node (`make crossings`,
+doc/design-notes.md note 8):
+
+| corner | rms phase error | rms gain error | worst S11 / S22 | quiescent current |
+|---|---|---|---|---|
+| ss, 1.62 V, -40 C, passives high | 1.29 deg | 0.89 dB | -12.8 / -12.7 dB | 0.24 uA |
+| ff, 1.62 V, 85 C, passives low | 1.15 deg | 0.89 dB | -11.4 / -11.3 dB | 1.06 uA |
+| ss, 1.62 V, 85 C, passives low | 1.34 deg | 0.91 dB | -10.7 / -10.6 dB | 0.31 uA |
+| ff, 1.98 V, -40 C, passives high | 1.60 deg | 0.87 dB | -13.5 / -13.4 dB | 0.27 uA |
+
+Every RF row holds there. The closest margin of the design is S22 at ss with the passives low
+(-10.59 dB), where the line impedance and the L-matches move apart. The quiescent current at ff,
+1.62 V and 85 C is over the 1 uA that the specification holds at typical only (signoff/pending).
 
 ### The inductors' Q
 
@@ -310,13 +343,31 @@ spirals. `make inductor-q` runs the sparams bench at the slow corner with Q = 10
 
 | Q at 2.45 GHz | rms gain error | average insertion loss | rms phase error |
 |---|---|---|---|
-| 10 | 1.041 dB (over the 1.0 dB row) | 5.54 dB | 1.91 deg |
-| 12 | 0.908 dB | 5.14 dB | 1.92 deg |
-| 14 | 0.814 dB | 4.85 dB | 1.94 deg |
+| 10 | 1.048 dB (over the 1.0 dB row) | 5.56 dB | 1.97 deg |
+| 12 | 0.915 dB | 5.16 dB | 1.99 deg |
+| 14 | 0.821 dB | 4.87 dB | 2.01 deg |
 
-The gain row holds down to a Q of about 10.6 at 85 C, and the phase does not move. The slope of the
+The gain row holds down to a Q of about 10.7 at 85 C, and the phase does not move. The slope of the
 loss over the states is theta / (2 Q) a section whatever the line impedance, so no resizing of the
 line helps. The remedy is to equalise the loss with the gain control, which is later work.
+
+### Phase against supply
+
+The supply moves the pairs through their well bias (0.65 VDD): a higher supply biases the varactors
+further into depletion, so every state's delay falls a little. `make supply` runs the sparams bench
+at tt and 27 C at 1.62, 1.8 and 1.98 V (studies/supply.toml) and compares every state's insertion
+phase, worst over the band:
+
+| supply step | worst state | largest change | change common to the states | rms over the states | rms less the common change |
+|---|---|---|---|---|---|
+| 1.62 to 1.80 V | 28 | 0.77 deg (2.40 GHz) | -0.57 deg | 0.58 deg | 0.13 deg |
+| 1.80 to 1.98 V | 28 | 0.62 deg (2.50 GHz) | -0.45 deg | 0.46 deg | 0.11 deg |
+| 1.62 to 1.98 V | 28 | 1.39 deg (2.50 GHz) | -1.01 deg | 1.04 deg | 0.23 deg |
+
+A negative change is a phase lead. The rms phase error is 0.87, 0.81 and 0.77 deg at 1.62, 1.8 and
+1.98 V (ramp +0.39, +0.28 and +0.19 %), and the gain error and the match do not move by more than
+0.05 dB. Elements of an array that share one supply see the common change alike, so what steers the
+beam is the part that differs between states, at most 0.23 deg rms over the whole supply range.
 
 ## Measurement
 
@@ -352,8 +403,8 @@ The model has no loss in its off switches or junctions, so its rms gain error re
 low and its insertion loss 0.3 to 0.4 dB low. It serves the phase, not the loss. We use it for
 records too long for the sign-off: `make model-sweep` runs the model ladder at tt over 2.0 to
 2.9 GHz in 5 MHz steps (about 2 minutes, build/model_sweep/). Over that whole range the rms phase
-error stays below 6 deg (worst 2.40 deg), and S11 and S22 stay at or below -10 dB from 2.0 to
-2.68 GHz.
+error stays below 6 deg (worst 2.41 deg), and S11 and S22 stay at or below -10 dB from 2.0 to
+2.675 GHz.
 
 ## Absolute maximum ratings
 

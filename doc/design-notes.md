@@ -225,29 +225,28 @@ estimated wiring (no core drawn yet).
 Each block's shortest bench ran once, outside CI, at the corners that the specification's ranges
 allow beyond the sign-off's three (`make crossings`, studies/crossings.toml; the switch array is its
 extraction in every run). The phase figures are rms errors over the 32 states, worst over the band.
-The sparams runs at fast_hot_low and ss_cap_low used gmin steps of 2, the others steps of 1.5
-(note 7): only the operating point's path differs.
+The table is from the product as it now stands: the drawn pairs, each varactor simulated with vm and
+the node re-centred (note 14), and the sparams bench with one operating point a state (note 13).
 
 | corner | section delay | idle | phase_rms | gain_rms | S11 / S22 |
 |---|---|---|---|---|---|
-| slow_cold: ss, 1.62 V, -40 C, res and cap high | +1.8 % | 0.24 uA | 2.40 deg | 0.88 dB | -12.2 / -12.1 dB |
-| fast_hot_low: ff, 1.62 V, 85 C, res and cap low | -1.8 % | 1.06 uA | 1.68 deg | 0.86 dB | -11.8 / -11.7 dB |
-| ss_cap_low: ss, 1.62 V, 85 C, res and cap low | -2.3 % | 0.31 uA | 2.03 deg | 0.89 dB | -11.0 / -10.9 dB |
-| ff_cap_high: ff, 1.98 V, -40 C, res and cap high | +2.6 % | 0.27 uA | 3.01 deg | 0.86 dB | -12.7 / -12.7 dB |
+| slow_cold: ss, 1.62 V, -40 C, res and cap high | +0.31 % | 0.24 uA | 1.29 deg | 0.89 dB | -12.8 / -12.7 dB |
+| fast_hot_low: ff, 1.62 V, 85 C, res and cap low | -0.11 % | 1.06 uA | 1.15 deg | 0.89 dB | -11.4 / -11.3 dB |
+| ss_cap_low: ss, 1.62 V, 85 C, res and cap low | -0.69 % | 0.31 uA | 1.34 deg | 0.91 dB | -10.7 / -10.6 dB |
+| ff_cap_high: ff, 1.98 V, -40 C, res and cap high | +0.94 % | 0.27 uA | 1.60 deg | 0.87 dB | -13.5 / -13.4 dB |
 
-- Every binding row that the crossings reach holds, with the phase at most 3.0 deg. The closest
-  margin is S22 at ss_cap_low (-10.9 dB against -10 dB): with the passives low and the switches
-  slow, the line impedance and the L-match move apart.
+- Every binding row that the crossings reach holds, with the phase at most 1.6 deg. The closest
+  margin is S22 at ss_cap_low (-10.59 dB against -10 dB): with the passives low and the switches
+  slow, the line impedance and the L-match move apart. It is the closest margin of the design, at a
+  corner that the sign-off does not run; the match is re-centred with the port side drawn (design
+  review E2, L3).
 - The quiescent current at fast_hot_low is 1.06 uA, over the 1 uA that the specification holds at
   typical only. The bias divider draws 0.27 uA of it at 1.62 V; the rest is the leakage of the
   kit cells and the junctions at 85 C. It is listed on signoff/pending (crossing-idle-fast-hot).
-- slow_cold first stopped with cosh errors in the operating point (gmin steps of 2), the case that set
-  gmin steps of 1.5 in note 7; the row above is from the rerun.
-- The varactor's bound at the highest supply (design review V1, p1db at tt and 1.98 V): at 0 dBm the
-  most negative gate-to-well voltage is -1.56 V in state 0 and -1.63 V in state 31, inside the card's
-  long-term bound (-2.071 V). State 31 crosses that bound between +6 dBm (-1.98 V) and +9 dBm
-  (-2.23 V), near +7 dBm by the swing's amplitude, and state 0 between +9 and +12 dBm. P1dB at 1.98 V
-  is +11.4 dBm (state 31) and +15.0 dBm (state 0), again beyond the bound.
+- With one varactor a node (decision D2, the first run of this study) the phase reached 3.0 deg at
+  ff_cap_high and S22 -10.9 dB at ss_cap_low. slow_cold then first stopped with cosh errors in the
+  operating point (gmin steps of 2), the case that set smaller gmin steps in note 7.
+P1DB_LINE
 
 ## 9. The routed control logic drifted from the netlist that the benches simulate
 
@@ -339,23 +338,28 @@ The sparams runs at fast_hot_low and ss_cap_low used gmin steps of 2, the others
   VSS wiring written beside it in trombone_node_load and the kit's diode on W. The refusal stays on
   signoff/pending as a tool item (line-node-extraction).
 - The node_wiring bench (signoff/line_node.toml) holds that load to the drawing. Cnw and Cns are
-  compared with the extraction's capacitors from N to W and to VSS (50.40 against 50.44 fF and 10.40
-  against 10.37 fF, 26.10 against 26.15 and 9.10 against 9.08 fF in the half node), the capacitors
-  from N to VB and the well resistor's joints (0.015 and 0.018 fF) are bounded, and Xj's area and
-  perimeter are compared with the drawn n-well's merged polygons in the GDS. It replaced an ac run
-  that compared the extraction's capacitance at N with typed constants, which passed an edit of the
-  written wiring or a redrawn well (design review L2).
+  compared with the extraction's capacitors from N to W and to VSS, the capacitors from N to VB and
+  the well resistor's joints are bounded, and Xj's area and perimeter are compared with the drawn
+  n-well's merged polygons in the GDS. It replaced an ac run that compared the extraction's
+  capacitance at N with typed constants, which passed an edit of the written wiring or a redrawn well
+  (design review L2). On the re-centred tile of note 14 (`signoff run signoff/line_node.toml`):
+  62.60 against 62.59 fF and 11.30 against 11.30 fF, 32.30 against 32.28 fF and 10.20 against 10.24 fF
+  in the half node, 0.014 and 0.016 fF to the other nets, and the wells equal to 0.0001 %.
 - The extraction's well resistor, four pieces with 1 fF from each joint to VSS, gives the tile a Q of
   200 against 227 for the schematic with the written wiring (W on its junction, tt): about 2 uS more
   loss a node, below 0.001 dB a node.
 - Mismatch: the varactors are one device times m, so each shares one mismatch draw, which overstates
   their mismatch by the square root of the finger count. The mismatch row is therefore read high:
-  its worst sample of 50 at slow is 2.52 deg against 1.92 deg nominal (README's table).
+  its worst sample of 50 at slow is 2.52 deg against 1.92 deg nominal (README's table). Written
+  with vm (note 14) the pairs draw the mismatch of their whole finger count: the worst of the 50 is
+  2.04 deg against 1.99 deg nominal (`signoff sim signoff/okaphase.toml sparams --corner slow
+  --samples 50`).
 - Magic's full rules flag licon.16 ("All taps must be contacted") at every varactor gate. The kit's
   generator varactor drawn alone with its defaults gets the same flag; the kit's KLayout deck finds
   nothing. It stays on signoff/pending as a tool item.
-- The node MIM is 2.7 um (full) and 2.0 um (half, the generator's minimum, 0.6 fF over half a plate:
-  the half nodes are in every state's path, so this is a common phase only).
+- The node MIM was 2.7 um (full) and 2.0 um (half, the generator's minimum, 0.6 fF over half a plate:
+  the half nodes are in every state's path, so this is a common phase only). Note 14 re-centred the
+  node with 3.4 and 2.4 um.
 
 ## 13. The sparams bench solved each state's operating point three times
 
@@ -400,3 +404,49 @@ The sparams runs at fast_hot_low and ss_cap_low used gmin steps of 2, the others
   Coff 0.6 % higher and gave model_phase_rms 0.053 deg. The ports' 50 ohm leaves the cell's terminals
   about 1e-17 V off 0 V, and at Vds = 0 the off switch's capacitance depends on which terminal BSIM4
   takes as the source.
+
+## 14. The line node was centred on strays that the varactor card does not put there
+
+- Seen: the section bench read 22.50 deg a section at tt with the drawn pair, but 21.02 deg (-6.58 %)
+  once each varactor was written as one device of vm = 216 fingers in place of one device times
+  m = 216, and the sparams bench then gave 7.13 deg rms at tt (design review L1).
+- Cause: the kit's card for cap_var_lvt holds two fixed strays of 0.15 fF, gate to substrate and well
+  to substrate, once a device. Its vm scales the gate capacitance only, while m repeats every element
+  of the subcircuit. With m = 216 every full node carried 32.4 fF from N and 64.8 fF from W to VSS
+  that no drawing has: the gates see the well and not the substrate, and W's junction is already the
+  kit's diode at the drawn area. The node had been centred on these 45.5 fF (12.6 % of it). m stood in
+  the netlist because the layout-to-schematic compare counts only m.
+- Fix: spice/line_node*.spice stay as that compare needs them, with m. `make node-netlist`
+  (scripts/line_node_netlist.py) writes the same devices with vm for the benches, and signoff's
+  configuration names those files. The script fails on anything but w, l and m on a varactor, and
+  its test holds every device to the source (name, nodes, w, l, and vm equal to m).
+- The other route, fewer and wider fingers, was rejected on the node's Q. At about the same
+  capacitance a varactor of fifteen 14.4 um fingers (repeated strays under 1 % of the node) has a Q of
+  14 at 2.45 GHz against 143 for 216 fingers of 1 um (tt, -1.17 V, the card's poly resistance grows
+  with the finger's width). By hand that is about 0.06 dB more loss a node, which would take the gain
+  error past its 1 dB row.
+- Re-centring: 45.5 fF had to come back. Section bench at tt, slow and fast (`signoff sim
+  signoff/okaphase.toml section --corner C`), the node's delay against 22.5 deg:
+
+  | node | tt | slow | fast | tile Q tt / slow / fast |
+  |---|---|---|---|---|
+  | 216 fingers, 2.7 um MIM, strays repeated (before) | -0.02 % | +1.03 % | -0.93 % | 247 / - / - |
+  | 216 fingers, 2.7 um MIM, strays once | -6.58 % | | | 198 / - / - |
+  | 216 fingers, 5.45 um MIM | +0.13 % | +2.17 % | -1.75 % | 244 / 198 / 344 |
+  | 270 fingers, 3.4 um MIM, the product | +0.04 % | +1.10 % | -0.85 % | 201 / 157 / 297 |
+
+  The repeated strays had no corner, so a larger MIM in their place doubled the corner movement. More
+  fingers move against the MIM and keep it where it was, for a tile Q of about 200 instead of 245
+  (gain_rms at tt 0.888 against 0.882 dB). The full tile grew from 8 to 10 rows a varactor and 39.1 to
+  39.8 um deep; its wiring (62.6 fF N to W, 11.3 fF N to VSS) and n-well (771.2 um2) come from the new
+  drawing, held by the node_wiring rows.
+- Figures with the product's node, sparams bench at the three corners (`signoff sim
+  signoff/okaphase.toml sparams --corner tt,slow,fast`): phase_rms 0.81 / 1.99 / 1.12 deg, ramp
+  +0.28 / +1.58 / -0.81 %, gain_rms 0.888 / 0.915 / 0.868 dB, worst S11 -12.07 / -12.54 / -11.48 dB.
+  The figures of record are the sign-off run's (README).
+- Guard: the section bench builds the same node twice more from the generated forms, once with vm and
+  once with m, and the row section_node_strays holds the simulated node's delay to the vm reading
+  within 1 % of 22.5 deg at every corner. The planted fault line_node_strays_repeated points the
+  configuration back at the m netlist: on a copy the row read 7.71 % at tt (section 24.24 deg).
+- Mismatch: with vm the card scales its mismatch terms as 1/sqrt(vm), so the pairs now draw the
+  mismatch that 270 fingers have, where one device times m drew that of a single finger (note 12).

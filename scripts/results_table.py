@@ -19,6 +19,7 @@ NOTES = {
     "decoder_hold_word": "the project's own row",
     "decoder_reset": "the project's own row",
     "section_delay_stretch": "the project's own row: one section's delay (R1)",
+    "section_node_strays": "the project's own row: the simulated line node against the varactor strays counted once a device (L1)",
     "extraction_shift": "the project's own row: the extracted ladder against the schematic ladder with the extracted wiring (DR2, E1)",
 }
 

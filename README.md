@@ -85,18 +85,23 @@ From `signoff run signoff/okaphase.toml` (netlists: configured, schematic), figu
   schematics in LVS and are clean in the kit's KLayout deck. Magic flags licon.16 at every varactor
   gate, as it does on the kit's own generator varactor (a tool item on signoff/pending), so that
   configuration ends in SIGNOFF OPEN. Its rows hold the wiring written beside the tiles' schematics
-  (spice/trombone.spice) to the extraction's capacitors at the line within 0.3 %, and the well
+  (spice/trombone.spice) to the extraction's capacitors at the line within 0.5 %, and the well
   junction's area and perimeter to the drawn n-well within 0.0001 %.
 - An all-MIM line misses the phase row at slow and fast (7.26 and 7.09 deg on the schematic), because
   every part of a line node moves with the capacitor corner. The varactor pairs move the other way
   and bring them to the figures above (datasheet, "The corner-tracking line node").
 - Every line node books 20 fF for the undrawn inductor terminals and routes. The datasheet gives the
   phase rows for 0 to 40 fF ("Booked capacitance and the integrator's allowance"): with 40 fF the
-  phase at slow is 4.96 deg.
-- The varactors set the input-power rating, +11.7 dBm at 1.98 V over all 32 states (`make rating`).
+  phase at slow is 5.03 deg.
+- The varactors set the input-power rating, +12.9 dBm at 1.98 V over all 32 states (`make rating`).
   The P1dB of state 31, the row's figure, lies below it, and state 0's above it.
-- Every row assumes inductors with Q = 12 at 85 C. With Q = 10 the gain row misses at slow (1.041 dB,
+- Every row assumes inductors with Q = 12 at 85 C. With Q = 10 the gain row misses at slow (1.048 dB,
   `make inductor-q`).
+- The kit's varactor card holds two fixed strays once a device. The benches count them so, and the
+  row section_node_strays holds them there; repeated once a finger, as the layout-to-schematic
+  netlist's m would have them, they would take the phase at tt to 8.70 deg (`make strays`).
+- From 1.62 to 1.98 V at tt every state's phase moves by at most 1.39 deg, 1.01 deg of it common to
+  the 32 states (`make supply`, datasheet "Phase against supply").
 - Records too long for CI use the model: `make model-sweep` runs all 32 states over 2.0 to 2.9 GHz in
   5 MHz steps.
 

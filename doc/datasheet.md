@@ -412,32 +412,33 @@ error stays below 6 deg (worst 2.41 deg), and S11 and S22 stay at or below -10 d
 |---|---|---|
 | supply VDD | 1.98 V | the specification's range, 1.62 to 1.98 V. Nothing above it was simulated. |
 | temperature | -40 to 85 C | the specification's range |
-| RF input power | +11.7 dBm available | state 18, the lowest of the 32 at 1.98 V: a varactor of a pair at the card's long-term bound (`make rating`) |
+| RF input power | +12.9 dBm available | states 12 and 18, the lowest of the 32 at 1.98 V: a varactor of a pair at the card's long-term bound (`make rating`) |
 | DC on RF1 or RF2 | none needed | each port has a series MIM |
 
 The input-power rating is set by the varactors. The kit's card for cap_var_lvt bounds the
 gate-to-well voltage at -2.071 V for longer than 100 ns, -2.161 V for 20 ns and -2.301 V at any
 time. Both varactors of a pair stand at -vb at DC, and the signal moves each by about half the
 line's swing. `make rating` (studies/rating.toml, tt, 27 C, 1.98 V, where vb and with it the
-standing reverse voltage is highest) runs every one of the 32 states at +9 and +12 dBm. It reads
+standing reverse voltage is highest) runs every one of the 32 states at +12 and +14 dBm. It reads
 the most negative gate-to-well voltage over both varactors of all 28 pairs and finds the input
-where it reaches -2.071 V, linear in source amplitude. A third level in one state (+10.5 dBm in
-state 23) lies 10.8 mV off that line and moves its crossing by 0.03 dB. build/rating/summary.txt
+where it reaches -2.071 V, linear in source amplitude. A third level in one state (+13 dBm in
+state 18) lies 3.3 mV off that line and moves its crossing by 0.05 dB. build/rating/summary.txt
 holds the table. The long states reach the bound first:
 
 | states | input at the long-term bound, 1.98 V |
 |---|---|
-| 0 to 7 | +13.0 to +13.3 dBm (beyond the +12 dBm level, extrapolated) |
-| 8 to 11 | +12.3 to +12.5 dBm |
-| 12 to 23 | +11.7 to +12.0 dBm, lowest in state 18 (+11.72 dBm) |
-| 24 to 31 | +12.3 to +12.6 dBm |
+| 0 to 7 | +14.5 to +14.7 dBm (beyond the +14 dBm level, extrapolated) |
+| 8 to 11 | +13.6 to +13.9 dBm |
+| 12 to 23 | +12.9 to +13.2 dBm, lowest in states 12 and 18 (+12.93 dBm) |
+| 24 to 31 | +13.6 to +13.8 dBm |
 
 At 1.8 V the bias is 0.12 V lower, so every state's bound lies higher. The p1db bench at tt and
-1.8 V flags every level past a bound, and it reads -1.92 V in state 31 at its compression point
-(+11.5 dBm) and -2.05 V in state 0 at its own (+15.0 dBm), both inside the long-term bound. In
+1.8 V flags every level past a bound, and it reads -1.86 V in state 31 at its compression point
+(+11.5 dBm) and -1.97 V in state 0 at its own (+15.0 dBm), both inside the long-term bound. In
 state 0 the P1dB lies above the rating, so it describes the model beyond the rating and not an
 operating level. With the single varactor of decision D2 the rating was +7.0 dBm (state 23), below
-the P1dB (design note 11).
+the P1dB (design note 11), and with the pair's strays repeated once a finger +11.7 dBm (design
+note 14).
 
 ## Curves
 

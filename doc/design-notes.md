@@ -246,7 +246,11 @@ the node re-centred (note 14), and the sparams bench with one operating point a 
 - With one varactor a node (decision D2, the first run of this study) the phase reached 3.0 deg at
   ff_cap_high and S22 -10.9 dB at ss_cap_low. slow_cold then first stopped with cosh errors in the
   operating point (gmin steps of 2), the case that set smaller gmin steps in note 7.
-P1DB_LINE
+- The varactor's bound at the highest supply (design review V1, p1db at tt and 1.98 V): at 0 dBm the
+  most negative gate-to-well voltage is -1.45 V in state 0 and -1.48 V in state 31, inside the card's
+  long-term bound (-2.071 V). State 31 stays inside it up to its compression (+11.5 dBm, -1.97 V at
+  +12 dBm); state 0 first passes it at +15 dBm (-2.09 V), just past its own P1dB (+15.0 dBm). With
+  one varactor a node state 31 crossed the bound near +7 dBm.
 
 ## 9. The routed control logic drifted from the netlist that the benches simulate
 
@@ -450,3 +454,9 @@ P1DB_LINE
   configuration back at the m netlist: on a copy the row read 7.71 % at tt (section 24.24 deg).
 - Mismatch: with vm the card scales its mismatch terms as 1/sqrt(vm), so the pairs now draw the
   mismatch that 270 fingers have, where one device times m drew that of a single finger (note 12).
+- The rating study (`make rating`) then failed: its two levels, +9 and +12 dBm, no longer bracket
+  the input at the card's long-term bound, and the third level in the check state moved the
+  extrapolated crossing by 0.102 dB, over the study's 0.1 dB. Without the 81 fF of repeated strays on
+  W the pair shares the swing more evenly, and the bound lies higher. The levels are now +12 and
+  +14 dBm with +13 dBm in the check state (state 18, the lowest of the failed run): the rating is
+  +12.93 dBm (states 12 and 18), and the check level lies 3.3 mV off the line (0.05 dB).

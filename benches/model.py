@@ -13,7 +13,8 @@ sys.path.insert(0, str(ROOT))
 
 from okameas.bench import BenchError, load_run  # noqa: E402
 from okameas.gates import RAIL_TOL, GateError  # noqa: E402
-from okameas.model import MODES, SW1_ON, SW2_ON, FitError, fit_cell, log_errors  # noqa: E402
+from okameas.model import MODES, SW1_ON, SW2_ON, FitError, fit_cell  # noqa: E402
+from okameas.ngspice import NgspiceError, run_all  # noqa: E402
 from okameas.rawfile import RawFileError, read_raw  # noqa: E402
 from okameas.sparams import band_select, figures, phase_shift_rms, stack_networks  # noqa: E402
 
@@ -43,28 +44,8 @@ def statements(text):
     return out
 
 
-def start_ngspice(deck: Path):
-    with open(deck.with_suffix(".log"), "w") as stream:
-        return subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdin=subprocess.DEVNULL,
-                                stdout=stream, stderr=subprocess.STDOUT)
-
-
-def finish_ngspice(deck: Path, process, minutes=MINUTES):
-    log = deck.with_suffix(".log")
-    try:
-        code = process.wait(timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        process.kill()
-        raise ModelError(f"{deck}: ngspice had not finished after {minutes} minutes") from None
-    if code != 0:
-        raise ModelError(f"{deck}: ngspice exited with {code}; see {log}")
-    bad = log_errors(log.read_text(errors="replace"))
-    if bad:
-        raise ModelError(f"{deck}: {bad[0]}; see {log}")
-
-
 def run_ngspice(deck: Path, minutes=MINUTES):
-    finish_ngspice(deck, start_ngspice(deck), minutes)
+    run_all([deck], minutes)
 
 
 # VERILOG-A
@@ -324,14 +305,7 @@ def main():
              write_ladder(run_dir / "model", header, netlist, model_trombone, extra=[model_array], osdi=osdi),
              write_ladder(run_dir / "schematic", header, netlist, schematic_trombone,
                           extra=[schematic_array, ARRAY_WIRING])]
-    processes = [start_ngspice(deck) for deck in decks]
-    try:
-        for deck, process in zip(decks, processes):
-            finish_ngspice(deck, process)
-    finally:
-        for process in processes:
-            if process.poll() is None:
-                process.kill()
+    run_all(decks, MINUTES)
     runs = [ladder_result(deck).networks for deck in decks]
     transistor, model, schematic = (figures(networks) for networks in runs)
     (freq, s_extracted), (_, s_schematic) = stack_networks(runs[0]), stack_networks(runs[2])
@@ -363,6 +337,7 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (ModelError, FitError, BenchError, GateError, RawFileError, KeyError, OSError, ValueError) as exc:
+    except (ModelError, NgspiceError, FitError, BenchError, GateError, RawFileError, KeyError, OSError,
+            ValueError) as exc:
         print(f"model: failed: {exc}", file=sys.stderr)
         sys.exit(1)

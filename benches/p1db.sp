@@ -101,6 +101,6 @@ foreach st 0 31
     destroy all
   end
 end
-echo "p1db: states 0 and 31 written to p1db.raw"
+echo "p1db: levels written to p1db.raw"
 .endc
 .end

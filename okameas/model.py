@@ -1,12 +1,12 @@
 from __future__ import annotations
 
 import math
-import re
 from dataclasses import dataclass
 from typing import Mapping
 
 import numpy as np
 
+from .ngspice import log_errors
 from .sparams import real_frequency
 
 __all__ = ["MODES", "SW1_ON", "SW2_ON", "PORTS", "FitError", "Branch", "SwitchFit", "CellFit",
@@ -190,12 +190,3 @@ def fit_cell(freq_hz, admittance: Mapping[str, np.ndarray]) -> CellFit:
     return CellFit(sw1, sw2)
 
 
-# Lines of an ngspice log that void its results.
-_LOG_ERROR = re.compile(r"^\s*(error|fatal)\b|error:|simulation\(s\) aborted|timestep too small|"
-                        r"no such command|unable to open|too (few|many) parameters|undefined parameter|"
-                        r"transient op finished|can't find|could not find", re.I)
-
-
-def log_errors(text: str) -> list[str]:
-    """The lines of an ngspice log that make its results worthless."""
-    return [line.strip()[:200] for line in text.splitlines() if _LOG_ERROR.search(line)]

@@ -460,3 +460,17 @@ the node re-centred (note 14), and the sparams bench with one operating point a 
   W the pair shares the swing more evenly, and the bound lies higher. The levels are now +12 and
   +14 dBm with +13 dBm in the check state (state 18, the lowest of the failed run): the rating is
   +12.93 dBm (states 12 and 18), and the check level lies 3.3 mV off the line (0.05 dB).
+
+## 15. One p1db run set CI's time
+
+- Seen: the clean-clone CI run of 13b8109 took 1902 s on 8 idle cores, over the 30-minute aim, with
+  the sparams bench at 3585 of 8381 summed tool seconds (note 13). The spec group of
+  signoff/okaphase.toml took 1419 s, and the p1db run alone 1382 s: for the last ten minutes of the
+  group it was the only run, on one core.
+- Cause: the p1db deck sweeps state 0 (11 levels) and then state 31 (10 levels) in one ngspice run,
+  about 66 s a level at tt. Every other run of the group fits into the same time on the other cores
+  (about 7000 s of work on 8 cores), so the group lasted as long as that one run.
+- Fix: p1db became a command bench (benches/p1db.py). It writes benches/p1db.sp once for each state,
+  with signoff's header and cells, runs the two side by side, one thread each, joins their raw files
+  (ngspice's ascii raw file is a sequence of plots) and runs the same post on them. The deck, the
+  levels and the post are unchanged.

@@ -1,4 +1,4 @@
-* settle: okaphase phase settling after STROBE, 0 to 31 and 31 to 0
+* settle: okaphase phase settling after STROBE, 0 to 31 or 31 to 0
 .include spice/trombone.spice
 .include spice/okaphase.spice
 
@@ -8,16 +8,20 @@ Vdd vsup 0 dc {vdd}
 Lsup vsup vsupl 1n
 Rsup vsupl vdd 0.5
 * HOST SEQUENCE
-* reset, WORD = 31, strobe 0 to 31; WORD = 0 while STROBE is low, strobe 31 to 0. The edges are 80 ns
-* apart so that the final phase waits ten time constants of the fine bits' bleed node. Every PWL runs
-* past the end: one whose last point fell inside the run ended it with a timestep too small.
-Vrst rst 0 pwl(0 0 5n 0 5.1n {vdd} 1u {vdd})
-Vstb stb 0 pwl(0 0 20n 0 20.1n {vdd} 30n {vdd} 30.1n 0 100n 0 100.1n {vdd} 110n {vdd} 110.1n 0 1u 0)
-Vw0 w0 0 pwl(0 0 10n 0 10.1n {vdd} 40n {vdd} 40.1n 0 1u 0)
-Vw1 w1 0 pwl(0 0 10n 0 10.1n {vdd} 40n {vdd} 40.1n 0 1u 0)
-Vw2 w2 0 pwl(0 0 10n 0 10.1n {vdd} 40n {vdd} 40.1n 0 1u 0)
-Vw3 w3 0 pwl(0 0 10n 0 10.1n {vdd} 40n {vdd} 40.1n 0 1u 0)
-Vw4 w4 0 pwl(0 0 10n 0 10.1n {vdd} 40n {vdd} 40.1n 0 1u 0)
+* One strobe a run, into state settle_to. Into 31: reset, WORD = 31, strobe. Into 0: the operating point
+* holds state 31 (STROBE high, WORD = 31, the latches transparent), STROBE falls, WORD goes to 0 while
+* STROBE is low, strobe. The run ends 80 ns after the strobe so that the final phase waits ten time
+* constants of the fine bits' bleed node. Every PWL runs past the end: one whose last point fell inside
+* the run ended it with a timestep too small.
+.param settle_to = 31
+.param from31 = {vdd*(1 - settle_to/31)}
+Vrst rst 0 pwl(0 {from31} 5n {from31} 5.1n {vdd} 1u {vdd})
+Vstb stb 0 pwl(0 {from31} 5n {from31} 5.1n 0 20n 0 20.1n {vdd} 30n {vdd} 30.1n 0 1u 0)
+Vw0 w0 0 pwl(0 {from31} 10n {from31} 10.1n {vdd - from31} 1u {vdd - from31})
+Vw1 w1 0 pwl(0 {from31} 10n {from31} 10.1n {vdd - from31} 1u {vdd - from31})
+Vw2 w2 0 pwl(0 {from31} 10n {from31} 10.1n {vdd - from31} 1u {vdd - from31})
+Vw3 w3 0 pwl(0 {from31} 10n {from31} 10.1n {vdd - from31} 1u {vdd - from31})
+Vw4 w4 0 pwl(0 {from31} 10n {from31} 10.1n {vdd - from31} 1u {vdd - from31})
 * CARRIER, -20 dBm AVAILABLE
 Vs1 src1 0 dc 0 sin(0 0.0632 2.45e9)
 R1 src1 prt1 50
@@ -32,16 +36,19 @@ Xdut prt1 prt2 w0 w1 w2 w3 w4 stb rst vdd 0 okaphase
 .option noopiter gminfactor=1.3
 .include benches/well_nodeset.spice
 
+.csparam into = {settle_to}
+
 .control
 set filetype=ascii
 shell rm -f settle.raw
-tran 5p 180n 0 10p
+tran 5p 100n 0 10p
 
 * CARRIER, STROBE AND GATE LEVELS
 let vs = v(src1)
 let vout = v(prt2)
 let strobe = v(stb)
 let vdd = v(vdd)
+let state_to = into + 0*time
 foreach i 0 1 2 3 4 5 6 7 8 9 10 11 12 13
   let sw1_$i = v(xdut.g1_$i)
   let sw2_$i = v(xdut.g2_$i)
@@ -50,7 +57,7 @@ let f11_byp = v(xdut.f11_byp)
 let f11_cap = v(xdut.f11_cap)
 let f22_byp = v(xdut.f22_byp)
 let f22_cap = v(xdut.f22_cap)
-write settle.raw time vs vout strobe vdd sw1_0 sw1_1 sw1_2 sw1_3 sw1_4 sw1_5 sw1_6 sw1_7 sw1_8 sw1_9 sw1_10 sw1_11 sw1_12 sw1_13 sw2_0 sw2_1 sw2_2 sw2_3 sw2_4 sw2_5 sw2_6 sw2_7 sw2_8 sw2_9 sw2_10 sw2_11 sw2_12 sw2_13 f11_byp f11_cap f22_byp f22_cap
+write settle.raw time vs vout strobe vdd state_to sw1_0 sw1_1 sw1_2 sw1_3 sw1_4 sw1_5 sw1_6 sw1_7 sw1_8 sw1_9 sw1_10 sw1_11 sw1_12 sw1_13 sw2_0 sw2_1 sw2_2 sw2_3 sw2_4 sw2_5 sw2_6 sw2_7 sw2_8 sw2_9 sw2_10 sw2_11 sw2_12 sw2_13 f11_byp f11_cap f22_byp f22_cap
 echo "settle: written to settle.raw"
 .endc
 .end

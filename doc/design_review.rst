@@ -277,6 +277,6 @@ control, which are not built yet: their rows say so.
      - ngspice's sp analysis drives both ports from one operating point, which it keeps as a plot
        (.option keepopinfo) where the gate check reads every gate; figures equal to 1e-13 on all 32
        states at tt and slow before the switch (design note 13); the model bench's ladders run the
-       same deck; the p1db bench runs states 0 and 31 side by side (design note 15)
+       same deck; the p1db bench runs states 0 and 31 side by side, and the settle bench its two strobes (design note 15)
      - CI's printout of each configuration's CPU time and each bench's summed runs, in the README;
        row sparams_gates and its fault swap_f11

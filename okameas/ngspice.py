@@ -1,10 +1,12 @@
 from __future__ import annotations
 
+import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
-__all__ = ["NgspiceError", "log_errors", "start", "finish", "run_all"]
+__all__ = ["NgspiceError", "log_errors", "start", "finish", "run_all", "write_deck", "join_raws", "run_post"]
 
 # Lines of an ngspice log that void its results.
 _LOG_ERROR = re.compile(r"^\s*(error|fatal)\b|error:|simulation\(s\) aborted|timestep too small|"
@@ -52,3 +54,43 @@ def run_all(decks: list[Path], minutes: float) -> None:
         for process in processes:
             if process.poll() is None:
                 process.kill()
+
+
+def write_deck(template: Path, folder: Path, header: Path, netlist: Path, root: Path,
+               line: str, replacement: str, raw_name: str) -> Path:
+    """A project deck as one run of a command bench.
+
+    signoff's header and cells follow the title line, the project's own includes are made absolute
+    from root, and the one line that equals `line` becomes `replacement`."""
+    folder.mkdir(exist_ok=True)
+    lines = template.read_text().splitlines()
+    out = [lines[0], f".include {header}", f".include {netlist}"]
+    found = 0
+    for text in lines[1:]:
+        match = re.match(r"(?i)\.include\s+(\S+)\s*$", text)
+        target = match[1].strip("\"'") if match else ""
+        if target and not target.startswith("/"):
+            text = f".include {root / target}"
+        if text.strip() == line:
+            text, found = replacement, found + 1
+        out.append(text)
+    if found != 1:
+        raise NgspiceError(f"{template}: {found} lines '{line}', 1 expected")
+    deck = folder / template.name
+    deck.write_text("\n".join(out) + "\n")
+    (folder / raw_name).unlink(missing_ok=True)
+    return deck
+
+
+def join_raws(decks: list[Path], raw_name: str, out: Path) -> None:
+    """The runs' ascii raw files as one: ngspice appends plots to such a file in the same way."""
+    out.write_text("".join((deck.parent / raw_name).read_text() for deck in decks))
+
+
+def run_post(post: Path, run_dir: Path, root: Path) -> int:
+    """A bench's post on the joined raw file in run_dir: its output passed on, its exit status returned."""
+    done = subprocess.run([sys.executable, str(post)], cwd=root, env=os.environ | {"SIGNOFF_DIR": str(run_dir)},
+                          stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    sys.stdout.write(done.stdout)
+    sys.stderr.write(done.stderr)
+    return done.returncode

@@ -348,10 +348,26 @@ def expected_err(delta, tau):
     return delta * math.exp(-(5e-9 - LOGIC_DELAY) / tau) * tau / span * (1 - math.exp(-span / tau))
 
 
-def settle_plot(t, vs, vout, st, vdd, words_at):
-    return SimpleNamespace(name="Transient Analysis", vectors={
-        "time": t, "v(vs)": vs, "v(vout)": vout, "v(strobe)": st,
-        **gate_vectors(t, words_at), "vdd": vdd})
+def settle_plot(t, vs, vout, st, vdd, words_at, into=None):
+    vectors = {"time": t, "v(vs)": vs, "v(vout)": vout, "v(strobe)": st, **gate_vectors(t, words_at), "vdd": vdd}
+    if into is not None:
+        vectors["state_to"] = np.full(t.size, float(into))
+    return SimpleNamespace(name="Transient Analysis", vectors=vectors)
+
+
+SETTLE_EDGE = 20e-9
+SETTLE_END = 100e-9   # the deck's: 80 ns after the strobe
+
+
+def settle_runs(steps, phases=((175.0, -173.75), (-173.75, 175.0)), dips=((), ()), hold_lost=False, **kw):
+    """The settle bench's two runs: from reset into 31, then from 31 (the operating point) into 0.
+    steps and dips hold one entry a run; hold_lost lets WORD's change at 10 ns through in the second."""
+    plots = []
+    for into, start, step, phase, dip in zip((31, 0), (0, 31), steps, phases, dips):
+        t, vs, vout, st, vdd = settle_run([SETTLE_EDGE], SETTLE_END, list(phase), [step], dips=dip, **kw)
+        words = [(0.0, start), (SETTLE_EDGE, into)] if not (hold_lost and into == 0) else [(0.0, 31), (10e-9, 0)]
+        plots.append(settle_plot(t, vs, vout, st, vdd, words, into))
+    return plots
 
 
 def test_wrap_deg():
@@ -385,8 +401,7 @@ def test_settle_known_error_at_5ns_both_orders(steps):
     for tr, (delta, tau) in zip(trs, steps):
         assert tr.err_deg == pytest.approx(expected_err(delta, tau), abs=ERR_TOL_DEG)
     post = load_post("settle_post")
-    plot = settle_plot(t, vs, vout, st, vdd, [(0.0, 0), (rises[0], 31), (rises[1], 0)])
-    lines = dict(line.split(" = ") for line in post.analyse([plot]) if " = " in line)
+    lines = dict(line.split(" = ") for line in post.analyse(settle_runs(steps)) if " = " in line)
     worst = max(abs(expected_err(*s)) for s in steps)
     assert float(lines["phase_err_5ns_deg"]) == pytest.approx(worst, abs=ERR_TOL_DEG)
     assert float(lines["settle_err_0_to_31_deg"]) == pytest.approx(expected_err(*steps[0]), abs=ERR_TOL_DEG)
@@ -402,8 +417,8 @@ def test_settle_post_vdd_droop_after_each_edge_both_orders(dips):
         assert d == pytest.approx(depth, rel=1e-3)
         assert at - edge == pytest.approx(tau, abs=0.05e-9)
     post = load_post("settle_post")
-    plot = settle_plot(t, vs, vout, st, vdd, [(0.0, 0), (rises[0], 31), (rises[1], 0)])
-    fig = figures(post.analyse([plot]))
+    runs = settle_runs([(5.0, 1e-9)] * 2, phases=((0.0, 10.0), (10.0, 0.0)), dips=([dips[0]], [dips[1]]))
+    fig = figures(post.analyse(runs))
     assert fig["settle_vdd_droop_0_to_31_v"] == pytest.approx(dips[0][0], rel=1e-3)
     assert fig["settle_vdd_droop_31_to_0_v"] == pytest.approx(dips[1][0], rel=1e-3)
 
@@ -451,20 +466,38 @@ def test_settle_run_too_short_raises():
     with pytest.raises(SettleError, match="at least 70 ns after the edge"):
         settle_errors(t, vs, vout, st, VDD, F0, final_after=FINAL_AFTER)
     post = load_post("settle_post")
-    plot = settle_plot(t, vs, vout, st, vdd, [(0.0, 0), (10e-9, 31), (50e-9, 0)])
+    short = []
+    for into, start in ((31, 0), (0, 31)):
+        t, vs, vout, st, vdd = settle_run([10e-9], 50e-9, [0.0, 10.0], steps[:1])
+        short.append(settle_plot(t, vs, vout, st, vdd, [(0.0, start), (10e-9, into)], into))
     with pytest.raises(SettleError, match="at least 70 ns after the edge"):
-        post.analyse([plot])
+        post.analyse(short)
 
 
-def test_settle_post_wants_one_plot_and_vdd():
+def test_settle_post_wants_one_run_into_each_state_and_vdd():
     post = load_post("settle_post")
-    t, vs, vout, st, vdd = settle_run([10e-9, 300e-9], 590e-9, [0.0, 10.0, 0.0], [(5.0, 1e-9)] * 2)
-    plot = settle_plot(t, vs, vout, st, vdd, [(0.0, 0), (10e-9, 31), (300e-9, 0)])
-    with pytest.raises(post.PostError, match="one transient plot"):
-        post.analyse([plot, plot])
-    del plot.vectors["vdd"]
+    into_31, into_0 = settle_runs([(5.0, 1e-9)] * 2)
+    with pytest.raises(post.PostError, match="two runs strobe into state 31"):
+        post.analyse([into_31, into_31])
+    with pytest.raises(post.PostError, match="one run into each"):
+        post.analyse([into_0])
+    with pytest.raises(post.PostError, match="one run into each"):
+        post.analyse([])
+    into_0.vectors["state_to"][:] = 7.0
+    with pytest.raises(post.PostError, match="into state 7"):
+        post.analyse([into_31, into_0])
+    del into_31.vectors["state_to"]
+    with pytest.raises(post.PostError, match="state_to"):
+        post.analyse([into_31])
+    into_31, into_0 = settle_runs([(5.0, 1e-9)] * 2)
+    del into_0.vectors["vdd"]
     with pytest.raises(post.PostError, match="vdd"):
-        post.analyse([plot])
+        post.analyse([into_31, into_0])
+    # a run with two strobes is not one of the bench's runs
+    t, vs, vout, st, vdd = settle_run([10e-9, 300e-9], 590e-9, [0.0, 10.0, 0.0], [(5.0, 1e-9)] * 2)
+    twice = settle_plot(t, vs, vout, st, vdd, [(0.0, 0), (10e-9, 31), (300e-9, 0)], 31)
+    with pytest.raises(SettleError, match="found 2 STROBE rising edges"):
+        post.analyse([twice, into_0])
 
 
 # --- the p1db post on synthetic plots -------------------------------------------------------
@@ -713,12 +746,8 @@ def test_p1db_post_end_to_end_and_truncated(tmp_path):
 
 
 def test_settle_post_end_to_end_and_truncated(tmp_path):
-    rises = [10e-9, 300e-9]
-    t, vs, vout, st, vdd = settle_run(rises, 590e-9, [0.0, 10.0, 0.0], [(5.0, 1e-9)] * 2,
-                                      h=(3e-12, 8e-12))
-    plot = settle_plot(t, vs, vout, st, vdd, [(0.0, 0), (rises[0], 31), (rises[1], 0)])
     raw = tmp_path / "settle.raw"
-    write_ascii_raw(raw, [plot])
+    write_ascii_raw(raw, settle_runs([(5.0, 1e-9)] * 2, phases=((0.0, 10.0), (10.0, 0.0)), h=(3e-12, 8e-12)))
     ok = run_post("settle_post", raw)
     assert ok.returncode == 0, ok.stderr
     assert "phase_err_5ns_deg = " in ok.stdout
@@ -745,10 +774,7 @@ def test_p1db_post_swapped_gate_prints_no_figure(tmp_path):
 
 
 def test_settle_post_lost_hold_prints_no_figure():
-    """The latches let WORD's change at 40 ns through: state 0 before the second strobe."""
+    """The latches let WORD's change at 10 ns through: state 0 before the strobe into 0."""
     post = load_post("settle_post")
-    rises = [10e-9, 300e-9]
-    t, vs, vout, st, vdd = settle_run(rises, 590e-9, [0.0, 10.0, 0.0], [(5.0, 1e-9)] * 2)
-    plot = settle_plot(t, vs, vout, st, vdd, [(0.0, 0), (rises[0], 31), (40e-9, 0)])
     with pytest.raises(post.PostError, match="word 31"):
-        post.analyse([plot])
+        post.analyse(settle_runs([(5.0, 1e-9)] * 2, hold_lost=True))

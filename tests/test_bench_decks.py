@@ -1,0 +1,52 @@
+from pathlib import Path
+
+import pytest
+
+from okameas.ngspice import NgspiceError, join_raws, log_errors, write_deck
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+@pytest.mark.parametrize("template, line, state", [
+    ("p1db.sp", "foreach st 0 31", "foreach st 0"),
+    ("p1db.sp", "foreach st 0 31", "foreach st 31"),
+    ("settle.sp", ".param settle_to = 31", ".param settle_to = 0"),
+    ("settle.sp", ".param settle_to = 31", ".param settle_to = 31"),
+])
+def test_one_run_a_deck(tmp_path, template, line, state):
+    deck = write_deck(ROOT / "benches" / template, tmp_path / "run", Path("/h.spice"), Path("/n.spice"), ROOT,
+                      line, state, "x.raw")
+    lines = deck.read_text().splitlines()
+    assert lines[0].startswith("* " + template.split(".")[0])
+    assert lines[1:3] == [".include /h.spice", ".include /n.spice"]
+    assert [text for text in lines if text.strip() == state] == [state]
+    if line != state:
+        assert line not in lines
+    includes = [text.split()[1] for text in lines[3:] if text.lower().startswith(".include")]
+    assert includes and all(Path(path).is_absolute() and Path(path).is_file() for path in includes)
+
+
+@pytest.mark.parametrize("body, found", [("foreach st 0 7\n", 0), ("foreach st 0 31\nforeach st 0 31\n", 2)])
+def test_the_line_must_stand_once(tmp_path, body, found):
+    template = tmp_path / "p1db.sp"
+    template.write_text("* p1db\n.control\n" + body + ".endc\n.end\n")
+    with pytest.raises(NgspiceError, match=f"{found} lines"):
+        write_deck(template, tmp_path / "run", Path("/h.spice"), Path("/n.spice"), ROOT,
+                   "foreach st 0 31", "foreach st 0", "x.raw")
+
+
+def test_raw_files_join_in_order(tmp_path):
+    decks = []
+    for name, text in (("a", "Title: one\n"), ("b", "Title: two\n")):
+        (tmp_path / name).mkdir()
+        (tmp_path / name / "x.raw").write_text(text)
+        decks.append(tmp_path / name / "deck.sp")
+    join_raws(decks, "x.raw", tmp_path / "x.raw")
+    assert (tmp_path / "x.raw").read_text() == "Title: one\nTitle: two\n"
+    with pytest.raises(OSError):
+        join_raws([tmp_path / "c" / "deck.sp"], "x.raw", tmp_path / "y.raw")
+
+
+def test_log_errors():
+    assert log_errors("Doing analysis at TEMP = 27\nNo. of Data Rows : 11\n") == []
+    assert log_errors("doAnalyses: TRAN: Timestep too small; time = 1e-9\n")

@@ -272,10 +272,11 @@ one switch driver.
 | WORD hold after STROBE falls | 1.0 ns min | slack 0.51 ns at slow |
 | RST_N release after STROBE falls, and before it rises | 1.0 ns min | removal slack 0.35 ns at slow; RST_N low clears to state 0 at any time |
 | STROBE rise to the drivers' inputs | 3.5 ns max | 2.97 ns at slow (SW2_N[6]), slack 0.53 ns |
-| STROBE rise to settled phase | within 0.65 deg 5 ns after the edge | settle bench, extracted switch array: 0.65 / 0.64 / 0.43 deg at tt / slow / fast |
+| STROBE rise to settled phase | within 0.67 deg 5 ns after the edge | settle bench, extracted switch array: 0.65 / 0.66 / 0.42 deg at tt / slow / fast |
 
-The phase figure is the worse of the two strobes that the settle bench gives (0 to 31 and 31 to 0),
-read over two carrier cycles from 5 ns after STROBE rises, against the final phase. The stretch
+The phase figure is the worse of the two strobes that the settle bench gives (from reset into 31,
+and into 0 from state 31 held), read over two carrier cycles from 5 ns after STROBE rises, against
+the final phase 80 ns after it. The stretch
 target is 2 deg. WORD must not change while STROBE is high.
 
 ## Results

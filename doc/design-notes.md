@@ -461,7 +461,7 @@ the node re-centred (note 14), and the sparams bench with one operating point a 
   +14 dBm with +13 dBm in the check state (state 18, the lowest of the failed run): the rating is
   +12.93 dBm (states 12 and 18), and the check level lies 3.3 mV off the line (0.05 dB).
 
-## 15. One p1db run set CI's time
+## 15. Two long runs set CI's time
 
 - Seen: the clean-clone CI run of 13b8109 took 1902 s on 8 idle cores, over the 30-minute aim, with
   the sparams bench at 3585 of 8381 summed tool seconds (note 13). The spec group of
@@ -470,7 +470,27 @@ the node re-centred (note 14), and the sparams bench with one operating point a 
 - Cause: the p1db deck sweeps state 0 (11 levels) and then state 31 (10 levels) in one ngspice run,
   about 66 s a level at tt. Every other run of the group fits into the same time on the other cores
   (about 7000 s of work on 8 cores), so the group lasted as long as that one run.
-- Fix: p1db became a command bench (benches/p1db.py). It writes benches/p1db.sp once for each state,
-  with signoff's header and cells, runs the two side by side, one thread each, joins their raw files
-  (ngspice's ascii raw file is a sequence of plots) and runs the same post on them. The deck, the
-  levels and the post are unchanged.
+- Fix, first step: p1db became a command bench (benches/p1db.py). It writes benches/p1db.sp once for
+  each state, with signoff's header and cells, runs the two side by side, one thread each, joins
+  their raw files (ngspice's ascii raw file is a sequence of plots) and runs the same post on them.
+  The deck, the levels and the post are unchanged, and the post's output at tt was the same to the
+  byte.
+- Seen again: the clean-clone run of c802f35 took 1928 s, the spec group 1396 s. signoff starts the
+  runs in the order of the rows that need them, and the settle bench feeds only the last locked
+  row, a stretch row, so its three 180 ns transients started after the 50 mismatch samples, at 806 s,
+  and ran to 1359 s, the last 300 s beside nothing but each other.
+- Fix, second step: the settle bench makes one run a strobe, from its own operating point, the two
+  side by side (benches/settle.py). Into 31 the run is the old one's first 100 ns (reset, WORD = 31,
+  strobe at 20 ns). Into 0 the operating point holds state 31 with STROBE high, STROBE falls, WORD
+  goes to 0 while STROBE is low, and the strobe comes at 20 ns, so the latches' hold is still
+  checked before it. Each run ends 80 ns after its strobe, as before. The post reads one strobe a
+  run. Its figures against the single run's, `signoff sim signoff/okaphase.toml settle --corner C`:
+
+  | figure | tt | slow | fast |
+  |---|---|---|---|
+  | 0 to 31, one run / two runs | 0.651 / 0.652 deg | 0.660 / 0.661 deg | 0.417 / 0.417 deg |
+  | 31 to 0, one run / two runs | -0.070 / -0.070 deg | -0.332 / -0.332 deg | 0.002 / 0.003 deg |
+  | VDD droop 31 to 0, one run / two runs | 16.2 / 16.2 mV | 9.2 / 9.1 mV | 24.5 / 24.5 mV |
+
+- A larger time step for the settle transient was tried on a copy and not taken: with at most 20 ps
+  the steps were 16 ps, past the post's bound of 1/32 of a carrier cycle, and the run was no faster.

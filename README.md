@@ -124,9 +124,9 @@ make test      # the tests: measurement code (pytest), the generated ctrl netlis
 ```
 
 Each installs the pinned Python packages (requirements.txt) into build/venv on first use. CI runs
-`bash .ci/run`, which does `make test`, draws and extracts the switch array and draws the line-node
-tiles (`make extracted node-layout`), runs `signoff run` on every configuration and prints
-signoff/pending. Other targets:
+`bash .ci/run`, which does `make test` while it draws and extracts the switch array and draws the
+line-node tiles (`make extracted node-layout`), then runs `signoff run` on every configuration, the
+three side by side, and prints their logs and signoff/pending. Other targets:
 
 | target | what it does |
 |---|---|

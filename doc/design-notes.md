@@ -494,3 +494,7 @@ the node re-centred (note 14), and the sparams bench with one operating point a 
 
 - A larger time step for the settle transient was tried on a copy and not taken: with at most 20 ps
   the steps were 16 ps, past the post's bound of 1/32 of a carrier cycle, and the run was no faster.
+- With both, the clean-clone run of dd51f53 took 1795 s (spec group 1295 s, where the 12 to 18 ngspice
+  threads of the model, p1db and settle benches shared 8 cores). CI then ran its tests beside the
+  layouts and its three configurations side by side: the run of 1521676 took 1466 s, the spec group
+  1047 s and the faults 330 s (README).

@@ -6,7 +6,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-__all__ = ["NgspiceError", "log_errors", "start", "finish", "run_all", "write_deck", "join_raws", "run_post"]
+__all__ = ["NgspiceError", "log_errors", "start", "finish", "run_all", "write_deck", "join_raws", "run_post",
+           "side_by_side"]
 
 # Lines of an ngspice log that void its results.
 _LOG_ERROR = re.compile(r"^\s*(error|fatal)\b|error:|simulation\(s\) aborted|timestep too small|"
@@ -94,3 +95,18 @@ def run_post(post: Path, run_dir: Path, root: Path) -> int:
     sys.stdout.write(done.stdout)
     sys.stderr.write(done.stderr)
     return done.returncode
+
+
+def side_by_side(deck: Path, post: Path, root: Path, line: str, runs: dict[str, str], raw_name: str,
+                 minutes: float) -> int:
+    """A command bench: one project deck as several runs side by side, one thread each, then its post.
+
+    runs maps each run's folder under $SIGNOFF_DIR to the text that replaces `line` in its deck. The
+    runs' raw files are joined in that order, and the post's exit status is returned."""
+    run_dir = Path(os.environ["SIGNOFF_DIR"])
+    header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
+    decks = [write_deck(deck, run_dir / folder, header, netlist, root, line, replacement, raw_name)
+             for folder, replacement in runs.items()]
+    run_all(decks, minutes)
+    join_raws(decks, raw_name, run_dir / raw_name)
+    return run_post(post, run_dir, root)

@@ -50,3 +50,19 @@ def test_raw_files_join_in_order(tmp_path):
 def test_log_errors():
     assert log_errors("Doing analysis at TEMP = 27\nNo. of Data Rows : 11\n") == []
     assert log_errors("doAnalyses: TRAN: Timestep too small; time = 1e-9\n")
+
+
+def test_side_by_side_names_its_benches(capsys):
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("side_by_side", ROOT / "benches" / "side_by_side.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    assert bench.main(["side_by_side.py"]) == 2
+    assert bench.main(["side_by_side.py", "sparams"]) == 2
+    assert "usage" in capsys.readouterr().err
+    for name, entry in bench.BENCHES.items():
+        # each run's replacement turns the template's line into a deck of its own
+        text = (ROOT / "benches" / f"{name}.sp").read_text()
+        assert [line for line in text.splitlines() if line.strip() == entry["line"]] == [entry["line"]]
+        assert len(set(entry["runs"].values())) == len(entry["runs"]) == 2
+        assert (ROOT / "benches" / f"{name}_post.py").is_file()

@@ -194,7 +194,7 @@ installed by make from requirements.txt):
 | model/ | switch_cell.va, the Verilog-A switch |
 | rtl/ | okaphase_ctrl.sv (latch register and decoder, J a parameter); rtl/gen/ holds the mapped netlist (generated) |
 | flow/ | the control logic's OpenROAD configuration, constraints and report script |
-| benches/ | plain ngspice decks (sparams, p1db, idle, settle, section, cell), their post scripts, and the command benches (model, flow, decoder, node_wiring, and p1db and settle, which run their decks for two states side by side) |
+| benches/ | plain ngspice decks (sparams, p1db, idle, settle, section, cell), their post scripts, and the command benches (model, flow, decoder, node_wiring, and side_by_side, which runs the p1db and settle decks as two runs side by side) |
 | okameas/ | the measurement code: raw-file reader, 2-ports and phase and gain figures (scikit-rf), gate check, P1dB, settling, the model's fit, Touchstone files, plots, SPICE subcircuit and GDS readers for the line node's wiring check |
 | scripts/ | generators: the ctrl netlists, the results tables, the layout pictures, merge_fingers.py (the extraction that the benches simulate), line_node_netlist.py (the line nodes that the benches simulate); run_times.py (each bench's run time from signoff's logs), sweep_table.py and supply_table.py (a study's tables) |
 | studies/ | configurations outside CI: the crossed corners, the stub lengths, the model sweep, the inductors' Q, the booked allowance, the input-power rating, the supply and the wide-band Touchstone runs |

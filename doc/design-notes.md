@@ -470,7 +470,7 @@ the node re-centred (note 14), and the sparams bench with one operating point a 
 - Cause: the p1db deck sweeps state 0 (11 levels) and then state 31 (10 levels) in one ngspice run,
   about 66 s a level at tt. Every other run of the group fits into the same time on the other cores
   (about 7000 s of work on 8 cores), so the group lasted as long as that one run.
-- Fix, first step: p1db became a command bench (benches/p1db.py). It writes benches/p1db.sp once for
+- Fix, first step: p1db became a command bench (benches/side_by_side.py). It writes benches/p1db.sp once for
   each state, with signoff's header and cells, runs the two side by side, one thread each, joins
   their raw files (ngspice's ascii raw file is a sequence of plots) and runs the same post on them.
   The deck, the levels and the post are unchanged, and the post's output at tt was the same to the
@@ -480,7 +480,7 @@ the node re-centred (note 14), and the sparams bench with one operating point a 
   row, a stretch row, so its three 180 ns transients started after the 50 mismatch samples, at 806 s,
   and ran to 1359 s, the last 300 s beside nothing but each other.
 - Fix, second step: the settle bench makes one run a strobe, from its own operating point, the two
-  side by side (benches/settle.py). Into 31 the run is the old one's first 100 ns (reset, WORD = 31,
+  side by side (benches/side_by_side.py). Into 31 the run is the old one's first 100 ns (reset, WORD = 31,
   strobe at 20 ns). Into 0 the operating point holds state 31 with STROBE high, STROBE falls, WORD
   goes to 0 while STROBE is low, and the strobe comes at 20 ns, so the latches' hold is still
   checked before it. Each run ends 80 ns after its strobe, as before. The post reads one strobe a

@@ -33,10 +33,11 @@ test: $(STAMP)
 	$(MAKE) --no-print-directory ctrl-check
 	$(MAKE) --no-print-directory decoder
 
-signoff: $(STAMP) extracted $(NODE_GDS)
+signoff: $(STAMP) extracted $(NODE_GDS) $(LMCAP_GDS)
 	$(SIGNOFF) run $(CONFIG)
 	$(SIGNOFF) run signoff/switch_array.toml
 	$(SIGNOFF) run signoff/line_node.toml
+	$(SIGNOFF) run signoff/lmatch_cap.toml
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 
@@ -64,6 +65,7 @@ crossings: $(STAMP) extracted
 include mk/ctrl.mk
 include mk/layout.mk
 include mk/line_node.mk
+include mk/lmatch_cap.mk
 include mk/studies.mk
 include mk/datasheet.mk
 include mk/flow.mk

@@ -1,0 +1,90 @@
+set lc_gds [expr {[info exists env(LMC_GDS)] ? $env(LMC_GDS) : "lmatch_cap.gds"}]
+
+# SIZES
+# MIM side (um), the copy of spice/lmatch_cap.spice that LVS holds. Centred on the L-match's series
+# value, 2.056 pF at 31.6 ohm and 2.45 GHz (benches/lmatch_cap.sp): the card gives 2 fF/um2 on
+# (w + 0.15 um)^2, 2.054 pF at tt. On the generator's 0.01 um grid. It is past the 30 um that the
+# generator's parameter check allows (the draw procedure itself takes any side); neither DRC deck
+# bounds a plate's size, and one plate adds no gaps or joins.
+set S_MIM 31.90
+# landings on metal4, the line bus's metal: each reaches LAND_L past the bottom plate's metal3 edge
+# and is LAND_W wide, centred on the plate. 0.4 square of metal4 is about 0.02 ohm beside the
+# plate's 31.6 ohm reactance; a port or line trace up to 10 um wide lands without a taper.
+set LAND_L 4.0
+set LAND_W 10.0
+# substrate tap strip (VSS) below the plate, its centre TAP_GAP below the metal3 edge, clear of the
+# dielectric (capm.10): the plates' strays to the substrate end on a net of the cell
+set TAP_GAP 1.5
+
+# HELPERS
+source [file join [file dirname [info script]] draw.tcl]
+
+# half width and half height (um) of a device cell, from its bounding box (the bottom plate's metal3)
+proc lc_halfsize {cell} {
+    load $cell
+    select top cell
+    lassign [box values] x0 y0 x1 y1
+    set u [expr {[cif scale out] * 1.0}]
+    return [list [grid [expr {($x1 - $x0) * $u / 2.0}]] [grid [expr {($y1 - $y0) * $u / 2.0}]]]
+}
+
+# the MIM in a cell of its own: the generator draws at the origin of the cell being edited. It draws
+# the top plate's metal4 over the dielectric, and right of it the bottom plate's pickup strip (metal4
+# over a via3 column down to the metal3 plate).
+proc lc_mimcell {side} {
+    set name "lmatch_cap_mim"
+    load $name -force
+    set p [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
+    dict set p w [fmt $side]
+    dict set p l [fmt $side]
+    sky130::sky130_fd_pr__cap_mim_m3_1_draw $p
+    save $name
+    return $name
+}
+
+# BUILD
+drc off
+snap internal
+set mcell [lc_mimcell $S_MIM]
+lassign [lc_halfsize $mcell] hx hy
+
+load lmatch_cap -force
+# the outline starts at (0, 0): the west landing's end, the tap strip's metal1 bottom
+set cx [expr {$LAND_L + $hx}]
+set ytap [expr {0.2}]
+set cy [expr {$ytap + $TAP_GAP + $hy}]
+at $cx $cy
+getcell $mcell child 0 0 parent [fmt $cx]um [fmt $cy]um
+
+# P50, top plate: west landing, overlapping the plate's metal4 by 2 um
+set yl0 [expr {$cy - $LAND_W / 2.0}]
+set yl1 [expr {$cy + $LAND_W / 2.0}]
+R m4 0 $yl0 [expr {$cx - $hx + 2.0}] $yl1
+# PL, bottom plate: east landing from the pickup strip (0.48 um wide, its west edge 0.5 um inside the
+# metal3 edge)
+set xe [expr {$cx + $hx + $LAND_L}]
+R m4 [expr {$cx + $hx - 0.5}] $yl0 $xe $yl1
+
+# VSS: a substrate tap strip under the bottom plate's width, clear of the dielectric (capm.10)
+set yt [expr {$cy - $hy - $TAP_GAP}]
+bx [expr {$cx - $hx}] [expr {$yt - 0.085}] [expr {$cx + $hx}] [expr {$yt + 0.085}]
+sky130::subconn_draw
+mcon [expr {$cx - $hx + 0.2}] [expr {$yt - 0.085}] [expr {$cx + $hx - 0.2}] [expr {$yt + 0.085}]
+R m1 [expr {$cx - $hx}] [expr {$yt - 0.2}] [expr {$cx + $hx}] [expr {$yt + 0.2}]
+
+# PORTS, IN THE SCHEMATIC'S ORDER
+set idx 0
+foreach {name layer x0 y0 x1 y1} [list \
+    P50 m4 0 $yl0 1.0 $yl1 \
+    PL m4 [expr {$xe - 1.0}] $yl0 $xe $yl1 \
+    VSS m1 [expr {$cx - $hx}] [expr {$yt - 0.2}] [expr {$cx - $hx + 2.0}] [expr {$yt + 0.2}]] {
+    bx $x0 $y0 $x1 $y1
+    label $name c $layer
+    port make [incr idx]
+}
+save lmatch_cap
+gds write $lc_gds
+puts [format "lmatch_cap: MIM %.2f x %.2f um (%.1f um2), cell %.2f x %.2f um" $S_MIM $S_MIM \
+    [expr {$S_MIM * $S_MIM}] $xe [expr {$cy + $hy}]]
+puts "lmatch_cap: wrote $lc_gds"
+quit -noprompt

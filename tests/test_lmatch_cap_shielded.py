@@ -1,0 +1,53 @@
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+from okameas.netlist import NetlistError
+
+ROOT = Path(__file__).resolve().parent.parent
+_spec = importlib.util.spec_from_file_location("lmatch_cap_shielded", ROOT / "benches" / "lmatch_cap_shielded.py")
+bench = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(bench)
+
+EXTRACTED = """* lmatch_cap, extracted by Magic
+.subckt other P50 PL VSS
+Cx P50 PL 1e-15
+.ends other
+.subckt lmatch_cap P50 PL VSS
+X0 P50 PL sky130_fd_pr__cap_mim_m3_1 l=31.9 w=31.9
+Cw0 P50 PL 8.96023e-14
+Cw1 P50 VSS 4.04795e-15
+Cw2 PL VSS 2.14614e-14
+Cw3 PL P50 1f
+.ends lmatch_cap
+"""
+
+
+def test_only_the_plates_capacitors_of_the_cell_go():
+    text, dropped = bench.drop_plate_overlap(EXTRACTED)
+    lines = text.splitlines()
+    assert dropped == pytest.approx(89.6023e-15 + 1e-15)
+    assert "Cw0 P50 PL 8.96023e-14" not in lines and "Cw3 PL P50 1f" not in lines
+    # the strays to VSS, the device and the other cell stay as they were
+    assert [line for line in lines if line.startswith(("Cw1", "Cw2", "X0", "Cx"))] == [
+        "Cx P50 PL 1e-15", "X0 P50 PL sky130_fd_pr__cap_mim_m3_1 l=31.9 w=31.9",
+        "Cw1 P50 VSS 4.04795e-15", "Cw2 PL VSS 2.14614e-14"]
+
+
+@pytest.mark.parametrize("text, says", [
+    (EXTRACTED.replace(".subckt lmatch_cap", ".subckt lmatch_cap_x"), "no subcircuit"),
+    (EXTRACTED.replace("X0 P50 PL sky130_fd_pr__cap_mim_m3_1", "X0 P50 PL sky130_fd_pr__cap_mim_m3_2"),
+     "holds no"),
+    (EXTRACTED.replace("Cw0 P50 PL", "Cw0 P50 VSS").replace("Cw3 PL P50", "Cw3 PL VSS"), "no extracted capacitor"),
+])
+def test_a_changed_extraction_fails(text, says):
+    with pytest.raises(NetlistError, match=says):
+        bench.drop_plate_overlap(text)
+
+
+def test_figures_are_the_echoed_lines():
+    log = "Doing analysis at TEMP = 27\nc_series_pf = 2.0544\nc_dev_pct = -6.4659e-02\nNo. of Data Rows : 1\n"
+    assert bench.figures(log) == [("c_series_pf", "2.0544"), ("c_dev_pct", "-6.4659e-02")]
+    with pytest.raises(NetlistError):
+        bench.figures("c_dev_pct = nan\n")

@@ -88,6 +88,13 @@ From `signoff run signoff/okaphase.toml` (netlists: configured, schematic), figu
   configuration ends in SIGNOFF OPEN. Its rows hold the wiring written beside the tiles' schematics
   (spice/trombone.spice) to the extraction's capacitors at the line within 0.5 %, and the well
   junction's area and perimeter to the drawn n-well within 0.0001 %.
+- The L-match's series MIM alone (`signoff run signoff/lmatch_cap.toml`, kind analog), one 31.9 um
+  plate with metal4 landings (top plate to the 50-ohm port, bottom plate to the line), is DRC clean
+  in both decks and matches spice/lmatch_cap.spice in LVS. Magic's extraction writes the top plate's
+  metal4 over the bottom plate as a plain 89.6 fF capacitor beside the MIM, a field that the MIM's
+  top plate ends in silicon: on it the row reads +4.29 % (a tool item on signoff/pending), and without
+  it -0.06 % (2.054 pF against 2.056 pF, the stand-in row). The plates' strays to VSS are 4.0 fF (port
+  side) and 21.5 fF (line side). The macro's benches do not simulate the drawn cell yet.
 - An all-MIM line misses the phase row at slow and fast (7.26 and 7.09 deg on the schematic), because
   every part of a line node moves with the capacitor corner. The varactor pairs move the other way
   and bring them to the figures above (datasheet, "The corner-tracking line node").
@@ -107,6 +114,7 @@ From `signoff run signoff/okaphase.toml` (netlists: configured, schematic), figu
   5 MHz steps.
 
 ![layout of the line-node tiles](doc/img/line_node_layout.png)
+![layout of the L-match's series MIM](doc/img/lmatch_cap_layout.png)
 ![layout of the switch array](doc/img/switch_array_layout.png)
 
 The main curves at typical, from the sparams bench at tt with the extracted switch array (the CI run
@@ -142,6 +150,7 @@ three side by side, and prints their logs and signoff/pending. Other targets:
 | make inductor-q, make allowance, make rating | the studies of the datasheet: gain at slow for Q = 10, 12, 14; the phase rows for 0 to 40 fF booked a node; the input-power rating over the 32 states at 1.98 V |
 | make supply, make strays | each state's phase against the supply at tt (1.62, 1.8 and 1.98 V); the phase rows with the varactor card's strays repeated once a finger, in a copy of the project |
 | make node-layout, make node-layout-png | the line-node tiles' GDS under build/layout/, and their picture |
+| make lmatch-cap-layout, make lmatch-cap-layout-png | the L-match's series MIM's GDS under build/layout/, and its picture |
 | make node-netlist | the line nodes as the benches simulate them, build/line_node/ (each varactor with vm), from spice/line_node*.spice |
 | make ctrl, make ctrl-check | the control logic's mapped netlists, and their check against a fresh run |
 
@@ -189,8 +198,8 @@ installed by make from requirements.txt):
 
 | path | what |
 |---|---|
-| spice/ | one hand-written SPICE subcircuit a block: ind_q12, switch_array, array_wells, island_pw2dn, line_node, line_node_half, well_ps2nw, trombone, fine_bit, lmatch, sw_driver, okaphase (top); array_wiring (the array's extracted wiring, for the model bench's schematic ladder); ctrl.spice is generated (`make ctrl`) |
-| layout/ | switch_array.tcl (the drawn core) and line_node.tcl (the line-node tiles), each one Magic script from the kit's generators |
+| spice/ | one hand-written SPICE subcircuit a block: ind_q12, switch_array, array_wells, island_pw2dn, line_node, line_node_half, well_ps2nw, trombone, fine_bit, lmatch (with lmatch_cap, its drawn MIM), sw_driver, okaphase (top); array_wiring (the array's extracted wiring, for the model bench's schematic ladder); ctrl.spice is generated (`make ctrl`) |
+| layout/ | switch_array.tcl (the drawn core), line_node.tcl (the line-node tiles) and lmatch_cap.tcl (the L-match's series MIM), each one Magic script from the kit's generators |
 | model/ | switch_cell.va, the Verilog-A switch |
 | rtl/ | okaphase_ctrl.sv (latch register and decoder, J a parameter); rtl/gen/ holds the mapped netlist (generated) |
 | flow/ | the control logic's OpenROAD configuration, constraints and report script |
@@ -199,5 +208,5 @@ installed by make from requirements.txt):
 | scripts/ | generators: the ctrl netlists, the results tables, the layout pictures, merge_fingers.py (the extraction that the benches simulate), line_node_netlist.py (the line nodes that the benches simulate); run_times.py (each bench's run time from signoff's logs), sweep_table.py and supply_table.py (a study's tables) |
 | studies/ | configurations outside CI: the crossed corners, the stub lengths, the model sweep, the inductors' Q, the booked allowance, the input-power rating, the supply and the wide-band Touchstone runs |
 | tests/ | pytest tests; tests/cases/ holds the tests' own inputs; tests/faults/ the planted faults (patches applied to copies only) |
-| signoff/ | okaphase.toml (the configuration), switch_array.toml and line_node.toml (the drawn blocks alone, kind analog), okaphase.limits.toml (an equal copy of the locked limits), pending |
+| signoff/ | okaphase.toml (the configuration), switch_array.toml, line_node.toml and lmatch_cap.toml (the drawn blocks alone, kind analog), okaphase.limits.toml (an equal copy of the locked limits), pending |
 | doc/ | datasheet.md, design_review.rst (review findings and what covers them), design-notes.md (design failures, causes and fixes), ctrl.md (the control logic) |

@@ -498,3 +498,39 @@ the node re-centred (note 14), and the sparams bench with one operating point a 
   threads of the model, p1db and settle benches shared 8 cores). CI then ran its tests beside the
   layouts and its three configurations side by side: the run of 1521676 took 1466 s, the spec group
   1047 s and the faults 330 s (README).
+
+## 16. Magic's extraction counts the L-match MIM's plate overlap twice
+
+- Seen: the drawn L-match capacitor (layout/lmatch_cap.tcl, one 31.9 um cap_mim_m3_1 plate from the
+  kit's generator), `signoff extract signoff/lmatch_cap.toml lmatch_cap`: beside the MIM device the
+  netlist holds Cw0 P50 PL 89.6 fF, and the bench's series capacitance (-Im(Y21) / omega at 2.45 GHz)
+  reads 2.144 pF at tt, +4.29 % on the match's 2.056 pF, where the card alone gives 2.054 pF.
+- Cause: Magic's sky130 rules keep capm, the MIM's top plate, in a plane of its own outside the metal
+  stack, so it shields nothing: the top plate's metal4 over the bottom plate's metal3 gets the plain
+  metal4-to-metal3 overlap (84.03 aF/um2 on 993 um2, 83.4 fF) and its edges (about 8 fF). In silicon
+  capm lies between the two metals and ends that field, and the kit's card (2 fF/um2 on (w + 0.15
+  um)^2) is the whole plate-to-plate capacitance. The landing's metal4 over the bottom plate's 0.4 um
+  metal3 rim, outside capm, is the only true part, under 1 fF (0.04 %).
+- An extraction without that capacitor is refused (`extracted = ...`): 25.5 of Magic's 115.1 fF of
+  wiring would stay, under the half that signoff asks. The strays to VSS are as drawn: 4.0 fF on the
+  top plate (its landing) and 21.5 fF on the bottom plate (metal3 and its landing to the substrate).
+- Fix: the row lmatch_cap_c stays on signoff's extraction and is a tool item on signoff/pending; the
+  command bench benches/lmatch_cap_shielded.py runs the same deck on signoff's extraction with the
+  capacitors between each MIM's plates dropped, and its row holds the drawing within 1 % (-0.06 % at
+  tt). When the macro's benches simulate the drawn cell, Magic's 89.6 fF must not go with it: it would
+  put +4.3 % on each L-match's series capacitor.
+
+## 17. The L-match MIM's 31.7 um side was 1.3 % under the match's value
+
+- Seen: with the side of the old lmatch.spice, 31.7 um, the card gives 2.029 pF at tt, -1.3 % on
+  1 / (2 pi 2.45 GHz 31.6 ohm) = 2.056 pF, outside the drawn cell's 1 % row.
+- Cause: the card adds dw = 0.15 um to each side of the drawn plate, 2 fF/um2 on (w + 0.15 um)^2 with
+  no perimeter term; 31.7 um gives 31.85^2 x 2 fF/um2.
+- Fix: 31.9 um (2.054 pF, -0.06 %), on the generator's 0.01 um grid. It is past the 30 um that the
+  generator's own parameter check allows; neither DRC deck bounds a plate, and both pass.
+
+## 18. The capacitor bench lost its first figures at its second analysis
+
+- Seen: benches/lmatch_cap.sp voided with "RHS c12 * 1e12 invalid": vectors made by let after the
+  first ac belong to its plot, and the second ac (the other port driven) makes a new current plot.
+- Fix: each run's figures are echoed before the next analysis.

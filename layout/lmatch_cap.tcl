@@ -1,12 +1,13 @@
 set lc_gds [expr {[info exists env(LMC_GDS)] ? $env(LMC_GDS) : "lmatch_cap.gds"}]
 
 # SIZES
-# MIM side (um), the copy of spice/lmatch_cap.spice that LVS holds. Centred on the L-match's series
-# value, 2.056 pF at 31.6 ohm and 2.45 GHz (benches/lmatch_cap.sp): the card gives 2 fF/um2 on
-# (w + 0.15 um)^2, 2.054 pF at tt. On the generator's 0.01 um grid. It is past the 30 um that the
-# generator's parameter check allows (the draw procedure itself takes any side); neither DRC deck
-# bounds a plate's size, and one plate adds no gaps or joins.
-set S_MIM 31.90
+# MIM side (um) and plates side by side, the copy of spice/lmatch_cap.spice that LVS holds. Centred
+# on the L-match's series value, 2.056 pF at 31.6 ohm and 2.45 GHz (benches/lmatch_cap.sp): the card
+# gives 2 fF/um2 on (w + 0.15 um)^2. Two plates, because the kit's generator (and its card) stop at
+# 30 um a side; on the generator's 0.01 um grid. The plates stand one above the other, PLATE_GAP
+# apart (their metal3 edges: capm.2b asks 1.2 um, capm.11 1.34 um), joined by the two landings.
+set S_MIM 22.52
+set PLATE_GAP 1.4
 # landings on metal4, the line bus's metal: each reaches LAND_L past the bottom plate's metal3 edge
 # and is LAND_W wide, centred on the plate. 0.4 square of metal4 is about 0.02 ohm beside the
 # plate's 31.6 ohm reactance; a port or line trace up to 10 um wide lands without a taper.
@@ -52,21 +53,24 @@ load lmatch_cap -force
 # the outline starts at (0, 0): the west landing's end, the tap strip's metal1 bottom
 set cx [expr {$LAND_L + $hx}]
 set ytap [expr {0.2}]
-set cy [expr {$ytap + $TAP_GAP + $hy}]
-at $cx $cy
-getcell $mcell child 0 0 parent [fmt $cx]um [fmt $cy]um
+set cy1 [expr {$ytap + $TAP_GAP + $hy}]
+set cy2 [expr {$cy1 + 2 * $hy + $PLATE_GAP}]
+foreach cy [list $cy1 $cy2] {
+    at $cx $cy
+    getcell $mcell child 0 0 parent [fmt $cx]um [fmt $cy]um
+}
 
-# P50, top plate: west landing, overlapping the plate's metal4 by 2 um
-set yl0 [expr {$cy - $LAND_W / 2.0}]
-set yl1 [expr {$cy + $LAND_W / 2.0}]
+# P50, the top plates: one west landing over both, overlapping each plate's metal4 by 2 um
+set yl0 [expr {$cy1 - $LAND_W / 2.0}]
+set yl1 [expr {$cy2 + $LAND_W / 2.0}]
 R m4 0 $yl0 [expr {$cx - $hx + 2.0}] $yl1
-# PL, bottom plate: east landing from the pickup strip (0.48 um wide, its west edge 0.5 um inside the
-# metal3 edge)
+# PL, the bottom plates: one east landing over both pickup strips (0.48 um wide, each strip's west
+# edge 0.5 um inside its metal3 edge)
 set xe [expr {$cx + $hx + $LAND_L}]
 R m4 [expr {$cx + $hx - 0.5}] $yl0 $xe $yl1
 
-# VSS: a substrate tap strip under the bottom plate's width, clear of the dielectric (capm.10)
-set yt [expr {$cy - $hy - $TAP_GAP}]
+# VSS: a substrate tap strip under the lower plate's width, clear of the dielectric (capm.10)
+set yt [expr {$cy1 - $hy - $TAP_GAP}]
 bx [expr {$cx - $hx}] [expr {$yt - 0.085}] [expr {$cx + $hx}] [expr {$yt + 0.085}]
 sky130::subconn_draw
 mcon [expr {$cx - $hx + 0.2}] [expr {$yt - 0.085}] [expr {$cx + $hx - 0.2}] [expr {$yt + 0.085}]
@@ -84,7 +88,7 @@ foreach {name layer x0 y0 x1 y1} [list \
 }
 save lmatch_cap
 gds write $lc_gds
-puts [format "lmatch_cap: MIM %.2f x %.2f um (%.1f um2), cell %.2f x %.2f um" $S_MIM $S_MIM \
-    [expr {$S_MIM * $S_MIM}] $xe [expr {$cy + $hy}]]
+puts [format "lmatch_cap: MIM 2 x %.2f x %.2f um (%.1f um2), cell %.2f x %.2f um" $S_MIM $S_MIM \
+    [expr {2 * $S_MIM * $S_MIM}] $xe [expr {$cy2 + $hy}]]
 puts "lmatch_cap: wrote $lc_gds"
 quit -noprompt

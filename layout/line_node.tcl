@@ -43,15 +43,6 @@ set XB0 26.8
 # HELPERS
 source [file join [file dirname [info script]] draw.tcl]
 
-# half width and half height (um) of a device cell, from its bounding box
-proc halfsize {cell} {
-    load $cell
-    select top cell
-    lassign [box values] x0 y0 x1 y1
-    set u [expr {[cif scale out] * 1.0}]
-    return [list [grid [expr {($x1 - $x0) * $u / 2.0}]] [grid [expr {($y1 - $y0) * $u / 2.0}]]]
-}
-
 # DEVICE CELLS
 # The generators draw at the origin of the cell being edited: each device gets a cell of its own.
 proc mimcell {side} {

@@ -37,6 +37,7 @@ signoff: $(STAMP) extracted $(NODE_GDS)
 	$(SIGNOFF) run $(CONFIG)
 	$(SIGNOFF) run signoff/switch_array.toml
 	$(SIGNOFF) run signoff/line_node.toml
+	$(SIGNOFF) run signoff/fine_bit.toml
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 
@@ -64,6 +65,7 @@ crossings: $(STAMP) extracted
 include mk/ctrl.mk
 include mk/layout.mk
 include mk/line_node.mk
+include mk/fine_bit.mk
 include mk/studies.mk
 include mk/datasheet.mk
 include mk/flow.mk

@@ -33,3 +33,12 @@ $(FB_EXTRACTED) &: $(FB_GDS) $(FB_CORES:%=spice/%.spice) scripts/merge_fingers.p
 
 # every bench that simulates the extracted array can simulate these too
 extracted: $(FB_EXTRACTED)
+
+# PICTURE
+FB_PNG := doc/img/fine_bit_layout.png
+
+.PHONY: fine-bit-layout-png
+fine-bit-layout-png: $(FB_GDS)
+	@test -n "$(LAYOUT_PYTHON)" || { echo "fine-bit-layout-png: set PYTHON_EXE to a Python with the klayout module" >&2; exit 1; }
+	mkdir -p $(dir $(FB_PNG))
+	$(LAYOUT_PYTHON) scripts/layout_png.py $(FB_GDS) $(FB_PNG) 0

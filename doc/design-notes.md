@@ -498,3 +498,34 @@ the node re-centred (note 14), and the sparams bench with one operating point a 
   threads of the model, p1db and settle benches shared 8 cores). CI then ran its tests beside the
   layouts and its three configurations side by side: the run of 1521676 took 1466 s, the spec group
   1047 s and the faults 330 s (README).
+
+## 16. The drawn fine bits
+
+- Drawn (layout/fine_bit.tcl, E2): each bit's M1 (60 fingers) and M2 (24 or 32) in islands of one
+  deep n-well, the MIM above M2, the resistors below the well. The extraction (`signoff extract
+  signoff/fine_bit.toml`) puts 64.2 fF from P to N, the bypass switch's interleaved strips, as in
+  the array's SW1 (about 1 fF a finger). Each bit's step at tt (fine_bit bench, `signoff sim
+  signoff/fine_bit.toml fine_bit --corner tt`, and a scratch copy of it on the schematic bit):
+
+  | bit | schematic fine_bit | drawn core, schematic | drawn core, extracted |
+  |---|---|---|---|
+  | 11.25 deg, l = 0.505 nH | 11.232 deg | 11.175 deg | 10.993 deg |
+  | 22.5 deg, l = 0.962 nH | 22.519 deg | 22.448 deg | 22.512 deg |
+
+  The 11.25 deg bit lands 0.26 deg low, inside its 0.3 deg row; l = 0.523 nH centres it (11.250 deg,
+  same bench). l stays at 0.505 nH: spice/okaphase.spice sets it on the instance, and the match is
+  re-centred on the drawn port side as a whole (E2).
+- Seen: `signoff extract` refused the configuration on a clean build, since the merged netlists that
+  its `extracted` keys name did not exist yet; pointed at the layout-to-schematic netlists it
+  refused them too (0 fF of wiring against Magic's 305.7 fF).
+- Cause: signoff checks an `extracted` netlist whenever it reads the configuration, and the merge
+  can only run on the extraction that signoff extract writes.
+- Fix: the keys read two [vars] entries, which `make fine-bit-extracted` sets to "" (no extracted
+  netlist) while it extracts; the merge then writes the files they name.
+- Seen: the bench's first cut printed nothing for bit 0 ("no assignment found").
+- Cause: a vector made with `let` belongs to the plot that was current, and the bit-1 analyses make
+  new plots, so bit 0's vectors were out of reach at the end.
+- Fix: the figures are computed once at the end from plot-qualified vectors (ac1, ac2, op1, op2).
+- Magic's capacitance (11.25 deg bit / 22.5 deg bit): 305.7 / 339.3 fF, of which the merge drops
+  129.0 / 139.4 fF (the two islands to VDD, the deep n-well to VSS); 176.6 / 199.9 fF (58 / 59 %)
+  stays, over the half that signoff asks of an `extracted` netlist.

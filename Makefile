@@ -38,6 +38,7 @@ signoff: $(STAMP) extracted $(NODE_GDS) $(LMCAP_GDS)
 	$(SIGNOFF) run signoff/switch_array.toml
 	$(SIGNOFF) run signoff/line_node.toml
 	$(SIGNOFF) run signoff/lmatch_cap.toml
+	$(SIGNOFF) run signoff/fine_bit.toml
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 
@@ -66,6 +67,7 @@ include mk/ctrl.mk
 include mk/layout.mk
 include mk/line_node.mk
 include mk/lmatch_cap.mk
+include mk/fine_bit.mk
 include mk/studies.mk
 include mk/datasheet.mk
 include mk/flow.mk

@@ -1,6 +1,8 @@
 * idle: okaphase quiescent supply current
 .include spice/trombone.spice
 .include spice/okaphase.spice
+.include spice/fine_bit.spice
+.include spice/lmatch.spice
 
 * SUPPLY
 * 1 nH and 0.5 ohm, so that the macro's own decoupling closes the RF return and the strobe's charge

@@ -17,46 +17,12 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from okameas.netlist import NetlistError, spice_number  # noqa: E402
+from okameas.netlist import NetlistError, drop_plate_overlap, spice_number  # noqa: E402
 from okameas.ngspice import NgspiceError, finish, start  # noqa: E402
 
 CELL = "lmatch_cap"
-MIM = "sky130_fd_pr__cap_mim_m3_1"
 DECK = ROOT / "benches" / "lmatch_cap.sp"
 _FIGURE = re.compile(r"^([a-z_][a-z0-9_]*) = (\S+)$", re.I)
-
-
-def drop_plate_overlap(text: str, cell: str = CELL) -> tuple[str, float]:
-    """The netlist without the plain capacitors between the two plates of a MIM of cell, and their sum (F).
-
-    Fails if the cell is missing, holds no MIM, or no capacitor stands between a MIM's plates: the
-    layout or the extraction has changed."""
-    lines = text.splitlines()
-    body, inside = [], False
-    for number, line in enumerate(lines):
-        tokens = line.split()
-        if tokens[:2] == [".subckt", cell]:
-            inside = True
-        elif inside and tokens[:1] == [".ends"]:
-            break
-        elif inside:
-            body.append((number, tokens))
-    else:
-        if not inside:
-            raise NetlistError(f"no subcircuit {cell}")
-    plates = {frozenset(tokens[1:3]) for _, tokens in body
-              if tokens and tokens[0][0] in "Xx" and len(tokens) > 3 and tokens[3] == MIM}
-    if not plates:
-        raise NetlistError(f"{cell} holds no {MIM}")
-    drop, total = set(), 0.0
-    for number, tokens in body:
-        if len(tokens) >= 4 and tokens[0][0] in "Cc" and frozenset(tokens[1:3]) in plates:
-            drop.add(number)
-            total += spice_number(tokens[3])
-    if not drop:
-        raise NetlistError(f"{cell}: no extracted capacitor between the plates of a {MIM}")
-    kept = [line for number, line in enumerate(lines) if number not in drop]
-    return "\n".join(kept) + "\n", total
 
 
 def figures(log: str) -> list[tuple[str, str]]:
@@ -73,7 +39,7 @@ def figures(log: str) -> list[tuple[str, str]]:
 def main() -> int:
     run_dir = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
-    text, dropped = drop_plate_overlap(netlist.read_text())
+    text, dropped = drop_plate_overlap(netlist.read_text(), CELL)
     shielded = run_dir / "cells_shielded.spice"
     shielded.write_text(text)
     lines = DECK.read_text().splitlines()

@@ -1,6 +1,8 @@
 * sparams: okaphase, 32 states, 2-port S-parameters over 2.40 to 2.50 GHz
 .include spice/trombone.spice
 .include spice/okaphase.spice
+.include spice/fine_bit.spice
+.include spice/lmatch.spice
 
 * SUPPLY
 * 1 nH and 0.5 ohm, so that the macro's own decoupling closes the RF return and the strobe's charge

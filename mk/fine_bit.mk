@@ -20,6 +20,9 @@ $(FB_GDS): layout/fine_bit.tcl layout/draw.tcl
 FB_CORES     := fine_bit11_core fine_bit22_core
 FB_EXTRACTED := $(FB_CORES:%=build/extracted/%_merged.spice)
 FB_JUNCTIONS := --junction 'B[12]:VDD' --junction VDD:VSS
+# Magic also writes the MIM's top-plate metal4 over its metal3 bottom plate as a plain capacitor beside
+# the MIM device, whose card already holds the whole plate-to-plate capacitance: dropped too
+FB_PLATES    := --mim-plates
 
 .PHONY: fine-bit-extracted
 fine-bit-extracted: $(FB_EXTRACTED)
@@ -28,7 +31,7 @@ $(FB_EXTRACTED) &: $(FB_GDS) $(FB_CORES:%=spice/%.spice) scripts/merge_fingers.p
 	$(SIGNOFF) extract -D net11= -D net22= \
 	  signoff/fine_bit.toml $(FB_CORES)
 	for c in $(FB_CORES); do \
-	  python3 scripts/merge_fingers.py $(FB_JUNCTIONS) build/extracted/$$c.spice build/extracted/$${c}_merged.spice || exit 1; \
+	  python3 scripts/merge_fingers.py $(FB_JUNCTIONS) $(FB_PLATES) build/extracted/$$c.spice build/extracted/$${c}_merged.spice || exit 1; \
 	  echo "fine-bit-extracted: wrote build/extracted/$${c}_merged.spice"; done
 
 # every bench that simulates the extracted array can simulate these too

@@ -149,3 +149,42 @@ def capacitance_at(sub: Subcircuit, net: str) -> dict[str, float]:
             other = second if first == net else first
             totals[other] = totals.get(other, 0.0) + value
     return totals
+
+
+MIM_MODELS = ("sky130_fd_pr__cap_mim_m3_1",)
+
+
+def drop_plate_overlap(text: str, cell: str | None = None) -> tuple[str, float]:
+    """A netlist without the plain capacitors between the two plates of each MIM, and their sum (F).
+
+    Magic's sky130 rules keep the MIM dielectric (capm) outside the metal stack, so the extraction
+    writes the top plate's metal4 over the bottom plate's metal3 as a plain capacitor beside the MIM
+    device; in silicon the capm plate between them ends that field, and the kit's card is the whole
+    plate-to-plate capacitance. With cell, only that subcircuit is read and edited. Fails if the cell
+    is missing, holds no MIM, or no capacitor stands between a MIM's plates: the layout or the
+    extraction has changed."""
+    lines = text.splitlines()
+    body, inside = [], cell is None
+    for number, line in enumerate(lines):
+        tokens = line.split()
+        if cell is not None and tokens[:2] == [".subckt", cell]:
+            inside = True
+        elif cell is not None and inside and tokens[:1] == [".ends"]:
+            break
+        elif inside:
+            body.append((number, tokens))
+    if not inside:
+        raise NetlistError(f"no subcircuit {cell}")
+    plates = {frozenset(tokens[1:3]) for _, tokens in body
+              if tokens and tokens[0][0] in "Xx" and len(tokens) > 3 and tokens[3] in MIM_MODELS}
+    if not plates:
+        raise NetlistError(f"{cell or 'the netlist'} holds no {' or '.join(MIM_MODELS)}")
+    drop, total = set(), 0.0
+    for number, tokens in body:
+        if len(tokens) >= 4 and tokens[0][0] in "Cc" and frozenset(tokens[1:3]) in plates:
+            drop.add(number)
+            total += spice_number(tokens[3])
+    if not drop:
+        raise NetlistError(f"{cell or 'the netlist'}: no extracted capacitor between the plates of a MIM")
+    kept = [line for number, line in enumerate(lines) if number not in drop]
+    return "\n".join(kept) + "\n", total

@@ -5,6 +5,11 @@ import argparse
 import fnmatch
 import sys
 from collections import OrderedDict
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from okameas.netlist import NetlistError, drop_plate_overlap  # noqa: E402
 
 MOS_MODELS = ("sky130_fd_pr__nfet_01v8",)
 
@@ -117,6 +122,9 @@ def main(argv: list[str]) -> int:
     parser = argparse.ArgumentParser(prog="merge_fingers.py")
     parser.add_argument("--junction", type=junction_pair, action="append", default=[], metavar="NET:NET",
                         help="drop the extracted capacitors between these nets (fnmatch patterns)")
+    parser.add_argument("--mim-plates", action="store_true",
+                        help="drop the extracted capacitors between the two plates of each MIM, which "
+                             "the MIM's card already holds")
     parser.add_argument("extracted")
     parser.add_argument("out")
     args = parser.parse_args(argv[1:])
@@ -130,8 +138,12 @@ def main(argv: list[str]) -> int:
             plural = "s" if len(dropped) != 1 else ""
             notes = (f"* {len(dropped)} well capacitor{plural} dropped ({total * 1e15:.1f} fF): the kit's "
                      "junction models stand for them a level above.",)
+        if args.mim_plates:
+            text, plates = drop_plate_overlap(text)
+            notes += (f"* the plate overlap beside each MIM dropped ({plates * 1e15:.1f} fF): the MIM's "
+                      "card holds the whole plate-to-plate capacitance.",)
         out = merge(text, notes=notes)
-    except (OSError, MergeError, ValueError) as e:
+    except (OSError, MergeError, NetlistError, ValueError) as e:
         print(f"merge_fingers: {e}", file=sys.stderr)
         return 1
     with open(args.out, "w") as f:

@@ -2,12 +2,12 @@
 .subckt okaphase RF1 RF2 WORD0 WORD1 WORD2 WORD3 WORD4 STROBE RST_N VDD VSS
 * RF PATH
 Xm1 RF1 l1 VSS lmatch
-Xf11 l1 a0 f11_cap f11_byp VDD VSS fine_bit l=0.505n s=9.84 nf1=60 nf2=24
+Xf11 l1 a0 f11_cap f11_byp VDD VSS fine_bit11
 Xtr a0 b0
 + g1_0 g1_1 g1_2 g1_3 g1_4 g1_5 g1_6 g1_7 g1_8 g1_9 g1_10 g1_11 g1_12 g1_13
 + g2_0 g2_1 g2_2 g2_3 g2_4 g2_5 g2_6 g2_7 g2_8 g2_9 g2_10 g2_11 g2_12 g2_13
 + vb VDD VSS trombone
-Xf22 l2 b0 f22_cap f22_byp VDD VSS fine_bit l=0.962n s=13.57 nf1=60 nf2=32
+Xf22 l2 b0 f22_cap f22_byp VDD VSS fine_bit22
 Xm2 RF2 l2 VSS lmatch
 * VARACTOR WELL BIAS
 * 0.65 VDD keeps the varactors inside the kit's gate-to-well bound at the rated input power

@@ -1,6 +1,8 @@
 * rating: okaphase input power at the varactors' long-term gate-to-well bound, one state a run
 .include spice/trombone.spice
 .include spice/okaphase.spice
+.include spice/fine_bit.spice
+.include spice/lmatch.spice
 
 * STATE AND LEVELS
 * signoff's --at sets state; check_state also runs a third level between the two

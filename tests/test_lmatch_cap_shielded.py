@@ -25,7 +25,7 @@ Cw3 PL P50 1f
 
 
 def test_only_the_plates_capacitors_of_the_cell_go():
-    text, dropped = bench.drop_plate_overlap(EXTRACTED)
+    text, dropped = bench.drop_plate_overlap(EXTRACTED, bench.CELL)
     lines = text.splitlines()
     assert dropped == pytest.approx(89.6023e-15 + 1e-15)
     assert "Cw0 P50 PL 8.96023e-14" not in lines and "Cw3 PL P50 1f" not in lines
@@ -43,7 +43,7 @@ def test_only_the_plates_capacitors_of_the_cell_go():
 ])
 def test_a_changed_extraction_fails(text, says):
     with pytest.raises(NetlistError, match=says):
-        bench.drop_plate_overlap(text)
+        bench.drop_plate_overlap(text, bench.CELL)
 
 
 def test_figures_are_the_echoed_lines():
@@ -51,3 +51,9 @@ def test_figures_are_the_echoed_lines():
     assert bench.figures(log) == [("c_series_pf", "2.0544"), ("c_dev_pct", "-6.4659e-02")]
     with pytest.raises(NetlistError):
         bench.figures("c_dev_pct = nan\n")
+
+
+def test_without_a_cell_the_whole_netlist_is_read():
+    text, dropped = bench.drop_plate_overlap(EXTRACTED.replace("Cx P50 PL 1e-15", "Cx P50 VSS 1e-15"))
+    assert dropped == pytest.approx(89.6023e-15 + 1e-15)
+    assert "Cx P50 VSS 1e-15" in text.splitlines()

@@ -108,3 +108,16 @@ def test_dropped_capacitors_are_counted_in_the_header(tmp_path):
     assert "Cw9" not in text and "Cw0 A M 3.4e-14" in text
     assert "1 well capacitor dropped (20.0 fF)" in text
     assert merge_fingers.main(["merge_fingers.py", "--junction", "W:VSS", str(source), str(out)]) == 1
+
+
+def test_mim_plate_overlap_is_dropped_and_a_missing_one_fails(tmp_path):
+    mim = "X9 X Y sky130_fd_pr__cap_mim_m3_1 l=9.84 w=9.84\nCw8 Y X 9.6e-15\nCw7 X VSS 8e-16"
+    source = tmp_path / "bit.spice"
+    source.write_text(NET.replace("Cw0 A M 3.4e-14", "Cw0 A M 3.4e-14\n" + mim))
+    out = tmp_path / "out.spice"
+    assert merge_fingers.main(["merge_fingers.py", "--mim-plates", str(source), str(out)]) == 0
+    text = out.read_text()
+    assert "Cw8" not in text and "Cw7 X VSS 8e-16" in text and "X9 X Y sky130_fd_pr__cap_mim_m3_1" in text
+    assert "plate overlap beside each MIM dropped (9.6 fF)" in text
+    source.write_text(NET.replace("Cw0 A M 3.4e-14", "Cw0 A M 3.4e-14\nX9 X Y sky130_fd_pr__cap_mim_m3_1 l=2 w=2"))
+    assert merge_fingers.main(["merge_fingers.py", "--mim-plates", str(source), str(out)]) == 1

@@ -16,6 +16,10 @@ RAW_NAME = "sparams.raw"
 # Judged figures first, then those printed for information (design review DR7).
 JUDGED = ("phase_rms_deg", "gain_rms_db", "il_avg_db", "s11_db", "s22_db")
 INFO = ("phase_rms_ref0_deg", "phase_ramp_pct", "phase_residual_rms_deg")
+# where the match sits in the band, for each port: the worst-state envelope's least value and its
+# frequency (GHz), and the envelope at the band's two edges (design review E2)
+MATCH = tuple(f"{port}_{key}" for port in ("s11", "s22") for key in ("least_db", "low_edge_db", "high_edge_db"))
+CENTRES = ("s11_centre_hz", "s22_centre_hz")
 
 
 def _err(msg: str) -> None:
@@ -69,7 +73,7 @@ def main(run_dir, j: int = J_DEFAULT) -> int:
     except ValueError as exc:
         _err(str(exc))
         return 2
-    for name in JUDGED + INFO + ("phase_residual_worst_deg",):
+    for name in JUDGED + INFO + MATCH + CENTRES + ("phase_residual_worst_deg",):
         if not math.isfinite(figs[name]):
             _err(f"{name} is not finite ({figs[name]})")
             return 2
@@ -80,8 +84,10 @@ def main(run_dir, j: int = J_DEFAULT) -> int:
         return 2
 
     print(format_figure("gate_failures", 0))
-    for name in JUDGED + INFO:
+    for name in JUDGED + INFO + MATCH:
         print(format_figure(name, figs[name]))
+    for name in CENTRES:
+        print(format_figure(name.replace("_hz", "_ghz"), figs[name] / 1e9))
     print(f"note: worst rms phase error at {_ghz(figs['phase_rms_freq_hz'])}; largest deviation "
           f"there in state {figs['phase_worst_state']}; ramp {figs['phase_ramp_pct'] + 0.0:.3f} % "
           f"of delay, residual {figs['phase_residual_rms_deg']:.3f} deg rms")

@@ -306,6 +306,20 @@ def worst_reflection(sii, freq) -> Worst:
     return Worst(float(top), float(f[k]), w)
 
 
+def match_centre(sii, freq) -> dict:
+    """Where the match sits in the band: the envelope over the states of 20log10|Sii| (each frequency's
+    worst state), its least value and that frequency, and its values at the band's two edges (dB, Hz).
+
+    A match centred in the band has its least envelope inside the band and the two edges alike; one
+    whose worst point sits at one edge in every state is off centre (design review E2). A tie goes to
+    the lowest frequency."""
+    sii, f = _prepare(sii, freq)
+    env = _db(sii).max(axis=0)
+    k = int(np.flatnonzero(env == env.min())[0])
+    return {"centre_hz": float(f[k]), "least_db": float(env[k]),
+            "low_edge_db": float(env[0]), "high_edge_db": float(env[-1])}
+
+
 # --------------------------------------------------------------------------
 # all figures
 # --------------------------------------------------------------------------
@@ -321,7 +335,8 @@ def figures(networks, band=BAND, n_states: int | None = N_STATES) -> dict:
     phase_ramp_pct and phase_residual_rms_deg (at phase_rms_freq_hz),
     phase_residual_worst_deg, phase_residual_worst_freq_hz, gain_rms_db,
     gain_rms_freq_hz, il_avg_db, il_avg_freq_hz, s11_db, s11_state, s11_freq_hz,
-    s22_db, s22_state, s22_freq_hz.
+    s22_db, s22_state, s22_freq_hz; for each of s11 and s22, the match's centre (match_centre):
+    s11_centre_hz, s11_least_db, s11_low_edge_db, s11_high_edge_db.
     """
     freq, s = stack_networks(networks)
     if n_states is not None and s.shape[0] != n_states:
@@ -341,6 +356,8 @@ def figures(networks, band=BAND, n_states: int | None = N_STATES) -> dict:
     il = il_avg(s21, f)
     r11 = worst_reflection(s11, f)
     r22 = worst_reflection(s22, f)
+    c11 = match_centre(s11, f)
+    c22 = match_centre(s22, f)
     return {
         "phase_rms_deg": ph.value,
         "phase_rms_freq_hz": ph.freq_hz,
@@ -361,4 +378,6 @@ def figures(networks, band=BAND, n_states: int | None = N_STATES) -> dict:
         "s22_db": r22.value,
         "s22_state": r22.state,
         "s22_freq_hz": r22.freq_hz,
+        **{f"s11_{key}": value for key, value in c11.items()},
+        **{f"s22_{key}": value for key, value in c22.items()},
     }

@@ -14,7 +14,7 @@ from okameas.post import main as post_main
 from okameas.gates import GATE_NAMES, GateError, check_gates, gate_rule
 from okameas.sparams import (F0, STEP_DEG, Z0, figures, gain_rms, il_avg, phase_errors,
                              phase_rms, phase_rms_ref0, phase_stats, rms_about_mean, two_port,
-                             worst_reflection, wrap_deg)
+                             worst_reflection, wrap_deg, match_centre)
 
 ROOT = Path(__file__).resolve().parent.parent
 POST = ROOT / "benches" / "sparams_post.py"
@@ -350,8 +350,13 @@ def test_post_prints_figures(tmp_path, good_text):
     lines = figure_lines(res.stdout)
     names = [ln.split("=")[0].strip() for ln in lines]
     assert names == ["gate_failures", "phase_rms_deg", "gain_rms_db", "il_avg_db", "s11_db", "s22_db",
-                     "phase_rms_ref0_deg", "phase_ramp_pct", "phase_residual_rms_deg"]
+                     "phase_rms_ref0_deg", "phase_ramp_pct", "phase_residual_rms_deg",
+                     "s11_least_db", "s11_low_edge_db", "s11_high_edge_db",
+                     "s22_least_db", "s22_low_edge_db", "s22_high_edge_db", "s11_centre_ghz", "s22_centre_ghz"]
     got = {n: float(ln.split("=")[1]) for n, ln in zip(names, lines)}
+    for port in ("s11", "s22"):
+        got[f"{port}_centre_hz"] = got.pop(f"{port}_centre_ghz") * 1e9
+    names = [n.replace("_ghz", "_hz") for n in names]
     assert got.pop("gate_failures") == 0
     names = names[1:]
     s = shifter()
@@ -575,11 +580,13 @@ def test_post_on_ngspice_run(ngspice_run):
     assert res.returncode == 0, res.stderr
     got = {ln.split("=")[0].strip(): float(ln.split("=")[1]) for ln in figure_lines(res.stdout)}
     assert got.pop("gate_failures") == 0
+    for port in ("s11", "s22"):
+        got[f"{port}_centre_hz"] = got.pop(f"{port}_centre_ghz") * 1e9
     tau0 = STEP_DEG / 360.0 / F0
     ref = figures([skrf.Network(frequency=skrf.Frequency.from_f(FREQ, unit="Hz"),
                                 s=line_s(FREQ, TD0 + w * tau0), z0=50) for w in range(32)])
     for n in got:
-        assert got[n] == pytest.approx(ref[n], abs=1e-5), n
+        assert got[n] == pytest.approx(ref[n], abs=1e-5 if "centre" not in n else 1e3), n
     # A 60-ohm line in 50 ohm: |S11| peaks at (60^2 - 50^2) / (60^2 + 50^2), -14.9 dB.
     peak = 20 * np.log10((ZL ** 2 - Z0 ** 2) / (ZL ** 2 + Z0 ** 2))
     assert peak - 0.5 < got["s11_db"] <= peak + 1e-6
@@ -612,3 +619,14 @@ def test_plots_command(tmp_path, good_text):
         p = out / name
         assert p.stat().st_size < 100_000
         assert png_size(p) == (800, 500)
+
+
+def test_match_centre_reads_the_envelope_over_the_states():
+    f = np.linspace(2.40e9, 2.50e9, 11)
+    # state 0 best at 2.42 GHz, state 1 best at 2.48 GHz, each |S11| linear in frequency off its best
+    s = np.array([0.05 + 2e-9 * np.abs(f - 2.42e9), 0.05 + 2e-9 * np.abs(f - 2.48e9)])
+    c = match_centre(s, f)
+    assert c["centre_hz"] == pytest.approx(2.45e9)
+    assert c["least_db"] == pytest.approx(20 * np.log10(0.05 + 2e-9 * 0.03e9))
+    assert c["low_edge_db"] == pytest.approx(20 * np.log10(0.05 + 2e-9 * 0.08e9))
+    assert c["high_edge_db"] == pytest.approx(c["low_edge_db"])

@@ -57,3 +57,54 @@ def test_without_a_cell_the_whole_netlist_is_read():
     text, dropped = bench.drop_plate_overlap(EXTRACTED.replace("Cx P50 PL 1e-15", "Cx P50 VSS 1e-15"))
     assert dropped == pytest.approx(89.6023e-15 + 1e-15)
     assert "Cx P50 VSS 1e-15" in text.splitlines()
+
+
+LEVEL_ABOVE = """.subckt lmatch P50 PL VSS
+XCser P50 PL VSS lmatch_cap
+Xw P50 PL VSS lmatch_cap_load
+.ends lmatch
+.subckt lmatch_cap_load P50 PL VSS
+Cp P50 VSS 5.05f
+Cl PL VSS 23.8f
+Cbook PL VSS {lmatch_book * 1f * sw_cap_mim_ca / 2e-15}
+.ends lmatch_cap_load
+"""
+DECK_FIGURES = [("c_series_pf", "2.0557"), ("c_p50_vss_ff", "5.0548"), ("c_pl_vss_ff", "23.805")]
+
+
+def test_the_written_strays_against_the_decks():
+    out = dict(bench.written_strays(DECK_FIGURES, LEVEL_ABOVE))
+    assert out["cp_written_ff"] == pytest.approx(5.05)
+    assert out["cl_written_ff"] == pytest.approx(23.8)
+    assert out["cp_dev_pct"] == pytest.approx(100 * (1 - 5.05 / 5.0548))
+    assert out["cl_dev_pct"] == pytest.approx(100 * (1 - 23.8 / 23.805))
+    edited = dict(bench.written_strays(DECK_FIGURES, LEVEL_ABOVE.replace("Cl PL VSS 23.8f", "Cl PL VSS 26.1855f")))
+    assert edited["cl_dev_pct"] == pytest.approx(10)
+
+
+@pytest.mark.parametrize("old, new, says", [
+    ("Cl PL VSS 23.8f\n", "", "missing"),
+    ("Cl PL VSS 23.8f", "Cl PL VSS 23.8f\nCx P50 VSS 1f", "not known"),  # added unseen
+    ("Cp P50 VSS", "Cp P50 PL", "not between p50 and vss"),
+    ("Cl PL VSS 23.8f", "Cl PL VSS {cl}", "not a number"),
+    (".subckt lmatch_cap_load P50 PL VSS", ".subckt lmatch_cap_load P50 VSS", "no port pl"),
+    ("lmatch_cap_load P50 PL VSS\nCp", "lmatch_cap_load2 P50 PL VSS\nCp", "no subcircuit lmatch_cap_load"),
+])
+def test_a_bad_load_fails(old, new, says):
+    with pytest.raises(NetlistError, match=says):
+        bench.written_strays(DECK_FIGURES, LEVEL_ABOVE.replace(old, new))
+
+
+def test_a_deck_without_its_strays_fails():
+    with pytest.raises(bench.NgspiceError, match="c_pl_vss_ff"):
+        bench.written_strays(DECK_FIGURES[:2], LEVEL_ABOVE)
+
+
+def test_the_committed_load_reads():
+    cp, cl = bench.written_lmatch_strays(bench.subcircuit(bench.read_subcircuits(
+        (ROOT / "spice" / "lmatch.spice").read_text()), bench.LOAD))
+    assert cp > 0 and cl > 0
+
+
+def test_main_needs_the_level_above():
+    assert bench.main(["lmatch_cap_shielded.py"]) == 2

@@ -564,3 +564,27 @@ the node re-centred (note 14), and the sparams bench with one operating point a 
 - Magic's capacitance (11.25 deg bit / 22.5 deg bit): 305.7 / 339.3 fF, of which the merge drops
   129.0 / 139.4 fF (the two islands to VDD, the deep n-well to VSS); 176.6 / 199.9 fF (58 / 59 %)
   stays, over the half that signoff asks of an `extracted` netlist.
+
+## 20. The port side's written copies, read from both sides
+
+- The drawn port side's levels above carry figures read off the drawing by hand: the fine bits'
+  junctions (XD1, XD2, XDnw in spice/fine_bit.spice) and the L-match capacitor's strays (Cp, Cl in
+  spice/lmatch.spice's lmatch_cap_load). As with the line node (design review L2), nothing failed if
+  either side changed. Fix: the fine_bit_wells bench (signoff/fine_bit.toml) measures each core's
+  islands (deep n-well less n-well, merged) and deep n-well on the GDS and holds the written cards
+  within 0.1 %; lmatch_cap_shielded (signoff/lmatch_cap.toml) holds Cp and Cl within 1 % of the
+  extraction's strays to VSS. Drawn against written at tt: every junction 0.0000 % (written with
+  the drawing's digits), Cp 5.05 against 5.0548 fF (0.095 %), Cl 23.8 against 23.805 fF (0.020 %).
+  Planted faults: XD2 of fine_bit11 at 103.6 um2 fails f11_d2_area (3.03 %); Cl at 26.2 fF fails
+  lmatch_cap_cl (10.06 %).
+- Seen: signoff voided the first cut of fine_bit_wells ("never read $SIGNOFF_NETLIST, so its figures
+  are not this circuit's"); it read the switches' finger counts from the cores' schematics.
+- Cause: a command bench must read the netlist that signoff supplies.
+- Fix: the switches that name the islands come from the supplied netlist (the merged extraction,
+  which LVS holds to the schematic), and the bench also fails if that netlist still holds a
+  capacitor where a written junction stands (counted twice, design review E4).
+- Seen: lmatch_cap's faults check errored on lmatch_cap_side ("1 out of 1 hunk FAILED").
+- Cause: the patch still edited the one 31.9 um plate after the cell was redrawn as two 22.52 um
+  plates.
+- Fix: the patch draws and netlists both plates at 22.24 um; lmatch_cap_c_shielded catches it
+  (-2.46 %).

@@ -4,10 +4,10 @@
 * so neither stray counts in the series figure.
 
 * DESIGN VALUE, ONCE
-* The L-match's series reactance from 50 to 70 ohm, 50 sqrt(70/50 - 1) = 31.6 ohm at 2.45 GHz
-* (spice/lmatch.spice): C = 1 / (omega X) = 2.056 pF. A re-centred match changes these two numbers.
+* The L-match's series reactance at 2.45 GHz, re-centred on the port side's strays (spice/lmatch.spice,
+* design note 21): 25.0 ohm, C = 1 / (omega X) = 2.60 pF. A re-centred match changes these two numbers.
 .csparam f0 = 2.45e9
-.csparam x_series = 31.6
+.csparam x_series = 24.98
 
 Vp p50 0 dc 0 ac 1
 Vl pl 0 dc 0 ac 0

@@ -1,14 +1,18 @@
 * lmatch: L-match from a 50-ohm port to the 70-ohm line, the level above the drawn capacitor
-* 50 to 70 ohm at 2.45 GHz: Q = sqrt(70/50 - 1) = 0.632, series X = 50 Q = 31.6 ohm, shunt X = 70 / Q
-* = 110.7 ohm
+* 50 to 70 ohm alone would take series X = 50 sqrt(70/50 - 1) = 31.6 ohm and shunt X = 110.7 ohm at
+* 2.45 GHz. The line side also carries the port side's strays (the fine bit's bypass switch, the
+* plates, the booked joins: about 150 fF from l1 to a0), which pulled that match's centre to 2.27 GHz
+* (S11 -10.0 dB, S22 -9.9 dB at tt, worst at 2.50 GHz). Both elements are re-centred on them, for
+* the least worst S11 and S22 over the 32 states, the band and the three corners together (design
+* note 21): 25.0 ohm and 87.7 ohm.
 .subckt lmatch P50 PL VSS
-* series C on the 50-ohm side, 31.6 ohm: the drawn MIM (spice/lmatch_cap.spice), and the port's DC
-* block; its top plate faces the port, its bottom plate the line
+* series C on the 50-ohm side, 25.0 ohm: 2.60 pF, the drawn MIM (spice/lmatch_cap.spice), and the
+* port's DC block; its top plate faces the port, its bottom plate the line
 XCser P50 PL VSS lmatch_cap
 Xw P50 PL VSS lmatch_cap_load
-* shunt L on the line side, 110.7 ohm: 7.19 nH, and the lines' DC return; the bottom plate's stray to
-* VSS stands across it
-XLsh PL VSS ind_q12 l=7.19n
+* shunt L on the line side, 87.7 ohm: 5.7 nH, and the lines' DC return; it also resonates the line
+* side's strays, the bottom plate's among them
+XLsh PL VSS ind_q12 l=5.7n
 .ends lmatch
 
 * BOOKED WIRE LOAD, NOT DRAWN
@@ -23,8 +27,8 @@ XLsh PL VSS ind_q12 l=7.19n
 .subckt lmatch_cap_load P50 PL VSS
 * EXTRACTED WIRING OF THE CELL
 * the west landing and the top plates to the substrate tap
-Cp P50 VSS 5.05f
+Cp P50 VSS 5.59f
 * the bottom plates' metal3 and the east landing
-Cl PL VSS 23.8f
+Cl PL VSS 28.42f
 Cbook PL VSS {lmatch_book * 1f * sw_cap_mim_ca / 2e-15}
 .ends lmatch_cap_load

@@ -5,7 +5,7 @@
 * port would load the 50-ohm side directly, beside the integrator's pad and any ESD device.
 * VSS is the substrate tap beside the plate: the plates' strays to the substrate end on it.
 .subckt lmatch_cap P50 PL VSS
-* two plates of 22.52 um: 2.056 pF at tt, 2 fF/um2 on (w + 0.15 um)^2, the match's 31.6 ohm at 2.45 GHz;
-* plate, so that no gaps or joins add strays; the generator's full metal4 over it keeps its loss low.
-XC P50 PL sky130_fd_pr__cap_mim_m3_1 W=22.52 L=22.52 MF=1 m=2
+* two plates of 25.35 um: 2.60 pF at tt, 2 fF/um2 on (w + 0.15 um)^2, the match's 25.0 ohm at 2.45 GHz;
+* two, because the kit's generator stops at 30 um a side; its full metal4 over each keeps the loss low.
+XC P50 PL sky130_fd_pr__cap_mim_m3_1 W=25.35 L=25.35 MF=1 m=2
 .ends lmatch_cap

@@ -5,9 +5,9 @@
 
 * DESIGN VALUE, ONCE
 * The L-match's series reactance at 2.45 GHz, re-centred on the port side's strays (spice/lmatch.spice,
-* design note 21): 25.0 ohm, C = 1 / (omega X) = 2.60 pF. A re-centred match changes these two numbers.
+* design note 21): 24.1 ohm, C = 1 / (omega X) = 2.70 pF. A re-centred match changes these two numbers.
 .csparam f0 = 2.45e9
-.csparam x_series = 24.98
+.csparam x_series = 24.06
 
 Vp p50 0 dc 0 ac 1
 Vl pl 0 dc 0 ac 0

@@ -6,8 +6,8 @@ first cut, from the review of the corner-tracking node (decision D2), from the r
 and extracted design (E1 to E7), from the review of the plan beyond the specification (P1 to P5)
 and from the review of the drawn line node (L1 to L4).
 A finding is serious when a binding row could pass wrongly, or could not be measured, without its
-fix. Open items stay on signoff/pending. E2, E7, P1, P3 and P4 belong to the port side and the gain
-control, which are not built yet: their rows say so.
+fix. Open items stay on signoff/pending. E7, P1, P3 and P4 belong to the gain control, which is not
+built yet: their rows say so.
 
 .. list-table::
    :header-rows: 1
@@ -172,9 +172,20 @@ control, which are not built yet: their rows say so.
      - the match margin rests on the undrawn port side: +40 fF on four port-side nodes takes S11 at
        fast to -10.27 dB
      - serious
-     - not built yet: the fine bits and the L-matches' capacitors are to be drawn and the match
-       re-centred on them
-     - rows s11 and s22 at every corner, as today
+     - the fine bits' cores (both switches, the MIM, the resistors, the islands and their deep n-well)
+       and the L-matches' series capacitor drawn, DRC clean and LVS matched; the cores' extraction in
+       every bench (junctions and the MIM's plate overlap dropped, the kit's junction cards a level
+       above at the drawn areas), the capacitor's schematic with its extracted strays beside it (its
+       extraction counts the plate overlap twice: a tool item); 10 fF booked for each inductor
+       terminal and route at the joins, scaled with the MIM corner. On the drawn port side S22 at tt
+       was -9.93 dB; the L-match re-centred (2.60 pF and 5.7 nH) for the least worst reflection over
+       the states, the band and the three corners; the fine bits re-centred on their cores (design
+       notes 19 to 21)
+     - rows s11 and s22 at every corner and the stretch rows s11_stretch and s22_stretch (-13 dB);
+       rows f11_step and f22_step and the junction rows (signoff/fine_bit.toml, fault
+       fine_bit_island_area); rows lmatch_cap_c_shielded, lmatch_cap_cp and lmatch_cap_cl
+       (signoff/lmatch_cap.toml, faults lmatch_cap_side and lmatch_cap_load_cl); the sparams post's
+       match figures (the envelope's least, its frequency and the band's edges)
    * - E3
      - every row assumes Q = 12 at 85 C; Q = 10 at slow gives gain_rms 1.038 dB
      - serious

@@ -2,15 +2,15 @@ set lc_gds [expr {[info exists env(LMC_GDS)] ? $env(LMC_GDS) : "lmatch_cap.gds"}
 
 # SIZES
 # MIM side (um) and plates side by side, the copy of spice/lmatch_cap.spice that LVS holds. Centred
-# on the L-match's series value, 2.60 pF at 25.0 ohm and 2.45 GHz (benches/lmatch_cap.sp): the card
+# on the L-match's series value, 2.70 pF at 24.1 ohm and 2.45 GHz (benches/lmatch_cap.sp): the card
 # gives 2 fF/um2 on (w + 0.15 um)^2. Two plates, because the kit's generator (and its card) stop at
 # 30 um a side; on the generator's 0.01 um grid. The plates stand one above the other, PLATE_GAP
 # apart (their metal3 edges: capm.2b asks 1.2 um, capm.11 1.34 um), joined by the two landings.
-set S_MIM 25.35
+set S_MIM 25.83
 set PLATE_GAP 1.4
 # landings on metal4, the line bus's metal: each reaches LAND_L past the bottom plate's metal3 edge
 # and is LAND_W wide, centred on the plate. 0.4 square of metal4 is about 0.02 ohm beside the
-# plates' 25.0 ohm reactance; a port or line trace up to 10 um wide lands without a taper.
+# plates' 24.1 ohm reactance; a port or line trace up to 10 um wide lands without a taper.
 set LAND_L 4.0
 set LAND_W 10.0
 # substrate tap strip (VSS) below the plate, its centre TAP_GAP below the metal3 edge, clear of the

@@ -20,9 +20,10 @@ class RunFolderError(ValueError):
     """The run folder does not say how the run was made."""
 
 
-# Line-node cells simulated as their schematics with their extracted wiring written beside them, by
-# the subcircuit that carries the wiring (spice/trombone.spice)
-WIRED_BY = {"line_node": "trombone_node_load", "line_node_half": "trombone_node_half_load"}
+# Drawn cells simulated as their schematics with their extracted wiring written beside them, by the
+# subcircuit that carries the wiring (spice/trombone.spice, spice/lmatch.spice)
+WIRED_BY = {"line_node": "trombone_node_load", "line_node_half": "trombone_node_half_load",
+            "lmatch_cap": "lmatch_cap_load"}
 
 
 @dataclass(frozen=True)
@@ -75,11 +76,11 @@ def provenance(run_dir, command: str = "") -> Provenance:
     if not match:
         raise RunFolderError(f"{deck}: first line is not signoff's '* run at CORNER, VDD, TEMP'")
     conditions = match.group(1).strip()
-    extracted, listed, heading = [], set(), True
+    # signoff heads each cell with "* NAME"; an extracted one with "* NAME, extracted by ..." above it
+    extracted, listed = [], set()
     for line in cells.read_text(errors="replace").splitlines():
-        heading = heading and line.startswith("*")
-        cell = re.match(r"\*\s*(\S+), extracted\b", line)
-        if heading and cell:
+        cell = re.match(r"\*\s*(\S+), extracted by\b", line)
+        if cell and cell.group(1) not in extracted:
             extracted.append(cell.group(1))
         cell = re.match(r"\*\s*(\w+)\s*$", line)
         if cell:

@@ -4,9 +4,9 @@
 * plates, the booked joins: about 150 fF from l1 to a0), which pulled that match's centre to 2.27 GHz
 * (S11 -10.0 dB, S22 -9.9 dB at tt, worst at 2.50 GHz). Both elements are re-centred on them, for
 * the least worst S11 and S22 over the 32 states, the band and the three corners together (design
-* note 21): 25.0 ohm and 87.7 ohm.
+* note 21): 24.1 ohm and 87.7 ohm.
 .subckt lmatch P50 PL VSS
-* series C on the 50-ohm side, 25.0 ohm: 2.60 pF, the drawn MIM (spice/lmatch_cap.spice), and the
+* series C on the 50-ohm side, 24.1 ohm: 2.70 pF, the drawn MIM (spice/lmatch_cap.spice), and the
 * port's DC block; its top plate faces the port, its bottom plate the line
 XCser P50 PL VSS lmatch_cap
 Xw P50 PL VSS lmatch_cap_load
@@ -27,8 +27,8 @@ XLsh PL VSS ind_q12 l=5.7n
 .subckt lmatch_cap_load P50 PL VSS
 * EXTRACTED WIRING OF THE CELL
 * the west landing and the top plates to the substrate tap
-Cp P50 VSS 5.59f
+Cp P50 VSS 5.68f
 * the bottom plates' metal3 and the east landing
-Cl PL VSS 28.42f
+Cl PL VSS 29.24f
 Cbook PL VSS {lmatch_book * 1f * sw_cap_mim_ca / 2e-15}
 .ends lmatch_cap_load

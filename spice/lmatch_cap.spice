@@ -5,7 +5,7 @@
 * port would load the 50-ohm side directly, beside the integrator's pad and any ESD device.
 * VSS is the substrate tap beside the plate: the plates' strays to the substrate end on it.
 .subckt lmatch_cap P50 PL VSS
-* two plates of 25.35 um: 2.60 pF at tt, 2 fF/um2 on (w + 0.15 um)^2, the match's 25.0 ohm at 2.45 GHz;
+* two plates of 25.83 um: 2.70 pF at tt, 2 fF/um2 on (w + 0.15 um)^2, the match's 24.1 ohm at 2.45 GHz;
 * two, because the kit's generator stops at 30 um a side; its full metal4 over each keeps the loss low.
-XC P50 PL sky130_fd_pr__cap_mim_m3_1 W=25.35 L=25.35 MF=1 m=2
+XC P50 PL sky130_fd_pr__cap_mim_m3_1 W=25.83 L=25.83 MF=1 m=2
 .ends lmatch_cap

@@ -150,3 +150,16 @@ def test_stub_length_from_environment():
     for bad in ("2.5", "three", "-1", "15", "nan"):
         with pytest.raises(GateError):
             stub_length(bad)
+
+
+def test_every_extracted_cell_is_named_wherever_it_stands(tmp_path, good_text):
+    folder = run_folder(tmp_path / "run", good_text)
+    (folder / "cells.spice").write_text(
+        "* The cells of bench sparams\n* fine_bit11_core, extracted by the project\n* fine_bit11_core\n"
+        ".subckt fine_bit11_core P N\n* fine_bit11_core, extracted by Magic\n.ends fine_bit11_core\n"
+        "* switch_array, extracted by the project\n* switch_array\n* lmatch_cap\n* line_node\n")
+    (folder / "run.sp").write_text("* run at tt, 1.8 V, 27 C\n.include cells.spice\n"
+                                   ".subckt lmatch_cap_load P50 PL VSS\n.ends lmatch_cap_load\n")
+    text = write_states(folder, tmp_path / "s2p")[0].read_text(encoding="latin-1")
+    assert ("! Netlist: fine_bit11_core and switch_array as their C-only extraction; lmatch_cap as its "
+            "schematic with its extracted wiring beside it; every other block as its schematic.") in text

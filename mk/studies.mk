@@ -3,7 +3,7 @@
 
 comma := ,
 
-.PHONY: inductor-q allowance rating strays supply
+.PHONY: inductor-q allowance rating strays supply match-grid
 
 # SPARAMS AT A STUDY'S CORNERS
 # $(1) configuration, $(2) run folder, $(3) corners (comma list), $(4) figures (comma list), $(5) title.
@@ -91,3 +91,22 @@ supply: $(STAMP) extracted
 	  python3 scripts/supply_table.py $(SUPPLY_OUT)/run tt:tt_1v62 tt_1v98:tt tt_1v98:tt_1v62; } > $(SUPPLY_OUT)/phase.txt \
 	  || { cat $(SUPPLY_OUT)/phase.txt; exit 1; }
 	cat $(SUPPLY_OUT)/phase.txt
+
+# THE MATCH ON THE DRAWN PORT SIDE
+# The sparams bench with the L-matches taken out (studies/match.toml) at the three corners, the
+# capacitor's corner from the lmatch_cap bench, and the L-match's two elements over a grid around it
+# (studies/match_grid.py, design note 21).
+MATCH_OUT := build/match
+.PHONY: match-grid
+match-grid: $(STAMP) extracted
+	rm -rf $(MATCH_OUT)
+	mkdir -p $(MATCH_OUT)
+	sed 's#^\.include spice/lmatch\.spice$$#.include studies/lmatch_through.spice#' benches/sparams.sp > $(MATCH_OUT)/inner.sp
+	test $$(grep -c '^\.include studies/lmatch_through\.spice$$' $(MATCH_OUT)/inner.sp) -eq 1 \
+	  || { echo "match-grid: benches/sparams.sp does not include spice/lmatch.spice once" >&2; exit 1; }
+	# the capacitor's row is held at tt only, so signoff exits 1 at slow and fast; the figure decides
+	for c in tt slow fast; do $(SIGNOFF) sim signoff/lmatch_cap.toml lmatch_cap_shielded --corner $$c \
+	  > $(MATCH_OUT)/lmatch_cap_$$c.log 2>&1; s=$$?; test $$s -le 1 || { tail -20 $(MATCH_OUT)/lmatch_cap_$$c.log; exit 1; }; done
+	$(SIGNOFF) sim studies/match.toml sparams_inner --corner tt,slow,fast --samples 0 -j 3 --out $(MATCH_OUT)/run \
+	  > $(MATCH_OUT)/run.log 2>&1; s=$$?; test $$s -le 1 || { tail -20 $(MATCH_OUT)/run.log; exit 1; }
+	python3 studies/match_grid.py $(MATCH_OUT)/run $(MATCH_OUT) | tee $(MATCH_OUT)/summary.txt

@@ -21,11 +21,14 @@ NOTES = {
     "section_delay_stretch": "the project's own row: one section's delay (R1)",
     "section_node_strays": "the project's own row: the simulated line node against the varactor strays counted once a device (L1)",
     "extraction_shift": "the project's own row: the extracted ladder against the schematic ladder with the extracted wiring (DR2, E1)",
+    "s11_stretch": "the project's own row: the match re-centred on the drawn port side (E2)",
+    "s22_stretch": "the project's own row: the match re-centred on the drawn port side (E2)",
 }
 
-# What each bench simulates: the switch array is its C-only extraction in every analog bench, and the
-# line nodes their schematics with the extraction's wiring beside them
-ANALOG = "extracted switch array and line-node wiring"
+# What each bench simulates: the switch array and the fine bits' cores are their C-only extractions in
+# every analog bench, and the line nodes and the L-match capacitor their schematics with the
+# extraction's wiring beside them
+ANALOG = "extracted switch array and fine-bit cores; line-node and L-match capacitor wiring"
 NETLISTS = {
     "sparams": ANALOG,
     "p1db": ANALOG,

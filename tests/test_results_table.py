@@ -32,7 +32,7 @@ def test_state0_referred_row_sits_below_the_locked_phase_rows(tmp_path):
     names = [ln.split(" | ")[0].removeprefix("| ") for ln in lines if ln.startswith("| ") and "---" not in ln]
     row = next(ln for ln in lines if ln.startswith("| phase_rms_ref0 "))
     assert names.index("phase_rms_ref0 (state-0-referred rms phase error)") == names.index("phase_rms_tt") + 1
-    assert "| none | deg | 2.24 | 8.28 | 4.11 | - | information | sparams, extracted switch array and line-node wiring |" in row
+    assert "| none | deg | 2.24 | 8.28 | 4.11 | - | information | sparams, extracted switch array and fine-bit cores; line-node and L-match capacitor wiring |" in row
     assert "gates nothing" in row
 
 

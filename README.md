@@ -6,9 +6,10 @@ interchangeable 50-ohm ports, no DC power in the RF path and no DC path into eit
 The coarse section is a switched trombone line of lumped LC sections (true-time delay in 45 deg
 steps), after "A Low-Loss Passive D-Band Phase Shifter for Calibration-Free, Precise Phase Control"
 (Abbasi and Lee, IEEE JSSC, 2024), sections II and III; two switched-LC bits give 11.25 and 22.5 deg.
-The whole 32-state circuit runs on transistors. The switch array (the core) and the line nodes are
-drawn in Magic from the kit's generators; every bench simulates the array's C-only extraction and the
-line nodes with their extracted wiring. Each line node carries a pair of kit varactors in
+The whole 32-state circuit runs on transistors. The switch array (the core), the line nodes, the fine
+bits' cores and the L-matches' capacitor are drawn in Magic from the kit's generators; every bench
+simulates the array's and the fine bits' C-only extractions, and the line nodes and the L-match
+capacitor with their extracted wiring. Each line node carries a pair of kit varactors in
 anti-series beside its MIM, which tracks the capacitor corner; the benches write each varactor with
 the card's own finger count (vm), so that its fixed strays count once a device. The datasheet is
 doc/datasheet.md.
@@ -25,6 +26,9 @@ doc/datasheet.md.
             +--------+   | 22.5 deg  |       SW1b M_i-B_i, SW2 M_i-VSS, gate and body resistors;
                          +-----------+       a line_node tile at each node: MIM, and two varactors
                                              in anti-series whose common well sits at vb = 0.65 VDD
+ lmatch: a drawn series MIM (lmatch_cap, 2.70 pF, the DC block) and a shunt 5.7 nH to VSS
+ fine_bit: a low-pass T of two inductors round a drawn core (fine_bit11_core, fine_bit22_core):
+           the bypass switch, the shunt MIM and its switch, their resistors and islands
  WORD[4:0] STROBE RST_N --> ctrl (latch register + decoder, sky130_fd_sc_hd cells)
                             --> 32 x sw_driver (inverter) --> gate resistors --> switch gates
 ```
@@ -36,11 +40,13 @@ its falling edge); RST_N (low: state 0); VDD, VSS (1.62 to 1.98 V; VSS is the RF
 ## Results
 
 The 32 states work on transistors at every corner, driven by the decoder's kit cells. Every bench
-simulates the drawn switch array's C-only extraction, and the drawn line nodes as their schematics
-with their extracted wiring beside them (signoff refuses their extraction itself, a tool item on
-signoff/pending). Each line node also carries 20 fF booked for the inductors' terminals and routes,
-which are not drawn. The fine bits, the L-matches, the drivers and the control logic are simulated
-as schematics, and the inductors are lumped models. signoff labels these runs "schematic" because
+simulates the C-only extractions of the drawn switch array and of the drawn fine bits' cores, and the
+drawn line nodes and the L-match capacitor as their schematics with their extracted wiring beside
+them (signoff refuses the line nodes' extraction, and its extraction of the capacitor counts the
+plate capacitance twice: tool items on signoff/pending). Each line node carries 20 fF booked for the
+inductors' terminals and routes, which are not drawn, and each join of the port side 10 fF for each
+inductor terminal and route. The drivers, the bias network and the control logic are simulated as
+schematics, and the inductors are lumped models. signoff labels these runs "schematic" because
 some listed blocks have no layout. The control logic is also placed and routed by OpenROAD, and a
 Verilog-A model of the switch rebuilds the ladder at each corner. Every row of the table is met.
 The items of the project's own that stay open are on signoff/pending with their figures.
@@ -88,13 +94,22 @@ From `signoff run signoff/okaphase.toml` (netlists: configured, schematic), figu
   configuration ends in SIGNOFF OPEN. Its rows hold the wiring written beside the tiles' schematics
   (spice/trombone.spice) to the extraction's capacitors at the line within 0.5 %, and the well
   junction's area and perimeter to the drawn n-well within 0.0001 %.
-- The L-match's series MIM alone (`signoff run signoff/lmatch_cap.toml`, kind analog), one 31.9 um
-  plate with metal4 landings (top plate to the 50-ohm port, bottom plate to the line), is DRC clean
-  in both decks and matches spice/lmatch_cap.spice in LVS. Magic's extraction writes the top plate's
-  metal4 over the bottom plate as a plain 89.6 fF capacitor beside the MIM, a field that the MIM's
-  top plate ends in silicon: on it the row reads +4.29 % (a tool item on signoff/pending), and without
-  it -0.06 % (2.054 pF against 2.056 pF, the stand-in row). The plates' strays to VSS are 4.0 fF (port
-  side) and 21.5 fF (line side). The macro's benches do not simulate the drawn cell yet.
+- The fine bits' cores alone (`signoff run signoff/fine_bit.toml`, kind analog) are DRC clean in both
+  decks and match spice/fine_bit11_core.spice and spice/fine_bit22_core.spice in LVS. Their rows:
+  each bit's step at 2.45 GHz at tt between 70-ohm ports, with its lumped inductors round the
+  extracted core, within 0.3 deg (11.255 and 22.495 deg), and the junction cards of the level above
+  within 0.1 % of the drawn islands and deep n-well.
+- The L-match's series capacitor alone (`signoff run signoff/lmatch_cap.toml`, kind analog), two
+  25.83 um MIM plates with metal4 landings (top plates to the 50-ohm port, bottom plates to the
+  line), is DRC clean in both decks and matches spice/lmatch_cap.spice in LVS. Magic's extraction
+  writes the top plates' metal4 over the bottom plates as a plain 120 fF capacitor beside the MIMs,
+  a field that the MIM's top plate ends in silicon: on it the row reads +4.4 % (a tool item on
+  signoff/pending, so the configuration ends in SIGNOFF OPEN), and without it -0.005 % (2.700 pF,
+  the stand-in row). The plates' strays to VSS, 5.68 fF (port side) and 29.24 fF (line side), are
+  written beside the cell's schematic in spice/lmatch.spice and held to the extraction within 1 %.
+- With the port side drawn, the first L-match missed S22 at tt (-9.93 dB). It is re-centred on the
+  drawn port side (`make match-grid`, datasheet "The port side, drawn"), and the project's own
+  stretch rows hold S11 and S22 to -13 dB at every corner.
 - An all-MIM line misses the phase row at slow and fast (7.26 and 7.09 deg on the schematic), because
   every part of a line node moves with the capacitor corner. The varactor pairs move the other way
   and bring them to the figures above (datasheet, "The corner-tracking line node").
@@ -114,7 +129,8 @@ From `signoff run signoff/okaphase.toml` (netlists: configured, schematic), figu
   5 MHz steps.
 
 ![layout of the line-node tiles](doc/img/line_node_layout.png)
-![layout of the L-match's series MIM](doc/img/lmatch_cap_layout.png)
+![layout of the fine bits' cores](doc/img/fine_bit_layout.png)
+![layout of the L-match's series capacitor](doc/img/lmatch_cap_layout.png)
 ![layout of the switch array](doc/img/switch_array_layout.png)
 
 The main curves at typical, from the sparams bench at tt with the extracted switch array (the CI run
@@ -128,14 +144,15 @@ of the table above, `make sparams`):
 On a machine with the tools below, from a clone of this repository:
 
 ```
-make sparams   # the main job (about 3.5 minutes on a fresh clone): draws and extracts the switch array, runs the 32-state S-parameter bench at typical, then doc/img/sparams_phase.png and sparams_il.png
+make sparams   # the main job (about 3.5 minutes on a fresh clone): draws and extracts the drawn blocks, runs the 32-state S-parameter bench at typical, then doc/img/sparams_phase.png and sparams_il.png
 make test      # the tests: measurement code (pytest), the generated ctrl netlists, the decoder bench
 ```
 
 Each installs the pinned Python packages (requirements.txt) into build/venv on first use. CI runs
-`bash .ci/run`, which does `make test` while it draws and extracts the switch array and draws the
-line-node tiles (`make extracted node-layout`), then runs `signoff run` on every configuration, the
-three side by side, and prints their logs and signoff/pending. Other targets:
+`bash .ci/run`, which does `make test` while it draws and extracts the switch array and the fine bits'
+cores and draws the line-node tiles and the L-match capacitor (`make extracted node-layout
+lmatch-cap-layout`), then runs `signoff run` on every configuration, the five side by side, and prints
+their logs and signoff/pending. Other targets:
 
 | target | what it does |
 |---|---|
@@ -150,7 +167,9 @@ three side by side, and prints their logs and signoff/pending. Other targets:
 | make inductor-q, make allowance, make rating | the studies of the datasheet: gain at slow for Q = 10, 12, 14; the phase rows for 0 to 40 fF booked a node; the input-power rating over the 32 states at 1.98 V |
 | make supply, make strays | each state's phase against the supply at tt (1.62, 1.8 and 1.98 V); the phase rows with the varactor card's strays repeated once a finger, in a copy of the project |
 | make node-layout, make node-layout-png | the line-node tiles' GDS under build/layout/, and their picture |
-| make lmatch-cap-layout, make lmatch-cap-layout-png | the L-match's series MIM's GDS under build/layout/, and its picture |
+| make lmatch-cap-layout, make lmatch-cap-layout-png | the L-match's series capacitor's GDS under build/layout/, and its picture |
+| make fine-bit-layout, make fine-bit-layout-png | the fine bits' cores' GDS under build/layout/, and their picture (make extracted also extracts and merges them) |
+| make match-grid | the match study: the line side without its L-matches at the three corners, and the L-match's two elements over a grid around it (build/match/summary.txt) |
 | make node-netlist | the line nodes as the benches simulate them, build/line_node/ (each varactor with vm), from spice/line_node*.spice |
 | make ctrl, make ctrl-check | the control logic's mapped netlists, and their check against a fresh run |
 
@@ -198,15 +217,15 @@ installed by make from requirements.txt):
 
 | path | what |
 |---|---|
-| spice/ | one hand-written SPICE subcircuit a block: ind_q12, switch_array, array_wells, island_pw2dn, line_node, line_node_half, well_ps2nw, trombone, fine_bit, lmatch (with lmatch_cap, its drawn MIM), sw_driver, okaphase (top); array_wiring (the array's extracted wiring, for the model bench's schematic ladder); ctrl.spice is generated (`make ctrl`) |
-| layout/ | switch_array.tcl (the drawn core), line_node.tcl (the line-node tiles) and lmatch_cap.tcl (the L-match's series MIM), each one Magic script from the kit's generators |
+| spice/ | one hand-written SPICE subcircuit a block: ind_q12, switch_array, array_wells, island_pw2dn, line_node, line_node_half, well_ps2nw, trombone, fine_bit (fine_bit11 and fine_bit22 round their drawn cores fine_bit11_core and fine_bit22_core), lmatch (with lmatch_cap, its drawn capacitor), sw_driver, okaphase (top); array_wiring (the array's extracted wiring, for the model bench's schematic ladder); ctrl.spice is generated (`make ctrl`) |
+| layout/ | switch_array.tcl (the drawn core), line_node.tcl (the line-node tiles), fine_bit.tcl (the fine bits' cores) and lmatch_cap.tcl (the L-match's series capacitor), each one Magic script from the kit's generators, with shared procedures in draw.tcl |
 | model/ | switch_cell.va, the Verilog-A switch |
 | rtl/ | okaphase_ctrl.sv (latch register and decoder, J a parameter); rtl/gen/ holds the mapped netlist (generated) |
 | flow/ | the control logic's OpenROAD configuration, constraints and report script |
-| benches/ | plain ngspice decks (sparams, p1db, idle, settle, section, cell), their post scripts, and the command benches (model, flow, decoder, node_wiring, and side_by_side, which runs the p1db and settle decks as two runs side by side) |
-| okameas/ | the measurement code: raw-file reader, 2-ports and phase and gain figures (scikit-rf), gate check, P1dB, settling, the model's fit, Touchstone files, plots, SPICE subcircuit and GDS readers for the line node's wiring check |
+| benches/ | plain ngspice decks (sparams, p1db, idle, settle, section, cell), their post scripts, and the command benches (model, flow, decoder, node_wiring, fine_bit_wells, lmatch_cap_shielded, and side_by_side, which runs the p1db and settle decks as two runs side by side) |
+| okameas/ | the measurement code: raw-file reader, 2-ports and phase and gain figures (scikit-rf), gate check, P1dB, settling, the model's fit, Touchstone files, plots, SPICE subcircuit and GDS readers for the drawn blocks' wiring and well checks |
 | scripts/ | generators: the ctrl netlists, the results tables, the layout pictures, merge_fingers.py (the extraction that the benches simulate), line_node_netlist.py (the line nodes that the benches simulate); run_times.py (each bench's run time from signoff's logs), sweep_table.py and supply_table.py (a study's tables) |
-| studies/ | configurations outside CI: the crossed corners, the stub lengths, the model sweep, the inductors' Q, the booked allowance, the input-power rating, the supply and the wide-band Touchstone runs |
+| studies/ | configurations outside CI: the crossed corners, the stub lengths, the model sweep, the inductors' Q, the booked allowance, the input-power rating, the supply, the match on the drawn port side (match_grid.py) and the wide-band Touchstone runs |
 | tests/ | pytest tests; tests/cases/ holds the tests' own inputs; tests/faults/ the planted faults (patches applied to copies only) |
-| signoff/ | okaphase.toml (the configuration), switch_array.toml, line_node.toml and lmatch_cap.toml (the drawn blocks alone, kind analog), okaphase.limits.toml (an equal copy of the locked limits), pending |
+| signoff/ | okaphase.toml (the configuration), switch_array.toml, line_node.toml, fine_bit.toml and lmatch_cap.toml (the drawn blocks alone, kind analog), okaphase.limits.toml (an equal copy of the locked limits), pending |
 | doc/ | datasheet.md, design_review.rst (review findings and what covers them), design-notes.md (design failures, causes and fixes), ctrl.md (the control logic) |

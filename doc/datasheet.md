@@ -22,8 +22,9 @@ drawn core, and every figure here assumes that Q.
 Each line node holds the drawn tile (a cap_mim_m3_1 and a varactor pair, see below), the off
 capacitance of the cell's switch with the drawn array's wiring (119 fF a node at tt, 40 fF of it
 wiring), and 20 fF booked for the undrawn inductor terminals and routes. The line impedance sits
-above 50 ohm so that each port's L-match is a series MIM (2.05 pF, the DC block) and a shunt
-inductor (7.19 nH). The shunt inductor and the lines' last sections hold every line node at 0 V DC.
+above 50 ohm so that each port's L-match is a series MIM (2.70 pF, the DC block) and a shunt
+inductor (5.7 nH), centred on the drawn port side (below). The shunt inductor and the lines' last
+sections hold every line node at 0 V DC.
 
 Two switched-LC bits give 11.25 and 22.5 deg, one at each port. Each is a T of two inductors and a
 MIM, bypassed by a switch when its bit is 0. The fine bits are not true-time delay, so their step
@@ -63,8 +64,9 @@ transient benches assume.
 
 The drawn core is this switch array (586 x 40 um, 14 cells at a 36.46 um pitch with a dummy cell
 past each end, `make layout-png`). Every bench simulates its C-only extraction. The line nodes are
-drawn too, as tiles at the same pitch (below). The fine bits, the L-matches and the drivers are
-simulated as schematics and are not drawn.
+drawn too, as tiles at the same pitch (below), and so are the fine bits' cores and the L-matches'
+capacitor (the port side, below). The inductors, the drivers and the bias network are simulated as
+schematics and are not drawn.
 
 ![layout of the switch array](img/switch_array_layout.png)
 
@@ -218,6 +220,61 @@ inductors) and its junction, about 0.74 pF a full node. This is a time constant 
 hand calculation (no bench simulates the power-up). Until vb has settled the varactors sit near
 0 V and the phase can be off by up to 6 % of the delay, so the integrator should allow about five
 time constants (0.2 ms) after VDD rises before relying on the phase.
+
+### The port side, drawn (design review E2)
+
+Between each port and the trombone sit an L-match and a fine bit. Their capacitors and switches are
+drawn; their inductors are lumped models with ports for their ends.
+
+![layout of the fine bits' cores, 11.25 deg (left) and 22.5 deg](img/fine_bit_layout.png)
+
+- The fine bits' cores (layout/fine_bit.tcl; fine_bit11_core 51.96 x 35.09 um, fine_bit22_core
+  55.80 x 37.82 um). Each holds the bypass switch M1 (60 fingers of 6 um) and the shunt switch M2
+  (24 or 32 fingers), each in its own p-well island in one deep n-well tied to VDD. The MIM (9.84 or
+  13.57 um) sits above M2, and the gate, body and bleed resistors below the well. The level above
+  (spice/fine_bit.spice) holds the T's two inductors and the kit's junction cards for the islands
+  and the deep n-well at the drawn areas. The fine_bit_wells bench holds those areas to the GDS
+  within 0.1 %. Every bench simulates the cores' C-only extraction, with the gate fingers merged.
+  Magic's plain capacitors for the junctions are dropped, and so is its plate overlap beside the MIM,
+  which the MIM's card already holds. The bypass switch's strips put 64 fF from P to N. Each bit's
+  inductance is centred on its drawn core and the booked loads: 0.542 and 0.994 nH give steps of
+  11.255 and 22.495 deg at 2.45 GHz at tt between 70-ohm ports (fine_bit bench, signoff/fine_bit.toml).
+- The L-matches' series capacitor (layout/lmatch_cap.tcl; lmatch_cap, 35.69 x 55.56 um). It is two
+  MIM plates of 25.83 um, because the kit's generator stops at 30 um a side. Their top plates face
+  the port and their bottom plates the line, so the larger stray stands across the shunt inductor
+  and not at the port. It gives 2.700 pF at tt (lmatch_cap_shielded bench). signoff's extraction of
+  the cell writes the top plates' metal4 over the bottom plates' metal3 as a plain 120 fF capacitor
+  beside the MIMs. That counts the plate capacitance twice (+4.4 %: a tool item on signoff/pending).
+  The benches therefore simulate the cell's schematic with its extracted strays to VSS written
+  beside it (5.68 fF at the port, 29.24 fF at the line; rows lmatch_cap_cp and lmatch_cap_cl).
+- The joins outside every drawing (block to block, and to each inductor) are booked as 10 fF for
+  each inductor terminal and its route, scaled with the MIM corner. That is 20 fF at each T's
+  middle, 10 fF at each of its ends, and 10 fF at the L-match's line side.
+
+![layout of the L-match capacitor](img/lmatch_cap_layout.png)
+
+With the port side drawn, the first L-match (2.05 pF and 7.19 nH) gave S11 -10.01 dB and S22
+-9.93 dB at tt, both at 2.50 GHz. The strays from l1 to a0 (about 150 fF) had pulled the match's
+centre down to about 2.27 GHz. It was re-centred by `make match-grid` (design note 21). That study
+runs the line side with the L-matches taken out at the three corners, puts the L-matches back as
+two-ports, and scores every pair of series capacitance and shunt inductance on the worst S11 and
+S22 over the 32 states, the band and the three corners together. The product's pair, 2.70 pF and
+5.7 nH, is within 0.02 dB of the best on that score, and it puts the typical match's least
+reflection inside the band. The figures below are the CI run's. The envelope is each frequency's
+worst state; its least value and that frequency show where the match sits:
+
+<!-- match: from the CI run, see the results table's date -->
+
+| corner | worst S11 | worst S22 | S11 envelope: least (at), band edges 2.40 / 2.50 GHz | S22 envelope: least (at) |
+|---|---|---|---|---|
+| tt | MATCH_TT |
+| slow | MATCH_SLOW |
+| fast | MATCH_FAST |
+
+The worst point now sits at the band's top edge at tt and slow (state 0, the shortest path), and
+S22 at fast sits at its bottom edge. A single-section L-match on a state-dependent load has its
+least reflection at one frequency, so the worst over the band falls at an edge. What the re-centring
+moves is which edge, and by how much the two edges differ.
 
 ## Ports
 

@@ -519,6 +519,12 @@ the node re-centred (note 14), and the sparams bench with one operating point a 
   capacitors between each MIM's plates dropped, and its row holds the drawing within 1 % (-0.06 % at
   tt). When the macro's benches simulate the drawn cell, Magic's 89.6 fF must not go with it: it would
   put +4.3 % on each L-match's series capacitor.
+- Since: the cell is two 25.83 um plates (notes 17 and 21), where Magic writes 120 fF between them
+  (+4.44 % on the row) and 34.9 of its 154.9 fF would stay without it. The macro's benches simulate
+  the cell's schematic with its strays to VSS written beside it (spice/lmatch.spice), held by the
+  rows lmatch_cap_cp and lmatch_cap_cl. The fine bits' cores carry the same overlap beside their
+  MIMs (9.6 and 17.5 fF from X to Y); their merged extraction drops it (scripts/merge_fingers.py
+  --mim-plates) and keeps over half of Magic's capacitance.
 
 ## 17. The L-match MIM's 31.7 um side was 1.3 % under the match's value
 
@@ -528,12 +534,16 @@ the node re-centred (note 14), and the sparams bench with one operating point a 
   no perimeter term; 31.7 um gives 31.85^2 x 2 fF/um2.
 - Fix: 31.9 um (2.054 pF, -0.06 %), on the generator's 0.01 um grid. It is past the 30 um that the
   generator's own parameter check allows; neither DRC deck bounds a plate, and both pass.
+- Since: a plate past the generator's (and the card's) 30 um is not the kit's device, so the cell
+  became two plates one above the other, 1.4 um apart (capm.2b and capm.11), joined by the landings:
+  2 x 22.52 um for 2.056 pF, then 2 x 25.83 um for the re-centred 2.70 pF (note 21).
 
 ## 18. The capacitor bench lost its first figures at its second analysis
 
 - Seen: benches/lmatch_cap.sp voided with "RHS c12 * 1e12 invalid": vectors made by let after the
   first ac belong to its plot, and the second ac (the other port driven) makes a new current plot.
 - Fix: each run's figures are echoed before the next analysis.
+
 ## 19. The drawn fine bits
 
 - Drawn (layout/fine_bit.tcl, E2): each bit's M1 (60 fingers) and M2 (24 or 32) in islands of one
@@ -548,8 +558,9 @@ the node re-centred (note 14), and the sparams bench with one operating point a 
   | 22.5 deg, l = 0.962 nH | 22.519 deg | 22.448 deg | 22.512 deg |
 
   The 11.25 deg bit lands 0.26 deg low, inside its 0.3 deg row; l = 0.523 nH centres it (11.250 deg,
-  same bench). l stays at 0.505 nH: spice/okaphase.spice sets it on the instance, and the match is
-  re-centred on the drawn port side as a whole (E2).
+  same bench). Since: with the joins' booked loads in the level above and the MIM's plate overlap
+  dropped from the extraction (note 16), 0.542 and 0.994 nH centre the two bits (11.255 and
+  22.495 deg); the instances in spice/okaphase.spice take these defaults.
 - Seen: `signoff extract` refused the configuration on a clean build, since the merged netlists that
   its `extracted` keys name did not exist yet; pointed at the layout-to-schematic netlists it
   refused them too (0 fF of wiring against Magic's 305.7 fF).
@@ -588,3 +599,35 @@ the node re-centred (note 14), and the sparams bench with one operating point a 
   plates.
 - Fix: the patch draws and netlists both plates at 22.24 um; lmatch_cap_c_shielded catches it
   (-2.46 %).
+
+## 21. The match on the drawn port side
+
+- Seen: with the fine bits' cores extracted, the L-match capacitor's strays and the joins' booked
+  loads in every bench, the first L-match (2.05 pF and 7.19 nH) gave S11 -10.01 dB and S22 -9.93 dB
+  at tt, a miss of the locked S22 row, both at 2.50 GHz in state 0 (`signoff sim
+  signoff/okaphase.toml sparams --corner tt`). `make s2p` at tt put the worst-state envelope's least
+  reflection at 2.25 to 2.30 GHz, 150 to 200 MHz under the band's centre.
+- Cause: the port side's strays from l1 to a0, about 150 fF in all (the bypass switch's strips,
+  64 fF from P to N; the capacitor's bottom plates, 29 fF; the joins' booked 40 fF; the fine bit's
+  junctions and wiring), sit across the shunt inductor and the line's end, and pull the match down.
+- Tried first, each a sparams run at tt in a copy of the project: the shunt inductor alone at 6.6,
+  6.1, 5.6, 5.0 and 4.5 nH gave a worst S11 / S22 of -10.85 / -10.76, -11.74 / -11.65, -12.84 /
+  -12.75, -13.23 / -12.74 and -12.47 / -11.69 dB. The worst point moved from 2.50 GHz to 2.40 GHz
+  between 5.0 and 4.5 nH, and S22 stayed 0.5 to 0.8 dB over S11. The capacitor at 2.3 pF (24 um
+  plates) with 4.8 and 5.0 nH gave -13.34 / -12.34 and -13.80 / -12.87 dB; at 1.8 pF with 5.6 nH
+  -11.43 / -11.35 dB.
+- Fix: the two elements together, scored at every corner (`make match-grid`, studies/match_grid.py).
+  The sparams bench runs at tt, slow and fast with the L-matches taken out (studies/match.toml). The
+  L-matches are then put back around those networks as two-ports, with the written strays, the
+  booked load, the inductor's Q and the capacitor's corner from the lmatch_cap bench. On the first
+  L-match the cascade gave the full run's S11 and S22 to 0.001 dB. Over 4.0 to 6.0 nH and 1.8 to
+  2.8 pF, the least worst S11 or S22 over the 32 states, the band and the three corners was -13.81 dB,
+  at 5.7 nH and 2.60 pF. 2.70 pF with 5.7 nH scores -13.79 dB and puts the typical envelope's least
+  inside the band (2.41 and 2.42 GHz for S11 and S22), so the product takes it: two 25.83 um plates
+  and 5.7 nH. The fine bits were re-centred on their drawn cores before this (note 19: 0.542 and
+  0.994 nH), and their steps at 70 ohm do not depend on the match.
+- A single-section L-match on this load has one frequency of least reflection in each state, so the
+  worst over the band stays at an edge: at the top edge (state 0) at tt and slow, and S22 at the
+  bottom edge at fast. The table in the datasheet ("The port side, drawn") gives both edges and the
+  envelope's least at each corner, from the CI run.
+

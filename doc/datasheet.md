@@ -259,8 +259,8 @@ centre down to about 2.27 GHz. It was re-centred by `make match-grid` (design no
 runs the line side with the L-matches taken out at the three corners, puts the L-matches back as
 two-ports, and scores every pair of series capacitance and shunt inductance on the worst S11 and
 S22 over the 32 states, the band and the three corners together. The product's pair, 2.70 pF and
-5.7 nH, is within 0.02 dB of the best on that score, and it puts the typical match's least
-reflection inside the band. The figures below are the CI run's. The envelope is each frequency's
+5.7 nH, scores -13.79 dB, within 0.01 dB of the best (2.65 pF), and it puts the typical match's
+least reflection inside the band. The figures below are the CI run's. The envelope is each frequency's
 worst state; its least value and that frequency show where the match sits:
 
 <!-- match: from the CI run, see the results table's date -->

@@ -621,9 +621,10 @@ the node re-centred (note 14), and the sparams bench with one operating point a 
   L-matches are then put back around those networks as two-ports, with the written strays, the
   booked load, the inductor's Q and the capacitor's corner from the lmatch_cap bench. On the first
   L-match the cascade gave the full run's S11 and S22 to 0.001 dB. Over 4.0 to 6.0 nH and 1.8 to
-  2.8 pF, the least worst S11 or S22 over the 32 states, the band and the three corners was -13.81 dB,
-  at 5.7 nH and 2.60 pF. 2.70 pF with 5.7 nH scores -13.79 dB and puts the typical envelope's least
-  inside the band (2.41 and 2.42 GHz for S11 and S22), so the product takes it: two 25.83 um plates
+  2.8 pF (build/match/summary.txt, 5 minutes), the least worst S11 or S22 over the 32 states, the
+  band and the three corners is -13.80 dB, at 5.7 nH and 2.65 pF. 2.70 pF with 5.7 nH scores
+  -13.79 dB and puts the typical envelope's least inside the band (2.41 and 2.42 GHz for S11 and
+  S22), where 2.65 pF leaves S11's at the band's edge, so the product takes it: two 25.83 um plates
   and 5.7 nH. The fine bits were re-centred on their drawn cores before this (note 19: 0.542 and
   0.994 nH), and their steps at 70 ohm do not depend on the match.
 - A single-section L-match on this load has one frequency of least reflection in each state, so the

@@ -96,19 +96,21 @@ decoder takes J as a parameter, and the product uses J = 3.
 
 We ran the sparams bench at tt with the decoder mapped for each J (`make stub`, which writes its
 table in build/stub/stub.txt). The J = 3 run is the product at tt, so it repeats the results table.
-All three runs simulate the extracted switch array and the line nodes with their extracted wiring,
-with the other blocks as schematics.
+All three runs simulate the drawn blocks as the results table's runs do (the extracted switch array
+and fine-bit cores, the line nodes and the L-match capacitor with their extracted wiring), with the
+other blocks as schematics, and were run with the port side drawn and the match re-centred.
 
 | J | stub | worst S11 | worst S22 | rms phase error | average IL | rms gain error |
 |---|---|---|---|---|---|---|
-| 2 | 67.5 deg | -9.56 dB (state 20, 2.40 GHz) | -9.40 dB | 1.28 deg | 5.08 dB | 0.91 dB |
-| 3 | 90 deg | -12.07 dB (state 0, 2.50 GHz) | -12.01 dB | 0.81 deg | 4.61 dB | 0.89 dB |
-| 4 | 112.5 deg | -6.97 dB (state 0, 2.50 GHz) | -6.94 dB | 2.17 deg | 5.68 dB | 1.03 dB |
+| 2 | 67.5 deg | -10.00 dB (state 3, 2.40 GHz) | -9.80 dB | 1.75 deg | 5.12 dB | 0.74 dB |
+| 3 | 90 deg | -14.83 dB (state 1, 2.50 GHz) | -14.01 dB | 0.80 deg | 4.63 dB | 0.85 dB |
+| 4 | 112.5 deg | -8.83 dB (state 1, 2.50 GHz) | -8.78 dB | 2.16 deg | 5.69 dB | 1.02 dB |
 
-J = 2 and J = 4 both miss the -10 dB match, and J = 4 also misses the 1.0 dB gain error. J = 3 is
-best in every column. With ideal switches the plan's ladder analysis gave a worst S11 of -8.9,
--19.9 and -8.3 dB for J = 2, 3 and 4, so the real switches and the L-matches narrow the gap
-without changing the order.
+J = 2 misses the -10 dB match at S22 (S11 sits on it), and J = 4 misses it by over 1 dB and also
+misses the 1.0 dB gain error. J = 3 is best in every column but the gain error, where J = 2's
+0.74 dB is lower. With ideal switches the plan's ladder analysis gave a worst S11 of -8.9, -19.9
+and -8.3 dB for J = 2, 3 and 4, so the real switches and the L-matches narrow the gap without
+changing the order.
 
 ![S11 against the stub length](img/stub_s11.png)
 
@@ -204,15 +206,16 @@ table gives the phase rows with other amounts booked in its place, the node left
 
 | booked a full node | rms phase error tt / slow / fast | delay ramp tt / slow / fast | worst S11 or S22 |
 |---|---|---|---|
-| 0 fF | 2.93 / 2.16 / 3.61 deg | -2.65 / -1.63 / -3.35 % | -12.21 dB (fast) |
-| 10 fF | 1.46 / 1.18 / 2.27 deg | -1.17 / -0.01 / -2.13 % | -11.83 dB (fast) |
-| 20 fF, the product | 0.81 / 1.99 / 1.12 deg | +0.28 / +1.58 / -0.81 % | -11.45 dB (fast) |
-| 40 fF | 3.40 / 5.03 / 2.24 deg | +3.11 / +4.66 / +1.86 % | -10.73 dB (fast) |
+| 0 fF | 3.39 / 2.64 / 4.05 deg | -3.07 / -2.00 / -3.79 % | -13.81 dB (S22, fast) |
+| 10 fF | 1.90 / 1.49 / 2.67 deg | -1.60 / -0.40 / -2.58 % | -13.82 dB (S22, fast) |
+| 20 fF, the product | ALLOW_PRODUCT |
+| 40 fF | 2.88 / 4.62 / 1.59 deg | +2.64 / +4.24 / +1.36 % | -13.05 dB (S22, slow) |
 
-The phase, gain and match rows hold from 0 to 40 fF a node (gain_rms 0.86 to 0.92 dB in the same
-runs). Beyond the booked 20 fF the phase
-error at slow grows by about 0.15 deg a fF, and the match at fast loses about 0.04 dB a fF, so an
-integrator can add about 20 fF a node to what is booked and keep 1 deg and 0.7 dB of margin.
+The phase, gain and match rows hold from 0 to 40 fF a node (gain_rms 0.82 to 0.89 dB in the same
+runs). Beyond the booked 20 fF the phase error at slow grows by about 0.14 deg a fF, and the worst
+match (S22 at slow) loses about 0.04 dB a fF, so an integrator can add about 20 fF a node to what
+is booked and keep 1.3 deg of phase margin and 3 dB of match margin. The table was run with the
+port side drawn and the match re-centred (make allowance, 564 s with three runs at once).
 
 At power-up vb charges through the bias divider's 1.4 Mohm into about 30 pF: the 10 pF bias MIM,
 and each well with both its varactors (the line is at DC ground through the L-matches' shunt

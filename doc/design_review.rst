@@ -277,7 +277,8 @@ built yet: their rows say so.
      - minor
      - the crossings rerun with the re-centred node and recorded (S22 -10.59 dB at ss with the passives
        low, phase at most 1.60 deg); each state's phase against supply at tt recorded (at most
-       1.39 deg from 1.62 to 1.98 V, 0.23 deg rms less the change common to the states); the match
+       1.39 deg from 1.62 to 1.98 V, 0.22 deg rms less the change common to the states, with the port
+       side drawn); the match
        is re-centred with the port side drawn (E2)
      - make crossings (design note 8) and make supply, both in the datasheet; rows s11 and s22 at
        every corner

@@ -67,7 +67,7 @@ strays: $(STAMP) extracted
 	git ls-files -z | xargs -0 cp --parents -t $(STRAYS_OUT)/project
 	cp -r build/extracted build/line_node $(STRAYS_OUT)/project/build/
 	mkdir -p $(STRAYS_OUT)/project/build/layout
-	cp $(LAYOUT_GDS) $(STRAYS_OUT)/project/build/layout/
+	cp $(LAYOUT_GDS) $(FB_GDS) $(STRAYS_OUT)/project/build/layout/
 	sed -i 's#^schematic = "build/line_node/\(line_node\(_half\)\?\)\.spice"#schematic = "spice/\1.spice"#' \
 	  $(STRAYS_OUT)/project/signoff/okaphase.toml
 	test $$(grep -c '^schematic = "spice/line_node\(_half\)\?\.spice"' $(STRAYS_OUT)/project/signoff/okaphase.toml) -eq 2 \

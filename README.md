@@ -118,12 +118,12 @@ From `signoff run signoff/okaphase.toml` (netlists: configured, schematic), figu
   phase at slow is 5.03 deg.
 - The varactors set the input-power rating, +12.9 dBm at 1.98 V over all 32 states (`make rating`).
   The P1dB of state 31, the row's figure, lies below it, and state 0's above it.
-- Every row assumes inductors with Q = 12 at 85 C. With Q = 10 the gain row misses at slow (1.048 dB,
+- Every row assumes inductors with Q = 12 at 85 C. With Q = 10 the gain row misses at slow (1.014 dB,
   `make inductor-q`).
 - The kit's varactor card holds two fixed strays once a device. The benches count them so, and the
   row section_node_strays holds them there; repeated once a finger, as the layout-to-schematic
   netlist's m would have them, they would take the phase at tt to 8.70 deg (`make strays`).
-- From 1.62 to 1.98 V at tt every state's phase moves by at most 1.39 deg, 1.01 deg of it common to
+- From 1.62 to 1.98 V at tt every state's phase moves by at most 1.39 deg, 1.03 deg of it common to
   the 32 states (`make supply`, datasheet "Phase against supply").
 - Records too long for CI use the model: `make model-sweep` runs all 32 states over 2.0 to 2.9 GHz in
   5 MHz steps.

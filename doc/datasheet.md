@@ -386,14 +386,16 @@ doc/design-notes.md note 8):
 
 | corner | rms phase error | rms gain error | worst S11 / S22 | quiescent current |
 |---|---|---|---|---|
-| ss, 1.62 V, -40 C, passives high | 1.29 deg | 0.89 dB | -12.8 / -12.7 dB | 0.24 uA |
-| ff, 1.62 V, 85 C, passives low | 1.15 deg | 0.89 dB | -11.4 / -11.3 dB | 1.06 uA |
-| ss, 1.62 V, 85 C, passives low | 1.34 deg | 0.91 dB | -10.7 / -10.6 dB | 0.31 uA |
-| ff, 1.98 V, -40 C, passives high | 1.60 deg | 0.87 dB | -13.5 / -13.4 dB | 0.27 uA |
+| ss, 1.62 V, -40 C, passives high | 1.47 deg | 0.85 dB | -14.6 / -14.0 dB | 0.24 uA |
+| ff, 1.62 V, 85 C, passives low | 0.69 deg | 0.85 dB | -14.4 / -13.9 dB | 1.06 uA |
+| ss, 1.62 V, 85 C, passives low | 0.98 deg | 0.88 dB | -13.9 / -13.7 dB | 0.31 uA |
+| ff, 1.98 V, -40 C, passives high | 1.64 deg | 0.84 dB | -15.0 / -13.9 dB | 0.27 uA |
 
-Every RF row holds there. The closest margin of the design is S22 at ss with the passives low
-(-10.59 dB), where the line impedance and the L-matches move apart. The quiescent current at ff,
-1.62 V and 85 C is over the 1 uA that the specification holds at typical only (signoff/pending).
+Every RF row holds there, and so does the project's -13 dB stretch for the match. The closest match
+margin is S22 at ss with the passives low (-13.66 dB), where the line impedance and the L-matches
+move apart; before the port side was drawn and the match re-centred it was -10.59 dB. The quiescent
+current at ff, 1.62 V and 85 C is over the 1 uA that the specification holds at typical only
+(signoff/pending).
 
 ### The inductors' Q
 
@@ -405,11 +407,12 @@ spirals. `make inductor-q` runs the sparams bench at the slow corner with Q = 10
 
 | Q at 2.45 GHz | rms gain error | average insertion loss | rms phase error |
 |---|---|---|---|
-| 10 | 1.048 dB (over the 1.0 dB row) | 5.56 dB | 1.97 deg |
-| 12 | 0.915 dB | 5.16 dB | 1.99 deg |
-| 14 | 0.821 dB | 4.87 dB | 2.01 deg |
+| 10 | 1.014 dB (over the 1.0 dB row) | 5.61 dB | 1.81 deg |
+| 12 | 0.881 dB | 5.19 dB | 1.80 deg |
+| 14 | 0.787 dB | 4.89 dB | 1.81 deg |
 
-The gain row holds down to a Q of about 10.7 at 85 C, and the phase does not move. The slope of the
+The gain row holds down to a Q of about 10.2 at 85 C, and the phase does not move (run with the port
+side drawn and the match re-centred, 142 s with three runs at once). The slope of the
 loss over the states is theta / (2 Q) a section whatever the line impedance, so no resizing of the
 line helps. The remedy is to equalise the loss with the gain control, which is later work.
 
@@ -422,14 +425,15 @@ phase, worst over the band:
 
 | supply step | worst state | largest change | change common to the states | rms over the states | rms less the common change |
 |---|---|---|---|---|---|
-| 1.62 to 1.80 V | 28 | 0.77 deg (2.40 GHz) | -0.57 deg | 0.58 deg | 0.13 deg |
-| 1.80 to 1.98 V | 28 | 0.62 deg (2.50 GHz) | -0.45 deg | 0.46 deg | 0.11 deg |
-| 1.62 to 1.98 V | 28 | 1.39 deg (2.50 GHz) | -1.01 deg | 1.04 deg | 0.23 deg |
+| 1.62 to 1.80 V | 28 | 0.77 deg (2.50 GHz) | -0.57 deg | 0.59 deg | 0.12 deg |
+| 1.80 to 1.98 V | 28 | 0.62 deg (2.50 GHz) | -0.45 deg | 0.47 deg | 0.11 deg |
+| 1.62 to 1.98 V | 28 | 1.39 deg (2.50 GHz) | -1.03 deg | 1.05 deg | 0.22 deg |
 
-A negative change is a phase lead. The rms phase error is 0.87, 0.81 and 0.77 deg at 1.62, 1.8 and
-1.98 V (ramp +0.39, +0.28 and +0.19 %), and the gain error and the match do not move by more than
-0.05 dB. Elements of an array that share one supply see the common change alike, so what steers the
-beam is the part that differs between states, at most 0.23 deg rms over the whole supply range.
+A negative change is a phase lead. The rms phase error is 0.77, 0.80 and 0.83 deg at 1.62, 1.8 and
+1.98 V (ramp -0.06, -0.16 and -0.26 %), and the gain error and the match do not move by more than
+0.03 dB. Elements of an array that share one supply see the common change alike, so what steers the
+beam is the part that differs between states, at most 0.22 deg rms over the whole supply range (run
+with the port side drawn and the match re-centred, 150 s with three runs at once).
 
 ## Measurement
 

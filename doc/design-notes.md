@@ -226,20 +226,22 @@ Each block's shortest bench ran once, outside CI, at the corners that the specif
 allow beyond the sign-off's three (`make crossings`, studies/crossings.toml; the switch array is its
 extraction in every run). The phase figures are rms errors over the 32 states, worst over the band.
 The table is from the product as it now stands: the drawn pairs, each varactor simulated with vm and
-the node re-centred (note 14), and the sparams bench with one operating point a state (note 13).
+the node re-centred (note 14), the sparams bench with one operating point a state (note 13), and
+the port side drawn with the match re-centred on it (note 21).
 
 | corner | section delay | idle | phase_rms | gain_rms | S11 / S22 |
 |---|---|---|---|---|---|
-| slow_cold: ss, 1.62 V, -40 C, res and cap high | +0.31 % | 0.24 uA | 1.29 deg | 0.89 dB | -12.8 / -12.7 dB |
-| fast_hot_low: ff, 1.62 V, 85 C, res and cap low | -0.11 % | 1.06 uA | 1.15 deg | 0.89 dB | -11.4 / -11.3 dB |
-| ss_cap_low: ss, 1.62 V, 85 C, res and cap low | -0.69 % | 0.31 uA | 1.34 deg | 0.91 dB | -10.7 / -10.6 dB |
-| ff_cap_high: ff, 1.98 V, -40 C, res and cap high | +0.94 % | 0.27 uA | 1.60 deg | 0.87 dB | -13.5 / -13.4 dB |
+| slow_cold: ss, 1.62 V, -40 C, res and cap high | +0.31 % | 0.24 uA | 1.47 deg | 0.85 dB | -14.6 / -14.0 dB |
+| fast_hot_low: ff, 1.62 V, 85 C, res and cap low | -0.11 % | 1.06 uA | 0.69 deg | 0.85 dB | -14.4 / -13.9 dB |
+| ss_cap_low: ss, 1.62 V, 85 C, res and cap low | -0.69 % | 0.31 uA | 0.98 deg | 0.88 dB | -13.9 / -13.7 dB |
+| ff_cap_high: ff, 1.98 V, -40 C, res and cap high | +0.94 % | 0.27 uA | 1.64 deg | 0.84 dB | -15.0 / -13.9 dB |
 
-- Every binding row that the crossings reach holds, with the phase at most 1.6 deg. The closest
-  margin is S22 at ss_cap_low (-10.59 dB against -10 dB): with the passives low and the switches
-  slow, the line impedance and the L-match move apart. It is the closest margin of the design, at a
-  corner that the sign-off does not run; the match is re-centred with the port side drawn (design
-  review E2, L3).
+- Every binding row that the crossings reach holds, with the phase at most 1.64 deg, and the
+  project's -13 dB stretch for S11 and S22 holds there too. The closest margin is S22 at ss_cap_low
+  (-13.66 dB against -10 dB), where with the passives low and the switches slow the line impedance
+  and the L-match move apart. Before the port side was drawn and the match re-centred it was
+  -10.59 dB (design review E2, L3). The section and idle figures, rerun in the same sweep, did not move
+  at the digits shown.
 - The quiescent current at fast_hot_low is 1.06 uA, over the 1 uA that the specification holds at
   typical only. The bias divider draws 0.27 uA of it at 1.62 V; the rest is the leakage of the
   kit cells and the junctions at 85 C. It is listed on signoff/pending (crossing-idle-fast-hot).

@@ -122,7 +122,7 @@ From `signoff run signoff/okaphase.toml` (netlists: configured, schematic), figu
   `make inductor-q`).
 - The kit's varactor card holds two fixed strays once a device. The benches count them so, and the
   row section_node_strays holds them there; repeated once a finger, as the layout-to-schematic
-  netlist's m would have them, they would take the phase at tt to 8.70 deg (`make strays`).
+  netlist's m would have them, they would take the phase at tt to 8.11 deg (`make strays`).
 - From 1.62 to 1.98 V at tt every state's phase moves by at most 1.39 deg, 1.03 deg of it common to
   the 32 states (`make supply`, datasheet "Phase against supply").
 - Records too long for CI use the model: `make model-sweep` runs all 32 states over 2.0 to 2.9 GHz in

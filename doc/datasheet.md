@@ -186,12 +186,13 @@ simulated from spice/line_node*.spice, where m repeats the strays, in a copy of 
 
 | corner | rms phase error | delay ramp | rms gain error | worst S11 / S22 |
 |---|---|---|---|---|
-| tt | 8.70 deg | +8.13 % | 0.904 dB | -9.86 / -9.81 dB |
-| slow | 9.76 deg | +9.16 % | 0.931 dB | -10.36 / -10.33 dB |
-| fast | 8.00 deg | +7.39 % | 0.883 dB | -9.26 / -9.24 dB |
+| tt | 8.11 deg | +7.61 % | 0.874 dB | -12.45 / -12.06 dB |
+| slow | 9.29 deg | +8.73 % | 0.895 dB | -12.35 / -11.80 dB |
+| fast | 7.31 deg | +6.81 % | 0.861 dB | -12.10 / -12.06 dB |
 
 These figures are a sensitivity, not a design: such a node would be re-centred, as it was before
-design note 14.
+design note 14. They were run with the port side drawn and the match re-centred (308 s with three
+runs at once).
 
 ### Booked capacitance and the integrator's allowance
 

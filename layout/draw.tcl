@@ -24,6 +24,43 @@ proc halfsize {cell} {
     return [list [grid [expr {($x1 - $x0) * $u / 2.0}]] [grid [expr {($y1 - $y0) * $u / 2.0}]]]
 }
 
+# DEVICE CELLS
+# The kit's generators draw at the origin of the cell being edited: each device goes into a cell of
+# its own, which the scripts place by its origin.
+# An nfet_01v8 of nf fingers of WF x LG; its guard ring is the island's body tap, whose lower side
+# gets metal1 for the body route.
+proc draw_mos_cell {name nf} {
+    global WF LG
+    load $name -force
+    set p [sky130::sky130_fd_pr__nfet_01v8_defaults]
+    dict set p w $WF
+    dict set p l $LG
+    dict set p nf $nf
+    dict set p viagb 100
+    sky130::sky130_fd_pr__nfet_01v8_draw $p
+    save $name
+}
+# A res_high_po of w = 0.35 with no ring of its own: the calling script's substrate tap serves it.
+proc draw_res_cell {name l} {
+    load $name -force
+    set p [sky130::sky130_fd_pr__res_high_po_0p35_defaults]
+    dict set p l $l
+    dict set p guard 0
+    sky130::sky130_fd_pr__res_high_po_0p35_draw $p
+    save $name
+}
+# A square cap_mim_m3_1 of the given side: the top plate's metal4 over the dielectric, and right of
+# it the bottom plate's pickup strip (metal4 over a via3 column down to the metal3 plate).
+proc draw_mim_cell {name side} {
+    load $name -force
+    set p [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
+    dict set p w [fmt $side]
+    dict set p l [fmt $side]
+    sky130::sky130_fd_pr__cap_mim_m3_1_draw $p
+    save $name
+    return $name
+}
+
 # SWITCHES AND RESISTORS (switch_array.tcl, fine_bit.tcl)
 # They read WF and LG (finger width and length) and place the device cells that the script names
 # with moscell {nf} and rescell {l}.

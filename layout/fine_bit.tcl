@@ -33,7 +33,7 @@ proc moscell {nf} { return "fine_bit_nf$nf" }
 proc rescell {l} { return "fine_bit_rhpo_[string map {. p} [fmt $l]]" }
 proc mimcell {s} { return "fine_bit_mim_[string map {. p} [fmt $s]]" }
 proc make_devices {} {
-    global BITS WF LG
+    global BITS
     set nfs {}
     set ls {}
     set ss {}
@@ -42,34 +42,9 @@ proc make_devices {} {
         foreach k {rg1 rb1 rg2 rb2 rbl} { lappend ls [dict get $b $k] }
         lappend ss [dict get $b s]
     }
-    foreach nf [lsort -unique -integer $nfs] {
-        load [moscell $nf] -force
-        set p [sky130::sky130_fd_pr__nfet_01v8_defaults]
-        dict set p w $WF
-        dict set p l $LG
-        dict set p nf $nf
-        # the guard ring is the island's body tap; its lower side gets metal1 for the body route
-        dict set p viagb 100
-        sky130::sky130_fd_pr__nfet_01v8_draw $p
-        save [moscell $nf]
-    }
-    foreach l [lsort -unique -real $ls] {
-        load [rescell $l] -force
-        set p [sky130::sky130_fd_pr__res_high_po_0p35_defaults]
-        dict set p l $l
-        # no ring of its own: the substrate tap strip above the resistors serves them
-        dict set p guard 0
-        sky130::sky130_fd_pr__res_high_po_0p35_draw $p
-        save [rescell $l]
-    }
-    foreach s [lsort -unique -real $ss] {
-        load [mimcell $s] -force
-        set p [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
-        dict set p w [fmt $s]
-        dict set p l [fmt $s]
-        sky130::sky130_fd_pr__cap_mim_m3_1_draw $p
-        save [mimcell $s]
-    }
+    foreach nf [lsort -unique -integer $nfs] { draw_mos_cell [moscell $nf] $nf }
+    foreach l [lsort -unique -real $ls] { draw_res_cell [rescell $l] $l }
+    foreach s [lsort -unique -real $ss] { draw_mim_cell [mimcell $s] $s }
 }
 
 # A resistor's top contact onto metal2 (via1 on its metal1), returning the via's lower y

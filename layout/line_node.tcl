@@ -45,16 +45,7 @@ source [file join [file dirname [info script]] draw.tcl]
 
 # DEVICE CELLS
 # The generators draw at the origin of the cell being edited: each device gets a cell of its own.
-proc mimcell {side} {
-    set name "line_node_mim_[string map {. p} [fmt $side]]"
-    load $name -force
-    set p [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
-    dict set p w [fmt $side]
-    dict set p l [fmt $side]
-    sky130::sky130_fd_pr__cap_mim_m3_1_draw $p
-    save $name
-    return $name
-}
+proc mimcell {side} { return [draw_mim_cell "line_node_mim_[string map {. p} [fmt $side]]" $side] }
 
 # One array: rows share their poly contacts (poverlap) and fingers their n+ contacts. dev_sub_dist 0
 # keeps the fingers in one n-well; the generator's default gives each finger its own.

@@ -20,34 +20,12 @@ set TAP_GAP 1.5
 # HELPERS
 source [file join [file dirname [info script]] draw.tcl]
 
-# half width and half height (um) of a device cell, from its bounding box (the bottom plate's metal3)
-proc lc_halfsize {cell} {
-    load $cell
-    select top cell
-    lassign [box values] x0 y0 x1 y1
-    set u [expr {[cif scale out] * 1.0}]
-    return [list [grid [expr {($x1 - $x0) * $u / 2.0}]] [grid [expr {($y1 - $y0) * $u / 2.0}]]]
-}
-
-# the MIM in a cell of its own: the generator draws at the origin of the cell being edited. It draws
-# the top plate's metal4 over the dielectric, and right of it the bottom plate's pickup strip (metal4
-# over a via3 column down to the metal3 plate).
-proc lc_mimcell {side} {
-    set name "lmatch_cap_mim"
-    load $name -force
-    set p [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
-    dict set p w [fmt $side]
-    dict set p l [fmt $side]
-    sky130::sky130_fd_pr__cap_mim_m3_1_draw $p
-    save $name
-    return $name
-}
-
 # BUILD
 drc off
 snap internal
-set mcell [lc_mimcell $S_MIM]
-lassign [lc_halfsize $mcell] hx hy
+# the MIM in a cell of its own; its bounding box is the bottom plate's metal3
+set mcell [draw_mim_cell lmatch_cap_mim $S_MIM]
+lassign [halfsize $mcell] hx hy
 
 load lmatch_cap -force
 # the outline starts at (0, 0): the west landing's end, the tap strip's metal1 bottom

@@ -136,27 +136,9 @@ proc draw_cell {dummy} {
 proc rescell {l} { return "switch_array_rhpo_[string map {. p} [fmt $l]]" }
 proc moscell {nf} { return "switch_array_nf$nf" }
 proc make_devices {} {
-    global WF LG RG1 RB1 RG2 RB2
-    foreach nf {32 48} {
-        load [moscell $nf] -force
-        set p [sky130::sky130_fd_pr__nfet_01v8_defaults]
-        dict set p w $WF
-        dict set p l $LG
-        dict set p nf $nf
-        # the guard ring is the island's body tap; its lower side gets metal1 for the body route
-        dict set p viagb 100
-        sky130::sky130_fd_pr__nfet_01v8_draw $p
-        save [moscell $nf]
-    }
-    foreach l [list $RG1 $RB1 $RG2 $RB2] {
-        load [rescell $l] -force
-        set p [sky130::sky130_fd_pr__res_high_po_0p35_defaults]
-        dict set p l $l
-        # no ring of its own: the band's substrate tap serves all resistors
-        dict set p guard 0
-        sky130::sky130_fd_pr__res_high_po_0p35_draw $p
-        save [rescell $l]
-    }
+    global RG1 RB1 RG2 RB2
+    foreach nf {32 48} { draw_mos_cell [moscell $nf] $nf }
+    foreach l [list $RG1 $RB1 $RG2 $RB2] { draw_res_cell [rescell $l] $l }
 }
 
 # BUILD

@@ -25,7 +25,7 @@ venv: $(STAMP)
 sparams: $(STAMP) extracted
 	$(SIGNOFF) sim $(CONFIG) sparams --corner tt --samples 0
 	mkdir -p doc/img
-	python3 -m okameas.plots $(SPARAMS_RUN) doc/img --label "sparams bench, tt, extracted switch array and fine-bit cores, line-node and L-match capacitor wiring"
+	python3 -m okameas.plots $(SPARAMS_RUN) doc/img --label "sparams bench, tt, the drawn blocks extracted"
 
 # TESTS AND SIGN-OFF
 test: $(STAMP)

@@ -50,4 +50,4 @@ p1db-plot: $(STAMP)
 	  $(SIGNOFF) sim $(CONFIG) p1db --corner tt || exit 1; \
 	fi
 	mkdir -p doc/img
-	python3 -m okameas.p1db_plot $(P1DB_RUN) doc/img/p1db.png --label "p1db bench, tt, extracted switch array and fine-bit cores, line-node and L-match capacitor wiring"
+	python3 -m okameas.p1db_plot $(P1DB_RUN) doc/img/p1db.png --label "p1db bench, tt, the drawn blocks extracted"

@@ -249,9 +249,10 @@ the port side drawn with the match re-centred on it (note 21).
   ff_cap_high and S22 -10.9 dB at ss_cap_low. slow_cold then first stopped with cosh errors in the
   operating point (gmin steps of 2), the case that set smaller gmin steps in note 7.
 - The varactor's bound at the highest supply (design review V1, p1db at tt and 1.98 V): at 0 dBm the
-  most negative gate-to-well voltage is -1.45 V in state 0 and -1.48 V in state 31, inside the card's
-  long-term bound (-2.071 V). State 31 stays inside it up to its compression (+11.5 dBm, -1.97 V at
-  +12 dBm); state 0 first passes it at +15 dBm (-2.09 V), just past its own P1dB (+15.0 dBm). With
+  most negative gate-to-well voltage is -1.44 V in state 0 and -1.48 V in state 31, inside the card's
+  long-term bound (-2.071 V). State 31 stays inside it up to its compression (+11.4 dBm, -1.96 V at
+  +12 dBm); state 0 first passes it at +15 dBm (-2.08 V at a0), just under its own P1dB (+15.3 dBm).
+  Run with the port side drawn and the match re-centred; before, the P1dB was +11.55 and +15.01 dBm. With
   one varactor a node state 31 crossed the bound near +7 dBm.
 
 ## 9. The routed control logic drifted from the netlist that the benches simulate
@@ -630,7 +631,7 @@ the port side drawn with the match re-centred on it (note 21).
   and 5.7 nH. The fine bits were re-centred on their drawn cores before this (note 19: 0.542 and
   0.994 nH), and their steps at 70 ohm do not depend on the match.
 - A single-section L-match on this load has one frequency of least reflection in each state, so the
-  worst over the band stays at an edge: at the top edge (state 0) at tt and slow, and S22 at the
-  bottom edge at fast. The table in the datasheet ("The port side, drawn") gives both edges and the
+  worst over the band stays at an edge: the top edge at tt and slow (states 1 and 2 at tt, 22 and 24
+  at slow), and for S22 the bottom edge at fast. The table in the datasheet ("The port side, drawn") gives both edges and the
   envelope's least at each corner, from the CI run.
 

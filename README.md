@@ -118,7 +118,7 @@ From `signoff run signoff/okaphase.toml` (netlists: configured, schematic), figu
 - Every line node books 20 fF for the undrawn inductor terminals and routes. The datasheet gives the
   phase rows for 0 to 40 fF ("Booked capacitance and the integrator's allowance"): with 40 fF the
   phase at slow is 4.62 deg.
-- The varactors set the input-power rating, +12.9 dBm at 1.98 V over all 32 states (`make rating`).
+- The varactors set the input-power rating, +12.7 dBm at 1.98 V over all 32 states (`make rating`).
   The P1dB of state 31, the row's figure, lies below it, and state 0's above it.
 - Every row assumes inductors with Q = 12 at 85 C. With Q = 10 the gain row misses at slow (1.014 dB,
   `make inductor-q`).
@@ -146,7 +146,7 @@ of the table above, `make sparams`):
 On a machine with the tools below, from a clone of this repository:
 
 ```
-make sparams   # the main job (about 3.5 minutes on a fresh clone): draws and extracts the drawn blocks, runs the 32-state S-parameter bench at typical, then doc/img/sparams_phase.png and sparams_il.png
+make sparams   # the main job (about 4 minutes on a fresh clone, 232 s with other work beside it): draws and extracts the drawn blocks, runs the 32-state S-parameter bench at typical, then doc/img/sparams_phase.png and sparams_il.png
 make test      # the tests: measurement code (pytest), the generated ctrl netlists, the decoder bench
 ```
 

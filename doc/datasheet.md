@@ -475,8 +475,8 @@ The model has no loss in its off switches or junctions, so its rms gain error re
 low and its insertion loss 0.3 to 0.4 dB low. It serves the phase, not the loss. We use it for
 records too long for the sign-off: `make model-sweep` runs the model ladder at tt over 2.0 to
 2.9 GHz in 5 MHz steps (about 2 minutes, build/model_sweep/). Over that whole range the rms phase
-error stays below 6 deg (worst 2.41 deg), and S11 and S22 stay at or below -10 dB from 2.0 to
-2.675 GHz.
+error stays below 6 deg (worst 2.37 deg), and S11 and S22 stay at or below -10 dB from 2.005 to
+2.79 GHz (run with the port side drawn and the match re-centred; 2.0 to 2.675 GHz before).
 
 ## Absolute maximum ratings
 
@@ -484,7 +484,7 @@ error stays below 6 deg (worst 2.41 deg), and S11 and S22 stay at or below -10 d
 |---|---|---|
 | supply VDD | 1.98 V | the specification's range, 1.62 to 1.98 V. Nothing above it was simulated. |
 | temperature | -40 to 85 C | the specification's range |
-| RF input power | +12.9 dBm available | states 12 and 18, the lowest of the 32 at 1.98 V: a varactor of a pair at the card's long-term bound (`make rating`) |
+| RF input power | +12.7 dBm available | state 18, the lowest of the 32 at 1.98 V: a varactor of a pair at the card's long-term bound (`make rating`) |
 | DC on RF1 or RF2 | none needed | each port has a series MIM |
 
 The input-power rating is set by the varactors. The kit's card for cap_var_lvt bounds the
@@ -494,15 +494,16 @@ line's swing. `make rating` (studies/rating.toml, tt, 27 C, 1.98 V, where vb and
 standing reverse voltage is highest) runs every one of the 32 states at +12 and +14 dBm. It reads
 the most negative gate-to-well voltage over both varactors of all 28 pairs and finds the input
 where it reaches -2.071 V, linear in source amplitude. A third level in one state (+13 dBm in
-state 18) lies 3.3 mV off that line and moves its crossing by 0.05 dB. build/rating/summary.txt
-holds the table. The long states reach the bound first:
+state 18) lies 3.0 mV off that line and moves its crossing by 0.04 dB. build/rating/summary.txt
+holds the table (run with the port side drawn and the match re-centred, 1414 s with five runs at
+once). The long states reach the bound first:
 
 | states | input at the long-term bound, 1.98 V |
 |---|---|
-| 0 to 7 | +14.5 to +14.7 dBm (beyond the +14 dBm level, extrapolated) |
-| 8 to 11 | +13.6 to +13.9 dBm |
-| 12 to 23 | +12.9 to +13.2 dBm, lowest in states 12 and 18 (+12.93 dBm) |
-| 24 to 31 | +13.6 to +13.8 dBm |
+| 0 to 7 | +14.2 to +14.7 dBm (beyond the +14 dBm level, extrapolated) |
+| 8 to 11 | +13.4 to +14.4 dBm |
+| 12 to 23 | +12.7 to +13.4 dBm, lowest in state 18 (+12.73 dBm) |
+| 24 to 31 | +13.4 to +13.9 dBm |
 
 At 1.8 V the bias is 0.12 V lower, so every state's bound lies higher. The p1db bench at tt and
 1.8 V flags every level past a bound, and it reads -1.82 V in state 31 at its compression point

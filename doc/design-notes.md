@@ -634,4 +634,9 @@ the port side drawn with the match re-centred on it (note 21).
   worst over the band stays at an edge: the top edge at tt and slow (states 1 and 2 at tt, 22 and 24
   at slow), and for S22 the bottom edge at fast. The table in the datasheet ("The port side, drawn") gives both edges and the
   envelope's least at each corner, from the CI run.
+- Rerun with the port side drawn and the match re-centred, and recorded in the datasheet: the stub
+  table (J = 3: S11 -14.83 dB), the allowance (40 fF: 4.62 deg at slow), the inductors' Q (Q = 10:
+  1.014 dB at slow), the supply table (1.39 deg worst), the strays sensitivity (8.11 deg at tt),
+  the crossings (note 8), the model sweep (worst 2.37 deg from 2.0 to 2.9 GHz), and the rating
+  (+12.73 dBm, state 18; it was +12.93 dBm in states 12 and 18).
 

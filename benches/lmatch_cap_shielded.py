@@ -2,7 +2,7 @@
 
 Magic's sky130 rules keep the MIM's dielectric (capm) in a plane of its own, outside the metal stack,
 so the extraction writes the top plate's metal4 over the bottom plate's metal3 as a plain capacitor
-beside the MIM device (84 aF/um2 and its edges, about 92 fF on the two 22.52 um plates). In silicon the
+beside the MIM device (84 aF/um2 and its edges, about 120 fF on the two 25.83 um plates). In silicon the
 capm top plate lies between the two metals and ends that field, and the kit's card (2 fF/um2 on the
 drawn plate) is the whole plate-to-plate capacitance, so the extraction counts it twice. This command
 bench drops the plain capacitors between the two plates of each MIM in the cell, runs the same deck,

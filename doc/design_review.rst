@@ -178,7 +178,7 @@ built yet: their rows say so.
        above at the drawn areas), the capacitor's schematic with its extracted strays beside it (its
        extraction counts the plate overlap twice: a tool item); 10 fF booked for each inductor
        terminal and route at the joins, scaled with the MIM corner. On the drawn port side S22 at tt
-       was -9.93 dB; the L-match re-centred (2.60 pF and 5.7 nH) for the least worst reflection over
+       was -9.93 dB; the L-match re-centred (2.70 pF and 5.7 nH) for the least worst reflection over
        the states, the band and the three corners; the fine bits re-centred on their cores (design
        notes 19 to 21)
      - rows s11 and s22 at every corner and the stretch rows s11_stretch and s22_stretch (-13 dB);

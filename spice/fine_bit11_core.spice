@@ -8,7 +8,7 @@ XCs X Y sky130_fd_pr__cap_mim_m3_1 W=9.84 L=9.84 MF=1
 
 * BYPASS SWITCH M1, ON AT BIT 0 (P odd strips, N even strips; 0.33 um between gates, 0.31 um at the ends)
 * 60 fingers of 6 um, 2.1 ohm: wider than SW1 so that both states lose alike; bit 0 and bit 1
-* lose 0.37 and 0.28 dB at 70 ohm (fine_bit bench, tt, extracted)
+* lose 0.39 and 0.29 dB at 70 ohm (fine_bit bench, tt, extracted, l = 0.542 nH)
 XM1 P g1 N B1 sky130_fd_pr__nfet_01v8 L=0.15 W=360 nf=60
 + ad=59.4 as=61.14 pd=379.8 ps=392.38
 * tau_g 1.6 ns with the driver

@@ -313,8 +313,16 @@ def match_centre(sii, freq) -> dict:
     A match centred in the band has its least envelope inside the band and the two edges alike; one
     whose worst point sits at one edge in every state is off centre (design review E2). A tie goes to
     the lowest frequency."""
-    sii, f = _prepare(sii, freq)
-    env = _db(sii).max(axis=0)
+    sii = np.asarray(sii, dtype=complex)
+    f = np.asarray(freq, dtype=float)
+    if sii.ndim != 2 or sii.shape[1] != f.size:
+        raise ValueError(f"Sii must be [state, f] with {f.size} frequencies, got {sii.shape}")
+    if not (np.all(np.isfinite(sii)) and np.all(np.isfinite(f))):
+        raise ValueError("Sii or its frequency grid is not finite")
+    order = np.argsort(f, kind="stable")
+    sii, f = sii[:, order], f[order]
+    with np.errstate(divide="ignore"):
+        env = _db(sii).max(axis=0)      # a perfect match in one state at one point reads -inf there
     k = int(np.flatnonzero(env == env.min())[0])
     return {"centre_hz": float(f[k]), "least_db": float(env[k]),
             "low_edge_db": float(env[0]), "high_edge_db": float(env[-1])}

@@ -630,3 +630,14 @@ def test_match_centre_reads_the_envelope_over_the_states():
     assert c["least_db"] == pytest.approx(20 * np.log10(0.05 + 2e-9 * 0.03e9))
     assert c["low_edge_db"] == pytest.approx(20 * np.log10(0.05 + 2e-9 * 0.08e9))
     assert c["high_edge_db"] == pytest.approx(c["low_edge_db"])
+
+
+def test_match_centre_takes_a_perfect_match_and_any_frequency_order():
+    f = np.array([2.50e9, 2.40e9, 2.45e9])
+    s = np.array([[0.2, 0.2, 0.0], [0.1, 0.3, 0.05]])
+    c = match_centre(s, f)
+    assert c["centre_hz"] == pytest.approx(2.45e9)
+    assert c["low_edge_db"] == pytest.approx(20 * np.log10(0.3))
+    assert c["high_edge_db"] == pytest.approx(20 * np.log10(0.2))
+    with pytest.raises(ValueError, match="not finite"):
+        match_centre(np.array([[np.nan, 0.1, 0.1]]), f)

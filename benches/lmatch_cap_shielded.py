@@ -23,7 +23,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from okameas.netlist import NetlistError, drop_plate_overlap, read_subcircuits, spice_number, subcircuit  # noqa: E402
-from okameas.ngspice import NgspiceError, finish, start  # noqa: E402
+from okameas.ngspice import NgspiceError, finish, start, write_deck  # noqa: E402
 from okameas.node_wiring import deviation_pct  # noqa: E402
 from okameas.port_side import written_lmatch_strays  # noqa: E402
 
@@ -68,9 +68,7 @@ def main(argv: list[str]) -> int:
     text, dropped = drop_plate_overlap(netlist.read_text(), CELL)
     shielded = run_dir / "cells_shielded.spice"
     shielded.write_text(text)
-    lines = DECK.read_text().splitlines()
-    deck = run_dir / DECK.name
-    deck.write_text("\n".join([lines[0], f".include {header}", f".include {shielded}", *lines[1:]]) + "\n")
+    deck = write_deck(DECK, run_dir, header, shielded, ROOT)
     finish(deck, start(deck), minutes=5)
     found = figures(deck.with_suffix(".log").read_text(errors="replace"))
     if not any(name == "c_dev_pct" for name, _ in found):

@@ -58,11 +58,12 @@ def run_all(decks: list[Path], minutes: float) -> None:
 
 
 def write_deck(template: Path, folder: Path, header: Path, netlist: Path, root: Path,
-               line: str, replacement: str, raw_name: str) -> Path:
+               line: str | None = None, replacement: str = "", raw_name: str | None = None) -> Path:
     """A project deck as one run of a command bench.
 
     signoff's header and cells follow the title line, the project's own includes are made absolute
-    from root, and the one line that equals `line` becomes `replacement`."""
+    from root, and, when `line` is given, the one line that equals it becomes `replacement`. A raw
+    file named raw_name left in folder by an earlier run is removed."""
     folder.mkdir(exist_ok=True)
     lines = template.read_text().splitlines()
     out = [lines[0], f".include {header}", f".include {netlist}"]
@@ -72,14 +73,15 @@ def write_deck(template: Path, folder: Path, header: Path, netlist: Path, root: 
         target = match[1].strip("\"'") if match else ""
         if target and not target.startswith("/"):
             text = f".include {root / target}"
-        if text.strip() == line:
+        if line is not None and text.strip() == line:
             text, found = replacement, found + 1
         out.append(text)
-    if found != 1:
+    if line is not None and found != 1:
         raise NgspiceError(f"{template}: {found} lines '{line}', 1 expected")
     deck = folder / template.name
     deck.write_text("\n".join(out) + "\n")
-    (folder / raw_name).unlink(missing_ok=True)
+    if raw_name:
+        (folder / raw_name).unlink(missing_ok=True)
     return deck
 
 

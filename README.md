@@ -197,9 +197,10 @@ and model three, so theirs is elapsed time:
 | signoff/lmatch_cap.toml, beside it | 21 s | 25 s |
 | signoff/line_node.toml, beside it | 21 s | 30 s |
 
-A second clean-clone run, on commit 1bd3748 (after it only the datasheet, the README and comments
-changed), was green in 1773 s (okaphase 1637 s elapsed and 11443 s CPU, sparams 6157 s summed),
-with every figure of the table equal to the first run's. The tests, which ran beside the layouts and
+Two more clean-clone runs were green with every figure of the table equal to the first run's: on
+commit 1bd3748 in 1773 s (okaphase 1637 s elapsed and 11443 s CPU), and on commit 154c840 (two
+measurement-code mends after the review; after it only this README changed) in 1672 s (28 minutes;
+okaphase 1559 s elapsed and 10563 s CPU). The tests, which ran beside the layouts and
 the extractions, took the rest of the time. The first run used about 195 CPU-minutes, so on 2 cores CI would take about 100 minutes. The same machine ran the same
 CI in 24 minutes (1466 s, 160 CPU-minutes) on commit 1521676, before the port side was drawn. The
 port side does not account for the difference: run one after the other on this machine after the CI

@@ -110,3 +110,15 @@ match-grid: $(STAMP) extracted
 	$(SIGNOFF) sim studies/match.toml sparams_inner --corner tt,slow,fast --samples 0 -j 3 --out $(MATCH_OUT)/run \
 	  > $(MATCH_OUT)/run.log 2>&1; s=$$?; test $$s -le 1 || { tail -20 $(MATCH_OUT)/run.log; exit 1; }
 	python3 studies/match_grid.py $(MATCH_OUT)/run $(MATCH_OUT) | tee $(MATCH_OUT)/summary.txt
+
+# GAIN-CONTROL ATTENUATOR ALONE
+# The attenuator between two 70 ohm ports at tt, slow and fast (studies/attenuator.toml, benches/atten_cell.sp),
+# three runs at once. signoff sim exits 0 when every figure printed.
+.PHONY: attenuator
+ATTEN_OUT := build/attenuator
+attenuator: $(STAMP)
+	rm -rf $(ATTEN_OUT)
+	mkdir -p $(ATTEN_OUT)
+	$(SIGNOFF) sim studies/attenuator.toml atten_cell --corner tt,slow,fast --samples 0 -j 3 \
+	  --out $(ATTEN_OUT)/run > $(ATTEN_OUT)/run.log 2>&1 || { cat $(ATTEN_OUT)/run.log; exit 1; }
+	grep "^atten_cell" $(ATTEN_OUT)/run.log

@@ -640,3 +640,35 @@ the port side drawn with the match re-centred on it (note 21).
   the crossings (note 8), the model sweep (worst 2.37 deg from 2.0 to 2.9 GHz), and the rating
   (+12.73 dBm, state 18; it was +12.93 dBm in states 12 and 18).
 
+
+## 22. The gain-control attenuator's first cut (architecture A1, A2; design review P1, P4)
+
+spice/attenuator.spice alone between two 70-ohm ports (benches/atten_cell.sp, `make attenuator`),
+schematic with estimated islands and booked wire, every figure the worst over 2.40 to 2.50 GHz.
+
+- First cut: four bridged Ts, bypasses of 32/48/64/64 fingers (bits 0/1/2/3), shunt switches of
+  4/8/12/24 with a full booked load at Y, gate and body resistors as the array's (105/nf, 192/nf),
+  3.4 nH between the two bit pairs and no cut MIMs. At tt the steps were within 0.04 dB rms, S11
+  -21.3 dB, but the reference loss was 1.57 dB and the phase change 4.27 deg rms (state 15 +7.0 deg).
+- Cause of the loss, each piece taken out of the tt deck in turn: the gate resistors 0.33 dB (an on
+  bypass's gate follows the line, so its resistor is a shunt conductance on the line, and at a fixed
+  time constant it grows with the switch's width), the body resistors 0.20 dB, the inductor's Q
+  0.32 dB, the off shunt arms 0.21 dB (the switch's junctions and the booked load at Y hang behind
+  Rs, a lossy branch), the rest the bypasses' Ron and the mismatch. Cause of the phase: the off
+  bypass's capacitance across Rb in the pad state, a phase lead, largest in the 4 dB bit (+3.2 deg).
+- Fix, in steps at tt: gate and body resistors to tau_g about 2 ns and tau_b about 1.9 ns (125/nf,
+  240/nf); shunt switches 2/4/8/16 and half a booked load at Y; a MIM Cc across each Rs (2, 3, 4 and
+  6 um plates), which adds, in the pad state only, the shunt lag that cancels the bridge's lead
+  (state 15: +6.7 to +3.4 deg); the pi-section cut from the two-port's end admittances (305 and
+  290 fF at 2.45 GHz): 2.6 nH, the MIMs topping B up to A. Bypass width last (the sweep in the
+  netlist's comments): 30/44/60/68 fingers, where a wider set gains 0.03 dB at slow and costs 0.3 deg.
+  The pads are cut 1.1 % under nominal at tt so that the corner scale falls about equal and opposite.
+- Result (atten_cell, tt / slow / fast): rms error 0.050 / 0.167 / 0.178 dB, least step 0.489 /
+  0.449 / 0.384 dB, phase change 1.44 / 1.66 / 0.86 deg rms, S11 -27.2 / -21.7 / -22.4 dB, S22
+  -28.2 / -20.1 / -21.4 dB, scale -1.09 / -3.60 / +3.77 %, reference loss 1.29 / 1.46 / 1.14 dB.
+- Open: the reference loss misses the architecture's "about 1 dB at slow" by 0.46 dB. The floor is
+  the four series bypasses: each costs its Ron (less the part Rb carries) and the gate and body
+  resistors' conductance, which both scale with width at a fixed time constant, so the widths sit
+  near the optimum (1.44 dB at slow with 1.25 times wider). What would move it: longer gate and body
+  time constants than R3's 2 ns (the loss falls as 1 / tau), or fewer series bypasses, which A1's
+  "every bit a matched pad against a through path" rules out for four bits.

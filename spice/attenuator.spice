@@ -55,7 +55,7 @@
 
 * 4 dB BIT, at P: apad 4.095 dB
 * bypass 68 fingers (Ron 1.86 ohm tt, 2.61 slow) across Rb 42.2 ohm (3 units of 5.73 x 0.947 um);
-* shunt 16 fingers (7.9 ohm) with Rs 108.3 ohm (one 5.73 x 0.626 um); Cc 6 x 6 um (about 74 fF)
+* shunt 16 fingers (7.9 ohm) with Rs 108.3 ohm (one 5.73 x 0.626 um); Cc 6 x 6 um (about 76 fF)
 * across Rs puts back, in the pad state, the phase lag that the off bypass's 0.1 pF across Rb takes
 X3 P n1 G3B G3S VDD VSS att_bit nfb=68 nfs=16 rb_m=3 rb_l=0.947 ra_l=1.185 rs_w=5.73 rs_l=0.626 wc=6
 * 0.5 dB BIT: apad 0.641 dB
@@ -66,8 +66,9 @@ X0 n1 A G0B G0S VDD VSS att_bit nfb=30 nfs=2 rb_m=19 rb_l=0.513 ra_l=1.185 rs_w=
 * ABSORBING PI-SECTION
 * P to A holds about 305 fF and B to N about 290 fF of the bits' switches, resistors and booked wire
 * in the reference state (the two-port's end admittances at 2.45 GHz): 2.6 nH between them makes
-* the reference state a matched 70 ohm pi-section (best of 2.45, 2.5, 2.55, 2.6 and 2.65 nH over
-* the 16 states at tt). The MIMs top B up to A: A's is the least plate, trim room for the drawn block.
+* the reference state a matched 70 ohm pi-section (at tt, worst S11 over the 16 states -27.2 dB; with
+* the earlier, smaller bypasses 2.45, 2.55 and 2.65 nH gave -25.1, -25.1 and -24.0 dB, a flat
+* optimum). The MIMs top B up to A: A's is the least plate, trim room for the drawn block.
 XCa A VSS sky130_fd_pr__cap_mim_m3_1 W=1 L=1 MF=1
 XL A B ind_q12 l=2.6n
 XCb B VSS sky130_fd_pr__cap_mim_m3_1 W=2.6 L=2.6 MF=1
@@ -116,11 +117,11 @@ Cby Y VSS {0.5 * att_book * 1f * sw_cap_mim_ca / 2e-15}
 XM D gi S PW sky130_fd_pr__nfet_01v8 L=0.15 W={nf * wf} nf={nf}
 + ad={floor((nf + 1) / 2) * wf * 0.33} as={(floor((nf + 2) / 2) - 2) * wf * 0.33 + 2 * wf * 0.31}
 + pd={2 * floor((nf + 1) / 2) * (wf + 0.33)} ps={2 * (floor((nf + 2) / 2) - 2) * (wf + 0.33) + 4 * (wf + 0.31)}
-* l = 125 / nf on the 5 nm grid: tau_g about 2 ns with sw_driver (the array's 105 / nf gives 1.6 to
-* 1.8 ns). An on bypass's gate follows the line, so its resistor is a shunt loss that falls as
+* l = 125 / nf on the 5 nm grid: tau_g about 2 ns with sw_driver, scaled by hand from the array's
+* 105 / nf (1.6 to 1.8 ns), not simulated here. An on bypass's gate follows the line, so its resistor is a shunt loss that falls as
 * 1 / tau_g: 0.25 dB of the reference loss at 105 / nf, the four bypasses together
 XRg G gi VSS sky130_fd_pr__res_high_po w=0.35 l={floor(125 / nf / 0.005 + 0.5) * 0.005}
-* l = 240 / nf on the 5 nm grid: tau_b about 1.9 ns, so the body floats at RF (the array's 192 / nf
-* gives 1.5 ns and cost 0.12 dB of reference loss with the earlier sizes)
+* l = 240 / nf on the 5 nm grid: tau_b about 1.9 ns (scaled from the array's 192 / nf), so the body floats at RF (the array's 192 / nf
+* gives 1.5 ns, and cost 0.12 dB of reference loss with the earlier sizes)
 XRb PW VSS VSS sky130_fd_pr__res_high_po w=0.35 l={floor(240 / nf / 0.005 + 0.5) * 0.005}
 .ends att_sw

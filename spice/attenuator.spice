@@ -118,10 +118,11 @@ XM D gi S PW sky130_fd_pr__nfet_01v8 L=0.15 W={nf * wf} nf={nf}
 + ad={floor((nf + 1) / 2) * wf * 0.33} as={(floor((nf + 2) / 2) - 2) * wf * 0.33 + 2 * wf * 0.31}
 + pd={2 * floor((nf + 1) / 2) * (wf + 0.33)} ps={2 * (floor((nf + 2) / 2) - 2) * (wf + 0.33) + 4 * (wf + 0.31)}
 * l = 125 / nf on the 5 nm grid: tau_g about 2 ns with sw_driver, scaled by hand from the array's
-* 105 / nf (1.6 to 1.8 ns), not simulated here. An on bypass's gate follows the line, so its resistor is a shunt loss that falls as
-* 1 / tau_g: 0.25 dB of the reference loss at 105 / nf, the four bypasses together
+* 105 / nf (1.6 to 1.8 ns), not simulated here. An on bypass's gate follows the line, so its
+* resistor is a shunt loss that falls as 1 / tau_g: 0.25 dB of the reference loss at 105 / nf, the
+* four bypasses together
 XRg G gi VSS sky130_fd_pr__res_high_po w=0.35 l={floor(125 / nf / 0.005 + 0.5) * 0.005}
-* l = 240 / nf on the 5 nm grid: tau_b about 1.9 ns (scaled from the array's 192 / nf), so the body floats at RF (the array's 192 / nf
-* gives 1.5 ns, and cost 0.12 dB of reference loss with the earlier sizes)
+* l = 240 / nf on the 5 nm grid: tau_b about 1.9 ns, scaled from the array's 192 / nf (1.5 ns), so
+* the body floats at RF; 192 / nf cost 0.12 dB of reference loss with the earlier sizes
 XRb PW VSS VSS sky130_fd_pr__res_high_po w=0.35 l={floor(240 / nf / 0.005 + 0.5) * 0.005}
 .ends att_sw

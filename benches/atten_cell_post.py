@@ -5,7 +5,7 @@ that less a x 0.5 dB, and the rms is over the 15 attenuated states (the referenc
 physical ATT = 0), as "RMS Phase and Amplitude Errors" (Microwaves101) defines it for attenuators.
 The insertion-phase change is arg S21 of state a less that of state 0, rms over the same 15 states.
 The scale is the least-squares slope of the attenuation against a x 0.5 dB, less 1: one signed
-figure a corner (design review P4).
+figure a corner (design review P4). The figures are okameas.atten's, as the macro's atten bench's.
 """
 from __future__ import annotations
 
@@ -18,11 +18,11 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from okameas.atten import atten_figures, attenuations  # noqa: E402
 from okameas.rawfile import read_raw  # noqa: E402
+from okameas.sparams import two_port  # noqa: E402
 
 N_STATES = 16
-STEP_DB = 0.5
-BAND_HZ = (2.40e9, 2.50e9)
 RAIL_TOL = 0.05            # a gate within 5 % of VDD of its rail is at that rail
 BYPASS = ("g0b", "g1b", "g2b", "g3b")
 SHUNT = ("g0s", "g1s", "g2s", "g3s")
@@ -67,52 +67,34 @@ def main(folder: Path) -> int:
                     failures += 1
 
     f = np.real(np.asarray(sp[0].scale))
-    band = (f >= BAND_HZ[0] * (1 - 1e-9)) & (f <= BAND_HZ[1] * (1 + 1e-9))
-    if band.sum() < 2 or f[band].min() > BAND_HZ[0] * 1.001 or f[band].max() < BAND_HZ[1] * 0.999:
-        fail("the sp grid does not cover 2.40 to 2.50 GHz")
     for st in range(N_STATES):
         if np.any(np.real(np.asarray(sp[st].scale)) != f):
             fail(f"state {st}: frequency grid differs from state 0's")
-    s = {n: np.array([np.asarray(sp[st].get(n))[band] for st in range(N_STATES)])
-         for n in ("s_1_1", "s_2_1", "s_2_2")}
-    fb = f[band]
-
-    mag = 20 * np.log10(np.abs(s["s_2_1"]))               # [state, freq]
-    att = mag[0] - mag                                     # attenuation of each state
-    nominal = STEP_DB * np.arange(N_STATES)[:, None]
-    err = att[1:] - nominal[1:]
-    err_rms = np.sqrt(np.mean(err ** 2, axis=0))
-    steps = np.diff(att, axis=0)
-    dphi = np.degrees(np.angle(s["s_2_1"][1:] / s["s_2_1"][0]))
-    phase_rms = np.sqrt(np.mean(dphi ** 2, axis=0))
-    scale = np.sum(att[1:] * nominal[1:], axis=0) / np.sum(nominal[1:] ** 2, axis=0) - 1
-    s11 = 20 * np.log10(np.abs(s["s_1_1"]))
-    s22 = 20 * np.log10(np.abs(s["s_2_2"]))
-    mid = int(np.argmin(np.abs(fb - 0.5 * sum(BAND_HZ))))
+    try:
+        nets = [two_port(f, *(np.asarray(sp[st].get(n)) for n in ("s_1_1", "s_2_1", "s_1_2", "s_2_2")))
+                for st in range(N_STATES)]
+        figs = atten_figures(nets)
+    except ValueError as exc:
+        fail(str(exc))
 
     print(f"gate_failures = {failures}")
     if failures:
         return 0
-    print(f"att_err_rms_db = {err_rms.max():.4f}")
-    print(f"att_step_min_db = {steps.min():.4f}")
-    print(f"att_phase_rms_deg = {phase_rms.max():.4f}")
-    print(f"att_s11_db = {s11.max():.3f}")
-    print(f"att_s22_db = {s22.max():.3f}")
-    print(f"ref_loss_db = {-mag[0].min():.4f}")
-    print(f"att_scale_pct = {100 * scale[mid]:.3f}")
+    for name in ("att_err_rms_db", "att_step_min_db", "att_phase_rms_deg", "att_s11_db", "att_s22_db",
+                 "ref_loss_db", "att_scale_pct"):
+        print(f"{name} = {figs[name]:.4f}")
     # NOTES, for the datasheet and the designer: where each worst sits, and each bit at 2.45 GHz
-    st11, fi11 = np.unravel_index(np.argmax(s11), s11.shape)
-    st22, fi22 = np.unravel_index(np.argmax(s22), s22.shape)
-    print(f"note: scale (fitted attenuation / nominal - 1) {100 * scale.min():+.3f} to "
-          f"{100 * scale.max():+.3f} % over the band, {100 * scale[mid]:+.3f} % at "
-          f"{fb[mid] / 1e9:.2f} GHz")
-    print(f"note: worst S11 in state {st11} at {fb[fi11] / 1e9:.2f} GHz, worst S22 in state {st22} "
-          f"at {fb[fi22] / 1e9:.2f} GHz; least step {steps.min():.4f} dB from state "
-          f"{np.unravel_index(np.argmin(steps), steps.shape)[0]}")
-    bits = ", ".join(f"bit {x} {att[1 << x, mid]:.4f} dB {dphi[(1 << x) - 1, mid]:+.2f} deg"
-                     for x in range(4))
-    print(f"note: at {fb[mid] / 1e9:.2f} GHz {bits}; state 15 {att[15, mid]:.4f} dB, "
-          f"its phase {dphi[14, mid]:+.3f} deg")
+    s21 = np.array([net.s[:, 1, 0] for net in nets])
+    mid = int(np.argmin(np.abs(f - 2.45e9)))
+    att = attenuations(s21)
+    dphi = np.degrees(np.angle(s21 / s21[0]))
+    print(f"note: scale (fitted attenuation / nominal - 1) {figs['att_scale_pct']:+.3f} % at "
+          f"{figs['att_err_rms_freq_hz'] / 1e9:.2f} GHz, where the rms error is worst")
+    print(f"note: worst S11 in state {figs['att_s11_state']}, worst S22 in state {figs['att_s22_state']}; "
+          f"least step {figs['att_step_min_db']:.4f} dB into state {figs['att_step_min_state']}")
+    bits = ", ".join(f"bit {x} {att[1 << x, mid]:.4f} dB {dphi[1 << x, mid]:+.2f} deg" for x in range(4))
+    print(f"note: at {f[mid] / 1e9:.2f} GHz {bits}; state 15 {att[15, mid]:.4f} dB, "
+          f"its phase {dphi[15, mid]:+.3f} deg")
     return 0
 
 

@@ -3,6 +3,7 @@
 .include spice/okaphase.spice
 .include spice/fine_bit.spice
 .include spice/lmatch.spice
+.include spice/attenuator.spice
 
 * SUPPLY
 * 1 nH and 0.5 ohm, so that the macro's own decoupling closes the RF return and the strobe's charge
@@ -20,7 +21,8 @@ Vw4 w4 0 dc 0
 Vs1 src1 0 dc 0 sin(0 0.01 2.45e9)
 R1 src1 prt1 50
 R2 prt2 0 50
-Xdut prt1 prt2 w0 w1 w2 w3 w4 stb rst vdd 0 okaphase
+* ATT = 0, EQ = 0
+Xdut prt1 prt2 w0 w1 w2 w3 w4 0 0 0 0 0 stb rst vdd 0 okaphase
 
 .csparam vddv = {vdd}
 
@@ -99,7 +101,15 @@ foreach st 0 31
     let f11_cap = v(xdut.f11_cap)
     let f22_byp = v(xdut.f22_byp)
     let f22_cap = v(xdut.f22_cap)
-    write p1db.raw time state level_dbm n_levels vs vout t_end n_cycles vgw_min vgw_node vdd sw1_0 sw1_1 sw1_2 sw1_3 sw1_4 sw1_5 sw1_6 sw1_7 sw1_8 sw1_9 sw1_10 sw1_11 sw1_12 sw1_13 sw2_0 sw2_1 sw2_2 sw2_3 sw2_4 sw2_5 sw2_6 sw2_7 sw2_8 sw2_9 sw2_10 sw2_11 sw2_12 sw2_13 f11_byp f11_cap f22_byp f22_cap
+    let att0_byp = v(xdut.att0_byp)
+    let att0_sh = v(xdut.att0_sh)
+    let att1_byp = v(xdut.att1_byp)
+    let att1_sh = v(xdut.att1_sh)
+    let att2_byp = v(xdut.att2_byp)
+    let att2_sh = v(xdut.att2_sh)
+    let att3_byp = v(xdut.att3_byp)
+    let att3_sh = v(xdut.att3_sh)
+    write p1db.raw time state level_dbm n_levels vs vout t_end n_cycles vgw_min vgw_node vdd sw1_0 sw1_1 sw1_2 sw1_3 sw1_4 sw1_5 sw1_6 sw1_7 sw1_8 sw1_9 sw1_10 sw1_11 sw1_12 sw1_13 sw2_0 sw2_1 sw2_2 sw2_3 sw2_4 sw2_5 sw2_6 sw2_7 sw2_8 sw2_9 sw2_10 sw2_11 sw2_12 sw2_13 f11_byp f11_cap f22_byp f22_cap att0_byp att0_sh att1_byp att1_sh att2_byp att2_sh att3_byp att3_sh
     destroy all
   end
 end

@@ -13,9 +13,19 @@ BENCHES = {
                  raw_name="p1db.raw", minutes=40),
     # One run a strobe, each from its own operating point: from reset into 31, and from 31 into 0.
     # Each takes about 4 minutes at tt.
-    "settle": dict(line=".param settle_to = 31",
-                   runs={"into_31": ".param settle_to = 31", "into_0": ".param settle_to = 0"},
+    # With EQ low and high: four runs.
+    "settle": dict(line=".param settle_to = 31 settle_eq = 0",
+                   runs={"into_31": ".param settle_to = 31 settle_eq = 0", "into_0": ".param settle_to = 0 settle_eq = 0",
+                         "into_31_eq": ".param settle_to = 31 settle_eq = 1",
+                         "into_0_eq": ".param settle_to = 0 settle_eq = 1"},
                    raw_name="settle.raw", minutes=30),
+    # The sparams deck with its sweep line changed: the 16 attenuation states at WORD = 0, and the 32
+    # phase states with EQ high. One run each, about as long as a sparams run.
+    "atten": dict(deck="sparams", line=".param sparams_eq = 0 sparams_sweep = 0",
+                  runs={"att": ".param sparams_eq = 0 sparams_sweep = 1"}, raw_name="sparams.raw", minutes=20),
+    "sparams_eq": dict(deck="sparams", post="sparams", line=".param sparams_eq = 0 sparams_sweep = 0",
+                       runs={"eq": ".param sparams_eq = 1 sparams_sweep = 0"}, raw_name="sparams.raw",
+                       minutes=30),
 }
 
 
@@ -24,9 +34,10 @@ def main(argv: list[str]) -> int:
         print(f"usage: side_by_side.py {'|'.join(BENCHES)}", file=sys.stderr)
         return 2
     name = argv[1]
+    bench = dict(BENCHES[name])
+    deck, post = bench.pop("deck", name), bench.pop("post", name)
     try:
-        return side_by_side(ROOT / "benches" / f"{name}.sp", ROOT / "benches" / f"{name}_post.py", ROOT,
-                            **BENCHES[name])
+        return side_by_side(ROOT / "benches" / f"{deck}.sp", ROOT / "benches" / f"{post}_post.py", ROOT, **bench)
     except (NgspiceError, KeyError, OSError) as exc:
         print(f"{name}: failed: {exc}", file=sys.stderr)
         return 1

@@ -112,3 +112,35 @@ def settle_errors(t, vs, vout, strobe, vdd, f0, delay=SETTLE_DELAY_S,
         out.append(Transition(float(edge), p_delayed, p_final,
                               float(wrap_deg(p_delayed - p_final)), float(t_next)))
     return out
+
+
+def gate_latency(t, waves: dict, vdd: float, edge_s: float, end_s: float | None = None) -> tuple[float, str, int]:
+    """The simulated STROBE-to-gate latency of one strobe (design review E7): of the gate-driver outputs
+    that change rail across the edge (from just before edge_s to end_s, the run's end by default), the
+    last one's first crossing of vdd / 2 after edge_s, less edge_s. Returns (latency in s, that gate's
+    name, the number of gates that changed); (nan, "", 0) when none changed."""
+    t = np.asarray(t, dtype=float)
+    half = 0.5 * float(vdd)
+    i0 = int(np.searchsorted(t, edge_s)) - 1
+    if i0 < 0:
+        raise SettleError("the strobe edge lies before the run's first point")
+    i1 = t.size - 1 if end_s is None else int(np.searchsorted(t, end_s)) - 1
+    worst, name, changed = -math.inf, "", 0
+    for gate, v in waves.items():
+        v = np.asarray(v, dtype=float)
+        before, after = v[i0] > half, v[i1] > half
+        if before == after:
+            continue
+        changed += 1
+        side = (v[i0 + 1:i1 + 1] > half) == after
+        if not side.any():
+            raise SettleError(f"gate {gate} changes rail but never crosses vdd/2 after the strobe")
+        k = i0 + 1 + int(np.argmax(side))
+        # linear interpolation between k - 1 and k
+        v0, v1 = v[k - 1] - half, v[k] - half
+        tc = t[k - 1] + (t[k] - t[k - 1]) * (v0 / (v0 - v1) if v1 != v0 else 1.0)
+        if tc - edge_s > worst:
+            worst, name = tc - edge_s, gate
+    if not changed:
+        return math.nan, "", 0
+    return worst, name, changed

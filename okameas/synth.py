@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from .bench import OP_PLOT, S_NAMES, SP_PLOT
-from .gates import GATE_NAMES, J_DEFAULT, gate_rule
+from .gates import GATE_NAMES, J_DEFAULT, attenuation_code, gate_rule
 from .sparams import F0, STEP_DEG
 
 __all__ = ["plot_text", "state_plots", "sparams_raw_text", "write_sparams_raw", "shifter_s"]
@@ -44,12 +44,15 @@ def plot_text(plotname: str, variables: list[tuple[str, str]], columns: list[np.
 
 
 def state_plots(word: int, freq: np.ndarray, s: np.ndarray, vdd: float = 1.8,
-                gates: dict[str, float] | None = None, j: int = J_DEFAULT) -> list[str]:
-    """The two plots of one state as the bench writes them: the sp analysis, then its operating point.
+                gates: dict[str, float] | None = None, j: int = J_DEFAULT, att: int = 0, eq: int = 0,
+                eq_table=None) -> list[str]:
+    """The two plots of one state as the bench writes them: the sp analysis, then its operating point,
+    at the pins WORD = word, ATT = att, EQ = eq.
 
     gates overrides gate voltages (a name mapped to None leaves it out);
     by default every gate sits at the rail the rule gives."""
-    volts = {g: (vdd if on else 0.0) for g, on in gate_rule(word, j).items()}
+    code = attenuation_code(word, att, eq, eq_table)
+    volts = {g: (vdd if on else 0.0) for g, on in gate_rule(word, j, code).items()}
     for g, v in (gates or {}).items():
         if v is None:
             volts.pop(g, None)
@@ -57,16 +60,18 @@ def state_plots(word: int, freq: np.ndarray, s: np.ndarray, vdd: float = 1.8,
             volts[g] = v
     n = len(freq)
     s = np.asarray(s, dtype=complex)
-    variables = [("frequency", "frequency"), ("word", "notype")]
+    variables = [("frequency", "frequency"), ("word", "notype"), ("att", "notype")]
     variables += [(name, "s-param") for name in S_NAMES]
-    cols = [np.asarray(freq, float), np.full(n, float(word))]
+    cols = [np.asarray(freq, float), np.full(n, float(word)), np.full(n, float(att))]
     cols += [s[:, 0, 0], s[:, 1, 0], s[:, 0, 1], s[:, 1, 1]]
     out = [plot_text(SP_PLOT, variables, cols, True)]
     names = [g for g in GATE_NAMES if g in volts]
     # ngspice puts the operating point's first node ahead of the vectors written.
-    variables = [("v(vsup)", "voltage"), ("word", "notype"), ("v(vdd)", "voltage")]
+    variables = [("v(vsup)", "voltage"), ("word", "notype"), ("att", "notype"), ("eqpin", "notype"),
+                 ("v(vdd)", "voltage")]
     variables += [(f"v({g})", "voltage") for g in names]
-    cols = [np.array([vdd]), np.array([float(word)]), np.array([vdd])]
+    cols = [np.array([vdd]), np.array([float(word)]), np.array([float(att)]), np.array([float(eq)]),
+            np.array([vdd])]
     cols += [np.array([volts[g]]) for g in names]
     out.append(plot_text(OP_PLOT, variables, cols, False))
     return out

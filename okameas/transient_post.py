@@ -8,7 +8,7 @@ from typing import Callable
 
 import numpy as np
 
-from okameas.gates import GATE_NAMES, GateError, check_gates, gate_rule
+from okameas.gates import GATE_NAMES, GateError, attenuation_code, check_gates, gate_rule
 from okameas.p1db import MeasurementError, peak_deviation, window_mean
 from okameas.rawfile import RawFileError, read_raw
 
@@ -33,21 +33,23 @@ def constant(plot, name: str) -> float:
     return float(v[0])
 
 
-def gates_at(plot, word: int, index: int = -1) -> str:
+def gates_at(plot, word: int, index: int = -1, eq: int = 0, att: int = 0) -> str:
     """Risk R2 and design review DR4: every gate-driver output at one time point of the run (the last
-    by default) against the rail the configuration rule gives for `word`. Returns a note when all
-    agree; raises PostError, listing every gate that differs, when one does (a figure taken in the
-    wrong state is no figure)."""
+    by default) against the rail the configuration rule gives for `word`, with ATT = att and EQ = eq
+    (the attenuator's code from attenuation_code). Returns a note when all agree; raises PostError,
+    listing every gate that differs, when one does (a figure taken in the wrong state is no figure)."""
     try:
+        code = attenuation_code(word, att, eq)
         values = {name: vector(plot, name)[index] for name in GATE_NAMES}
-        bad = check_gates(word, values, float(vector(plot, "vdd")[index]))
-    except GateError as e:
+        bad = check_gates(word, values, float(vector(plot, "vdd")[index]), att=code)
+    except (GateError, ValueError, OSError) as e:
         raise PostError(str(e)) from e
+    pins = f"word {word}" + (f", attenuation code {code}" if code else "")
     if bad:
-        raise PostError(f"{len(bad)} gate(s) differ from the configuration rule for word {word}, so no "
+        raise PostError(f"{len(bad)} gate(s) differ from the configuration rule for {pins}, so no "
                         "figure:\n" + "\n".join(f"gate differs: {line}" for line in bad))
     at = float(vector(plot, "time")[index]) * 1e9
-    return f"note: at {at:.2f} ns all 32 gates sit at the rails the rule gives for word {word}"
+    return f"note: at {at:.2f} ns all {len(GATE_NAMES)} gates sit at the rails the rule gives for {pins}"
 
 
 def gates_mean(plot, word: int, t_start: float, t_stop: float) -> tuple[float, str]:

@@ -57,12 +57,12 @@
 * bypass 68 fingers (Ron 1.86 ohm tt, 2.61 slow) across Rb 42.2 ohm (3 units of 5.73 x 0.947 um);
 * shunt 16 fingers (7.9 ohm) with Rs 108.3 ohm (one 5.73 x 0.626 um); Cc 6 x 6 um (about 76 fF)
 * across Rs puts back, in the pad state, the phase lag that the off bypass's 0.1 pF across Rb takes
-X3 P n1 G3B G3S VDD VSS att_bit nfb=68 nfs=16 rb_m=3 rb_l=0.947 ra_l=1.185 rs_w=5.73 rs_l=0.626 wc=6
+X3 P n1 G3B G3S VDD VSS att_bit nfb=68 nfs=16 rb_m=3 rb_l=0.947 ra_l=1.185 rs_w=5.73 rs_l=0.626 wc=9.4
 * 0.5 dB BIT: apad 0.641 dB
 * bypass 30 fingers (4.2 ohm) across Rb 5.36 ohm (19 units of 5.73 x 0.513 um), which carries half
 * the reference current and cuts the bit's share of Ron's corner to a fifth; shunt 2 fingers
 * (63 ohm) with Rs 851 ohm (one 1.41 x 2.483 um); Cc 2 x 2 um
-X0 n1 A G0B G0S VDD VSS att_bit nfb=30 nfs=2 rb_m=19 rb_l=0.513 ra_l=1.185 rs_w=1.41 rs_l=2.483 wc=2
+X0 n1 A G0B G0S VDD VSS att_bit nfb=30 nfs=2 rb_m=19 rb_l=0.513 ra_l=1.185 rs_w=1.41 rs_l=2.483 wc=2.6
 * ABSORBING PI-SECTION
 * P to A holds about 305 fF and B to N about 290 fF of the bits' switches, resistors and booked wire
 * in the reference state (the two-port's end admittances at 2.45 GHz): 2.6 nH between them makes
@@ -75,11 +75,11 @@ XCb B VSS sky130_fd_pr__cap_mim_m3_1 W=2.6 L=2.6 MF=1
 * 1 dB BIT: apad 1.118 dB
 * bypass 44 fingers (2.9 ohm) across Rb 9.62 ohm (11 units of 5.73 x 0.582 um); shunt 4 fingers
 * (32 ohm) with Rs 478 ohm (one 1.41 x 0.867 um); Cc 3 x 3 um
-X1 B n3 G1B G1S VDD VSS att_bit nfb=44 nfs=4 rb_m=11 rb_l=0.582 ra_l=1.185 rs_w=1.41 rs_l=0.867 wc=3
+X1 B n3 G1B G1S VDD VSS att_bit nfb=44 nfs=4 rb_m=11 rb_l=0.582 ra_l=1.185 rs_w=1.41 rs_l=0.867 wc=4.5
 * 2 dB BIT, at N: apad 2.109 dB
 * bypass 60 fingers (2.1 ohm) across Rb 19.2 ohm (6 units of 5.73 x 0.752 um); shunt 8 fingers
 * (15.8 ohm) with Rs 239 ohm (one 2.85 x 0.838 um); Cc 4 x 4 um
-X2 n3 N G2B G2S VDD VSS att_bit nfb=60 nfs=8 rb_m=6 rb_l=0.752 ra_l=1.185 rs_w=2.85 rs_l=0.838 wc=4
+X2 n3 N G2B G2S VDD VSS att_bit nfb=60 nfs=8 rb_m=6 rb_l=0.752 ra_l=1.185 rs_w=2.85 rs_l=0.838 wc=6.1
 * DEEP N-WELL, estimated: the eight islands hold 1010 um2; the array's deep n-well is 1.88 times its
 * islands, as a strip 20.6 um high: about 1900 um2, 92 x 20.6 um
 XDnw VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=1900 perim=225

@@ -10,8 +10,9 @@ ROOT = Path(__file__).resolve().parent.parent
 @pytest.mark.parametrize("template, line, state", [
     ("p1db.sp", "foreach st 0 31", "foreach st 0"),
     ("p1db.sp", "foreach st 0 31", "foreach st 31"),
-    ("settle.sp", ".param settle_to = 31", ".param settle_to = 0"),
-    ("settle.sp", ".param settle_to = 31", ".param settle_to = 31"),
+    ("settle.sp", ".param settle_to = 31 settle_eq = 0", ".param settle_to = 0 settle_eq = 0"),
+    ("settle.sp", ".param settle_to = 31 settle_eq = 0", ".param settle_to = 31 settle_eq = 1"),
+    ("sparams.sp", ".param sparams_eq = 0 sparams_sweep = 0", ".param sparams_eq = 0 sparams_sweep = 1"),
 ])
 def test_one_run_a_deck(tmp_path, template, line, state):
     deck = write_deck(ROOT / "benches" / template, tmp_path / "run", Path("/h.spice"), Path("/n.spice"), ROOT,
@@ -61,8 +62,10 @@ def test_side_by_side_names_its_benches(capsys):
     assert bench.main(["side_by_side.py", "sparams"]) == 2
     assert "usage" in capsys.readouterr().err
     for name, entry in bench.BENCHES.items():
-        # each run's replacement turns the template's line into a deck of its own
-        text = (ROOT / "benches" / f"{name}.sp").read_text()
+        # each run's replacement turns the template's line into a deck of its own, and none is the line
+        # itself unless the bench has one run
+        text = (ROOT / "benches" / f"{entry.get('deck', name)}.sp").read_text()
         assert [line for line in text.splitlines() if line.strip() == entry["line"]] == [entry["line"]]
-        assert len(set(entry["runs"].values())) == len(entry["runs"]) == 2
-        assert (ROOT / "benches" / f"{name}_post.py").is_file()
+        assert len(set(entry["runs"].values())) == len(entry["runs"]) >= 1
+        assert entry["line"] not in entry["runs"].values() or len(entry["runs"]) > 1
+        assert (ROOT / "benches" / f"{entry.get('post', name)}_post.py").is_file()

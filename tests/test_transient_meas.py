@@ -18,7 +18,7 @@ from okameas.p1db import (  # noqa: E402
     MeasurementError, P1dBError, UnsettledLevelError, WindowError, fundamental, p1db,
     peak_deviation, read_level, source_peak_v, source_power_dbm, window_mean)
 from okameas.settle import SettleError, droop, rising_edges, settle_errors, wrap_deg  # noqa: E402
-from okameas.gates import GATE_NAMES, gate_rule  # noqa: E402
+from okameas.gates import GATE_NAMES, attenuation_code, gate_rule  # noqa: E402
 from okameas.transient_post import PostError, gates_mean  # noqa: E402
 
 F0 = 2.45e9
@@ -35,15 +35,15 @@ def load_post(name):
     return mod
 
 
-def gate_vectors(t, words_at, vdd=None):
-    """The 32 gate-driver outputs and vdd as a deck writes them: each gate at the rail the rule gives
-    for the word in force (words_at: (from time, word) pairs in time order)."""
+def gate_vectors(t, words_at, vdd=None, eq=0):
+    """The gate-driver outputs and vdd as a deck writes them: each gate at the rail the rule gives
+    for the word in force (words_at: (from time, word) pairs in time order), ATT = 0 and EQ = eq."""
     vdd = VDD if vdd is None else vdd
     out = {}
     for g in GATE_NAMES:
         v = np.zeros(t.size)
         for t0, w in words_at:
-            v[t >= t0] = vdd if gate_rule(w)[g] else 0.0
+            v[t >= t0] = vdd if gate_rule(w, att=attenuation_code(w, 0, eq))[g] else 0.0
         out[g] = v
     out["vdd"] = np.full(t.size, vdd)
     return out
@@ -348,8 +348,9 @@ def expected_err(delta, tau):
     return delta * math.exp(-(5e-9 - LOGIC_DELAY) / tau) * tau / span * (1 - math.exp(-span / tau))
 
 
-def settle_plot(t, vs, vout, st, vdd, words_at, into=None):
-    vectors = {"time": t, "v(vs)": vs, "v(vout)": vout, "v(strobe)": st, **gate_vectors(t, words_at), "vdd": vdd}
+def settle_plot(t, vs, vout, st, vdd, words_at, into=None, eq=0):
+    vectors = {"time": t, "v(vs)": vs, "v(vout)": vout, "v(strobe)": st, **gate_vectors(t, words_at, eq=eq),
+               "vdd": vdd, "eqpin": np.full(t.size, float(eq))}
     if into is not None:
         vectors["state_to"] = np.full(t.size, float(into))
     return SimpleNamespace(name="Transient Analysis", vectors=vectors)
@@ -359,14 +360,18 @@ SETTLE_EDGE = 20e-9
 SETTLE_END = 100e-9   # the deck's: 80 ns after the strobe
 
 
-def settle_runs(steps, phases=((175.0, -173.75), (-173.75, 175.0)), dips=((), ()), hold_lost=False, **kw):
-    """The settle bench's two runs: from reset into 31, then from 31 (the operating point) into 0.
-    steps and dips hold one entry a run; hold_lost lets WORD's change at 10 ns through in the second."""
+def settle_runs(steps, phases=((175.0, -173.75), (-173.75, 175.0)), dips=((), ()), hold_lost=False,
+                eq_steps=None, **kw):
+    """The settle bench's four runs: from reset into 31, then from 31 (the operating point) into 0,
+    with EQ low, then the same two with EQ high. steps and dips hold one entry a transition (eq_steps,
+    by default steps, those of the EQ runs); hold_lost lets WORD's change at 10 ns through in the
+    second run of each pair."""
     plots = []
-    for into, start, step, phase, dip in zip((31, 0), (0, 31), steps, phases, dips):
-        t, vs, vout, st, vdd = settle_run([SETTLE_EDGE], SETTLE_END, list(phase), [step], dips=dip, **kw)
-        words = [(0.0, start), (SETTLE_EDGE, into)] if not (hold_lost and into == 0) else [(0.0, 31), (10e-9, 0)]
-        plots.append(settle_plot(t, vs, vout, st, vdd, words, into))
+    for eq, run_steps in ((0, steps), (1, steps if eq_steps is None else eq_steps)):
+        for into, start, step, phase, dip in zip((31, 0), (0, 31), run_steps, phases, dips):
+            t, vs, vout, st, vdd = settle_run([SETTLE_EDGE], SETTLE_END, list(phase), [step], dips=dip, **kw)
+            words = [(0.0, start), (SETTLE_EDGE, into)] if not (hold_lost and into == 0) else [(0.0, 31), (10e-9, 0)]
+            plots.append(settle_plot(t, vs, vout, st, vdd, words, into, eq))
     return plots
 
 
@@ -476,9 +481,11 @@ def test_settle_run_too_short_raises():
 
 def test_settle_post_wants_one_run_into_each_state_and_vdd():
     post = load_post("settle_post")
-    into_31, into_0 = settle_runs([(5.0, 1e-9)] * 2)
+    into_31, into_0, into_31_eq, into_0_eq = settle_runs([(5.0, 1e-9)] * 2)
     with pytest.raises(post.PostError, match="two runs strobe into state 31"):
         post.analyse([into_31, into_31])
+    with pytest.raises(post.PostError, match="one run into each"):
+        post.analyse([into_31, into_0])
     with pytest.raises(post.PostError, match="one run into each"):
         post.analyse([into_0])
     with pytest.raises(post.PostError, match="one run into each"):
@@ -489,10 +496,18 @@ def test_settle_post_wants_one_run_into_each_state_and_vdd():
     del into_31.vectors["state_to"]
     with pytest.raises(post.PostError, match="state_to"):
         post.analyse([into_31])
-    into_31, into_0 = settle_runs([(5.0, 1e-9)] * 2)
+    into_31, into_0, into_31_eq, into_0_eq = settle_runs([(5.0, 1e-9)] * 2)
     del into_0.vectors["vdd"]
     with pytest.raises(post.PostError, match="vdd"):
-        post.analyse([into_31, into_0])
+        post.analyse([into_31, into_0, into_31_eq, into_0_eq])
+    into_31, into_0, into_31_eq, into_0_eq = settle_runs([(5.0, 1e-9)] * 2)
+    # an EQ run that reads as EQ low: its attenuator gates no longer follow the rule
+    into_0_eq.vectors["eqpin"][:] = 0.0
+    with pytest.raises(post.PostError, match=r"gate\(s\) differ .* word 31"):
+        post.analyse([into_31, into_0, into_31_eq, into_0_eq])
+    # two EQ-low runs into 0
+    with pytest.raises(post.PostError, match="two runs strobe into state 0 with EQ = 0"):
+        post.analyse([into_31, into_0, into_31_eq, into_0])
     # a run with two strobes is not one of the bench's runs
     t, vs, vout, st, vdd = settle_run([10e-9, 300e-9], 590e-9, [0.0, 10.0, 0.0], [(5.0, 1e-9)] * 2)
     twice = settle_plot(t, vs, vout, st, vdd, [(0.0, 0), (10e-9, 31), (300e-9, 0)], 31)

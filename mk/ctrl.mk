@@ -9,7 +9,16 @@ CTRL_YOSYS    ?= yosys
 CTRL_OUT_V     ?= rtl/gen/okaphase_ctrl_mapped.v
 CTRL_OUT_SPICE ?= spice/ctrl.spice
 
-.PHONY: ctrl ctrl-check decoder
+.PHONY: ctrl ctrl-check decoder eq-table
+
+# The equalising table E(w) (architecture, "Gain control", A3) from the sparams bench's run at tt.
+# Both files are generated and committed; rerun after a sparams run that moves the loss.
+EQ_RUN ?= build/signoff/okaphase.sim.sparams/spec/sparams/tt
+EQ_SVH := rtl/gen/okaphase_eq_table.svh
+EQ_HEX := rtl/gen/okaphase_eq_table.hex
+
+eq-table: $(STAMP)
+	$(CTRL_PYTHON) scripts/eq_table.py --run "$(EQ_RUN)" --out-svh $(EQ_SVH) --out-hex $(EQ_HEX)
 
 # abc hangs with a long TMPDIR: Yosys runs with TMPDIR=/tmp.
 ctrl:

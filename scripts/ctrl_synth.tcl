@@ -11,9 +11,11 @@ foreach pat {sky130_fd_sc_hd__probe* sky130_fd_sc_hd__lpflow_* sky130_fd_sc_hd__
     lappend dont_use -dont_use $pat
 }
 
-# The register is five latches by design: its inference message is logged, not
-# warned. Any other latch still warns, and the count is asserted below.
+# The register is nine latches by design (the word w and the attenuation code a): their
+# inference messages are logged, not warned. Any other latch still warns, and the count is
+# asserted below.
 yosys logger -nowarn {Latch inferred for signal `\\okaphase_ctrl\.\\w'}
+yosys logger -nowarn {Latch inferred for signal `\\okaphase_ctrl\.\\a'}
 
 # The kit cells as black boxes with pin directions (for check and insbuf).
 yosys read_liberty -lib $lib
@@ -21,7 +23,8 @@ yosys read_liberty -lib $lib
 # clear one $adlatch, which maps to a kit latch with a RESET_B pin (dlrtp).
 # read_slang leaves a plain latch with the clear folded into its data and
 # enable logic.
-yosys read_verilog -sv $rtl
+# -I: the RTL includes gen/okaphase_eq_table.svh, beside it.
+yosys read_verilog -sv -I [file dirname $rtl] $rtl
 yosys chparam -set J $j okaphase_ctrl
 yosys hierarchy -check -top okaphase_ctrl
 yosys synth -top okaphase_ctrl -flatten
@@ -41,8 +44,8 @@ yosys insbuf -buf sky130_fd_sc_hd__buf_1 A X
 yosys opt_clean -purge
 
 yosys check -assert
-# Five kit latches with clear, and no cell left unmapped.
-yosys select -assert-count 5 t:sky130_fd_sc_hd__dlrtp_1
+# Nine kit latches with clear, and no cell left unmapped.
+yosys select -assert-count 9 t:sky130_fd_sc_hd__dlrtp_1
 yosys select -assert-none {t:$*}
 # Internal cells and nets get short names (_0_, _1_, ...), the same in both outputs.
 yosys rename -enumerate

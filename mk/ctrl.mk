@@ -46,10 +46,10 @@ ctrl-check:
 	if [ $$rc -ne 0 ]; then echo "ctrl-check: FAIL: committed netlists differ from a fresh make ctrl" >&2; exit 1; fi; \
 	echo "ctrl-check: PASS: committed netlists equal a fresh make ctrl"
 
-# Fails unless the bench completes with all three figures at zero.
+# Fails unless the bench completes with all four figures at zero.
 decoder:
 	@set -e; log=$$(TMPDIR=/tmp mktemp /tmp/decoder_log.XXXXXX); trap 'rm -f "$$log"' EXIT; \
 	bash benches/decoder.sh >"$$log" || { cat "$$log"; exit 1; }; cat "$$log"; \
-	for f in word_failures hold_failures reset_failures; do \
+	for f in word_failures att_failures hold_failures reset_failures; do \
 	  grep -q "^$$f = 0$$" "$$log" || { echo "decoder: FAIL: $$f is not 0" >&2; exit 1; }; \
 	done; echo "decoder: PASS"

@@ -8,6 +8,7 @@ export PLATFORM = sky130hd
 
 # Start from the committed mapping, so the flow places the cells that spice/ctrl.spice simulates
 export VERILOG_FILES = $(CTRL_ROOT)/rtl/okaphase_ctrl.sv
+export VERILOG_INCLUDE_DIRS = $(CTRL_ROOT)/rtl
 export SYNTH_NETLIST_FILES = $(CTRL_ROOT)/rtl/gen/okaphase_ctrl_mapped.v
 export SDC_FILE = $(CTRL_FLOW_DIR)/constraint.sdc
 
@@ -16,8 +17,10 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(CTRL_LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(CTRL_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
-export DIE_AREA = 0 0 46 46
-export CORE_AREA = 5.52 5.44 40.48 40.8
+# 78 cells (517 um2 of Liberty area, 9 latches) since the gain control's add and clamp: the core is
+# 107 sites by 18 rows, about 21 % utilised
+export DIE_AREA = 0 0 60 60
+export CORE_AREA = 5.52 5.44 54.74 54.4
 export PLACE_DENSITY = 0.35
 
 # The outputs drive the switch drivers directly and the inputs come from the host

@@ -124,6 +124,18 @@ for corner in slow fast; do
 
   echo "flow: $corner corner: setup slack $setup_slack ns (TNS $setup_tns), hold slack $hold_slack ns" \
     "(TNS $hold_tns), $count slew, capacitance or fanout violations" >&2
+
+  # The worst STROBE-to-output delay (from the rise edge) and pins-to-latch-D delay (from the pin)
+  path_delay() {
+    section "$figures" "$1" | awk -v ref="$2" '
+      index($0, ref) && start == "" { start = $2 }
+      / data arrival time$/ && arrival == "" { arrival = $1 }
+      /^Endpoint: / { end = $2 }
+      END { if (start == "" || arrival == "") exit 1; printf "%.4f ns (to %s)\n", arrival - start, end }'
+  }
+  s2o=$(path_delay strobe_to_output "clock strobe (rise edge)") || die "unparsed strobe_to_output at $corner"
+  i2d=$(path_delay input_to_latch "input external delay") || die "unparsed input_to_latch at $corner"
+  echo "flow: $corner corner: STROBE to output $s2o, control pins to latch D $i2d" >&2
 done
 
 echo "setup_slack_ns = $setup"

@@ -24,6 +24,10 @@ section $out hold_slack [captured {report_worst_slack -min -digits 4}]
 section $out hold_tns [captured {report_tns -min -digits 4}]
 section $out electrical [captured {report_check_types -max_slew -max_capacitance -max_fanout -violators}]
 section $out area [captured {report_design_area}]
+# The worst STROBE-to-output path (launched at STROBE's rise) and the worst path from the
+# control pins to a latch's D (the setup that the datasheet publishes), for scripts/ctrl_wires.py
+section $out strobe_to_output [captured {report_checks -path_delay max -to [all_outputs] -format full -digits 4}]
+section $out input_to_latch [captured {report_checks -path_delay max -from [get_ports {WORD[*] ATT[*] EQ}] -to [all_registers -data_pins] -format full -digits 4}]
 close $out
 
 # Paths for the log

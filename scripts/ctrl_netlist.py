@@ -4,6 +4,10 @@ import json
 import os
 import re
 import sys
+import textwrap
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from ctrl_wires import netlist_digest  # noqa: E402
 
 TOP = "okaphase_ctrl"
 SUBCKT = "ctrl"
@@ -112,6 +116,107 @@ def build_nets(mod):
     return names
 
 
+def verilog_names(mod):
+    """{net name as the mapped Verilog writes it (WORD[0], k[1], _12_): bit} for every port and
+    named net of the module."""
+    out = {}
+    entries = [(p, info) for p, info in mod["ports"].items()] + list(mod["netnames"].items())
+    for name, info in entries:
+        bits = info["bits"]
+        if info.get("upto"):
+            fail(f"net {name} is declared [lo:hi], not read here")
+        off = info.get("offset", 0)
+        for i, b in enumerate(bits):
+            if isinstance(b, int):
+                out[name if len(bits) == 1 else f"{name}[{off + i}]"] = b
+    return out
+
+
+def read_wires(path):
+    """The rows of the routed wire file (scripts/ctrl_wires.py): (digest, sta, wires, skips)."""
+    digest, sta, wires, skips = None, [], [], []
+    try:
+        with open(path) as f:
+            lines = f.read().splitlines()
+    except OSError as exc:
+        fail(f"wire file: {exc}")
+    for n, line in enumerate(lines, 1):
+        tok = line.split()
+        where = f"{path}, line {n}"
+        if not tok:
+            continue
+        if tok[0] == "#":
+            m = re.search(r"sha256 ([0-9a-f]{64})", line)
+            if m:
+                digest = m.group(1)
+            continue
+        try:
+            if tok[0] == "sta" and len(tok) >= 5:
+                sta.append((tok[1], tok[2], float(tok[3]), " ".join(tok[4:])))
+            elif tok[0] == "wire" and len(tok) == 6:
+                wires.append((tok[1], tok[2], float(tok[3])))
+            elif tok[0] == "skip" and len(tok) >= 5:
+                skips.append((tok[1], tok[2], tok[3], " ".join(tok[4:])))
+            else:
+                fail(f"{where}: unparsed line {line!r}")
+        except ValueError:
+            fail(f"{where}: unparsed number in {line!r}")
+    if digest is None:
+        fail(f"{path}: no sha256 of the mapped netlist in its header")
+    if not wires:
+        fail(f"{path}: no wire rows")
+    return digest, sta, wires, skips
+
+
+def wire_loads(path, mod, nets, verilog):
+    """Capacitor lines (one a net, to VSS) and header lines from the routed wire file."""
+    digest, sta, wires, skips = read_wires(path)
+    if digest != netlist_digest(verilog):
+        fail(f"{path} was written for another mapped netlist: run the flow on this one "
+             f"(make ctrl CTRL_WIRES= writes it without wire loads), then make ctrl-wires")
+    vnames = verilog_names(mod)
+    covered = {}
+    caps = []
+
+    def bit_of(name, where):
+        if name not in vnames:
+            fail(f"{path}: {where} net {name} is not in the mapped netlist")
+        b = vnames[name]
+        if b not in nets:
+            fail(f"{path}: {where} net {name} is no net of the subcircuit")
+        if b in covered:
+            fail(f"{path}: net {name} ({nets[b]}) is listed twice")
+        covered[b] = name
+        return b
+
+    for mname, _rname, c_ff in wires:
+        b = bit_of(mname, "wire")
+        caps.append((nets[b], c_ff))
+    for mname, _rname, _c, _why in skips:
+        if mname != "-":
+            bit_of(mname, "skip")
+    missing = sorted((nets[b] for b in nets if b not in covered), key=natural_key)
+    if missing:
+        fail(f"{path}: no wire row nor reason for the subcircuit's nets {missing}")
+
+    total = sum(c for _n, c in caps)
+    head = [
+        f"* Routed wire loads from {path} (scripts/ctrl_wires.py, from the flow's",
+        "* 6_final.spef): one capacitor a net to VSS, the net's ground and coupling capacitance",
+        f"* lumped to ground, {len(caps)} nets, {total:.1f} fF in all. Not written, with the reason:",
+    ]
+    for mname, rname, c, why in skips:
+        cap = "" if c == "-" else f", {float(c):.2f} fF"
+        head += textwrap.wrap(f"{mname if mname != '-' else rname}{cap}: {why}", 94,
+                              initial_indent="*   ", subsequent_indent="*     ")
+    head.append("* Routed STA (worst path, flow/ctrl/report.tcl):")
+    for corner, fig, v, p in sta:
+        head.append(f"*   {corner}: {fig} = {v:.3f} ({p})")
+    caps.sort(key=lambda nc: natural_key(nc[0]))
+    lines = [f"Cw_{n} {n} VSS {c:.4f}f" for n, c in caps]
+    return head, lines
+
+
 def main():
     ap = argparse.ArgumentParser(description="Write the ctrl block's mapped Verilog and SPICE netlists from Yosys's outputs.")
     ap.add_argument("--work", required=True)
@@ -119,6 +224,8 @@ def main():
     ap.add_argument("--j", required=True, type=int)
     ap.add_argument("--out-verilog", required=True)
     ap.add_argument("--out-spice", required=True)
+    ap.add_argument("--wires", default="",
+                    help="routed wire file (scripts/ctrl_wires.py); empty: no wire loads")
     a = ap.parse_args()
 
     with open(os.path.join(a.work, "mapped.json")) as f:
@@ -187,6 +294,12 @@ def main():
         if len(d) != 1:
             fail(f"net {name} has {len(d)} drivers: {d}")
 
+    if a.wires:
+        wire_head, wire_lines = wire_loads(a.wires, mod, nets, verilog)
+    else:
+        wire_head = ["* No routed wire loads (make ctrl CTRL_WIRES=): the cells' own capacitance only."]
+        wire_lines = []
+
     total = sum(used_types.values())
     cell_lines = [f"  {n:3d}  {t}" for t, n in sorted(used_types.items())]
 
@@ -206,8 +319,9 @@ def main():
         "* that file and the models; this file includes neither.",
         "* Ports: WORD0..4 ATT0..3 EQ STROBE RST_N SW1_N0..13 SW2_N0..13 F11 F11_N F22 F22_N",
         "* AT0..3 AT_N0..3 VDD VSS",
-        "",
     ]
+    out += wire_head
+    out.append("")
     ports = PORTS + SUPPLIES
     line = f".subckt {SUBCKT}"
     for p in ports:
@@ -218,6 +332,9 @@ def main():
     out.append(line)
     for name, nodes, ctype in insts:
         out.append(f"{name} {' '.join(nodes)} {ctype}")
+    if wire_lines:
+        out.append("* ROUTED WIRE LOADS")
+        out += wire_lines
     out.append(f".ends {SUBCKT}")
     spice = "\n".join(out) + "\n"
 

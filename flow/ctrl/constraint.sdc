@@ -8,10 +8,11 @@ create_clock -name strobe -period $strobe_period -waveform [list 0 $strobe_high]
 # Datasheet figures, against the STROBE pin
 # The setup covers the equalising add and clamp ahead of the latches (design review P3): at slow
 # the worst path from the pins to a latch's D, through the table, the 4-bit add and the clamp, is
-# about 3.8 ns unresized (with the 5 % late derate), and the latch's gate comes 0.5 ns after the
-# STROBE pin; 5.0 ns lets D settle before the latch opens, so no time is borrowed, the
-# STROBE-to-output paths keep their 3.5 ns bound, and the flow has no cause to resize the adder.
-# At 1.0 ns (the setup before the adder) the latches borrowed 1.8 ns and the flow resized three cells.
+# 3.6 ns routed (1.1 ns at fast), with the 5 % late derate, and the latch's gate comes 0.47 ns after
+# the STROBE pin. 5.0 ns lets D settle 1.9 ns before the latch opens at slow, so no time is
+# borrowed, the STROBE-to-output paths keep their 3.5 ns bound, and the flow has no cause to
+# resize the adder. At 1.0 ns (the setup before the adder) the latches borrowed 1.8 ns and the
+# flow resized ten cells and added two buffers.
 set word_setup 5.0          ;# WORD, ATT and EQ valid before STROBE rises
 set word_hold 1.0           ;# WORD, ATT and EQ held after STROBE falls
 set output_valid 3.5        ;# STROBE rise to every output settled

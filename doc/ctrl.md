@@ -1,7 +1,8 @@
 # ctrl: register and decoder
 
-The control logic of okaphase: a 5-bit latch register with clear, and the decoder from the latched
-word to the 32 switch-driver inputs. Source: `rtl/okaphase_ctrl.sv` (module `okaphase_ctrl`,
+The control logic of okaphase: the gain control's equalising add and clamp, a 9-bit latch register
+with clear (the 5-bit word and the 4-bit attenuation code), and the decoder from the latched word to
+the 32 switch-driver inputs of the phase bits and the 8 of the attenuator. Source: `rtl/okaphase_ctrl.sv` (module `okaphase_ctrl`,
 parameter `J`, default 3). Mapped to sky130_fd_sc_hd cells by `make ctrl`; the SPICE view is the
 subcircuit `ctrl` in `spice/ctrl.spice`.
 
@@ -10,16 +11,25 @@ subcircuit `ctrl` in `spice/ctrl.spice`.
 | port | dir | what |
 |---|---|---|
 | WORD[4:0] | in | state w = 0..31 |
-| STROBE | in | latch enable: the register follows WORD while STROBE is high and holds from its falling edge |
-| RST_N | in | low clears the register to state 0, asynchronously; it overrides STROBE |
+| ATT[3:0] | in | attenuation a = 0..15, 0.5 dB a step |
+| EQ | in | high: a also takes the phase state's equalising code E(w), the sum clamped at 15 |
+| STROBE | in | latch enable: the register follows WORD, ATT and EQ while STROBE is high and holds from its falling edge |
+| RST_N | in | low clears the register to state 0 and a = 0, asynchronously; it overrides STROBE |
 | SW1_N[13:0], SW2_N[13:0] | out | complement of "switch on" for SW1 and SW2 of cells 0..13 (each drives an inverting driver) |
 | F11, F11_N, F22, F22_N | out | fine bits w[0] (11.25 deg) and w[1] (22.5 deg) and their complements |
+| AT[3:0], AT_N[3:0] | out | latched a and its complement: AT[b] high puts attenuator bit b (0.5 x 2^b dB) in its pad state; each pair drives inverting drivers as F11 / F11_N do |
 
 Decoder (architecture, "State map"), with k = w[4:2]: SW1 of cell i is on iff i = k or i > k + J;
 SW2 is on iff i != k. So SW1_N[i] = !(i == k || i > k + J), SW2_N[i] = (i == k). The bypass switch
 of a fine bit (on at bit 0) is driven through an inverter from F11 / F22; its shunt-C switch (on at
 bit 1) through an inverter from F11_N / F22_N. J = 3 is decision D1 of the plan; the RTL is also
 simulated at J = 2 and J = 4 (cells past 13 do not exist: with k + J >= 13 no cell is short).
+
+Attenuation code (architecture, "Gain control", A3 and A4; design review P3): the register's four
+extra latches take a = EQ ? min(15, ATT + E(WORD)) : ATT, formed ahead of the latches from the
+pins, so the latch-to-output paths are the decoder's and the STROBE-to-output bound stays 3.5 ns;
+the setup before STROBE rises carries the add instead (below). E(w) is `eq_code(w)` of
+`rtl/gen/okaphase_eq_table.svh`, included by the RTL.
 
 With J = 3 eleven outputs are the same in every state: SW1_N[11..13] = 0 (cells 11 to 13 are
 always short) and SW2_N[8..13] = 0 (k <= 7, so SW2 is on in cells 8 to 13).
@@ -39,12 +49,13 @@ always short) and SW2_N[8..13] = 0 (k <= 7, so SW2 is on in cells 8 to 13).
 - `hilomap`: each constant output gets its own `sky130_fd_sc_hd__conb_1` (LO pin), so no two output
   ports share a net. `insbuf`: an output that is the same signal as another port gets a
   `buf_1` (J = 3: SW2_N[7] = SW1_N[10], both "k = 7").
-- The script asserts five dlrtp_1 and no unmapped cell.
+- The script asserts nine dlrtp_1 and no unmapped cell.
 
 `scripts/ctrl_netlist.py` then writes `rtl/gen/okaphase_ctrl_mapped.v` (Yosys's netlist behind a
 generated-file header) and `spice/ctrl.spice`: subcircuit `ctrl` with the flat ports
 
-    WORD0..WORD4 STROBE RST_N SW1_N0..SW1_N13 SW2_N0..SW2_N13 F11 F11_N F22 F22_N VDD VSS
+    WORD0..WORD4 ATT0..ATT3 EQ STROBE RST_N SW1_N0..SW1_N13 SW2_N0..SW2_N13
+    F11 F11_N F22 F22_N AT0..AT3 AT_N0..AT_N3 VDD VSS
 
 and each cell instantiated with the pin order of its `.subckt` in
 $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice, read from that file for
@@ -56,27 +67,16 @@ models: the benches include them.
 
 ### Cells (Yosys `stat -liberty`, J = 3)
 
-39 cells, 238.98 um2 of Liberty cell area (before placement):
-
-| cells | type |
-|---:|---|
-| 5 | sky130_fd_sc_hd__dlrtp_1 (the register) |
-| 9 | sky130_fd_sc_hd__conb_1 (constant outputs) |
-| 4 | sky130_fd_sc_hd__inv_1 |
-| 4 | sky130_fd_sc_hd__and2_0 |
-| 3 | sky130_fd_sc_hd__and3_1 |
-| 3 | sky130_fd_sc_hd__nand2_1 |
-| 3 | sky130_fd_sc_hd__nor2_1 |
-| 2 | sky130_fd_sc_hd__a21oi_1 |
-| 2 | sky130_fd_sc_hd__nor3_1 |
-| 2 | sky130_fd_sc_hd__or2_0 |
-| 1 | sky130_fd_sc_hd__or3_1 |
-| 1 | sky130_fd_sc_hd__buf_1 |
-
-For the record, the same script gives 41 cells at J = 2 and 35 at J = 4 (not committed).
+78 cells, 516.75 um2 of Liberty cell area (before placement): 9 sky130_fd_sc_hd__dlrtp_1 (the
+register), 9 conb_1 (constant outputs), 11 inv_1, 8 nor2_1, 5 and2_0, 5 nand2_1, 4 a21oi_1, 3
+nor2b_1, 3 xnor2_1, 2 each of a21o_1, and3_1, nand2b_1, nor3b_1 and o21ai_0, and one each of
+a211oi_1, a21boi_0, a31o_1, buf_1, maj3_1, mux2i_1, nand3_1, o32ai_1, or2_0, or3b_1 and xor2_1. The
+decoder alone was 39 cells and 238.98 um2; the table, the add and the clamp are most of the rest.
 
 ### Regenerating
 
+    make eq-table EQ_RUN=build/signoff/okaphase.sim.sparams/spec/sparams/tt
+                       # rtl/gen/okaphase_eq_table.svh and .hex from the sparams run at tt
     make ctrl          # rtl/gen/okaphase_ctrl_mapped.v and spice/ctrl.spice
     make ctrl-check    # regenerate into a scratch folder, diff against the committed files
 
@@ -90,26 +90,61 @@ version, whose banner is in the Verilog file).
 Icarus Verilog runs `benches/decoder_tb.sv` on four views: the RTL (J = 3), the mapped netlist
 with the kit's Verilog cell models (`primitives.v`, `sky130_fd_sc_hd.v`, `-DFUNCTIONAL
 -DUNIT_DELAY=#1`), and the RTL at J = 2 and J = 4. The testbench computes the expected outputs from
-the cell modes of the architecture's state map (connection, propagation, short), not from the
-RTL's expressions. For each of the 32 words:
+the cell modes of the architecture's state map (connection, propagation, short) and from
+a = EQ ? min(15, ATT + E(WORD)) : ATT with E read from `rtl/gen/okaphase_eq_table.hex`
+($readmemh; every one of the 32 codes must be read), not from the RTL's expressions. For each of
+the 1024 control words (32 WORD x 16 ATT x 2 EQ, the clamp included: 92 of them clamp):
 
-- word: STROBE high, WORD = w: all 32 outputs equal the rule's (the state arrives while STROBE is
-  high);
-- hold: after STROBE falls, WORD goes to its bitwise inverse while STROBE stays low: the outputs
-  still equal w's and none of them moves in the window (a monitor flags any change);
-- reset: STROBE low, WORD = 31, RST_N pulsed low: the outputs go to state 0 and stay there, without
-  moving, after RST_N rises; then RST_N low with STROBE high and WORD = 31 gives state 0.
+- load: STROBE high, the control word on the pins: all 40 outputs equal the rules' (the state
+  arrives while STROBE is high);
+- hold: after STROBE falls, WORD, ATT and EQ go to their bitwise inverses while STROBE stays low:
+  the outputs still equal the loaded word's and none of them moves in the window (a monitor flags
+  any change);
+- reset: STROBE low, WORD = 31, ATT = 15, EQ = 1, RST_N pulsed low: the outputs go to state 0 with
+  AT = 0 and AT_N all ones, and stay there, without moving, after RST_N rises; then RST_N low with
+  STROBE high and the same inputs gives the same.
 
-It prints each failing output (check, view, word, output, expected, got), then
-`word_failures`, `hold_failures` and `reset_failures`: the number of words failing that check in
-any view. It prints no figure and exits non-zero if a tool or file is missing, a compile or a
-simulation fails, a run times out (300 s), or a run does not reach the testbench's end with 32
-words. Scratch: $SIGNOFF_DIR/decoder if set, else a mktemp folder. `make decoder` also fails
-unless all three figures are 0. Result at this revision: 0, 0, 0.
+It prints each failing output (check, view, word, att, eq, output, expected, got), then four
+figures, each over every view: `word_failures`, the WORD values (of the 32) whose phase outputs
+(SW1_N, SW2_N, F11.., F22..) break the configuration rule; `att_failures`, the control words (of
+the 1024) whose AT or AT_N break the attenuation rule; `hold_failures` and `reset_failures`, the
+control words failing those checks. It prints no figure and exits non-zero if a tool or file is
+missing, a compile or a simulation fails, a run times out (300 s), or a run does not reach the
+testbench's end with 32 words and 1024 control words. Scratch: $SIGNOFF_DIR/decoder if set, else a
+mktemp folder. `make decoder` also fails unless all four figures are 0. Result at this revision: 0,
+0, 0, 0 (6 s).
 
-The planted fault `decoder_latch_enable` (tests/faults/decoder_latch_enable.patch, the latch
-enable stuck high) is a [[fault]] entry of signoff/okaphase.toml. signoff applies it to a copy and
-the row decoder_hold_word must fail there: it gives 32 hold failures (and 32 reset failures).
+Two planted faults are [[fault]] entries of signoff/okaphase.toml; signoff applies each to a copy
+and its row must fail there. `decoder_latch_enable` (tests/faults/decoder_latch_enable.patch, the
+latch enable stuck high) fails decoder_hold_word: 1024 hold and 1024 reset failures.
+`att_bits_swapped` (tests/faults/att_bits_swapped.patch, attenuator bits 0 and 1 swapped at AT and
+AT_N) fails decoder_att_words: 470 att failures (and 470 hold failures). Both run on the RTL views;
+the mapped view stays clean, since the patch does not remap. A clamp left out (the sum's low four
+bits taken, tried once on a copy) gave 92 att failures, the 92 clamped words.
+
+## Equalising table (`make eq-table`)
+
+`scripts/eq_table.py` (with `okameas/eq_table.py`) reads a sparams run folder at tt through
+`okameas.bench.load_run`, so a run whose gates are off the rule's rails, or a missing or incomplete
+raw file, is an error and writes nothing. IL(w) is -20 log10 |S21| of state w averaged in dB over
+the band's grid points (okameas.sparams.BAND, 2.40 to 2.50 GHz), and
+E(w) = round((IL_max - IL(w)) / 0.5 dB), a half rounding up, clamped to 0..15. It writes
+`rtl/gen/okaphase_eq_table.svh` (the function eq_code that the RTL includes) and
+`rtl/gen/okaphase_eq_table.hex` (32 lines for $readmemh, and read by `okameas.eq_table.read_hex`),
+each headed by the command, the run folder and raw file relative to the run's project, the corner,
+and every state's IL. The table committed now comes from the sparams run at tt of the design
+without the attenuator (11 points, IL from 3.275 dB in state 3 to 6.165 dB in state 28):
+
+| w | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| E(w) | 5 | 6 | 5 | 6 | 5 | 5 | 5 | 5 | 4 | 5 | 4 | 4 | 3 | 3 | 3 | 3 |
+
+| w | 16 | 17 | 18 | 19 | 20 | 21 | 22 | 23 | 24 | 25 | 26 | 27 | 28 | 29 | 30 | 31 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| E(w) | 2 | 2 | 2 | 3 | 1 | 2 | 2 | 2 | 1 | 1 | 1 | 1 | 0 | 0 | 0 | 1 |
+
+With codes up to 6, EQ holds the equalised loss for ATT <= 9. The table is to be regenerated from
+the sparams run with the attenuator in the macro (`make eq-table`, then `make ctrl`).
 
 ## Transistor-level check
 
@@ -120,6 +155,11 @@ current 0.21 to 0.25 nA at 27 C. A transient (reset, strobe 31, strobe 5, then W
 STROBE low) gave all 32 outputs at the rule's rails for states 31 and 5 and at the end of the
 hold window; SW1_N1, the output sampled through the window, stayed within 4 uV of 0 V.
 
+Rerun with the gain control and the routed wire loads in ctrl.spice, the same way: `.op` at 128
+control words (every WORD with ATT = 0 and 9 at EQ = 1, ATT = 12 at EQ = 1, which clamps in 12
+states, and ATT = 5 at EQ = 0) put AT[3:0] and AT_N[3:0] within 5 nV of the rails that
+a = EQ ? min(15, ATT + E(WORD)) : ATT gives (0 mismatches; 33 s of ngspice on one thread).
+
 ## Place and route (`make flow`, bench `flow`)
 
 We take the committed mapped netlist through the kit's stock OpenROAD flow (sky130hd) with
@@ -128,7 +168,8 @@ The bench fails if the flow's netlist differs from rtl/gen/okaphase_ctrl_mapped.
 keep it so: DONT_BUFFER_PORTS = 1, and GPL_TIMING_DRIVEN = 0, because timing-driven placement
 removes the buf_1 that keeps SW2_N[7] and SW1_N[10] on separate nets. The flow times CORNERS = slow
 fast (sky130_fd_sc_hd__ss_100C_1v60 and ff_n40C_1v95) with a 5 % derate each way and 0.1 ns setup
-and hold margins (OR_SEED = 1). The die is 46 x 46 um.
+and hold margins (OR_SEED = 1). The die is 60 x 60 um (46 x 46 um before the gain control's 39
+cells).
 
 The constraints (flow/ctrl/constraint.sdc) encode the port timing that the datasheet gives. Every
 figure is taken at the STROBE pin, so the clock tree counts against the block.
@@ -136,15 +177,23 @@ figure is taken at the STROBE pin, so the clock tree counts against the block.
 | rule | value |
 |---|---|
 | STROBE | 50 MHz, 10 ns high |
-| WORD valid before STROBE rises | 1.0 ns |
-| WORD held after STROBE falls | 1.0 ns |
-| WORD changes | only while STROBE is low |
+| WORD, ATT and EQ valid before STROBE rises | 5.0 ns |
+| WORD, ATT and EQ held after STROBE falls | 1.0 ns |
+| WORD, ATT and EQ change | only while STROBE is low |
 | RST_N released | at least 1.0 ns after STROBE falls and 1.0 ns before it rises |
 | STROBE rise to every output settled | 3.5 ns |
 | output load | 15 fF (one sw_driver input, 10 fF, and the wire) |
 | input transition | 0.2 ns |
 
-WORD's input delays are set against the falling edge and stay inside the low phase, so OpenSTA
+The setup carries the equalising add and clamp (design review P3). The worst path from the pins to
+a latch's D, WORD[1] through the table, the add and the clamp to the latch of a[2], is 3.60 ns at
+slow and 1.12 ns at fast (routed, 5 % late derate), and the latch's gate sits 0.47 ns behind the
+STROBE pin at slow. At 5.0 ns every D settles 1.87 ns before its latch opens, so no latch borrows
+time and the STROBE-to-output paths keep the decoder's 3.5 ns bound. At 1.0 ns (the setup before
+the gain control) the latches borrowed 1.76 ns and the flow resized ten cells and added two
+buffers (doc/design-notes.md, note 22). RST_N keeps its own 1.0 ns before STROBE rises.
+
+The input delays of WORD, ATT and EQ are set against the falling edge and stay inside the low phase, so OpenSTA
 checks its setup against the rising edge. Recovery and removal of RST_N are timed to STROBE's fall.
 OpenSTA's clear arcs stay off, so the RST_N-to-output delay is not bounded by the flow (0.73 ns at
 tt from the kit's Liberty). The hold figure was raised from 0.5 to 1.0 ns because at 0.5 ns the
@@ -158,12 +207,40 @@ about 2 minutes):
 
 | figure | slow | fast |
 |---|---|---|
-| setup slack (worst: STROBE to SW2_N[6] at slow) | 0.535 ns | 1.194 ns |
-| hold slack (worst: RST_N removal) | 0.349 ns | 0.402 ns |
+| setup slack (worst: STROBE to SW1_N[0] at slow, SW1_N[5] at fast) | 0.424 ns | 2.453 ns |
+| worst STROBE rise to an output (clock tree included) | 3.076 ns | 1.047 ns |
+| worst pins to a latch's D (the setup's logic) | 3.599 ns | 1.119 ns |
+| setup slack of the pins to the latches' D (against the opening edge) | 1.870 ns | - |
+| hold slack (worst: RST_N removal at slow, AT[2]'s output hold at fast) | 0.363 ns | 0.393 ns |
 | slew, capacitance and fanout violations | 0 | 0 |
 | routing DRC violations | 0 | 0 |
 
-The routed block holds the 39 mapped cells and 4 clock-tree cells, 284 um2 of cell area at 23 %
-utilisation. `make ctrl-layout-png` draws it.
+The routed block holds the 78 mapped cells, unresized, and 4 clock-tree cells (three clkbuf_8 and
+a clkbuf_1 load), 599 um2 of cell area at 25 % utilisation; the flow re-makes the 9 tie cells, one
+for each constant output, under its own names. The STROBE-to-output path at slow grew from 2.97 to
+3.08 ns with the larger die (longer wires, 0.52 ns of clock tree). `make ctrl-layout-png` draws it.
 
 ![routed control logic](img/ctrl_layout.png)
+
+## Routed wire loads (`make ctrl-wires`, design review E7)
+
+After `make flow FLOW_RUN=DIR`, `make ctrl-wires FLOW_RUN=DIR` runs `scripts/ctrl_wires.py` on the
+flow's 6_final.spef, 6_final.v and STA figures (sta_slow.txt, sta_fast.txt) and writes
+`flow/ctrl/routed_wires.txt`, a generated and committed file, then reruns `make ctrl`, whose
+`scripts/ctrl_netlist.py` writes one capacitor a net (`Cw_<net> <net> VSS`) into the subcircuit
+ctrl. Each routed net's total wire capacitance (ground plus coupling, the coupling lumped to ground;
+the SPEF holds no pin capacitance) is matched to the mapped net that connects the same cell pins
+and ports, so the flow's renamed tie nets are found. The file holds the sha256 of the mapped
+netlist it was made for, and the routed STA figures (STROBE to an output, pins to a latch's D, at
+slow and fast), which spice/ctrl.spice repeats in its header for the settle bench to quote.
+
+The mapping is one to one but for STROBE: the routed block buffers it through a clock tree (4
+cells, 12.1 fF of wire on its 4 nets) that spice/ctrl.spice does not hold, so those nets are
+listed with their reason and get no capacitor; the benches' STROBE source drives the 9 latch gates
+directly. 89 nets carry 162.3 fF in all (0.2 to 8.0 fF a net). ctrl_wires.py fails on a resized,
+added or missing cell, on a mapped net with no routed net, and on a flow run that did not start
+from the committed mapped netlist; ctrl_netlist.py fails on a wire row whose net is not in the
+netlist, on a net of the subcircuit with neither a row nor a reason, and on a file made for another
+mapped netlist (`make ctrl CTRL_WIRES=` writes the netlist without wire loads, for a new mapping
+that the flow has not yet routed). `make ctrl-check` reads the committed file, so it needs no flow
+run.

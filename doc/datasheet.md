@@ -321,8 +321,9 @@ the phase error is measured.
 
 ## Control timing
 
-STROBE is a latch enable. WORD must be valid before STROBE rises and held until after it falls,
-and the new state reaches the switches from the rising edge. The figures below are those that the
+STROBE is a latch enable. WORD (and the gain control's ATT and EQ, which the control logic
+latches with it) must be valid before STROBE rises and held until after it falls, and the new state
+reaches the switches from the rising edge. The figures below are those that the
 routed control logic is constrained to and meets at the slow and fast corners with a 5 % derate
 (`flow` bench, OpenROAD on sky130hd, doc/ctrl.md), with a 50 MHz strobe and each output loaded by
 one switch driver.
@@ -330,10 +331,10 @@ one switch driver.
 | parameter | value | note |
 |---|---|---|
 | STROBE frequency | 50 MHz at most | 10 ns high |
-| WORD setup before STROBE rises | 1.0 ns min | slack 1.50 ns at slow |
-| WORD hold after STROBE falls | 1.0 ns min | slack 0.51 ns at slow |
-| RST_N release after STROBE falls, and before it rises | 1.0 ns min | removal slack 0.35 ns at slow; RST_N low clears to state 0 at any time |
-| STROBE rise to the drivers' inputs | 3.5 ns max | 2.97 ns at slow (SW2_N[6]), slack 0.53 ns |
+| WORD, ATT and EQ setup before STROBE rises | 5.0 ns min | covers the equalising add: pins to latch 3.60 ns at slow, 1.12 ns at fast; slack 1.87 ns at slow |
+| WORD, ATT and EQ hold after STROBE falls | 1.0 ns min | slack 0.53 ns at slow |
+| RST_N release after STROBE falls, and before it rises | 1.0 ns min | removal slack 0.36 ns at slow; RST_N low clears to state 0 at any time |
+| STROBE rise to the drivers' inputs | 3.5 ns max | 3.08 ns at slow (SW1_N[0]), slack 0.42 ns; 1.05 ns at fast |
 | STROBE rise to settled phase | within 0.68 deg 5 ns after the edge | settle bench, extracted switch array and fine-bit cores: 0.67 / 0.68 / 0.41 deg at tt / slow / fast |
 
 The phase figure is the worse of the two strobes that the settle bench gives (from reset into 31,

@@ -640,3 +640,21 @@ the port side drawn with the match re-centred on it (note 21).
   the crossings (note 8), the model sweep (worst 2.37 deg from 2.0 to 2.9 GHz), and the rating
   (+12.73 dBm, state 18; it was +12.93 dBm in states 12 and 18).
 
+
+## 22. The equalising add made the latches borrow time, and the flow resized the block
+
+- Seen: the flow of ctrl with the gain control (`make flow`), the inputs' setup left at 1.0 ns and
+  the die grown to 60 x 60 um. Setup slack 0.000 ns at slow: the path WORD[1] through the table,
+  the add and the clamp to a latch's D took 3.2 to 3.6 ns, the latches borrowed 1.76 ns, and the
+  flow resized ten cells (three latches to dlrtp_2, three inverters to inv_2, four gates) and added
+  two buf_2, so the routed block no longer held the cells that spice/ctrl.spice simulates.
+- Cause: the sum and clamp sit ahead of the latches (design review P3), so their delay lands on
+  the setup of WORD, ATT and EQ; with 1.0 ns of setup D settles after the latch opens, the borrowed
+  time runs on through the latch to the outputs, and the 3.5 ns STROBE-to-output bound then
+  pressed the flow into repairs.
+- Fix: the datasheet's setup of WORD, ATT and EQ before STROBE rises is 5.0 ns (the pins-to-D path
+  is 3.60 ns at slow, 1.12 ns at fast; each D settles 1.87 ns before its latch opens at slow). The
+  routed block again holds the 78 mapped cells unresized and 4 clock-tree cells, with 0.424 ns of
+  setup slack (STROBE to SW1_N[0], 3.08 ns) and 0.363 ns of hold slack at slow. scripts/ctrl_wires.py
+  now fails when a routed cell differs from the mapped one, so a repair by the flow cannot pass
+  unseen.

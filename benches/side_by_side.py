@@ -6,26 +6,30 @@ sys.path.insert(0, str(ROOT))
 
 from okameas.ngspice import NgspiceError, side_by_side  # noqa: E402
 
+# the line of benches/sparams.sp that says what it sweeps
+SPARAMS_LINE = ".param sparams_eq = 0 sparams_sweep = 0 sparams_word = 0"
+
 BENCHES = {
     # States 0 and 31 side by side, so that the longest run of the sign-off is one state's levels and
     # not both. State 0 alone takes about 12 minutes at tt.
     "p1db": dict(line="foreach st 0 31", runs={"state_0": "foreach st 0", "state_31": "foreach st 31"},
                  raw_name="p1db.raw", minutes=40),
-    # One run a strobe, each from its own operating point: from reset into 31, and from 31 into 0.
-    # Each takes about 4 minutes at tt.
-    # With EQ low and high: four runs.
+    # One run a strobe, each from its own operating point: from reset into 31, and from 31 into 0,
+    # with EQ low and with EQ high (the attenuator moves too). Each takes about 4 minutes at tt.
     "settle": dict(line=".param settle_to = 31 settle_eq = 0",
-                   runs={"into_31": ".param settle_to = 31 settle_eq = 0", "into_0": ".param settle_to = 0 settle_eq = 0",
+                   runs={"into_31": ".param settle_to = 31 settle_eq = 0",
+                         "into_0": ".param settle_to = 0 settle_eq = 0",
                          "into_31_eq": ".param settle_to = 31 settle_eq = 1",
                          "into_0_eq": ".param settle_to = 0 settle_eq = 1"},
                    raw_name="settle.raw", minutes=30),
     # The sparams deck with its sweep line changed: the 16 attenuation states at WORD = 0, and the 32
     # phase states with EQ high. One run each, about as long as a sparams run.
-    "atten": dict(deck="sparams", line=".param sparams_eq = 0 sparams_sweep = 0",
-                  runs={"att": ".param sparams_eq = 0 sparams_sweep = 1"}, raw_name="sparams.raw", minutes=20),
-    "sparams_eq": dict(deck="sparams", post="sparams", line=".param sparams_eq = 0 sparams_sweep = 0",
-                       runs={"eq": ".param sparams_eq = 1 sparams_sweep = 0"}, raw_name="sparams.raw",
-                       minutes=30),
+    "atten": dict(deck="sparams", line=SPARAMS_LINE,
+                  runs={"att": ".param sparams_eq = 0 sparams_sweep = 1 sparams_word = 0"},
+                  raw_name="sparams.raw", minutes=20),
+    "sparams_eq": dict(deck="sparams", post="sparams", line=SPARAMS_LINE,
+                       runs={"eq": ".param sparams_eq = 1 sparams_sweep = 0 sparams_word = 0"},
+                       raw_name="sparams.raw", minutes=30),
 }
 
 

@@ -122,3 +122,20 @@ attenuator: $(STAMP)
 	$(SIGNOFF) sim studies/attenuator.toml atten_cell --corner tt,slow,fast --samples 0 -j 3 \
 	  --out $(ATTEN_OUT)/run > $(ATTEN_OUT)/run.log 2>&1 || { cat $(ATTEN_OUT)/run.log; exit 1; }
 	grep "^atten_cell" $(ATTEN_OUT)/run.log
+
+# EVERY PHASE STATE AT EVERY ATTENUATION STATE
+# 32 runs of the 16 attenuation states, GAIN_SWEEP_JOBS at a time, at CORNER (studies/gain_sweep.toml);
+# the tables land in $(GAIN_SWEEP_OUT)/CORNER and the summary in $(GAIN_SWEEP_OUT)/CORNER.txt. About 10
+# minutes at tt with 4 jobs. signoff sim exits 0 when every figure printed.
+.PHONY: gain-sweep
+GAIN_SWEEP_OUT := build/gain_sweep
+GAIN_SWEEP_JOBS ?= 4
+gain-sweep: $(STAMP) extracted
+	@case "$(CORNER)" in tt|slow|fast) ;; *) echo "make gain-sweep: CORNER must be tt, slow or fast, not $(CORNER)" >&2; exit 1;; esac
+	rm -rf $(GAIN_SWEEP_OUT)/$(CORNER)
+	mkdir -p $(GAIN_SWEEP_OUT)
+	GAIN_SWEEP_JOBS=$(GAIN_SWEEP_JOBS) $(SIGNOFF) sim studies/gain_sweep.toml gain_sweep --corner $(CORNER) --samples 0 \
+	  --out $(GAIN_SWEEP_OUT)/$(CORNER) > $(GAIN_SWEEP_OUT)/$(CORNER).log 2>&1 \
+	  || { tail -20 $(GAIN_SWEEP_OUT)/$(CORNER).log; exit 1; }
+	cp $(GAIN_SWEEP_OUT)/$(CORNER)/spec/gain_sweep/$(CORNER)/command.log $(GAIN_SWEEP_OUT)/$(CORNER).txt
+	cat $(GAIN_SWEEP_OUT)/$(CORNER).txt

@@ -8,6 +8,7 @@ from __future__ import annotations
 
 import math
 import re
+from functools import lru_cache
 from pathlib import Path
 
 import numpy as np
@@ -16,11 +17,13 @@ from .bench import BenchError, load_run
 from .gates import J_DEFAULT, GateError
 from .sparams import BAND, N_STATES, band_select
 
-__all__ = ["STEP_DB", "CODE_MAX", "EqTableError", "insertion_loss", "codes", "read_hex",
+__all__ = ["STEP_DB", "CODE_MAX", "EQ_HEX", "EqTableError", "insertion_loss", "codes", "read_hex", "eq_codes",
            "hex_lines", "svh_lines", "project_of"]
 
 STEP_DB = 0.5           # dB, the attenuator's least bit
 CODE_MAX = 15           # four bits
+# the committed table, which the RTL's include is generated beside
+EQ_HEX = Path(__file__).resolve().parent.parent / "rtl" / "gen" / "okaphase_eq_table.hex"
 
 
 class EqTableError(ValueError):
@@ -79,6 +82,12 @@ def read_hex(path) -> list[int]:
     if len(out) != N_STATES:
         raise EqTableError(f"{path}: {len(out)} codes, expected {N_STATES}")
     return out
+
+
+@lru_cache(maxsize=None)
+def eq_codes(path=EQ_HEX) -> tuple[int, ...]:
+    """The committed table's 32 codes, read once: the gate rule's E(w) (okameas.gates.attenuation_code)."""
+    return tuple(read_hex(path))
 
 
 def project_of(run_dir: Path) -> Path:

@@ -23,6 +23,17 @@ NOTES = {
     "extraction_shift": "the project's own row: the extracted ladder against the schematic ladder with the extracted wiring (DR2, E1)",
     "s11_stretch": "the project's own row: the match re-centred on the drawn port side (E2)",
     "s22_stretch": "the project's own row: the match re-centred on the drawn port side (E2)",
+    "decoder_att_words": "the project's own row: 32 WORD x 16 ATT x 2 EQ, the clamp included (A4)",
+    "atten_gates": "the project's own row: gates against the rule in the 16 attenuation states",
+    "att_err_rms": "the project's own row: 16 attenuation states at WORD = 0 against a x 0.5 dB, the reference the physical ATT = 0 (A2, P4)",
+    "att_err_rms_stretch": "the project's own row (A2)",
+    "att_steps": "the project's own row: the least step of the 15 (A2)",
+    "att_phase_rms": "the project's own row: insertion-phase change against ATT = 0, rms over the 15 (A2)",
+    "att_phase_rms_stretch": "the project's own row (A2)",
+    "att_s11": "the project's own row: worst of the 16 attenuation states (P1)",
+    "att_s22": "the project's own row: worst of the 16 attenuation states (P1)",
+    "eq_gates": "the project's own row: gates against the rule with EQ high, each attenuator bit at min(15, ATT + E(w))",
+    "gain_rms_eq": "the project's own row: the 32 phase states with EQ = 1, ATT = 0 (A3)",
 }
 
 # What each bench simulates: the switch array and the fine bits' cores are their C-only extractions in
@@ -38,6 +49,8 @@ NETLISTS = {
     "model": "Verilog-A cells against the extracted array",
     "decoder": "RTL and mapped netlist",
     "flow": "routed (OpenROAD, sky130hd)",
+    "atten": ANALOG,
+    "sparams_eq": ANALOG,
 }
 DOCUMENTS = ("README.md", "doc/datasheet.md")
 # Figures printed by a bench but gated by no row, each placed below the row it explains
@@ -46,6 +59,12 @@ INFORMATION = (
      "bench": "sparams", "figure": "phase_rms_ref0_deg", "unit": "deg",
      "note": "for information, gates nothing: the phase error of a host that calibrates to state 0; "
              "the rows above use the rms about the 32-state mean"},
+    {"after": "att_err_rms", "name": "ref_loss", "label": "insertion loss at ATT = 0, WORD = 0",
+     "bench": "atten", "figure": "ref_loss_db", "unit": "dB",
+     "note": "for information, gates nothing: the whole macro's loss in the attenuation bench's reference state"},
+    {"after": "gain_rms_eq", "name": "il_avg_eq", "label": "average insertion loss with EQ = 1",
+     "bench": "sparams_eq", "figure": "il_avg_db", "unit": "dB",
+     "note": "for information, gates nothing: the loss that EQ levels the 32 states to"},
 )
 
 
@@ -100,9 +119,11 @@ def cell(row, values):
 
 
 def printed(spec, bench, corner, figure):
-    """A figure as the bench's post printed it in the run at corner, or None when that run has none."""
-    log = spec / bench / corner / "post.log"
-    if not log.is_file():
+    """A figure as the bench's post printed it in the run at corner (post.log of a deck bench, command.log
+    of a command bench), or None when that run has none."""
+    logs = [spec / bench / corner / name for name in ("post.log", "command.log")]
+    log = next((path for path in logs if path.is_file()), None)
+    if log is None:
         return None
     for line in log.read_text().splitlines():
         name, sep, value = line.partition(" = ")

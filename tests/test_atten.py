@@ -1,5 +1,5 @@
 """The gain control's measurement code: the attenuation figures, the attenuation code with EQ, the gate
-rule's attenuator bits, the equalising table's reader, the sweep over ATT in a raw file, and the
+rule's attenuator bits, the sweep over ATT in a raw file, and the
 STROBE-to-gate latency."""
 import math
 import os
@@ -12,7 +12,7 @@ import pytest
 
 from okameas.atten import STEP_DB, atten_figures, attenuations
 from okameas.bench import BenchError, load_run
-from okameas.eq_table import EqTableError, read_eq_hex
+from okameas.eq_table import EqTableError, eq_codes, read_hex
 from okameas.gates import ATT_MAX, GATE_NAMES, GateError, attenuation_code, check_gates, gate_rule
 from okameas.settle import SettleError, gate_latency
 from okameas.sparams import two_port
@@ -120,8 +120,8 @@ def test_attenuation_code_adds_eq_and_clamps():
 
 
 def test_attenuation_code_reads_the_generated_table_by_default():
-    codes = read_eq_hex(ROOT / "rtl" / "gen" / "okaphase_eq_table.hex")
-    assert [attenuation_code(w, 0, 1) for w in range(32)] == list(codes)
+    codes = read_hex(ROOT / "rtl" / "gen" / "okaphase_eq_table.hex")
+    assert [attenuation_code(w, 0, 1) for w in range(32)] == list(codes) == list(eq_codes())
 
 
 def test_gate_rule_attenuator_bits():
@@ -141,28 +141,6 @@ def test_check_gates_names_the_attenuation_code():
     lines = check_gates(3, v, 1.8, att=4)
     assert len(lines) == 2 and all("attenuation code  4" in line for line in lines)
     assert any("att0_byp" in line for line in lines) and any("att0_sh" in line for line in lines)
-
-
-# --- the table's reader ----------------------------------------------------------------------------------
-
-def test_eq_hex_reader(tmp_path):
-    good = tmp_path / "t.hex"
-    good.write_text("// a header\n\n" + "".join(f"{c:x} // state {w}\n" for w, c in enumerate(TABLE)))
-    assert read_eq_hex(good) == tuple(TABLE)
-    short = tmp_path / "short.hex"
-    short.write_text("".join(f"{c:x}\n" for c in TABLE[:31]))
-    with pytest.raises(EqTableError, match="31 codes"):
-        read_eq_hex(short)
-    bad = tmp_path / "bad.hex"
-    bad.write_text("g\n" * 32)
-    with pytest.raises(EqTableError, match="not a hex code"):
-        read_eq_hex(bad)
-    big = tmp_path / "big.hex"
-    big.write_text("10\n" * 32)
-    with pytest.raises(EqTableError, match="outside 0..15"):
-        read_eq_hex(big)
-    with pytest.raises(EqTableError):
-        read_eq_hex(tmp_path / "none.hex")
 
 
 # --- the raw file of a sweep over ATT ------------------------------------------------------------------

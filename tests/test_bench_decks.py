@@ -12,7 +12,8 @@ ROOT = Path(__file__).resolve().parent.parent
     ("p1db.sp", "foreach st 0 31", "foreach st 31"),
     ("settle.sp", ".param settle_to = 31 settle_eq = 0", ".param settle_to = 0 settle_eq = 0"),
     ("settle.sp", ".param settle_to = 31 settle_eq = 0", ".param settle_to = 31 settle_eq = 1"),
-    ("sparams.sp", ".param sparams_eq = 0 sparams_sweep = 0", ".param sparams_eq = 0 sparams_sweep = 1"),
+    ("sparams.sp", ".param sparams_eq = 0 sparams_sweep = 0 sparams_word = 0",
+     ".param sparams_eq = 0 sparams_sweep = 1 sparams_word = 0"),
 ])
 def test_one_run_a_deck(tmp_path, template, line, state):
     deck = write_deck(ROOT / "benches" / template, tmp_path / "run", Path("/h.spice"), Path("/n.spice"), ROOT,

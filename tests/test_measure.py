@@ -423,7 +423,7 @@ def test_post_rejects_other_plots(tmp_path, good_text, capsys):
                         "neither"),
         "two .ac runs": (good_text.replace("Plotname: SP Analysis", "Plotname: AC Analysis", 1), "neither"),
         "no S12": (good_text.replace("\ts_1_2\ts-param", "\ts_1_9\ts-param", 1), "no vector s_1_2"),
-        "no vdd": (good_text.replace("\t2\tv(vdd)\tvoltage", "\t2\tv(vdx)\tvoltage", 1), "no vector vdd"),
+        "no vdd": (good_text.replace("\t4\tv(vdd)\tvoltage", "\t4\tv(vdx)\tvoltage", 1), "no vector vdd"),
     }
     for name, (text, message) in cases.items():
         assert text != good_text, name
@@ -468,7 +468,7 @@ def test_post_nan(tmp_path, good_text, capsys):
     i = good_text.index("s_2_2", len(good_text) // 2)
     i = good_text.index(" 3\t", i)
     lines = good_text[i:].split("\n")
-    lines[5] = "\tnan,nan"                                 # S22 of that point
+    lines[6] = "\tnan,nan"                                 # S22 of that point
     (tmp_path / "sparams.raw").write_text(good_text[:i] + "\n".join(lines))
     res = run_post(tmp_path, capsys)
     assert res.returncode == 2 and figure_lines(res.stdout) == []

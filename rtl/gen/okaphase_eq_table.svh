@@ -5,69 +5,69 @@
 //   raw file build/signoff/okaphase.sim.sparams/spec/sparams/tt/sparams.raw, both relative to the run's project.
 // E(w) = round((IL_max - IL(w)) / 0.5 dB), clamped to 0..15, a half rounding up; IL(w) is
 // -20 log10 |S21| of state w averaged in dB over the 11 grid points of 2.40 to 2.50 GHz,
-// IL_max = 6.1650 dB (state 28). Gates checked against the configuration rule (J = 3).
+// IL_max = 7.0860 dB (state 28). Gates checked against the configuration rule (J = 3).
 //
 //  w   IL(w) dB   E(w)
-//  0     3.5561      5
-//  1     3.3749      6
-//  2     3.4225      5
-//  3     3.2750      6
-//  4     3.5706      5
-//  5     3.5066      5
-//  6     3.6200      5
-//  7     3.5537      5
-//  8     3.9295      4
-//  9     3.9143      5
-// 10     4.0272      4
-// 11     3.9824      4
-// 12     4.5408      3
-// 13     4.4598      3
-// 14     4.5262      3
-// 15     4.4492      3
-// 16     5.0618      2
-// 17     4.9317      2
-// 18     4.9759      2
-// 19     4.8695      3
-// 20     5.4619      1
-// 21     5.3351      2
-// 22     5.3781      2
-// 23     5.2489      2
-// 24     5.8519      1
-// 25     5.7120      1
-// 26     5.7426      1
-// 27     5.5832      1
-// 28     6.1650      0
-// 29     5.9927      0
-// 30     6.0176      0
-// 31     5.8468      1
+//  0     4.5765      5
+//  1     4.6146      5
+//  2     4.6896      5
+//  3     4.6883      5
+//  4     4.9656      4
+//  5     4.9481      4
+//  6     5.1143      4
+//  7     5.0770      4
+//  8     5.3936      3
+//  9     5.3010      4
+// 10     5.5064      3
+// 11     5.4469      3
+// 12     5.8155      3
+// 13     5.7094      3
+// 14     5.8586      2
+// 15     5.7692      3
+// 16     6.2116      2
+// 17     6.1127      2
+// 18     6.1667      2
+// 19     6.0403      2
+// 20     6.5533      1
+// 21     6.4466      1
+// 22     6.4429      1
+// 23     6.3221      2
+// 24     6.8293      1
+// 25     6.7412      1
+// 26     6.7340      1
+// 27     6.6699      1
+// 28     7.0860      0
+// 29     7.0569      0
+// 30     7.0819      0
+// 31     7.0643      0
 //
 // Included inside module okaphase_ctrl: eq_code(w) is E(w).
 
 function automatic logic [3:0] eq_code(input logic [4:0] w);
   case (w)
     5'd0: eq_code = 4'd5;
-    5'd1: eq_code = 4'd6;
+    5'd1: eq_code = 4'd5;
     5'd2: eq_code = 4'd5;
-    5'd3: eq_code = 4'd6;
-    5'd4: eq_code = 4'd5;
-    5'd5: eq_code = 4'd5;
-    5'd6: eq_code = 4'd5;
-    5'd7: eq_code = 4'd5;
-    5'd8: eq_code = 4'd4;
-    5'd9: eq_code = 4'd5;
-    5'd10: eq_code = 4'd4;
-    5'd11: eq_code = 4'd4;
+    5'd3: eq_code = 4'd5;
+    5'd4: eq_code = 4'd4;
+    5'd5: eq_code = 4'd4;
+    5'd6: eq_code = 4'd4;
+    5'd7: eq_code = 4'd4;
+    5'd8: eq_code = 4'd3;
+    5'd9: eq_code = 4'd4;
+    5'd10: eq_code = 4'd3;
+    5'd11: eq_code = 4'd3;
     5'd12: eq_code = 4'd3;
     5'd13: eq_code = 4'd3;
-    5'd14: eq_code = 4'd3;
+    5'd14: eq_code = 4'd2;
     5'd15: eq_code = 4'd3;
     5'd16: eq_code = 4'd2;
     5'd17: eq_code = 4'd2;
     5'd18: eq_code = 4'd2;
-    5'd19: eq_code = 4'd3;
+    5'd19: eq_code = 4'd2;
     5'd20: eq_code = 4'd1;
-    5'd21: eq_code = 4'd2;
-    5'd22: eq_code = 4'd2;
+    5'd21: eq_code = 4'd1;
+    5'd22: eq_code = 4'd1;
     5'd23: eq_code = 4'd2;
     5'd24: eq_code = 4'd1;
     5'd25: eq_code = 4'd1;
@@ -76,7 +76,7 @@ function automatic logic [3:0] eq_code(input logic [4:0] w);
     5'd28: eq_code = 4'd0;
     5'd29: eq_code = 4'd0;
     5'd30: eq_code = 4'd0;
-    5'd31: eq_code = 4'd1;
+    5'd31: eq_code = 4'd0;
     default: eq_code = 4'd0;
   endcase
 endfunction

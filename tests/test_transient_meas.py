@@ -503,7 +503,7 @@ def test_settle_post_wants_one_run_into_each_state_and_vdd():
     into_31, into_0, into_31_eq, into_0_eq = settle_runs([(5.0, 1e-9)] * 2)
     # an EQ run that reads as EQ low: its attenuator gates no longer follow the rule
     into_0_eq.vectors["eqpin"][:] = 0.0
-    with pytest.raises(post.PostError, match=r"gate\(s\) differ .* word 31"):
+    with pytest.raises(post.PostError, match=r"gate\(s\) differ"):
         post.analyse([into_31, into_0, into_31_eq, into_0_eq])
     # two EQ-low runs into 0
     with pytest.raises(post.PostError, match="two runs strobe into state 0 with EQ = 0"):

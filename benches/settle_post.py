@@ -10,7 +10,7 @@ import numpy as np  # noqa: E402
 
 from okameas.gates import GATE_NAMES  # noqa: E402
 from okameas.transient_post import PostError, constant, gates_at, run, vector  # noqa: E402
-from okameas.settle import SETTLE_DELAY_S, WINDOW_CYCLES, droop, gate_latency, settle_errors  # noqa: E402
+from okameas.settle import SETTLE_DELAY_S, WINDOW_CYCLES, droop, gate_latency, routed_sta, settle_errors  # noqa: E402
 
 F0 = 2.45e9  # carrier, Hz
 # each run strobes once, into state 31 (from reset) or into state 0 (from 31), with EQ low or high
@@ -23,6 +23,8 @@ RUNS = ((31, 0), (0, 0), (31, 1), (0, 1))
 # count.
 TAU_MAX_S = 7e-9
 N_TAU = 10
+# the routed control logic's STA figures (make ctrl-wires), printed beside the simulated latency (E7)
+ROUTED = Path(__file__).resolve().parent.parent / "flow" / "ctrl" / "routed_wires.txt"
 
 
 def run_name(into: int, eq: int) -> str:
@@ -81,6 +83,15 @@ def analyse(plots) -> list[str]:
                      f"final {tr.phase_final_deg:+.3f} deg from {final_from * 1e9:.1f} ns after it; "
                      f"VDD pin lowest {d * 1e3:.1f} mV below its level at the edge, "
                      f"{(at - tr.edge_s) * 1e9:.2f} ns after it")
+    sta = routed_sta(ROUTED)
+    try:
+        routed = "; ".join(f"{corner} {sta[(corner, 'strobe_to_output_ns')][0]:.3f} ns" for corner in ("slow", "fast"))
+    except KeyError as exc:
+        raise PostError(f"{ROUTED}: no STA row {exc}") from None
+    lines.append(f"note: STROBE to the gate-driver outputs, simulated: {lat[slowest][0] * 1e9:.3f} ns "
+                 f"({run_name(*slowest).replace('_', ' ')}); the routed STA from STROBE to the drivers' inputs "
+                 f"(flow/ctrl/routed_wires.txt, the STROBE clock tree included, which the simulated control "
+                 f"netlist does not hold): {routed}")
     for key in order:
         value, gate, n = lat[key]
         lines.append(f"note: {run_name(*key).replace('_', ' ')}: {n} gate-driver outputs change; the last, {gate}, "

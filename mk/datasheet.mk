@@ -11,17 +11,25 @@ STUB_CTRL := build/stub
 
 # TOUCHSTONE FILES
 # One file a state at a sign-off corner (CORNER = tt, slow or fast) over 2.0 to 3.0 GHz, from the sparams
-# bench at that corner of studies/s2p.toml. signoff exits 1 when a row is missed, which does not stop the
-# files; the raw file and the gate check decide.
+# bench at that corner of studies/s2p.toml: the 32 phase states (okaphase_state_WW.s2p), then the 16
+# attenuation states at WORD = 0 (okaphase_att_AA.s2p), the two runs side by side. signoff exits 1 when
+# a row is missed, which does not stop the files; the raw file and the gate check decide.
 S2P_RUN_DIR = $(S2P_DIR)/$(CORNER)/run
 S2P_COMMAND = $(SIGNOFF) sim studies/s2p.toml sparams --corner $(CORNER)_wide --samples 0 --out $(S2P_RUN_DIR)
+S2P_ATT_RUN_DIR = $(S2P_DIR)/$(CORNER)/run_att
+S2P_ATT_COMMAND = $(SIGNOFF) sim studies/s2p.toml sparams_att --corner $(CORNER)_wide_att --samples 0 --out $(S2P_ATT_RUN_DIR)
 
 s2p: $(STAMP) extracted
 	@case "$(CORNER)" in tt|slow|fast) ;; *) echo "make s2p: CORNER must be tt, slow or fast, not $(CORNER)" >&2; exit 1;; esac
-	rm -rf $(S2P_RUN_DIR)
+	rm -rf $(S2P_RUN_DIR) $(S2P_ATT_RUN_DIR)
 	mkdir -p $(S2P_DIR)/$(CORNER)
-	$(S2P_COMMAND) > $(S2P_DIR)/$(CORNER)/run.log 2>&1; s=$$?; test $$s -le 1 || { tail -20 $(S2P_DIR)/$(CORNER)/run.log; exit 1; }
+	$(S2P_ATT_COMMAND) > $(S2P_DIR)/$(CORNER)/run_att.log 2>&1 & att=$$!; \
+	$(S2P_COMMAND) > $(S2P_DIR)/$(CORNER)/run.log 2>&1; s=$$?; wait $$att; a=$$?; \
+	test $$s -le 1 || { tail -20 $(S2P_DIR)/$(CORNER)/run.log; exit 1; }; \
+	test $$a -le 1 || { tail -20 $(S2P_DIR)/$(CORNER)/run_att.log; exit 1; }
 	python3 -m okameas.touchstone $(S2P_RUN_DIR)/spec/sparams/$(CORNER)_wide $(S2P_DIR)/$(CORNER) --command "$(S2P_COMMAND)"
+	python3 -m okameas.touchstone $(S2P_ATT_RUN_DIR)/spec/sparams_att/$(CORNER)_wide_att $(S2P_DIR)/$(CORNER) \
+	  --sweep att --command "$(S2P_ATT_COMMAND)"
 
 # Each sim's exit status goes to the summary and the sweep goes on: at J = 2 and 4 the S11 row is
 # expected to miss. The table is made from the raw files, so a run without one fails there.

@@ -14,6 +14,8 @@ from .gates import J_DEFAULT, GateError
 from .rawfile import RawFileError
 
 PREFIX = "okaphase_state_"
+# the attenuation states of a run that sweeps ATT at WORD = 0 (the sparams deck with sparams_sweep = 1)
+ATT_PREFIX = "okaphase_att_"
 
 
 class RunFolderError(ValueError):
@@ -49,9 +51,15 @@ class Provenance:
         parts.append("every other block as its schematic" if parts else "every block as its schematic")
         return "; ".join(parts)
 
-    def comment_lines(self, word: int, j: int, freq_hz) -> list[str]:
+    def comment_lines(self, word: int, j: int, freq_hz, att: int | None = None) -> list[str]:
+        if att is None:
+            state = (f" okaphase, state {word} (WORD = {word}, ATT = 0, EQ = 0), nominal phase {word * 11.25:.2f} deg "
+                     f"at 2.45 GHz against state 0")
+        else:
+            state = (f" okaphase, attenuation state {att} (ATT = {att}, WORD = {word}, EQ = 0), nominal attenuation "
+                     f"{att * 0.5:.1f} dB against ATT = 0")
         return [
-            f" okaphase, state {word} (WORD = {word}), nominal phase {word * 11.25:.2f} deg at 2.45 GHz against state 0",
+            state,
             " Generated file: do not edit. Made by okameas.touchstone (make s2p) from the raw file",
             f" of the {self.bench} bench, through okameas.bench.load_run and okameas.sparams.two_port.",
             f" Corner: {self.corner} ({self.conditions}), {freq_hz[0] / 1e9:.3f} to {freq_hz[-1] / 1e9:.3f} GHz "
@@ -91,7 +99,9 @@ def provenance(run_dir, command: str = "") -> Provenance:
                       extracted=tuple(extracted), wired=wired, run_dir=str(run_dir), command=command)
 
 
-def write_states(run_dir, out_dir, j: int = J_DEFAULT, command: str = "") -> list[Path]:
+def write_states(run_dir, out_dir, j: int = J_DEFAULT, command: str = "", sweep: str = "word") -> list[Path]:
+    """One Touchstone file a state of a sparams run: the phase states (sweep = "word"), or the attenuation
+    states of a run over ATT (sweep = "att"), each checked against the gate rule first."""
     run_dir, out_dir = Path(run_dir), Path(out_dir)
     if not run_dir.is_dir():
         raise RunFolderError(f"run folder {run_dir} not found")
@@ -99,7 +109,8 @@ def write_states(run_dir, out_dir, j: int = J_DEFAULT, command: str = "") -> lis
     if not raw.is_file():
         raise RunFolderError(f"{raw} not found")
     origin = provenance(run_dir, command)
-    run = load_run(raw, j)
+    run = load_run(raw, j, sweep=sweep)
+    prefix = PREFIX if sweep == "word" else ATT_PREFIX
     if run.gate_failures:
         raise GateError(f"{len(run.gate_failures)} gate(s) differ from the configuration rule, first: "
                         f"{run.gate_failures[0]}")
@@ -108,12 +119,13 @@ def write_states(run_dir, out_dir, j: int = J_DEFAULT, command: str = "") -> lis
     out_dir.mkdir(parents=True, exist_ok=True)
     scratch = Path(tempfile.mkdtemp(prefix=".s2p_", dir=out_dir))
     try:
-        for word, network in enumerate(run.networks):
-            network.comments = "\n".join(origin.comment_lines(word, j, run.freq_hz))
-            network.write_touchstone(filename=f"{PREFIX}{word:02d}", dir=str(scratch),
+        for state, network in enumerate(run.networks):
+            att = None if sweep == "word" else run.att[state]
+            network.comments = "\n".join(origin.comment_lines(run.word[state], j, run.freq_hz, att))
+            network.write_touchstone(filename=f"{prefix}{state:02d}", dir=str(scratch),
                                      skrf_comment=True, form="ri")
         written = []
-        for path in sorted(scratch.glob(f"{PREFIX}*.s2p")):
+        for path in sorted(scratch.glob(f"{prefix}*.s2p")):
             target = out_dir / path.name
             os.replace(path, target)
             written.append(target)
@@ -123,14 +135,16 @@ def write_states(run_dir, out_dir, j: int = J_DEFAULT, command: str = "") -> lis
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(description="Touchstone files of the 32 states of a sparams run")
+    ap = argparse.ArgumentParser(description="Touchstone files of the states of a sparams run")
     ap.add_argument("run_dir")
     ap.add_argument("out_dir")
+    ap.add_argument("--sweep", choices=("word", "att"), default="word",
+                    help="the run's states: the 32 phase states, or the 16 attenuation states at WORD = 0")
     ap.add_argument("--j", type=int, default=J_DEFAULT, help="stub length of the run's decoder")
     ap.add_argument("--command", default="", help="the signoff command that made the run")
     args = ap.parse_args(argv)
     try:
-        written = write_states(args.run_dir, args.out_dir, args.j, args.command)
+        written = write_states(args.run_dir, args.out_dir, args.j, args.command, args.sweep)
     except (RunFolderError, RawFileError, BenchError, GateError, ValueError, OSError) as exc:
         print(f"okameas.touchstone: error: {exc}", file=sys.stderr)
         return 2

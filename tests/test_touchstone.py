@@ -163,3 +163,21 @@ def test_every_extracted_cell_is_named_wherever_it_stands(tmp_path, good_text):
     text = write_states(folder, tmp_path / "s2p")[0].read_text(encoding="latin-1")
     assert ("! Netlist: fine_bit11_core and switch_array as their C-only extraction; lmatch_cap as its "
             "schematic with its extracted wiring beside it; every other block as its schematic.") in text
+
+
+# ---------------------------------------------------------------- the attenuation states
+def test_attenuation_states_are_written_with_their_pins(tmp_path):
+    a = np.arange(16)
+    s = np.zeros((16, FREQ.size, 2, 2), complex)
+    s[:, :, 0, 1] = s[:, :, 1, 0] = (10 ** (-(1.3 + 0.5 * a) / 20))[:, None]
+    s[:, :, 0, 0] = s[:, :, 1, 1] = 0.05
+    text = "".join("".join(synth.state_plots(0, FREQ, s[k], att=k)) for k in range(16))
+    folder = run_folder(tmp_path / "run", text)
+    written = write_states(folder, tmp_path / "s2p", sweep="att")
+    assert [p.name for p in written] == [f"okaphase_att_{k:02d}.s2p" for k in range(16)]
+    np.testing.assert_allclose(skrf.Network(str(written[9])).s, s[9], atol=1e-9)
+    head = written[9].read_text(encoding="latin-1")
+    assert "attenuation state 9 (ATT = 9, WORD = 0, EQ = 0), nominal attenuation 4.5 dB" in head
+    # the same raw file read as a run over the phase states is not one
+    with pytest.raises(BenchError):
+        write_states(folder, tmp_path / "s2p_word")

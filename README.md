@@ -6,7 +6,8 @@ interchangeable 50-ohm ports, no DC power in the RF path and no DC path into eit
 The coarse section is a switched trombone line of lumped LC sections (true-time delay in 45 deg
 steps), after "A Low-Loss Passive D-Band Phase Shifter for Calibration-Free, Precise Phase Control"
 (Abbasi and Lee, IEEE JSSC, 2024), sections II and III; two switched-LC bits give 11.25 and 22.5 deg.
-The whole 32-state circuit runs on transistors. The switch array (the core), the line nodes, the fine
+A 4-bit switched attenuator on the line gives gain control, 0 to 7.5 dB in 0.5 dB steps, and an
+equalising mode that levels the 32 phase states' loss. The whole circuit runs on transistors. The switch array (the core), the line nodes, the fine
 bits' cores and the L-matches' capacitor are drawn in Magic from the kit's generators; every bench
 simulates the array's and the fine bits' C-only extractions, and the line nodes and the L-match
 capacitor with their extracted wiring. Each line node carries a pair of kit varactors in
@@ -17,25 +18,31 @@ doc/datasheet.md.
 ## Block diagram
 
 ```
-            +--------+   +-----------+   A0 --L-- A1 --L-- ... --L-- A13 --L--+
- RF1 o------| lmatch |---| fine_bit  |---+        |                |         |  shorted
-            +--------+   | 11.25 deg |            |   switch_array (14 cells)  |  section
-                         +-----------+   B0 --L-- B1 --L-- ... --L-- B13 --L--+  (term)
-            +--------+   +-----------+   |
- RF2 o------| lmatch |---| fine_bit  |---+   each node: MIM to VSS; cell i: SW1a A_i-M_i,
+            +--------+   +-----------+   +-----------+   A0 --L-- A1 --L-- ... --L-- A13 --L--+
+ RF1 o------| lmatch |---| fine_bit  |---| attenuator|---+        |                |         |  shorted
+            +--------+   | 11.25 deg |   | 0-7.5 dB  |            |   switch_array (14 cells)  |  section
+                         +-----------+   +-----------+   B0 --L-- B1 --L-- ... --L-- B13 --L--+  (term)
+            +--------+   +-----------+                   |
+ RF2 o------| lmatch |---| fine_bit  |-------------------+   each node: MIM to VSS; cell i: SW1a A_i-M_i,
             +--------+   | 22.5 deg  |       SW1b M_i-B_i, SW2 M_i-VSS, gate and body resistors;
                          +-----------+       a line_node tile at each node: MIM, and two varactors
                                              in anti-series whose common well sits at vb = 0.65 VDD
  lmatch: a drawn series MIM (lmatch_cap, 2.70 pF, the DC block) and a shunt 5.7 nH to VSS
  fine_bit: a low-pass T of two inductors round a drawn core (fine_bit11_core, fine_bit22_core):
            the bypass switch, the shunt MIM and its switch, their resistors and islands
- WORD[4:0] STROBE RST_N --> ctrl (latch register + decoder, sky130_fd_sc_hd cells)
-                            --> 32 x sw_driver (inverter) --> gate resistors --> switch gates
+ attenuator: four switched bridged-T bits (0.5, 1, 2, 4 dB) at the two ends of one extra 70-ohm
+           pi-section that absorbs their switches' capacitance (schematic, not drawn yet)
+ WORD[4:0] ATT[3:0] EQ STROBE RST_N --> ctrl (equalising table and add, latch register, decoder;
+                            sky130_fd_sc_hd cells) --> 40 x sw_driver (inverter) --> gate resistors
+                            --> switch gates
 ```
 
 Ports: RF1, RF2 (50 ohm, each behind a series MIM); WORD[4:0] (state w: the insertion phase grows by
-w x 11.25 deg); STROBE (latch enable: the register follows WORD while STROBE is high and holds from
-its falling edge); RST_N (low: state 0); VDD, VSS (1.62 to 1.98 V; VSS is the RF ground).
+w x 11.25 deg); ATT[3:0] (attenuation a: |S21| falls by a x 0.5 dB); EQ (high: the attenuator also
+takes the phase state's equalising code, so that the 32 phase states lose alike; the sum clamps at
+15); STROBE (latch enable: the register follows WORD, ATT and EQ while STROBE is high and holds from
+its falling edge); RST_N (low: state 0, no attenuation); VDD, VSS (1.62 to 1.98 V; VSS is the RF
+ground). Every locked row of the specification is measured at ATT = 0, EQ = 0.
 
 ## Results
 
@@ -170,7 +177,11 @@ their logs and signoff/pending. Other targets:
 | target | what it does |
 |---|---|
 | make signoff | the whole sign-off, then the pending list |
-| make s2p | one Touchstone file a state over 2.0 to 3.0 GHz, build/s2p/CORNER/okaphase_state_WW.s2p, at CORNER = tt (the default), slow or fast |
+| make s2p | one Touchstone file a state over 2.0 to 3.0 GHz, build/s2p/CORNER/okaphase_state_WW.s2p for the 32 phase states and okaphase_att_AA.s2p for the 16 attenuation states at WORD = 0, at CORNER = tt (the default), slow or fast |
+| make gain-sweep | every phase state at every attenuation state (32 x 16) at CORNER, and the EQ mode's gain error for every ATT, into build/gain_sweep/ |
+| make attenuator | the attenuator alone between two 70-ohm ports at the three corners (benches/atten_cell.sp) |
+| make eq-table | the equalising table (rtl/gen/okaphase_eq_table.svh and .hex, generated) from the sparams run at tt; then make ctrl |
+| make ctrl-wires | after make flow: the routed wire loads and STA figures (flow/ctrl/routed_wires.txt, generated), then make ctrl writes them into spice/ctrl.spice |
 | make p1db-plot | doc/img/p1db.png from the p1db bench at tt |
 | make stub | the sparams bench at tt for J = 2, 3 and 4 (doc/img/stub_s11.png) |
 | make model-sweep | the model ladder over 2.0 to 2.9 GHz, into build/model_sweep/ |
@@ -184,7 +195,7 @@ their logs and signoff/pending. Other targets:
 | make fine-bit-layout, make fine-bit-layout-png | the fine bits' cores' GDS under build/layout/, and their picture (make extracted also extracts and merges them) |
 | make match-grid | the match study: the line side without its L-matches at the three corners, and the L-match's two elements over a grid around it (build/match/summary.txt) |
 | make node-netlist | the line nodes as the benches simulate them, build/line_node/ (each varactor with vm), from spice/line_node*.spice |
-| make ctrl, make ctrl-check | the control logic's mapped netlists, and their check against a fresh run |
+| make ctrl, make ctrl-check, make decoder | the control logic's mapped netlists, their check against a fresh run, and the decoder bench over every control word |
 
 A clean-clone run of `bash .ci/run` on 8 cores with no other work on the machine (commit 1eae670)
 took 30 minutes (1825 s) and ended in SIGNOFF PASS for signoff/okaphase.toml, signoff/switch_array.toml

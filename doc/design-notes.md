@@ -672,6 +672,20 @@ schematic with estimated islands and booked wire, every figure the worst over 2.
   near the optimum (1.44 dB at slow with 1.25 times wider). What would move it: longer gate and body
   time constants than R3's 2 ns (the loss falls as 1 / tau), or fewer series bypasses, which A1's
   "every bit a matched pad against a through path" rules out for four bits.
+- In the macro (atten bench: the sparams deck over the 16 attenuation states at WORD = 0, the fine
+  bit on one side and the trombone's port A0 on the other), the same block gave at tt an rms error of
+  0.036 dB and S11 / S22 of -20.9 / -16.4 dB, but a phase change of 1.86 deg rms, over the 1.5 deg
+  stretch: every bit led, +0.13, +0.48, +0.79 and +1.64 deg at 2.45 GHz for bits 0 to 3, so the rms
+  added. Cause: the port impedances that the block sees in the macro are not the bench's 70 ohm, so
+  the Cc plates cut on the 70-ohm bench leave part of the bridge's lead. Fix: the plates re-cut in the
+  macro from three runs at tt (plates of 2.2/3.5/4.7/7, 2.5/4/5.5/8 and 3/5/7/10 um for bits 0/1/2/3
+  gave 1.36, 0.76 and 0.70 deg rms, each bit's lead falling about linearly with its plate): 2.6, 4.5,
+  6.1 and 9.4 um, each bit's zero. Then 0.086 / 0.234 / 0.427 deg rms at tt / slow / fast, with the
+  rms error 0.029 / 0.053 / 0.142 dB (scale +0.61 / +0.86 / +3.04 %), S11 -20.9 / -21.6 / -17.5 dB
+  and S22 -15.8 / -14.9 / -15.4 dB.
+- The reference loss stays as it is: the macro's il_avg rises from 4.63 to 5.92 dB at tt and from
+  5.19 to 6.66 dB at slow, against the locked 8 dB, which leaves 1.34 dB at slow for the inductors'
+  Q at 85 C (Q = 10 cost 0.42 dB before the attenuator, `make inductor-q`).
 
 ## 23. The equalising add made the latches borrow time, and the flow resized the block
 

@@ -4,7 +4,8 @@ STUB_OUT ?= build/stub
 P1DB_DEFAULT := build/signoff/okaphase.sim.p1db/spec/p1db/tt
 P1DB_RUN ?= $(P1DB_DEFAULT)
 
-# studies/stub_j2.toml and stub_j4.toml name the ctrl netlists here, whatever STUB_OUT is
+# studies/stub_j2.toml and stub_j4.toml name the ctrl netlists here, whatever STUB_OUT is; those
+# mappings are not routed, so they carry no wire loads (the routed file fits J = 3's alone)
 STUB_CTRL := build/stub
 
 .PHONY: s2p stub p1db-plot
@@ -37,7 +38,7 @@ stub: $(STAMP) extracted
 	mkdir -p $(STUB_CTRL) $(STUB_OUT)
 	for j in 2 4; do \
 	  $(MAKE) --no-print-directory ctrl CTRL_J=$$j CTRL_OUT_V=$(STUB_CTRL)/okaphase_ctrl_j$$j.v \
-	    CTRL_OUT_SPICE=$(STUB_CTRL)/ctrl_j$$j.spice > $(STUB_CTRL)/ctrl_j$$j.log 2>&1 \
+	    CTRL_OUT_SPICE=$(STUB_CTRL)/ctrl_j$$j.spice CTRL_WIRES= > $(STUB_CTRL)/ctrl_j$$j.log 2>&1 \
 	    || { cat $(STUB_CTRL)/ctrl_j$$j.log >&2; exit 1; }; \
 	done
 	rm -f $(STUB_OUT)/summary.txt

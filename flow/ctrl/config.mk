@@ -17,8 +17,8 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(CTRL_LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(CTRL_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
-# 78 cells (517 um2 of Liberty area, 9 latches) since the gain control's add and clamp: the core is
-# 107 sites by 18 rows, about 21 % utilised
+# 74 cells (503 um2 of Liberty area, 9 latches) since the gain control's add and clamp: the core is
+# 107 sites by 18 rows, about 20 % utilised
 export DIE_AREA = 0 0 60 60
 export CORE_AREA = 5.52 5.44 54.74 54.4
 export PLACE_DENSITY = 0.35

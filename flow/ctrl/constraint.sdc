@@ -8,11 +8,12 @@ create_clock -name strobe -period $strobe_period -waveform [list 0 $strobe_high]
 # Datasheet figures, against the STROBE pin
 # The setup covers the equalising add and clamp ahead of the latches (design review P3): at slow
 # the worst path from the pins to a latch's D, through the table, the 4-bit add and the clamp, is
-# 3.6 ns routed (1.1 ns at fast), with the 5 % late derate, and the latch's gate comes 0.47 ns after
-# the STROBE pin. 5.0 ns lets D settle 1.9 ns before the latch opens at slow, so no time is
+# 4.33 ns routed (1.22 ns at fast), with the 5 % late derate, and the latch's gate comes 0.47 ns
+# after the STROBE pin. 5.0 ns lets D settle 1.14 ns before the latch opens at slow, so no time is
 # borrowed, the STROBE-to-output paths keep their 3.5 ns bound, and the flow has no cause to
 # resize the adder. At 1.0 ns (the setup before the adder) the latches borrowed 1.8 ns and the
-# flow resized ten cells and added two buffers.
+# flow resized ten cells and added two buffers (design note 23). The figures are those of the
+# table generated from the run with the attenuator in; the first table's mapping took 3.6 ns.
 set word_setup 5.0          ;# WORD, ATT and EQ valid before STROBE rises
 set word_hold 1.0           ;# WORD, ATT and EQ held after STROBE falls
 set output_valid 3.5        ;# STROBE rise to every output settled

@@ -67,11 +67,13 @@ models: the benches include them.
 
 ### Cells (Yosys `stat -liberty`, J = 3)
 
-78 cells, 516.75 um2 of Liberty cell area (before placement): 9 sky130_fd_sc_hd__dlrtp_1 (the
-register), 9 conb_1 (constant outputs), 11 inv_1, 8 nor2_1, 5 and2_0, 5 nand2_1, 4 a21oi_1, 3
-nor2b_1, 3 xnor2_1, 2 each of a21o_1, and3_1, nand2b_1, nor3b_1 and o21ai_0, and one each of
-a211oi_1, a21boi_0, a31o_1, buf_1, maj3_1, mux2i_1, nand3_1, o32ai_1, or2_0, or3b_1 and xor2_1. The
-decoder alone was 39 cells and 238.98 um2; the table, the add and the clamp are most of the rest.
+74 cells, 502.98 um2 of Liberty cell area (before placement): 9 sky130_fd_sc_hd__dlrtp_1 (the
+register), 9 conb_1 (constant outputs), 10 inv_1, 8 nor2_1, 5 nand2_1, 4 and2_0, 4 nor2b_1, 3 each of
+a21boi_0, a21oi_1 and xnor2_1, 2 each of maj3_1, nand2b_1 and xor2_1, and one each of a21o_1,
+a311o_1, and3_1, buf_1, nor4bb_1, o211ai_1, o21a_1, o21ai_0, or2_0 and or3b_1 (spice/ctrl.spice's
+header). The decoder alone was 39 cells and 238.98 um2; the table, the add and the clamp are most of
+the rest. The table's codes set the logic: the first table (from the run without the attenuator)
+mapped to 78 cells.
 
 ### Regenerating
 
@@ -132,19 +134,21 @@ E(w) = round((IL_max - IL(w)) / 0.5 dB), a half rounding up, clamped to 0..15. I
 `rtl/gen/okaphase_eq_table.svh` (the function eq_code that the RTL includes) and
 `rtl/gen/okaphase_eq_table.hex` (32 lines for $readmemh, and read by `okameas.eq_table.read_hex`),
 each headed by the command, the run folder and raw file relative to the run's project, the corner,
-and every state's IL. The table committed now comes from the sparams run at tt of the design
-without the attenuator (11 points, IL from 3.275 dB in state 3 to 6.165 dB in state 28):
+and every state's IL. The table committed now comes from the sparams run at tt with the attenuator
+in the macro (11 points, IL from 4.577 dB in state 0 to 7.086 dB in state 28):
 
 | w | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| E(w) | 5 | 6 | 5 | 6 | 5 | 5 | 5 | 5 | 4 | 5 | 4 | 4 | 3 | 3 | 3 | 3 |
+| E(w) | 5 | 5 | 5 | 5 | 4 | 4 | 4 | 4 | 3 | 4 | 3 | 3 | 3 | 3 | 2 | 3 |
 
 | w | 16 | 17 | 18 | 19 | 20 | 21 | 22 | 23 | 24 | 25 | 26 | 27 | 28 | 29 | 30 | 31 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| E(w) | 2 | 2 | 2 | 3 | 1 | 2 | 2 | 2 | 1 | 1 | 1 | 1 | 0 | 0 | 0 | 1 |
+| E(w) | 2 | 2 | 2 | 2 | 1 | 1 | 1 | 2 | 1 | 1 | 1 | 1 | 0 | 0 | 0 | 0 |
 
-With codes up to 6, EQ holds the equalised loss for ATT <= 9. The table is to be regenerated from
-the sparams run with the attenuator in the macro (`make eq-table`, then `make ctrl`).
+With codes up to 5, EQ holds the equalised loss for ATT <= 10. The first table, from the run
+without the attenuator (IL 3.275 to 6.165 dB), had codes up to 6: the attenuator's match narrows
+the loss span. After a sparams run that moves the loss, rerun `make eq-table`, then `make ctrl`,
+`make flow` and `make ctrl-wires` (the wire file fits one mapping).
 
 ## Transistor-level check
 
@@ -186,9 +190,9 @@ figure is taken at the STROBE pin, so the clock tree counts against the block.
 | input transition | 0.2 ns |
 
 The setup carries the equalising add and clamp (design review P3). The worst path from the pins to
-a latch's D, WORD[1] through the table, the add and the clamp to the latch of a[2], is 3.60 ns at
-slow and 1.12 ns at fast (routed, 5 % late derate), and the latch's gate sits 0.47 ns behind the
-STROBE pin at slow. At 5.0 ns every D settles 1.87 ns before its latch opens, so no latch borrows
+a latch's D, WORD[3] through the table, the add and the clamp, is 4.33 ns at slow and 1.22 ns at
+fast (routed, 5 % late derate), and the latch's gate sits 0.47 ns behind the STROBE pin at slow. At
+5.0 ns every D settles 1.14 ns before its latch opens, so no latch borrows
 time and the STROBE-to-output paths keep the decoder's 3.5 ns bound. At 1.0 ns (the setup before
 the gain control) the latches borrowed 1.76 ns and the flow resized ten cells and added two
 buffers (doc/design-notes.md, note 23). RST_N keeps its own 1.0 ns before STROBE rises.
@@ -207,18 +211,18 @@ about 2 minutes):
 
 | figure | slow | fast |
 |---|---|---|
-| setup slack (worst: STROBE to SW1_N[0] at slow, SW1_N[5] at fast) | 0.424 ns | 2.453 ns |
-| worst STROBE rise to an output (clock tree included) | 3.076 ns | 1.047 ns |
-| worst pins to a latch's D (the setup's logic) | 3.599 ns | 1.119 ns |
-| setup slack of the pins to the latches' D (against the opening edge) | 1.870 ns | - |
-| hold slack (worst: RST_N removal at slow, AT[2]'s output hold at fast) | 0.363 ns | 0.393 ns |
+| setup slack (worst: STROBE to SW1_N[0] at slow, SW1_N[5] at fast) | 0.429 ns | 2.452 ns |
+| worst STROBE rise to an output (clock tree included) | 3.071 ns | 1.049 ns |
+| worst pins to a latch's D (the setup's logic) | 4.327 ns | 1.222 ns |
+| setup slack of the pins to the latches' D (against the opening edge) | 1.142 ns | - |
+| hold slack (worst: RST_N removal at slow) | 0.362 ns | 0.394 ns |
 | slew, capacitance and fanout violations | 0 | 0 |
 | routing DRC violations | 0 | 0 |
 
-The routed block holds the 78 mapped cells, unresized, and 4 clock-tree cells (three clkbuf_8 and
-a clkbuf_1 load), 599 um2 of cell area at 25 % utilisation; the flow re-makes the 9 tie cells, one
+The routed block holds the 74 mapped cells, unresized, and 4 clock-tree cells, 586 um2 of cell area
+at 24 % utilisation; the flow re-makes the 9 tie cells, one
 for each constant output, under its own names. The STROBE-to-output path at slow grew from 2.97 to
-3.08 ns with the larger die (longer wires, 0.52 ns of clock tree). `make ctrl-layout-png` draws it.
+3.08 ns with the larger die (longer wires, 0.52 ns of clock tree), and is 3.07 ns with the regenerated table. `make ctrl-layout-png` draws it.
 
 ![routed control logic](img/ctrl_layout.png)
 
@@ -237,7 +241,7 @@ slow and fast), which spice/ctrl.spice repeats in its header for the settle benc
 The mapping is one to one but for STROBE: the routed block buffers it through a clock tree (4
 cells, 12.1 fF of wire on its 4 nets) that spice/ctrl.spice does not hold, so those nets are
 listed with their reason and get no capacitor; the benches' STROBE source drives the 9 latch gates
-directly. 89 nets carry 162.3 fF in all (0.2 to 8.0 fF a net). ctrl_wires.py fails on a resized,
+directly. 85 nets carry 158.0 fF in all (0.1 to 8.5 fF a net). ctrl_wires.py fails on a resized,
 added or missing cell, on a mapped net with no routed net, and on a flow run that did not start
 from the committed mapped netlist; ctrl_netlist.py fails on a wire row whose net is not in the
 netlist, on a net of the subcircuit with neither a row nor a reason, and on a file made for another

@@ -397,16 +397,20 @@ one switch driver.
 | parameter | value | note |
 |---|---|---|
 | STROBE frequency | 50 MHz at most | 10 ns high |
-| WORD, ATT and EQ setup before STROBE rises | 5.0 ns min | covers the equalising add: pins to latch 3.60 ns at slow, 1.12 ns at fast; slack 1.87 ns at slow |
-| WORD, ATT and EQ hold after STROBE falls | 1.0 ns min | slack 0.53 ns at slow |
-| RST_N release after STROBE falls, and before it rises | 1.0 ns min | removal slack 0.36 ns at slow; RST_N low clears to state 0 at any time |
-| STROBE rise to the drivers' inputs | 3.5 ns max | 3.08 ns at slow (SW1_N[0]), slack 0.42 ns; 1.05 ns at fast |
-| STROBE rise to settled phase | within 0.68 deg 5 ns after the edge | settle bench, extracted switch array and fine-bit cores: 0.67 / 0.68 / 0.41 deg at tt / slow / fast |
+| WORD, ATT and EQ setup before STROBE rises | 5.0 ns min | covers the equalising table, add and clamp: pins to latch D 4.33 ns at slow (WORD[3]), 1.22 ns at fast; slack 1.14 ns at slow |
+| WORD, ATT and EQ hold after STROBE falls | 1.0 ns min | slack 0.52 ns at slow |
+| RST_N release after STROBE falls, and before it rises | 1.0 ns min | removal slack 0.36 ns at slow; RST_N low clears to state 0 and ATT = 0 at any time |
+| STROBE rise to the drivers' inputs | 3.5 ns max | 3.07 ns at slow (SW1_N[0]), slack 0.43 ns; 1.05 ns at fast |
+| STROBE rise to settled phase | SETTLE_ROW |
+| STROBE rise to the gate drivers' outputs, simulated | LATENCY_ROW |
 
-The phase figure is the worse of the two strobes that the settle bench gives (from reset into 31,
-and into 0 from state 31 held), read over two carrier cycles from 5 ns after STROBE rises, against
-the final phase 80 ns after it. The stretch
-target is 2 deg. WORD must not change while STROBE is high.
+The phase figure is the worst of the four strobes that the settle bench gives (from reset into 31,
+and into 0 from state 31 held, each with EQ low and with EQ high, when the attenuator moves from
+E(31) to E(0) as well), read over two carrier cycles from 5 ns after STROBE rises, against the final
+phase 80 ns after it. The stretch target is 2 deg. WORD, ATT and EQ must not change while STROBE is
+high. The simulated control netlist carries each routed net's wire capacitance (flow/ctrl/routed_wires.txt,
+design review E7), but not the routed STROBE clock tree of four buffers (about 0.5 ns at slow), which
+the STA figure above includes.
 
 ## Results
 

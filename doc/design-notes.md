@@ -704,3 +704,9 @@ schematic with estimated islands and booked wire, every figure the worst over 2.
   setup slack (STROBE to SW1_N[0], 3.08 ns) and 0.363 ns of hold slack at slow. scripts/ctrl_wires.py
   now fails when a routed cell differs from the mapped one, so a repair by the flow cannot pass
   unseen.
+- Then the table was generated again from the sparams run at tt with the attenuator in (its codes
+  run 0 to 5, not 0 to 6), and `make ctrl` mapped 74 cells. Its pins-to-D path is longer, 4.33 ns at
+  slow (WORD[3]) and 1.22 ns at fast, so D now settles 1.14 ns before its latch opens; the 5.0 ns
+  setup still holds with no time borrowed, the routed block holds the 74 cells unresized and 4
+  clock-tree cells, and the slacks are 0.429 ns (setup, STROBE to SW1_N[0] 3.07 ns) and 0.362 ns
+  (hold) at slow (`make flow`, then `make ctrl-wires`).

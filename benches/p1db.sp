@@ -43,10 +43,12 @@ foreach st 0 31
   alter vw2 dc = $&b
   alter vw3 dc = $&b
   alter vw4 dc = $&b
+  * State 31 compressed at +11.4 dBm before the gain control; the attenuator's reference loss ahead of
+  * the trombone moved it above +12 dBm, the old top level (design note 24)
   if $st = 0
     set levels = ( -9 -6 -3 0 3 6 9 12 14 15 16 )
   else
-    set levels = ( -9 -6 -3 0 3 6 9 11 11.5 12 )
+    set levels = ( -9 -6 -3 0 3 6 9 11 12 13 13.5 14 )
   end
   let nlv = $#levels
   foreach lvl $levels

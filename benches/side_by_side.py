@@ -1,3 +1,4 @@
+import os
 import sys
 from pathlib import Path
 
@@ -7,7 +8,7 @@ sys.path.insert(0, str(ROOT))
 from okameas.ngspice import NgspiceError, side_by_side  # noqa: E402
 
 # the line of benches/sparams.sp that says what it sweeps
-SPARAMS_LINE = ".param sparams_eq = 0 sparams_sweep = 0 sparams_word = 0"
+SPARAMS_LINE = ".param sparams_eq = 0 sparams_sweep = 0 sparams_word = 0 sparams_srcstep = 0"
 
 BENCHES = {
     # States 0 and 31 side by side, so that the longest run of the sign-off is one state's levels and
@@ -25,10 +26,14 @@ BENCHES = {
     # The sparams deck with its sweep line changed: the 16 attenuation states at WORD = 0, and the 32
     # phase states with EQ high. One run each, about as long as a sparams run.
     "atten": dict(deck="sparams", line=SPARAMS_LINE,
-                  runs={"att": ".param sparams_eq = 0 sparams_sweep = 1 sparams_word = 0"},
+                  runs={"att": ".param sparams_eq = 0 sparams_sweep = 1 sparams_word = 0 sparams_srcstep = 0"},
                   raw_name="sparams.raw", minutes=20),
+    # At the ff process (SIGNOFF_PROCESS) the EQ run finds its operating points by source stepping
+    # (design note 24).
     "sparams_eq": dict(deck="sparams", post="sparams", line=SPARAMS_LINE,
-                       runs={"eq": ".param sparams_eq = 1 sparams_sweep = 0 sparams_word = 0"},
+                       runs={"eq": ".param sparams_eq = 1 sparams_sweep = 0 sparams_word = 0 sparams_srcstep = 0"},
+                       by_process={"ff": {"eq": ".param sparams_eq = 1 sparams_sweep = 0 sparams_word = 0 "
+                                                "sparams_srcstep = 1"}},
                        raw_name="sparams.raw", minutes=30),
 }
 
@@ -40,6 +45,8 @@ def main(argv: list[str]) -> int:
     name = argv[1]
     bench = dict(BENCHES[name])
     deck, post = bench.pop("deck", name), bench.pop("post", name)
+    by_process = bench.pop("by_process", {})
+    bench["runs"] = by_process.get(os.environ.get("SIGNOFF_PROCESS", ""), bench["runs"])
     try:
         return side_by_side(ROOT / "benches" / f"{deck}.sp", ROOT / "benches" / f"{post}_post.py", ROOT, **bench)
     except (NgspiceError, KeyError, OSError) as exc:

@@ -26,9 +26,10 @@ Veq eq 0 dc {sparams_eq * vdd}
 * WHAT THE RUN SWEEPS
 * sparams_sweep = 0: the 32 phase states (WORD) at ATT = 0, EQ = sparams_eq (the locked rows, EQ = 0;
 * the sparams_eq bench, EQ = 1). sparams_sweep = 1: the 16 attenuation states (ATT) at WORD =
-* sparams_word, EQ = 0 (the atten bench at WORD = 0; make gain-sweep at every WORD). Those run this
-* deck with the line below changed (benches/side_by_side.py, studies/gain_sweep.py).
-.param sparams_eq = 0 sparams_sweep = 0 sparams_word = 0
+* sparams_word, EQ = 0 (the atten bench at WORD = 0; make gain-sweep at every WORD). sparams_srcstep
+* picks the operating point's method (below). Those run this deck with the line below changed
+* (benches/side_by_side.py, studies/gain_sweep.py).
+.param sparams_eq = 0 sparams_sweep = 0 sparams_word = 0 sparams_srcstep = 0
 * PORTS
 * Each port source holds its 50 ohm (z0), so that one sp analysis drives both ports from one
 * operating point.
@@ -46,6 +47,7 @@ Xdut prt1 prt2 w0 w1 w2 w3 w4 a0 a1 a2 a3 eq stb rst vdd 0 okaphase
 .csparam eqv = {sparams_eq}
 .csparam sweep = {sparams_sweep}
 .csparam sweep_word = {sparams_word}
+.csparam srcstep = {sparams_srcstep}
 .csparam band_start = {sparams_start_hz}
 .csparam band_stop = {sparams_stop_hz}
 .csparam band_points = {sparams_points}
@@ -61,6 +63,13 @@ Xdut prt1 prt2 w0 w1 w2 w3 w4 a0 a1 a2 a3 eq stb rst vdd 0 okaphase
 set filetype=ascii
 set appendwrite
 shell rm -f sparams.raw
+* sparams_srcstep = 1: each state's operating point by source stepping, not by gmin steps. The EQ run
+* at fast takes it: there dynamic gmin stepping failed from most states and the varactors' cosh
+* overflowed on the way (an ngspice error, which voids the run), while source stepping erred at tt
+* and slow (design note 24). Every other run keeps the gmin steps.
+if srcstep = 1
+  option gminsteps=0
+end
 foreach st 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
   if $st > 15 and sweep = 1
     break

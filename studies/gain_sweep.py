@@ -30,7 +30,7 @@ from okameas.rawfile import RawFileError  # noqa: E402
 from okameas.sparams import BAND, F0, band_select, gain_rms  # noqa: E402
 
 DECK = ROOT / "benches" / "sparams.sp"
-LINE = ".param sparams_eq = 0 sparams_sweep = 0 sparams_word = 0"
+LINE = ".param sparams_eq = 0 sparams_sweep = 0 sparams_word = 0 sparams_srcstep = 0"
 WORDS = range(32)
 FIGURES = ("att_err_rms_db", "att_step_min_db", "att_phase_rms_deg", "att_s11_db", "att_s22_db", "ref_loss_db",
            "att_scale_pct")
@@ -62,7 +62,7 @@ def main() -> int:
     if jobs < 1:
         raise ValueError(f"GAIN_SWEEP_JOBS must be 1 or more, got {jobs}")
     decks = [write_deck(DECK, run_dir / f"w{w:02d}", header, netlist, ROOT, LINE,
-                        f".param sparams_eq = 0 sparams_sweep = 1 sparams_word = {w}", "sparams.raw")
+                        f".param sparams_eq = 0 sparams_sweep = 1 sparams_word = {w} sparams_srcstep = 0", "sparams.raw")
              for w in WORDS]
     run_batches(decks, jobs)
 

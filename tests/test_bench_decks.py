@@ -12,8 +12,8 @@ ROOT = Path(__file__).resolve().parent.parent
     ("p1db.sp", "foreach st 0 31", "foreach st 31"),
     ("settle.sp", ".param settle_to = 31 settle_eq = 0", ".param settle_to = 0 settle_eq = 0"),
     ("settle.sp", ".param settle_to = 31 settle_eq = 0", ".param settle_to = 31 settle_eq = 1"),
-    ("sparams.sp", ".param sparams_eq = 0 sparams_sweep = 0 sparams_word = 0",
-     ".param sparams_eq = 0 sparams_sweep = 1 sparams_word = 0"),
+    ("sparams.sp", ".param sparams_eq = 0 sparams_sweep = 0 sparams_word = 0 sparams_srcstep = 0",
+     ".param sparams_eq = 0 sparams_sweep = 1 sparams_word = 0 sparams_srcstep = 0"),
 ])
 def test_one_run_a_deck(tmp_path, template, line, state):
     deck = write_deck(ROOT / "benches" / template, tmp_path / "run", Path("/h.spice"), Path("/n.spice"), ROOT,
@@ -70,3 +70,6 @@ def test_side_by_side_names_its_benches(capsys):
         assert len(set(entry["runs"].values())) == len(entry["runs"]) >= 1
         assert entry["line"] not in entry["runs"].values() or len(entry["runs"]) > 1
         assert (ROOT / "benches" / f"{entry.get('post', name)}_post.py").is_file()
+        # a process's own runs stand in for the bench's, folder for folder
+        for runs in entry.get("by_process", {}).values():
+            assert set(runs) == set(entry["runs"]) and entry["line"] not in runs.values()

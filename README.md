@@ -147,6 +147,12 @@ From `signoff run signoff/okaphase.toml` (netlists: configured, schematic), figu
   the 32 states (`make supply`, datasheet "Phase against supply").
 - Records too long for CI use the model: `make model-sweep` runs all 32 states over 2.0 to 2.9 GHz in
   5 MHz steps.
+- The gain control (datasheet, "Gain control"): four switched bridged-T bits at the two ends of one
+  extra 70-ohm pi-section, which absorbs their switches' capacitance (design review P1). Its
+  reference loss is carried by the locked il_avg row (README_IL_LINE). The atten bench holds the 16
+  attenuation states at WORD = 0 (rows att_*), and the sparams_eq bench the 32 phase states with EQ
+  high (row gain_rms_eq). `make gain-sweep` runs all 32 x 16 states at a corner (GAIN_SWEEP_LINE).
+  The attenuator is simulated as its schematic and is not drawn yet (signoff/pending).
 
 ![layout of the line-node tiles](doc/img/line_node_layout.png)
 ![layout of the fine bits' cores](doc/img/fine_bit_layout.png)

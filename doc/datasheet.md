@@ -98,19 +98,19 @@ We ran the sparams bench at tt with the decoder mapped for each J (`make stub`, 
 table in build/stub/stub.txt). The J = 3 run is the product at tt, so it repeats the results table.
 All three runs simulate the drawn blocks as the results table's runs do (the extracted switch array
 and fine-bit cores, the line nodes and the L-match capacitor with their extracted wiring), with the
-other blocks as schematics, and were run with the port side drawn and the match re-centred.
+other blocks as schematics, the attenuator at ATT = 0 among them; they ran with the gain control in
+(J = 2, 3 and 4 in 159, 191 and 279 s, with other studies beside them).
 
 | J | stub | worst S11 | worst S22 | rms phase error | average IL | rms gain error |
 |---|---|---|---|---|---|---|
-| 2 | 67.5 deg | -10.00 dB (state 3, 2.40 GHz) | -9.80 dB | 1.75 deg | 5.12 dB | 0.74 dB |
-| 3 | 90 deg | -14.83 dB (state 1, 2.50 GHz) | -14.01 dB | 0.80 deg | 4.63 dB | 0.85 dB |
-| 4 | 112.5 deg | -8.83 dB (state 1, 2.50 GHz) | -8.78 dB | 2.16 deg | 5.69 dB | 1.02 dB |
+| 2 | 67.5 deg | -12.61 dB (state 8, 2.50 GHz) | -10.44 dB (state 2, 2.40 GHz) | 1.04 deg | 6.39 dB | 0.75 dB |
+| 3 | 90 deg | -16.33 dB (state 1, 2.50 GHz) | -15.29 dB (state 21, 2.50 GHz) | 0.63 deg | 5.92 dB | 0.80 dB |
+| 4 | 112.5 deg | -11.04 dB (state 1, 2.50 GHz) | -9.02 dB (state 1, 2.50 GHz) | 1.29 deg | 6.99 dB | 0.86 dB |
 
-J = 2 misses the -10 dB match at S22 (S11 sits on it), and J = 4 misses it by over 1 dB and also
-misses the 1.0 dB gain error. J = 3 is best in every column but the gain error, where J = 2's
-0.74 dB is lower. With ideal switches the plan's ladder analysis gave a worst S11 of -8.9, -19.9
-and -8.3 dB for J = 2, 3 and 4, so the real switches and the L-matches narrow the gap without
-changing the order.
+J = 2 meets the -10 dB match by only 0.44 dB (S22), and J = 4 misses it at S22 by about 1 dB. J = 3
+is best in every column but the gain error, where J = 2's 0.75 dB is lower. With ideal switches the
+plan's ladder analysis gave a worst S11 of -8.9, -19.9 and -8.3 dB for J = 2, 3 and 4, so the real
+switches, the attenuator's section and the L-matches narrow the gap without changing the order.
 
 ![S11 against the stub length](img/stub_s11.png)
 

@@ -710,3 +710,31 @@ schematic with estimated islands and booked wire, every figure the worst over 2.
   setup still holds with no time borrowed, the routed block holds the 74 cells unresized and 4
   clock-tree cells, and the slacks are 0.429 ns (setup, STROBE to SW1_N[0] 3.07 ns) and 0.362 ns
   (hold) at slow (`make flow`, then `make ctrl-wires`).
+
+## 24. Two benches that the gain control broke: the EQ run's operating point at fast, and P1dB's levels
+
+- Seen: the sparams_eq bench (the sparams deck over the 32 phase states with EQ high) at fast. In 25
+  of the 32 states ngspice's dynamic gmin stepping failed and true gmin stepping then converged, but
+  on the way the varactors' charge expression overflowed cosh in five states (9, 16, 20, 23, 28), an
+  ngspice error, so the run was void. The same deck with EQ low (sparams, atten) and with EQ high at
+  tt and slow logged no failed step. The control logic alone, with EQ high at fast, converged at
+  once, and so did the atten bench's attenuator states at fast: only the two together failed. Which
+  states failed moved with their order and with a `reset` before each state, and gmin factors of 1.2
+  and 1.3, more iterations or Newton before gmin stepping each still overflowed in one to three of
+  the failing states (a copy of the deck, states 15, 16 and 19, or 8 to 28).
+- Tried, each on the failing states at fast, each still overflowing in one or more: the EQ-low
+  operating point first and then EQ high from it, by gmin steps or by Newton; the same with the ATT
+  pins at E(w) in the first step, so that only the logic moved in the second; 1 Tohm shunts on every
+  node (gshunt); nodesets on every line node and on VDD.
+- Source stepping (`option gminsteps=0`), which ramps every source from zero, converged in all 32
+  states at fast with no failed step and no error (gain_rms 0.170 dB), but at tt it overflowed in 16
+  states and at slow source stepping failed outright, where gmin stepping had logged nothing.
+- Fix: the deck takes sparams_srcstep: 1 sets `option gminsteps=0` for its operating points. The
+  sparams_eq bench sets it at the ff process alone (SIGNOFF_PROCESS, benches/side_by_side.py), and
+  every other run, the locked rows' among them, keeps the gmin steps they were signed off with.
+  Guard: the bench fails on any ngspice error (okameas.ngspice.log_errors), and the gate check reads
+  every switch of every state. Not found: why the two together fail at fast, when each alone does
+  not.
+- Seen: the p1db bench at tt. State 31 no longer compressed by 1 dB at its top level, +12 dBm (it
+  compressed at +11.39 dBm before). Cause: the attenuator's reference loss (about 1.3 dB) sits
+  ahead of the trombone, so the line sees less of the input. Fix: state 31's levels run to +14 dBm.

@@ -9,10 +9,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from okameas.atten import atten_figures  # noqa: E402
-from okameas.bench import BenchError, load_run  # noqa: E402
 from okameas.gates import GateError, stub_length  # noqa: E402
-from okameas.post import format_figure  # noqa: E402
-from okameas.rawfile import RawFileError  # noqa: E402
+from okameas.post import checked_run, format_figure  # noqa: E402
 
 JUDGED = ("att_err_rms_db", "att_step_min_db", "att_phase_rms_deg", "att_s11_db", "att_s22_db")
 INFO = ("ref_loss_db", "att_range_db", "att_err_worst_db", "att_step_max_db", "att_phase_worst_deg",
@@ -24,24 +22,14 @@ def _err(msg: str) -> None:
 
 
 def main(run_dir) -> int:
-    if not run_dir:
-        _err("no run folder: set SIGNOFF_DIR or give it as the first argument")
-        return 2
-    raw = Path(run_dir) / "sparams.raw"
-    if not raw.is_file():
-        _err(f"{raw} not found")
-        return 2
     try:
-        run = load_run(raw, stub_length(os.environ.get("SIGNOFF_STUB_J")), sweep="att")
-    except (RawFileError, BenchError, GateError) as exc:
+        j = stub_length(os.environ.get("SIGNOFF_STUB_J"))
+    except GateError as exc:
         _err(str(exc))
         return 2
-    if run.gate_failures:
-        for line in run.gate_failures:
-            print(f"gate check: {line}")
-        print(format_figure("gate_failures", len(run.gate_failures)))
-        _err(f"{len(run.gate_failures)} gate(s) differ from the configuration rule; no RF figure printed")
-        return 0
+    run, status = checked_run(run_dir, j, _err, sweep="att")
+    if run is None:
+        return status
     odd = sorted({(run.word[a], run.eq[a]) for a in run.word} - {(0, 0)})
     if odd:
         _err(f"the attenuation states must be at WORD = 0, EQ = 0; found (WORD, EQ) {odd}")

@@ -46,28 +46,38 @@ def format_figure(name: str, value: float) -> str:
     return f"{name} = {value + 0.0:.6f}"
 
 
-def main(run_dir, j: int = J_DEFAULT) -> int:
+def checked_run(run_dir, j: int, err=_err, sweep: str = "word"):
+    """(run, None) when run_dir's sparams.raw loads and every gate sits where the rule puts it; else
+    (None, the post's exit status), the reason printed: 2 for a run that cannot be read, 0 for one
+    whose gates differ, after printing each differing gate and the gate_failures figure."""
     if not run_dir:
-        _err("no run folder: set SIGNOFF_DIR or give it as the first argument")
-        return 2
-    run_dir = Path(run_dir)
-    raw = run_dir / RAW_NAME
+        err("no run folder: set SIGNOFF_DIR or give it as the first argument")
+        return None, 2
+    raw = Path(run_dir) / RAW_NAME
     if not raw.is_file():
-        _err(f"{raw} not found")
-        return 2
+        err(f"{raw} not found")
+        return None, 2
     try:
-        run = load_run(raw, j)
+        run = load_run(raw, j, sweep=sweep)
     except (RawFileError, BenchError, GateError) as exc:
-        _err(str(exc))
-        return 2
+        err(str(exc))
+        return None, 2
     if run.gate_failures:
         # The count is the figure of its own row (sparams_gates); no RF figure is printed, so every
         # RF row of this run is unmeasured, and the gate row fails.
         for line in run.gate_failures:
             print(f"gate check: {line}")
         print(format_figure("gate_failures", len(run.gate_failures)))
-        _err(f"{len(run.gate_failures)} gate(s) differ from the configuration rule; no RF figure printed")
-        return 0
+        err(f"{len(run.gate_failures)} gate(s) differ from the configuration rule; no RF figure printed")
+        return None, 0
+    return run, None
+
+
+def main(run_dir, j: int = J_DEFAULT) -> int:
+    run, status = checked_run(run_dir, j)
+    if run is None:
+        return status
+    run_dir = Path(run_dir)
     try:
         figs = figures(run.networks)
     except ValueError as exc:

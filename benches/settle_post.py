@@ -13,9 +13,10 @@ from okameas.transient_post import PostError, constant, gates_at, run, vector  #
 from okameas.settle import SETTLE_DELAY_S, WINDOW_CYCLES, droop, gate_latency, routed_sta, settle_errors  # noqa: E402
 
 F0 = 2.45e9  # carrier, Hz
-# each run strobes once, into state 31 (from reset) or into state 0 (from 31), with EQ low or high
+# each run strobes once, into state 31 (from reset) or into state 0 (from 31), with EQ low; and into 0
+# with EQ high, when the attenuator moves from E(31) to E(0) as well
 TRANSITIONS = {31: "0_to_31", 0: "31_to_0"}
-RUNS = ((31, 0), (0, 0), (31, 1), (0, 1))
+RUNS = ((31, 0), (0, 0), (0, 1))
 # The slowest node is the fine bits' bleed node (fine_bit XRbl, 10 kohm, with Cs and M2's drain):
 # about 5.4 ns at tt and 7 ns at slow, scaled from the 22 ns read at tt with 41 kohm. The clean-clone
 # CI run bears it out: after the 31 to 0 strobe the phase is 0.012 deg (tt) and 0.024 deg (slow) off
@@ -65,8 +66,8 @@ def analyse(plots) -> list[str]:
             raise PostError(f"two runs strobe into state {key[0]} with EQ = {key[1]}")
         runs[key] = rest
     if sorted(runs) != sorted(RUNS):
-        raise PostError(f"expected one run into each of states 31 and 0 with EQ low and high, found "
-                        f"{len(plots)} plot(s)")
+        raise PostError(f"expected one run into each of states 31 and 0 with EQ low, and one into 0 with "
+                        f"EQ high, found {len(plots)} plot(s)")
     order = RUNS
     worst = max(abs(runs[key][0].err_deg) for key in order)
     lines = [f"phase_err_5ns_deg = {worst:.3f}"]

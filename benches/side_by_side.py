@@ -15,12 +15,13 @@ BENCHES = {
     # not both. State 0 alone takes about 12 minutes at tt.
     "p1db": dict(line="foreach st 0 31", runs={"state_0": "foreach st 0", "state_31": "foreach st 31"},
                  raw_name="p1db.raw", minutes=40),
-    # One run a strobe, each from its own operating point: from reset into 31, and from 31 into 0,
-    # with EQ low and with EQ high (the attenuator moves too). Each takes about 4 minutes at tt.
+    # One run a strobe, each from its own operating point: from reset into 31, and from 31 into 0, with
+    # EQ low; and from 31 into 0 with EQ high, where the attenuator moves too, from E(31) to E(0), the
+    # largest code (from reset into 31 it would move from 0 to E(31), the lossiest state's code, 0 in
+    # the table). Each takes about 4 minutes at tt.
     "settle": dict(line=".param settle_to = 31 settle_eq = 0",
                    runs={"into_31": ".param settle_to = 31 settle_eq = 0",
                          "into_0": ".param settle_to = 0 settle_eq = 0",
-                         "into_31_eq": ".param settle_to = 31 settle_eq = 1",
                          "into_0_eq": ".param settle_to = 0 settle_eq = 1"},
                    raw_name="settle.raw", minutes=30),
     # The sparams deck with its sweep line changed: the 16 attenuation states at WORD = 0, and the 32

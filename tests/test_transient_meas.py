@@ -362,13 +362,15 @@ SETTLE_END = 100e-9   # the deck's: 80 ns after the strobe
 
 def settle_runs(steps, phases=((175.0, -173.75), (-173.75, 175.0)), dips=((), ()), hold_lost=False,
                 eq_steps=None, **kw):
-    """The settle bench's four runs: from reset into 31, then from 31 (the operating point) into 0,
-    with EQ low, then the same two with EQ high. steps and dips hold one entry a transition (eq_steps,
-    by default steps, those of the EQ runs); hold_lost lets WORD's change at 10 ns through in the
-    second run of each pair."""
+    """The settle bench's three runs: from reset into 31, then from 31 (the operating point) into 0,
+    with EQ low, then into 0 with EQ high. steps and dips hold one entry a transition (eq_steps, by
+    default steps, those of the EQ run, of which the second is used); hold_lost lets WORD's change at
+    10 ns through in each run into 0."""
     plots = []
     for eq, run_steps in ((0, steps), (1, steps if eq_steps is None else eq_steps)):
         for into, start, step, phase, dip in zip((31, 0), (0, 31), run_steps, phases, dips):
+            if eq and into == 31:
+                continue
             t, vs, vout, st, vdd = settle_run([SETTLE_EDGE], SETTLE_END, list(phase), [step], dips=dip, **kw)
             words = [(0.0, start), (SETTLE_EDGE, into)] if not (hold_lost and into == 0) else [(0.0, 31), (10e-9, 0)]
             plots.append(settle_plot(t, vs, vout, st, vdd, words, into, eq))
@@ -481,7 +483,7 @@ def test_settle_run_too_short_raises():
 
 def test_settle_post_wants_one_run_into_each_state_and_vdd():
     post = load_post("settle_post")
-    into_31, into_0, into_31_eq, into_0_eq = settle_runs([(5.0, 1e-9)] * 2)
+    into_31, into_0, into_0_eq = settle_runs([(5.0, 1e-9)] * 2)
     with pytest.raises(post.PostError, match="two runs strobe into state 31"):
         post.analyse([into_31, into_31])
     with pytest.raises(post.PostError, match="one run into each"):
@@ -496,18 +498,20 @@ def test_settle_post_wants_one_run_into_each_state_and_vdd():
     del into_31.vectors["state_to"]
     with pytest.raises(post.PostError, match="state_to"):
         post.analyse([into_31])
-    into_31, into_0, into_31_eq, into_0_eq = settle_runs([(5.0, 1e-9)] * 2)
+    into_31, into_0, into_0_eq = settle_runs([(5.0, 1e-9)] * 2)
     del into_0.vectors["vdd"]
     with pytest.raises(post.PostError, match="vdd"):
-        post.analyse([into_31, into_0, into_31_eq, into_0_eq])
-    into_31, into_0, into_31_eq, into_0_eq = settle_runs([(5.0, 1e-9)] * 2)
+        post.analyse([into_31, into_0, into_0_eq])
+    into_31, into_0, into_0_eq = settle_runs([(5.0, 1e-9)] * 2)
     # an EQ run that reads as EQ low: its attenuator gates no longer follow the rule
     into_0_eq.vectors["eqpin"][:] = 0.0
     with pytest.raises(post.PostError, match=r"gate\(s\) differ"):
-        post.analyse([into_31, into_0, into_31_eq, into_0_eq])
-    # two EQ-low runs into 0
+        post.analyse([into_31, into_0, into_0_eq])
+    # two EQ-low runs into 0, and none with EQ high
     with pytest.raises(post.PostError, match="two runs strobe into state 0 with EQ = 0"):
-        post.analyse([into_31, into_0, into_31_eq, into_0])
+        post.analyse([into_31, into_0, into_0])
+    with pytest.raises(post.PostError, match="one run into each"):
+        post.analyse([into_31, into_0])
     # a run with two strobes is not one of the bench's runs
     t, vs, vout, st, vdd = settle_run([10e-9, 300e-9], 590e-9, [0.0, 10.0, 0.0], [(5.0, 1e-9)] * 2)
     twice = settle_plot(t, vs, vout, st, vdd, [(0.0, 0), (10e-9, 31), (300e-9, 0)], 31)

@@ -385,6 +385,10 @@ the phase error is measured.
 | 6 | 24: 270.00 deg | 25: 281.25 deg | 26: 292.50 deg | 27: 303.75 deg |
 | 7 | 28: 315.00 deg | 29: 326.25 deg | 30: 337.50 deg | 31: 348.75 deg |
 
+ATT[3:0] = a sets the attenuation, a x 0.5 dB against ATT = 0: ATT[0] the 0.5 dB bit, ATT[1] 1 dB,
+ATT[2] 2 dB and ATT[3] 4 dB. With EQ high the latched code is min(15, ATT + E(WORD)) (the gain
+control, above). Every row of the specification is measured at ATT = 0, EQ = 0.
+
 ## Control timing
 
 STROBE is a latch enable. WORD (and the gain control's ATT and EQ, which the control logic
@@ -626,4 +630,7 @@ imaginary parts. Each file's comment lines name the corner and its conditions, t
 command and run folder, and the netlist: the switch array and the fine bits' cores as their C-only
 extractions, the line nodes and the L-match capacitor as their schematics with their extracted
 wiring beside them, and every other block as its schematic.
-The files are generated and are not committed.
+The same target writes the 16 attenuation states at WORD = 0 and EQ = 0, okaphase_att_00.s2p to
+okaphase_att_15.s2p, from the sparams_att bench of studies/s2p.toml (the same deck with its sweep set
+to ATT, at tt_wide_att, slow_wide_att or fast_wide_att), each file's comment naming its ATT and its
+nominal attenuation. The two runs go side by side. The files are generated and are not committed.

@@ -138,18 +138,18 @@ From `signoff run signoff/okaphase.toml` (netlists: configured, schematic), figu
   phase at slow is 4.62 deg.
 - The varactors set the input-power rating, +12.7 dBm at 1.98 V over all 32 states (`make rating`).
   The P1dB of state 31, the row's figure, lies below it, and state 0's above it.
-- Every row assumes inductors with Q = 12 at 85 C. With Q = 10 the gain row misses at slow (1.014 dB,
-  `make inductor-q`).
+- Every row assumes inductors with Q = 12 at 85 C. With Q = 10 the gain row holds at slow (0.971 dB,
+  `make inductor-q`; 1.014 dB before the gain control), and the EQ mode levels the states' loss.
 - The kit's varactor card holds two fixed strays once a device. The benches count them so, and the
   row section_node_strays holds them there; repeated once a finger, as the layout-to-schematic
-  netlist's m would have them, they would take the phase at tt to 8.11 deg (`make strays`).
-- From 1.62 to 1.98 V at tt every state's phase moves by at most 1.39 deg, 1.03 deg of it common to
+  netlist's m would have them, they would take the phase at tt to 8.39 deg (`make strays`).
+- From 1.62 to 1.98 V at tt every state's phase moves by at most 1.68 deg, 1.32 deg of it common to
   the 32 states (`make supply`, datasheet "Phase against supply").
 - Records too long for CI use the model: `make model-sweep` runs all 32 states over 2.0 to 2.9 GHz in
   5 MHz steps.
 - The gain control (datasheet, "Gain control"): four switched bridged-T bits at the two ends of one
   extra 70-ohm pi-section, which absorbs their switches' capacitance (design review P1). Its
-  reference loss is carried by the locked il_avg row (README_IL_LINE). The atten bench holds the 16
+  reference loss is carried by the locked il_avg row (5.92 / 6.66 / 5.23 dB at tt / slow / fast, against 4.63 / 5.19 / 4.10 dB without it). The atten bench holds the 16
   attenuation states at WORD = 0 (rows att_*), and the sparams_eq bench the 32 phase states with EQ
   high (row gain_rms_eq). `make gain-sweep` runs all 32 x 16 states at a corner (GAIN_SWEEP_LINE).
   The attenuator is simulated as its schematic and is not drawn yet (signoff/pending).

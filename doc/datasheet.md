@@ -186,13 +186,13 @@ simulated from spice/line_node*.spice, where m repeats the strays, in a copy of 
 
 | corner | rms phase error | delay ramp | rms gain error | worst S11 / S22 |
 |---|---|---|---|---|
-| tt | 8.11 deg | +7.61 % | 0.874 dB | -12.45 / -12.06 dB |
-| slow | 9.29 deg | +8.73 % | 0.895 dB | -12.35 / -11.80 dB |
-| fast | 7.31 deg | +6.81 % | 0.861 dB | -12.10 / -12.06 dB |
+| tt | 8.39 deg | +7.89 % | 0.816 dB | -14.22 / -12.69 dB |
+| slow | 9.74 deg | +9.17 % | 0.849 dB | -15.26 / -11.92 dB |
+| fast | 7.40 deg | +6.88 % | 0.803 dB | -12.95 / -13.08 dB |
 
 These figures are a sensitivity, not a design: such a node would be re-centred, as it was before
-design note 14. They were run with the port side drawn and the match re-centred (308 s with three
-runs at once).
+design note 14. They were run with the gain control in, its attenuator at ATT = 0 (623 s with three
+runs at once and other studies beside them; before the gain control 8.11 / 9.29 / 7.31 deg).
 
 ### Booked capacitance and the integrator's allowance
 
@@ -323,7 +323,8 @@ defines it. Its rows are in the results table; the states at 2.45 GHz:
 <!-- end of attenuation table -->
 
 Every step shrinks or grows with one sign at a corner (design review P4): the bench prints the
-fitted scale of the 15 attenuations against a x 0.5 dB, ATT_SCALE_LINE.
+fitted scale of the 15 attenuations against a x 0.5 dB: +0.61 / +0.86 / +3.04 % at tt / slow / fast,
+at the frequency of each corner's worst rms error. The pads are cut so that tt sits near zero.
 
 **The equalising mode (A3).** With EQ high the attenuation code is min(15, ATT + E(w)), where E(w) is
 a 32-entry table of the phase state w, so that every phase state falls to the lossiest one. The table
@@ -336,7 +337,14 @@ IL(w) the state's loss averaged over the band.
 | E(w) | 5 5 5 5 4 4 4 4 | 3 4 3 3 3 3 2 3 | 2 2 2 2 1 1 1 2 | 1 1 1 1 0 0 0 0 |
 
 The largest code is 5, so EQ holds (no state clamped) for ATT up to 10; above that the lossiest
-states keep their code and the others clamp at 15. EQ_LINE
+states keep their code and the others clamp at 15. With EQ = 1 and ATT = 0 the rms gain error over the
+32 phase states is 0.141 / 0.162 / 0.170 dB at tt / slow / fast (row gain_rms_eq, at most 0.35 dB),
+against 0.80 / 0.84 / 0.78 dB with EQ low, and the states then lose 7.11 / 7.81 / 6.51 dB
+on average (the sparams_eq bench, the same deck with EQ high). The half-step quantisation alone
+leaves about 0.14 dB rms. `make gain-sweep` gives the EQ mode's gain error for every ATT from the 512
+states at a corner (the table generated at tt applied to each corner):
+
+GAIN_SWEEP_EQ_TABLE
 
 **Control (A4).** ATT and EQ are pins of the control logic. The table, the sum and the clamp are
 formed from the pins ahead of four more latches, which STROBE latches with WORD and RST_N clears
@@ -476,16 +484,16 @@ doc/design-notes.md note 8):
 
 | corner | rms phase error | rms gain error | worst S11 / S22 | quiescent current |
 |---|---|---|---|---|
-| ss, 1.62 V, -40 C, passives high | 1.47 deg | 0.85 dB | -14.6 / -14.0 dB | 0.24 uA |
-| ff, 1.62 V, 85 C, passives low | 0.69 deg | 0.85 dB | -14.4 / -13.9 dB | 1.06 uA |
-| ss, 1.62 V, 85 C, passives low | 0.98 deg | 0.88 dB | -13.9 / -13.7 dB | 0.31 uA |
-| ff, 1.98 V, -40 C, passives high | 1.64 deg | 0.84 dB | -15.0 / -13.9 dB | 0.27 uA |
+| ss, 1.62 V, -40 C, passives high | 1.46 deg | 0.81 dB | -16.9 / -15.1 dB | 0.24 uA |
+| ff, 1.62 V, 85 C, passives low | 0.61 deg | 0.80 dB | -16.4 / -15.4 dB | 1.35 uA |
+| ss, 1.62 V, 85 C, passives low | 0.73 deg | 0.84 dB | -16.3 / -14.6 dB | 0.32 uA |
+| ff, 1.98 V, -40 C, passives high | 1.73 deg | 0.78 dB | -14.6 / -15.2 dB | 0.27 uA |
 
-Every RF row holds there, and so does the project's -13 dB stretch for the match. The closest match
-margin is S22 at ss with the passives low (-13.66 dB), where the line impedance and the L-matches
-move apart; before the port side was drawn and the match re-centred it was -10.59 dB. The quiescent
+Every RF row holds there, and so does the project's -13 dB stretch for the match (run with the gain
+control in, its attenuator at ATT = 0). The closest match margin is S22 at ss with the passives low
+(-14.6 dB); before the port side was drawn and the match re-centred it was -10.59 dB. The quiescent
 current at ff, 1.62 V and 85 C is over the 1 uA that the specification holds at typical only
-(signoff/pending).
+(signoff/pending): 1.35 uA, against 1.06 uA before the gain control's logic and drivers.
 
 ### The inductors' Q
 
@@ -497,14 +505,16 @@ spirals. `make inductor-q` runs the sparams bench at the slow corner with Q = 10
 
 | Q at 2.45 GHz | rms gain error | average insertion loss | rms phase error |
 |---|---|---|---|
-| 10 | 1.014 dB (over the 1.0 dB row) | 5.61 dB | 1.81 deg |
-| 12 | 0.881 dB | 5.19 dB | 1.80 deg |
-| 14 | 0.787 dB | 4.89 dB | 1.81 deg |
+| 10 | 0.971 dB | 7.12 dB | 2.10 deg |
+| 12 | 0.841 dB | 6.65 dB | 2.09 deg |
+| 14 | 0.749 dB | 6.32 dB | 2.08 deg |
 
-The gain row holds down to a Q of about 10.2 at 85 C, and the phase does not move (run with the port
-side drawn and the match re-centred, 142 s with three runs at once). The slope of the
-loss over the states is theta / (2 Q) a section whatever the line impedance, so no resizing of the
-line helps. The remedy is to equalise the loss with the gain control's EQ mode (above).
+With the gain control in (its attenuator at ATT = 0), the gain row holds down to a Q of about 9.6 at
+85 C, where before the attenuator it held only to about 10.2 (1.014 dB at Q = 10); the phase does not
+move, and the average loss at Q = 10 stays under the 8 dB row (run with the gain control in, 319 s
+with three runs at once and other studies beside them). The slope of the loss over the states is
+theta / (2 Q) a section whatever the line impedance, so no resizing of the line helps. The remedy is
+to equalise the loss with the gain control's EQ mode (above).
 
 ### Phase against supply
 
@@ -515,15 +525,16 @@ phase, worst over the band:
 
 | supply step | worst state | largest change | change common to the states | rms over the states | rms less the common change |
 |---|---|---|---|---|---|
-| 1.62 to 1.80 V | 28 | 0.77 deg (2.50 GHz) | -0.57 deg | 0.59 deg | 0.12 deg |
-| 1.80 to 1.98 V | 28 | 0.62 deg (2.50 GHz) | -0.45 deg | 0.47 deg | 0.11 deg |
-| 1.62 to 1.98 V | 28 | 1.39 deg (2.50 GHz) | -1.03 deg | 1.05 deg | 0.22 deg |
+| 1.62 to 1.80 V | 24 | 0.93 deg (2.50 GHz) | -0.73 deg | 0.74 deg | 0.13 deg |
+| 1.80 to 1.98 V | 28 | 0.75 deg (2.50 GHz) | -0.59 deg | 0.61 deg | 0.11 deg |
+| 1.62 to 1.98 V | 24 | 1.68 deg (2.50 GHz) | -1.32 deg | 1.35 deg | 0.25 deg |
 
-A negative change is a phase lead. The rms phase error is 0.77, 0.80 and 0.83 deg at 1.62, 1.8 and
-1.98 V (ramp -0.06, -0.16 and -0.26 %), and the gain error and the match do not move by more than
-0.03 dB. Elements of an array that share one supply see the common change alike, so what steers the
-beam is the part that differs between states, at most 0.22 deg rms over the whole supply range (run
-with the port side drawn and the match re-centred, 150 s with three runs at once).
+A negative change is a phase lead. The rms phase error is 0.65, 0.63 and 0.62 deg at 1.62, 1.8 and
+1.98 V (ramp 0.28, 0.16 and 0.06 %); the gain error moves by under 0.01 dB and the worst S11 by
+0.49 dB (-16.63 to -16.15 dB). Elements of an array that share one supply see the common change alike, so what steers the
+beam is the part that differs between states, at most 0.25 deg rms over the whole supply range (run
+with the gain control in, its attenuator at ATT = 0, 309 s with three runs at once and other studies
+beside them; before the gain control the same figures were 1.39 deg worst and 0.22 deg rms).
 
 ## Measurement
 

@@ -254,6 +254,12 @@ the port side drawn with the match re-centred on it (note 21).
   +12 dBm); state 0 first passes it at +15 dBm (-2.08 V at a0), just under its own P1dB (+15.3 dBm).
   Run with the port side drawn and the match re-centred; before, the P1dB was +11.55 and +15.01 dBm. With
   one varactor a node state 31 crossed the bound near +7 dBm.
+- Rerun with the gain control in (`make crossings`, the attenuator at ATT = 0): slow_cold 1.46 deg,
+  0.81 dB, -16.9 / -15.1 dB, 0.24 uA; fast_hot_low 0.61 deg, 0.80 dB, -16.4 / -15.4 dB, 1.35 uA;
+  ss_cap_low 0.73 deg, 0.84 dB, -16.3 / -14.6 dB, 0.32 uA; ff_cap_high 1.73 deg, 0.78 dB, -14.6 /
+  -15.2 dB, 0.27 uA. Every RF row holds; the match is 1 to 2 dB better than before at the worst
+  states, and the idle current at fast_hot_low rose from 1.06 to 1.35 uA with the control logic's
+  35 more kit cells and the 8 more drivers (still on signoff/pending). CROSS_P1DB_LINE
 
 ## 9. The routed control logic drifted from the netlist that the benches simulate
 
@@ -737,4 +743,8 @@ schematic with estimated islands and booked wire, every figure the worst over 2.
   not.
 - Seen: the p1db bench at tt. State 31 no longer compressed by 1 dB at its top level, +12 dBm (it
   compressed at +11.39 dBm before). Cause: the attenuator's reference loss (about 1.3 dB) sits
-  ahead of the trombone, so the line sees less of the input. Fix: state 31's levels run to +14 dBm.
+  ahead of the trombone, so the line sees less of the input. Fix: state 31's levels run to +14 dBm;
+  it compresses at +12.68 dBm at tt, state 0 at +15.98 dBm.
+- Seen, for the same cause: `make rating` at +12 and +14 dBm found every state's bound above +14 dBm
+  (+14.63 dBm in state 19 the lowest, up to +16.45 dBm), extrapolated past both levels. Fix: the
+  levels moved to +14 and +16 dBm, with +15 dBm checked in state 19. RATING_LINE

@@ -135,7 +135,7 @@ From `signoff run signoff/okaphase.toml` (netlists: configured, schematic), figu
   and bring them to the figures above (datasheet, "The corner-tracking line node").
 - Every line node books 20 fF for the undrawn inductor terminals and routes. The datasheet gives the
   phase rows for 0 to 40 fF ("Booked capacitance and the integrator's allowance"): with 40 fF the
-  phase at slow is 4.62 deg.
+  phase at slow is 5.05 deg.
 - The varactors set the input-power rating, +12.7 dBm at 1.98 V over all 32 states (`make rating`).
   The P1dB of state 31, the row's figure, lies below it, and state 0's above it.
 - Every row assumes inductors with Q = 12 at 85 C. With Q = 10 the gain row holds at slow (0.971 dB,

@@ -207,16 +207,17 @@ table gives the phase rows with other amounts booked in its place, the node left
 
 | booked a full node | rms phase error tt / slow / fast | delay ramp tt / slow / fast | worst S11 or S22 |
 |---|---|---|---|
-| 0 fF | 3.39 / 2.64 / 4.05 deg | -3.07 / -2.00 / -3.79 % | -13.81 dB (S22, fast) |
-| 10 fF | 1.90 / 1.49 / 2.67 deg | -1.60 / -0.40 / -2.58 % | -13.82 dB (S22, fast) |
-| 20 fF, the product | 0.80 / 1.81 / 1.37 deg | -0.16 / +1.18 / -1.27 % | -13.79 dB (S22, fast) |
-| 40 fF | 2.88 / 4.62 / 1.59 deg | +2.64 / +4.24 / +1.36 % | -13.05 dB (S22, slow) |
+| 0 fF | 2.99 / 2.21 / 3.79 deg | -2.70 / -1.53 / -3.56 % | -14.89 dB (S22, fast) |
+| 10 fF | 1.51 / 1.33 / 2.43 deg | -1.26 / +0.07 / -2.26 % | -14.86 dB (S11, fast) |
+| 20 fF, the product | 0.63 / 2.09 / 1.14 deg | +0.16 / +1.63 / -0.99 % | -14.65 dB (S11, fast) |
+| 40 fF | 3.15 / 5.05 / 1.71 deg | +2.94 / +4.69 / +1.50 % | -14.01 dB (S22, slow) |
 
-The phase, gain and match rows hold from 0 to 40 fF a node (gain_rms 0.82 to 0.89 dB in the same
-runs). Beyond the booked 20 fF the phase error at slow grows by about 0.14 deg a fF, and the worst
-match (S22 at slow) loses about 0.04 dB a fF, so an integrator can add about 20 fF a node to what
-is booked and keep 1.3 deg of phase margin and 3 dB of match margin. The table was run with the
-port side drawn and the match re-centred (make allowance, 564 s with three runs at once).
+The phase, gain and match rows hold from 0 to 40 fF a node (gain_rms 0.76 to 0.85 dB in the same
+runs). Beyond the booked 20 fF the phase error at slow grows by about 0.15 deg a fF, and the worst
+match (S22 at slow) loses about 0.05 dB a fF, so an integrator can add about 20 fF a node to what
+is booked and keep 1 deg of phase margin and 4 dB of match margin. The table was run with the gain
+control in, its attenuator at ATT = 0 (make allowance, 839 s with three runs at once and other
+studies beside them); the product's row is the results table's.
 
 At power-up vb charges through the bias divider's 1.4 Mohm into about 30 pF: the 10 pF bias MIM,
 and each well with both its varactors (the line is at DC ground through the L-matches' shunt
@@ -571,9 +572,10 @@ SW1's ratio. Figures from the model bench of the clean-clone sign-off run of the
 The model has no loss in its off switches or junctions, so its rms gain error reads about 0.1 dB
 low and its insertion loss 0.3 to 0.4 dB low. It serves the phase, not the loss. We use it for
 records too long for the sign-off: `make model-sweep` runs the model ladder at tt over 2.0 to
-2.9 GHz in 5 MHz steps (about 2 minutes, build/model_sweep/). Over that whole range the rms phase
-error stays below 6 deg (worst 2.37 deg), and S11 and S22 stay at or below -10 dB from 2.005 to
-2.79 GHz (run with the port side drawn and the match re-centred; 2.0 to 2.675 GHz before).
+2.9 GHz in 5 MHz steps (about 3 minutes, build/model_sweep/). Over that whole range the rms phase
+error stays below 6 deg (worst 1.62 deg), and S11 and S22 stay at or below -10 dB from 2.0 to
+2.845 GHz (run with the gain control in, its attenuator at ATT = 0, 151 s; with the port side drawn
+and before the gain control, worst 2.37 deg and 2.005 to 2.79 GHz).
 
 ## Absolute maximum ratings
 

@@ -259,7 +259,8 @@ the port side drawn with the match re-centred on it (note 21).
   ss_cap_low 0.73 deg, 0.84 dB, -16.3 / -14.6 dB, 0.32 uA; ff_cap_high 1.73 deg, 0.78 dB, -14.6 /
   -15.2 dB, 0.27 uA. Every RF row holds; the match is 1 to 2 dB better than before at the worst
   states, and the idle current at fast_hot_low rose from 1.06 to 1.35 uA with the control logic's
-  35 more kit cells and the 8 more drivers (still on signoff/pending). CROSS_P1DB_LINE
+  35 more kit cells and the 8 more drivers (still on signoff/pending). p1db at tt and 1.98 V: +12.67 dBm
+  in state 31 (-1.94 V at compression), +16.00 dBm in state 0 (-2.03 V), inside the long-term bound.
 
 ## 9. The routed control logic drifted from the netlist that the benches simulate
 

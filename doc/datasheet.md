@@ -265,8 +265,12 @@ runs the line side with the L-matches taken out at the three corners, puts the L
 two-ports, and scores every pair of series capacitance and shunt inductance on the worst S11 and
 S22 over the 32 states, the band and the three corners together. The product's pair, 2.70 pF and
 5.7 nH, scores -13.79 dB, within 0.01 dB of the best (2.65 pF), and it puts the typical match's
-least reflection inside the band. The figures below are the CI run's. The envelope is each frequency's
-worst state; its least value and that frequency show where the match sits:
+least reflection inside the band. With the gain control in (its attenuator and its absorbing
+section between the 11.25 deg bit and A0), `make match-grid` was run again: the product's pair
+scores -14.65 dB, and the grid's best, 5.6 nH and 2.5 pF, -14.89 dB, so the drawn capacitor stays as
+it is; the typical match's least reflection now sits at the band's low edge. The figures below are
+the CI run's. The envelope is each frequency's worst state; its least value and that frequency show
+where the match sits:
 
 The figures are from the sparams bench of the clean-clone CI run of the results table:
 

@@ -692,7 +692,14 @@ schematic with estimated islands and booked wire, every figure the worst over 2.
   and S22 -15.8 / -14.9 / -15.4 dB.
 - The reference loss stays as it is: the macro's il_avg rises from 4.63 to 5.92 dB at tt and from
   5.19 to 6.66 dB at slow, against the locked 8 dB, which leaves 1.34 dB at slow for the inductors'
-  Q at 85 C (Q = 10 cost 0.42 dB before the attenuator, `make inductor-q`).
+  Q at 85 C (Q = 10 cost 0.42 dB before the attenuator, `make inductor-q`; with it, 0.47 dB, and
+  the gain row still holds there at 0.971 dB).
+- The match with the attenuator in (the sparams bench at ATT = 0): S11 / S22 -16.33 / -15.29 dB at
+  tt, -16.23 / -14.90 at slow, -14.65 / -15.14 at fast, each 1 to 2 dB better than before, because
+  the absorbing section is a matched line and the attenuator's resistors damp the mismatch; the
+  envelope's least moved to the band's low edge at tt and slow. `make match-grid` again: the
+  product's L-match scores -14.65 dB over the corners, the grid's best (5.6 nH, 2.5 pF) -14.89 dB, so
+  the drawn capacitor is not re-cut for 0.24 dB.
 
 ## 23. The equalising add made the latches borrow time, and the flow resized the block
 

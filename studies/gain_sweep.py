@@ -61,8 +61,11 @@ def main() -> int:
     jobs = int(os.environ.get("GAIN_SWEEP_JOBS", "4"))
     if jobs < 1:
         raise ValueError(f"GAIN_SWEEP_JOBS must be 1 or more, got {jobs}")
+    # at the ff process the operating points by source stepping, as the sparams_eq bench's (design note 24)
+    srcstep = 1 if os.environ.get("SIGNOFF_PROCESS") == "ff" else 0
     decks = [write_deck(DECK, run_dir / f"w{w:02d}", header, netlist, ROOT, LINE,
-                        f".param sparams_eq = 0 sparams_sweep = 1 sparams_word = {w} sparams_srcstep = 0", "sparams.raw")
+                        f".param sparams_eq = 0 sparams_sweep = 1 sparams_word = {w} sparams_srcstep = {srcstep}",
+                        "sparams.raw")
              for w in WORDS]
     run_batches(decks, jobs)
 

@@ -747,8 +747,12 @@ schematic with estimated islands and booked wire, every figure the worst over 2.
   sparams_eq bench sets it at the ff process alone (SIGNOFF_PROCESS, benches/side_by_side.py), and
   every other run, the locked rows' among them, keeps the gmin steps they were signed off with.
   Guard: the bench fails on any ngspice error (okameas.ngspice.log_errors), and the gate check reads
-  every switch of every state. Not found: why the two together fail at fast, when each alone does
-  not.
+  every switch of every state.
+- Seen next: `make gain-sweep` at fast (EQ low, the 16 attenuation states at each WORD, gmin steps)
+  stopped with the same overflow at WORD = 21. So the logic is not the cause: some phase states with
+  the attenuator in its pad states fail at fast by gmin steps, with EQ low as with EQ high; the atten
+  bench's WORD = 0 and the locked rows' ATT = 0 do not. The gain sweep takes source stepping at ff
+  too. Not found: which node runs away first, and why only at fast.
 - Seen: the p1db bench at tt. State 31 no longer compressed by 1 dB at its top level, +12 dBm (it
   compressed at +11.39 dBm before). Cause: the attenuator's reference loss (about 1.3 dB) sits
   ahead of the trombone, so the line sees less of the input. Fix: state 31's levels run to +14 dBm;

@@ -26,7 +26,8 @@ SCHEMATIC_ARRAY = ROOT / "spice" / "switch_array.spice"
 ARRAY_WIRING = ROOT / "spice" / "array_wiring.spice"
 PROBE_CELL = 6          # a middle cell, with neighbours on both sides
 N_CELLS = 14
-MINUTES = 12            # time-out of one ngspice run
+MINUTES = 30            # time-out of one ngspice run: the transistor ladder took over 12 minutes at
+                        # the fast corner in a clean-clone CI run with the gain control (design note 24)
 
 
 class ModelError(RuntimeError):
@@ -299,8 +300,8 @@ def main():
     # the extraction's wiring as a marked wire load a level above the schematic array
     write_trombone(schematic_trombone, "switch_array_schematic", wiring=True)
 
-    # The ladders run side by side, one thread each: the transistor ladder alone takes about 4.5
-    # minutes at the fast corner.
+    # The ladders run side by side, one thread each: the transistor ladder alone took about 4.5
+    # minutes at the fast corner before the gain control, and 8 at least with it.
     decks = [write_ladder(run_dir / "transistor", header, netlist, TROMBONE),
              write_ladder(run_dir / "model", header, netlist, model_trombone, extra=[model_array], osdi=osdi),
              write_ladder(run_dir / "schematic", header, netlist, schematic_trombone,

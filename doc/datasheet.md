@@ -349,7 +349,32 @@ on average (the sparams_eq bench, the same deck with EQ high). The half-step qua
 leaves about 0.14 dB rms. `make gain-sweep` gives the EQ mode's gain error for every ATT from the 512
 states at a corner (the table generated at tt applied to each corner):
 
-GAIN_SWEEP_EQ_TABLE
+| ATT | 0 to 10 | 11 | 12 | 13 | 14 | 15 |
+|---|---|---|---|---|---|---|
+| phase states clamped | 0 | 4 | 9 | 15 | 21 | 28 |
+| rms gain error, tt | 0.141 to 0.156 dB | 0.228 dB | 0.406 dB | 0.605 dB | 0.771 dB | 0.846 dB |
+| rms gain error, slow | 0.162 to 0.198 dB | 0.254 dB | 0.424 dB | 0.626 dB | 0.797 dB | 0.871 dB |
+| rms gain error, fast | GSF_EQ |
+
+The sweep's ATT = 0 column repeats the sparams_eq bench's figure at each corner, by another route
+(the 16 attenuation states at each WORD, picked by the table, against the bench's EQ pin through
+the logic).
+
+**Every phase state at every attenuation state.** The atten bench holds the attenuator at WORD = 0.
+`make gain-sweep` runs the 16 attenuation states at each of the 32 phase states, with EQ low, and
+gives the attenuation figures at each WORD (build/gain_sweep/CORNER/gain_sweep.csv, and every
+state's attenuation and phase change in gain_sweep_states.csv). Worst over the 32 phase states:
+
+| corner | rms attenuation error | least step | rms phase change | worst S11 / S22 | largest scale | run |
+|---|---|---|---|---|---|---|
+| tt | 0.081 dB (WORD 5) | 0.417 dB (WORD 23) | 1.07 deg (WORD 19) | -16.33 / -15.17 dB | +1.42 % | 779 s, 3 runs at once |
+| slow | 0.120 dB (WORD 5) | 0.432 dB (WORD 22) | 1.28 deg (WORD 22) | -16.19 / -14.21 dB | +0.92 % | 679 s, 4 runs at once |
+| fast | GSF_ROW |
+
+Every state of the 512 meets the attenuator's rows at tt and slow. The phase change is larger away
+from WORD = 0 (0.09 deg rms there at tt): the Cc plates cancel the bridge's lead against the
+impedance that the trombone shows in state 0, and the trombone's input moves a little with its
+state. All were run with other studies beside them.
 
 **Control (A4).** ATT and EQ are pins of the control logic. The table, the sum and the clamp are
 formed from the pins ahead of four more latches, which STROBE latches with WORD and RST_N clears

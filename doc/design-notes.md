@@ -753,6 +753,12 @@ schematic with estimated islands and booked wire, every figure the worst over 2.
   the attenuator in its pad states fail at fast by gmin steps, with EQ low as with EQ high; the atten
   bench's WORD = 0 and the locked rows' ATT = 0 do not. The gain sweep takes source stepping at ff
   too. Not found: which node runs away first, and why only at fast.
+- Seen in the first clean-clone CI run with the gain control: every run at fast took about 2.5 times
+  as long as at tt (sparams 477 s against 179 s; the EQ run, by source stepping, 217 s), and the model
+  bench's transistor ladder at fast had not finished after its own 12-minute time-out (29 of 32
+  states in that time, with every other bench beside it), so model_phase_rms and extraction_shift
+  went unmeasured at fast and the run failed. Fix: the model bench's time-out is 30 minutes a ladder
+  and its bench's 40 (benches/model.py, signoff/okaphase.toml).
 - Seen: the p1db bench at tt. State 31 no longer compressed by 1 dB at its top level, +12 dBm (it
   compressed at +11.39 dBm before). Cause: the attenuator's reference loss (about 1.3 dB) sits
   ahead of the trombone, so the line sees less of the input. Fix: state 31's levels run to +14 dBm;

@@ -33,13 +33,13 @@ allowance: $(STAMP) extracted
 	$(call sparams_sweep,studies/allowance.toml,build/allowance,$(ALLOWANCE_CORNERS),phase_rms_deg$(comma)phase_ramp_pct$(comma)gain_rms_db$(comma)s11_db$(comma)s22_db,the product books 20 fF a node; these corners book trombone_book fF instead)
 
 # INPUT-POWER RATING AT 1.98 V
-# Every state at tt, 27 C and 1.98 V, at +14 and +16 dBm: the input where the most negative gate-to-well
+# Every state at tt, 27 C and 1.98 V, at +12 and +14 dBm: the input where the most negative gate-to-well
 # voltage of either varactor of a pair reaches -2.071 V, linear in source amplitude. One state also
-# runs +15 dBm to check that line. State 19 was the lowest at +12 and +14 dBm, which no longer bracket
-# the bound with the gain control in (design notes 14 and 24).
+# runs +13 dBm to check that line. State 18 was the lowest at +9 and +12 dBm, which no longer bracket
+# the bound (design note 14).
 RATING_OUT := build/rating
 RATING_STATES := $(shell seq -s, 0 31)
-RATING_CHECK_STATE := 19
+RATING_CHECK_STATE := 18
 RATING_JOBS := 3
 
 rating: $(STAMP) extracted

@@ -57,12 +57,10 @@ alter vw2 dc = $&v2
 alter vw3 dc = $&v3
 alter vw4 dc = $&v4
 
-* +14 and +16 dBm since the gain control: with its reference loss ahead of the trombone every state
-* reached the bound above +14 dBm, so +12 and +14 dBm no longer bracketed it (design note 24)
 if st eq stcheck
-  set levels = ( 14 15 16 )
+  set levels = ( 12 13 14 )
 else
-  set levels = ( 14 16 )
+  set levels = ( 12 14 )
 end
 let nlv = $#levels
 

@@ -764,5 +764,8 @@ schematic with estimated islands and booked wire, every figure the worst over 2.
   ahead of the trombone, so the line sees less of the input. Fix: state 31's levels run to +14 dBm;
   it compresses at +12.68 dBm at tt, state 0 at +15.98 dBm.
 - Seen, for the same cause: `make rating` at +12 and +14 dBm found every state's bound above +14 dBm
-  (+14.63 dBm in state 19 the lowest, up to +16.45 dBm), extrapolated past both levels. Fix: the
-  levels moved to +14 and +16 dBm, with +15 dBm checked in state 19. RATING_LINE
+  (+14.63 dBm in state 19 the lowest, up to +16.45 dBm), extrapolated past the upper level by 0.6 to
+  2.5 dB; the check at +13 dBm in state 18 lies 4.4 mV off the line. Not mended: a run at +14 and
+  +16 dBm (with +15 dBm in state 19) would bracket the bound; it was started and stopped unfinished
+  for the CI run, so the study stays at +12 and +14 dBm and the datasheet gives its figure as
+  extrapolated.

@@ -373,7 +373,7 @@ states at a corner (the table generated at tt applied to each corner):
 | phase states clamped | 0 | 4 | 9 | 15 | 21 | 28 |
 | rms gain error, tt | 0.141 to 0.156 dB | 0.228 dB | 0.406 dB | 0.605 dB | 0.771 dB | 0.846 dB |
 | rms gain error, slow | 0.162 to 0.198 dB | 0.254 dB | 0.424 dB | 0.626 dB | 0.797 dB | 0.871 dB |
-| rms gain error, fast | GSF_EQ |
+| rms gain error, fast | 0.158 to 0.173 dB | 0.230 dB | 0.400 dB | 0.591 dB | 0.755 dB | 0.832 dB |
 
 The sweep's ATT = 0 column repeats the sparams_eq bench's figure at each corner, by another route
 (the 16 attenuation states at each WORD, picked by the table, against the bench's EQ pin through
@@ -388,9 +388,11 @@ state's attenuation and phase change in gain_sweep_states.csv). Worst over the 3
 |---|---|---|---|---|---|---|
 | tt | 0.081 dB (WORD 5) | 0.417 dB (WORD 23) | 1.07 deg (WORD 19) | -16.33 / -15.17 dB | +1.42 % | 779 s, 3 runs at once |
 | slow | 0.120 dB (WORD 5) | 0.432 dB (WORD 22) | 1.28 deg (WORD 22) | -16.19 / -14.21 dB | +0.92 % | 679 s, 4 runs at once |
-| fast | GSF_ROW |
+| fast | 0.277 dB (WORD 23) | 0.208 dB (WORD 23) | 1.64 deg (WORD 9) | -14.65 / -14.09 dB | +5.67 % | at low priority beside a CI run, source stepping (design note 24) |
 
-Every state of the 512 meets the attenuator's rows at tt and slow. The phase change is larger away
+Every state of the 512 meets the attenuator's rows at all three corners. The fast corner is the
+worst: in some phase states (WORD 23) every step grows by up to 5.7 %, so the rms error reaches
+0.28 dB and the least step 0.21 dB. The phase change is larger away
 from WORD = 0 (0.09 deg rms there at tt): the Cc plates cancel the bridge's lead against the
 impedance that the trombone shows in state 0, and the trombone's input moves a little with its
 state. All were run with other studies beside them.

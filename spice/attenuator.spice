@@ -46,7 +46,8 @@
 * Each bit's pad is cut a little over its step (apad below), by the bypass path's reference loss
 * (Ron || Rb || 2 Z0, and the gate, body and off-shunt losses): the steps are then 0.494, 0.988,
 * 1.978 and 3.955 dB at tt, 1.1 % under nominal, which centres the corner scale (-3.6 % at slow,
-* +3.8 % at fast: atten_cell bench). Rb = Z0 (K - 1) and Rs + Ron = Z0 / (K - 1) at K = 10^(apad/20).
+* +3.8 % at fast: atten_cell bench, with the first Cc plates; in the macro, with the plates below,
+* +0.6 / +0.9 / +3.0 % at tt / slow / fast). Rb = Z0 (K - 1) and Rs + Ron = Z0 / (K - 1) at K = 10^(apad/20).
 * The bypass widths trade Ron against the gate and body resistors' loss (both grow with width at a
 * fixed time constant) and the junction capacitance that the section absorbs. At slow, bypasses of
 * 16/22/32/36, 24/34/48/54, 30/44/60/68 and 36/54/74/84 fingers (bits 0/1/2/3) lost 1.64, 1.51,
@@ -55,13 +56,15 @@
 
 * 4 dB BIT, at P: apad 4.095 dB
 * bypass 68 fingers (Ron 1.86 ohm tt, 2.61 slow) across Rb 42.2 ohm (3 units of 5.73 x 0.947 um);
-* shunt 16 fingers (7.9 ohm) with Rs 108.3 ohm (one 5.73 x 0.626 um); Cc 6 x 6 um (about 76 fF)
-* across Rs puts back, in the pad state, the phase lag that the off bypass's 0.1 pF across Rb takes
+* shunt 16 fingers (7.9 ohm) with Rs 108.3 ohm (one 5.73 x 0.626 um); Cc 9.4 x 9.4 um across Rs
+* puts back, in the pad state, the phase lag that the off bypass's 0.1 pF across Rb takes: cut in the
+* macro, where 6 um (cut between 70-ohm ports) left +1.64 deg and 8 um +0.79 deg (design note 22)
 X3 P n1 G3B G3S VDD VSS att_bit nfb=68 nfs=16 rb_m=3 rb_l=0.947 ra_l=1.185 rs_w=5.73 rs_l=0.626 wc=9.4
 * 0.5 dB BIT: apad 0.641 dB
 * bypass 30 fingers (4.2 ohm) across Rb 5.36 ohm (19 units of 5.73 x 0.513 um), which carries half
 * the reference current and cuts the bit's share of Ron's corner to a fifth; shunt 2 fingers
-* (63 ohm) with Rs 851 ohm (one 1.41 x 2.483 um); Cc 2 x 2 um
+* (63 ohm) with Rs 851 ohm (one 1.41 x 2.483 um); Cc 2.6 x 2.6 um, cut in the macro (2 um left
+* +0.13 deg, 3 um -0.10 deg)
 X0 n1 A G0B G0S VDD VSS att_bit nfb=30 nfs=2 rb_m=19 rb_l=0.513 ra_l=1.185 rs_w=1.41 rs_l=2.483 wc=2.6
 * ABSORBING PI-SECTION
 * P to A holds about 305 fF and B to N about 290 fF of the bits' switches, resistors and booked wire
@@ -74,11 +77,13 @@ XL A B ind_q12 l=2.6n
 XCb B VSS sky130_fd_pr__cap_mim_m3_1 W=2.6 L=2.6 MF=1
 * 1 dB BIT: apad 1.118 dB
 * bypass 44 fingers (2.9 ohm) across Rb 9.62 ohm (11 units of 5.73 x 0.582 um); shunt 4 fingers
-* (32 ohm) with Rs 478 ohm (one 1.41 x 0.867 um); Cc 3 x 3 um
+* (32 ohm) with Rs 478 ohm (one 1.41 x 0.867 um); Cc 4.5 x 4.5 um, cut in the macro (3 um left
+* +0.48 deg, 5 um -0.18 deg)
 X1 B n3 G1B G1S VDD VSS att_bit nfb=44 nfs=4 rb_m=11 rb_l=0.582 ra_l=1.185 rs_w=1.41 rs_l=0.867 wc=4.5
 * 2 dB BIT, at N: apad 2.109 dB
 * bypass 60 fingers (2.1 ohm) across Rb 19.2 ohm (6 units of 5.73 x 0.752 um); shunt 8 fingers
-* (15.8 ohm) with Rs 239 ohm (one 2.85 x 0.838 um); Cc 4 x 4 um
+* (15.8 ohm) with Rs 239 ohm (one 2.85 x 0.838 um); Cc 6.1 x 6.1 um, cut in the macro (4 um left
+* +0.79 deg, 7 um -0.43 deg)
 X2 n3 N G2B G2S VDD VSS att_bit nfb=60 nfs=8 rb_m=6 rb_l=0.752 ra_l=1.185 rs_w=2.85 rs_l=0.838 wc=6.1
 * DEEP N-WELL, estimated: the eight islands hold 1010 um2; the array's deep n-well is 1.88 times its
 * islands, as a strip 20.6 um high: about 1900 um2, 92 x 20.6 um

@@ -174,7 +174,7 @@ of the table above, `make sparams`):
 On a machine with the tools below, from a clone of this repository:
 
 ```
-make sparams   # the main job (about 4 minutes on a fresh clone, 232 s with other work beside it): draws and extracts the drawn blocks, runs the 32-state S-parameter bench at typical, then doc/img/sparams_phase.png and sparams_il.png
+make sparams   # the main job (about 5 minutes on a fresh clone; its sparams run at tt took 179 s in the CI run of 820ad0b): draws and extracts the drawn blocks, runs the 32-state S-parameter bench at typical, then doc/img/sparams_phase.png and sparams_il.png
 make test      # the tests: measurement code (pytest), the generated ctrl netlists, the decoder bench
 ```
 

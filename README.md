@@ -152,7 +152,7 @@ From `signoff run signoff/okaphase.toml` (netlists: configured, schematic), figu
   5 MHz steps.
 - The gain control (datasheet, "Gain control"): four switched bridged-T bits at the two ends of one
   extra 70-ohm pi-section, which absorbs their switches' capacitance (design review P1). Its
-  reference loss is carried by the locked il_avg row (5.92 / 6.66 / 5.23 dB at tt / slow / fast, against 4.63 / 5.19 / 4.10 dB without it). The atten bench holds the 16
+  reference loss is carried by the locked il_avg row (5.92 / 6.65 / 5.23 dB at tt / slow / fast, against 4.63 / 5.19 / 4.10 dB without it). The atten bench holds the 16
   attenuation states at WORD = 0 (rows att_*), and the sparams_eq bench the 32 phase states with EQ
   high (row gain_rms_eq). `make gain-sweep` runs all 32 x 16 states at a corner (at tt the worst phase state's rms
   attenuation error is 0.081 dB and its rms phase change 1.07 deg; datasheet).

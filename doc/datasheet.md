@@ -311,7 +311,7 @@ lattice so that the cells can be drawn there later.
   the same plates gave 1.86 deg (design note 22).
 
 Its reference loss (ATT = 0) raises the macro's average insertion loss from 4.63 to 5.92 dB at tt,
-from 5.19 to 6.66 dB at slow and from 4.10 to 5.23 dB at fast (the locked il_avg row, 8 dB). The
+from 5.19 to 6.65 dB at slow and from 4.10 to 5.23 dB at fast (the locked il_avg row, 8 dB). The
 attenuator alone between 70-ohm ports loses 1.29 / 1.46 / 1.14 dB (`make attenuator`); the plan's
 budget was about 1 dB at slow. The floor is the four series bypasses, whose Ron and whose gate and
 body resistors' conductance both grow with width at a fixed time constant (design note 22).

@@ -691,7 +691,7 @@ schematic with estimated islands and booked wire, every figure the worst over 2.
   rms error 0.029 / 0.053 / 0.142 dB (scale +0.61 / +0.86 / +3.04 %), S11 -20.9 / -21.6 / -17.5 dB
   and S22 -15.8 / -14.9 / -15.4 dB.
 - The reference loss stays as it is: the macro's il_avg rises from 4.63 to 5.92 dB at tt and from
-  5.19 to 6.66 dB at slow, against the locked 8 dB, which leaves 1.34 dB at slow for the inductors'
+  5.19 to 6.65 dB at slow, against the locked 8 dB, which leaves 1.35 dB at slow for the inductors'
   Q at 85 C (Q = 10 cost 0.42 dB before the attenuator, `make inductor-q`; with it, 0.47 dB, and
   the gain row still holds there at 0.971 dB).
 - The match with the attenuator in (the sparams bench at ATT = 0): S11 / S22 -16.33 / -15.29 dB at

@@ -81,8 +81,9 @@ to the substrate, only as plain capacitors with no bias or corner, so the kit's 
 in the level above at the drawn areas (SW1 islands 137.9 um2, SW2 200.2 um2) and the extraction
 that the benches simulate drops Magic's capacitors for them (scripts/merge_fingers.py).
 
-The control logic is a latch register and decoder in sky130_fd_sc_hd cells, followed by 32 inverter
-drivers. Its routed picture is below.
+The control logic is the gain control's equalising add, a latch register and a decoder in
+sky130_fd_sc_hd cells, followed by 40 inverter drivers (32 for the phase switches, 8 for the
+attenuator). Its routed picture is below.
 
 ![routed control logic](img/ctrl_layout.png)
 
@@ -422,8 +423,8 @@ WORD must be stable for the whole high phase of STROBE, and the new state reache
 STROBE's rising edge. From power-up until RST_N is asserted or a strobe is given, the state is
 undefined, and every code is a legal state. The macro holds 40 pF of MIM from VDD to VSS. It closes
 the RF return of the deep n-wells and supplies the strobe's gate charge (about 8.6 pC from state 31
-to state 0). The benches feed VDD through 1 nH and 0.5 ohm, and the pin then droops by 16 mV at tt
-on that strobe (settle bench, extracted switch array). The quiescent current is 0.29 uA at tt (idle
+to state 0). The benches feed VDD through 1 nH and 0.5 ohm, and the pin then droops by 14 mV at tt
+on that strobe, 15 mV with EQ high (settle bench, extracted switch array). The quiescent current is 0.29 uA at tt (idle
 bench) and 1.06 uA at ff, 1.62 V and 85 C (doc/design-notes.md, note 8).
 
 ## States

@@ -425,7 +425,7 @@ undefined, and every code is a legal state. The macro holds 40 pF of MIM from VD
 the RF return of the deep n-wells and supplies the strobe's gate charge (about 8.6 pC from state 31
 to state 0). The benches feed VDD through 1 nH and 0.5 ohm, and the pin then droops by 14 mV at tt
 on that strobe, 15 mV with EQ high (settle bench, extracted switch array). The quiescent current is 0.29 uA at tt (idle
-bench) and 1.06 uA at ff, 1.62 V and 85 C (doc/design-notes.md, note 8).
+bench) and 1.35 uA at ff, 1.62 V and 85 C (doc/design-notes.md, note 8).
 
 ## States
 

@@ -424,8 +424,14 @@ STROBE's rising edge. From power-up until RST_N is asserted or a strobe is given
 undefined, and every code is a legal state. The macro holds 40 pF of MIM from VDD to VSS. It closes
 the RF return of the deep n-wells and supplies the strobe's gate charge (about 8.6 pC from state 31
 to state 0). The benches feed VDD through 1 nH and 0.5 ohm, and the pin then droops by 14 mV at tt
-on that strobe, 15 mV with EQ high (settle bench, extracted switch array). The quiescent current is 0.29 uA at tt (idle
-bench) and 1.35 uA at ff, 1.62 V and 85 C (doc/design-notes.md, note 8).
+on that strobe, 15 mV with EQ high (settle bench, extracted switch array). The quiescent current is
+given for one state only, the one that the idle bench holds: WORD 21, ATT 0, EQ 0, STROBE low after
+a strobe, both RF ports into 50 ohm. There it is 0.29 uA at tt and 1.35 uA at ff, 1.62 V and 85 C
+with the passives low (doc/design-notes.md, note 8). Operating points outside the project's
+benches read many other states higher, among them most states held with STROBE high, and at ff and
+85 C read the current rising with the supply, so 1.35 uA is not the highest within 1.62 to 1.98 V
+and -40 to 85 C. No bench of the project measures the current in the other states or at 1.98 V and
+85 C, and this datasheet gives no figure for them.
 
 ## States
 
@@ -466,7 +472,7 @@ one switch driver.
 | RST_N release after STROBE falls, and before it rises | 1.0 ns min | removal slack 0.36 ns at slow; RST_N low clears to state 0 and ATT = 0 at any time |
 | STROBE rise to the drivers' inputs | 3.5 ns max | 3.07 ns at slow (SW1_N[0]), slack 0.43 ns; 1.05 ns at fast |
 | STROBE rise to settled phase | within 0.73 deg 5 ns after the edge | settle bench, extracted switch array and fine-bit cores: 0.721 / 0.592 / 0.433 deg at tt / slow / fast, the EQ-high strobe 0.018 / 0.327 / 0.038 deg |
-| STROBE rise to the gate drivers' outputs, simulated | 1.43 ns at slow | settle bench: 0.93 / 1.43 / 0.66 ns at tt / slow / fast, the last driver output to cross vdd/2 |
+| STROBE rise to the gate drivers' outputs, simulated | 1.43 ns at slow, reads low | settle bench: 0.93 / 1.43 / 0.66 ns at tt / slow / fast, the last driver output to cross vdd/2. The bench simulates the kit cells from their plain netlists, which carry no junction areas and no internal wiring, so these figures read low. Design to the STA bound two rows above (3.5 ns to the drivers' inputs) and to the settled-phase row |
 
 The phase figure is the worst of the four strobes that the settle bench gives (from reset into 31,
 and into 0 from state 31 held, each with EQ low and with EQ high, when the attenuator moves from
@@ -536,7 +542,7 @@ The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 85 C, resistors and capacito
 ranges allow were run once outside the sign-off with the product's line node (`make crossings`,
 doc/design-notes.md note 8):
 
-| corner | rms phase error | rms gain error | worst S11 / S22 | quiescent current |
+| corner | rms phase error | rms gain error | worst S11 / S22 | quiescent current in the idle bench's state (Ports) |
 |---|---|---|---|---|
 | ss, 1.62 V, -40 C, passives high | 1.46 deg | 0.81 dB | -16.9 / -15.1 dB | 0.24 uA |
 | ff, 1.62 V, 85 C, passives low | 0.61 deg | 0.80 dB | -16.4 / -15.4 dB | 1.35 uA |
@@ -546,8 +552,9 @@ doc/design-notes.md note 8):
 Every RF row holds there, and so does the project's -13 dB stretch for the match (run with the gain
 control in, its attenuator at ATT = 0). The closest match margin is S22 at ss with the passives low
 (-14.6 dB); before the port side was drawn and the match re-centred it was -10.59 dB. The quiescent
-current at ff, 1.62 V and 85 C is over the 1 uA that the specification holds at typical only
-(signoff/pending): 1.35 uA, against 1.06 uA before the gain control's logic and drivers.
+current column is for the idle bench's one state only (Ports). In that state the current at ff,
+1.62 V and 85 C is over the 1 uA that the specification holds at typical only (signoff/pending):
+1.35 uA, against 1.06 uA before the gain control's logic and drivers.
 
 ### The inductors' Q
 

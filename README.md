@@ -207,37 +207,43 @@ their logs and signoff/pending. Other targets:
 | make node-netlist | the line nodes as the benches simulate them, build/line_node/ (each varactor with vm), from spice/line_node*.spice |
 | make ctrl, make ctrl-check, make decoder | the control logic's mapped netlists, their check against a fresh run, and the decoder bench over every control word |
 
-A clean-clone run of `bash .ci/run` on 8 cores with no other work on the machine (commit 820ad0b,
-the gain control in) took 50 minutes (2987 s) and ended in SIGNOFF PASS for signoff/okaphase.toml
-(28 of 28 spec items, 5 of 5 planted faults), signoff/switch_array.toml and signoff/fine_bit.toml,
-and in SIGNOFF OPEN for signoff/line_node.toml and signoff/lmatch_cap.toml (their tool items). **The
-30-minute aim is missed** (signoff/pending, ci-time). CI prints each configuration's CPU time, from
-`/usr/bin/time` round each `signoff run`, and each bench's tool runs summed from signoff's logs. A
-deck's run is one ngspice thread, so its sum is close to its CPU time; the command benches p1db,
-settle and model run two or three ngspice threads at once, so theirs is elapsed time:
+A clean-clone run of `bash .ci/run` on 8 cores with no other work on the machine and an empty HOME
+(commit 3dc5b7c, the gain control in; its circuits, benches and figures are those of 820ad0b) took
+26.5 minutes (1588 s) and ended in SIGNOFF PASS for signoff/okaphase.toml (28 of 28 spec items, 5
+of 5 planted faults), signoff/switch_array.toml and signoff/fine_bit.toml, and in SIGNOFF OPEN for
+signoff/line_node.toml and signoff/lmatch_cap.toml (their tool items). That meets the 30-minute aim.
+The clean-clone run of 820ad0b, with the same runs of the same benches, took 50 minutes (2987 s) and
+about twice the CPU time bench for bench, so the aim rests on the machine's speed and stays open on
+signoff/pending (ci-time).
+CI prints each configuration's CPU time, from `/usr/bin/time` round each `signoff run`, and each
+bench's tool runs summed from signoff's logs. A deck's run is one ngspice thread, so its sum is
+close to its CPU time; the command benches p1db, settle and model run two or three ngspice threads
+at once, so theirs is elapsed time:
 
-| configuration, bench | elapsed | CPU (user + system) or summed tool runs |
-|---|---|---|
-| signoff/okaphase.toml | 2826 s | 19367 s |
-| sparams: 3 corners and 50 mismatch samples at slow, 32 states each | | 106 runs, 9125 s |
-| settle: three strobes a corner, side by side (EQ high in one) | | 3 runs, 2531 s |
-| p1db: states 0 and 31 side by side | | 1 run, 2014 s |
-| model: three ladders a corner, side by side | | 3 runs, 1308 s |
-| sparams_eq: the 32 phase states with EQ high, a run a corner | | 3 runs, 738 s |
-| atten: the 16 attenuation states, a run a corner | | 3 runs, 718 s |
-| flow, idle, section, decoder | | 340 s |
-| faults swap_f11, model_junction_one_side, line_node_strays_repeated, decoder_latch_enable, att_bits_swapped | | 3083 s |
-| signoff/switch_array.toml, beside the run above | 125 s | 199 s |
-| signoff/fine_bit.toml, beside it | 21 s | 27 s |
-| signoff/lmatch_cap.toml, beside it | 18 s | 22 s |
-| signoff/line_node.toml, beside it | 20 s | 28 s |
+| configuration, bench | 3dc5b7c: elapsed | CPU (user + system) or summed tool runs | 820ad0b: elapsed | CPU or summed tool runs |
+|---|---|---|---|---|
+| signoff/okaphase.toml | 1520 s | 10339 s | 2826 s | 19367 s |
+| sparams: 3 corners and 50 mismatch samples at slow, 32 states each | | 106 runs, 4547 s | | 106 runs, 9125 s |
+| settle: three strobes a corner, side by side (EQ high in one) | | 3 runs, 1481 s | | 3 runs, 2531 s |
+| p1db: states 0 and 31 side by side | | 1 run, 1108 s | | 1 run, 2014 s |
+| model: three ladders a corner, side by side | | 3 runs, 804 s | | 3 runs, 1308 s |
+| sparams_eq: the 32 phase states with EQ high, a run a corner | | 3 runs, 485 s | | 3 runs, 738 s |
+| atten: the 16 attenuation states, a run a corner | | 3 runs, 437 s | | 3 runs, 718 s |
+| flow, idle, section, decoder, and the cores' cell runs | | 197 s | | 340 s |
+| faults swap_f11, model_junction_one_side, line_node_strays_repeated, decoder_latch_enable, att_bits_swapped | | 1411 s | | 3083 s |
+| signoff/switch_array.toml, beside the run above | 82 s | 124 s | 125 s | 199 s |
+| signoff/fine_bit.toml, beside it | 12 s | 15 s | 21 s | 27 s |
+| signoff/lmatch_cap.toml, beside it | 10 s | 13 s | 18 s | 22 s |
+| signoff/line_node.toml, beside it | 11 s | 16 s | 20 s | 28 s |
 
-The run used about 325 CPU-minutes, so on 2 cores CI would take about 160 minutes, over its
-120-minute limit. Before the gain control the same CI took 28 to 30 minutes (1672 to 1825 s, 176 to
+The run of 3dc5b7c used about 175 CPU-minutes, so on 2 cores of this machine CI would take about 90
+minutes, inside its 120-minute limit; the run of 820ad0b used about 325, which on 2 cores would be
+about 160 minutes, over it. Before the gain control the same CI took 28 to 30 minutes (1672 to 1825 s, 176 to
 189 CPU-minutes, commits 1eae670 to 154c840). Where the time went:
 - Every sparams run is longer: the attenuator adds 8 switches, their resistors and junctions, and a
-  run at fast now takes about 2.5 times as long as at tt (477 s against 179 s in this run), its
-  operating points slow to converge by gmin steps (design note 24). The 106 sparams runs took 9125 s,
+  run at fast now takes 2.2 to 2.7 times as long as at tt (477 s against 179 s in the run of 820ad0b,
+  197 s against 89 s in that of 3dc5b7c), its operating points slow to converge by gmin steps
+  (design note 24). The 106 sparams runs took 9125 s,
   against 6140 s before.
 - The gain control's own benches, atten and sparams_eq, one run a corner each: 1456 s.
 - The settle bench's third strobe (EQ high) and the p1db bench's two more levels in state 31.

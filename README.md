@@ -213,8 +213,8 @@ A clean-clone run of `bash .ci/run` on 8 cores with no other work on the machine
 of 5 planted faults), signoff/switch_array.toml and signoff/fine_bit.toml, and in SIGNOFF OPEN for
 signoff/line_node.toml and signoff/lmatch_cap.toml (their tool items). That meets the 30-minute aim.
 The clean-clone run of 820ad0b, with the same runs of the same benches, took 50 minutes (2987 s) and
-about twice the CPU time bench for bench, so the aim rests on the machine's speed and stays open on
-signoff/pending (ci-time).
+1.5 to 2.2 times the CPU time bench for bench, so the aim rests on the machine's speed and stays open
+on signoff/pending (ci-time).
 CI prints each configuration's CPU time, from `/usr/bin/time` round each `signoff run`, and each
 bench's tool runs summed from signoff's logs. A deck's run is one ngspice thread, so its sum is
 close to its CPU time; the command benches p1db, settle and model run two or three ngspice threads
@@ -243,12 +243,12 @@ about 160 minutes, over it. Before the gain control the same CI took 28 to 30 mi
 - Every sparams run is longer: the attenuator adds 8 switches, their resistors and junctions, and a
   run at fast now takes 2.2 to 2.7 times as long as at tt (477 s against 179 s in the run of 820ad0b,
   197 s against 89 s in that of 3dc5b7c), its operating points slow to converge by gmin steps
-  (design note 24). The 106 sparams runs took 9125 s,
-  against 6140 s before.
-- The gain control's own benches, atten and sparams_eq, one run a corner each: 1456 s.
+  (design note 24). In the run of 820ad0b the 106 sparams runs took 9125 s, against 6140 s before.
+- The gain control's own benches, atten and sparams_eq, one run a corner each: 1456 s in the run of
+  820ad0b, 922 s in that of 3dc5b7c.
 - The settle bench's third strobe (EQ high) and the p1db bench's two more levels in state 31.
 - The model bench's ladders and the planted faults that rerun sparams and model at every corner.
-The EQ run at fast by source stepping took 217 s against 477 s by gmin steps; the locked sparams bench
+In the run of 820ad0b the EQ run at fast by source stepping took 217 s against 477 s by gmin steps; the locked sparams bench
 keeps the gmin steps it was signed off with, and a per-process choice there is the first saving to
 try. An earlier clean-clone run, of commit b2cc84a, failed: the model bench's transistor ladder at
 fast outran its 12-minute time-out (design note 24); that run was stopped in its faults check.

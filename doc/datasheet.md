@@ -428,9 +428,9 @@ on that strobe, 15 mV with EQ high (settle bench, extracted switch array). The q
 given for one state only, the one that the idle bench holds: WORD 21, ATT 0, EQ 0, STROBE low after
 a strobe, both RF ports into 50 ohm. There it is 0.29 uA at tt and 1.35 uA at ff, 1.62 V and 85 C
 with the passives low (doc/design-notes.md, note 8). Operating points outside the project's
-benches read many other states higher, among them most states held with STROBE high, and at ff and
-85 C read the current rising with the supply, so 1.35 uA is not the highest within 1.62 to 1.98 V
-and -40 to 85 C. No bench of the project measures the current in the other states or at 1.98 V and
+benches show many other states higher, among them most states held with STROBE high, and at ff and
+85 C the current rising with the supply, so 1.35 uA is not the highest within 1.62 to 1.98 V and
+-40 to 85 C. No bench of the project measures the current in the other states or at 1.98 V and
 85 C, and this datasheet gives no figure for them.
 
 ## States
